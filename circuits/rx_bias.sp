@@ -1,0 +1,51 @@
+* Receiver bias
+.subckt rx_bias iref vbn vbp vdd vss
+
+* Reference input
+Niref iref iref vss vss nmos_lvt l=20n nfin=5 $ 50 uA reference at 10 uA per fin, same density as the unit source
+
+* Tail bias for both amplifiers
+Nfeed pfeed iref vss vss nmos_lvt l=20n nfin=2 $ 20 uA into the PMOS diode
+Npfeed pfeed pfeed vdd vdd pmos_lvt l=20n nfin=4 $ diode for the NMOS-loop amplifier tail
+Cw_pfeed pfeed vss {0.15f*wscale*cscale}
+
+* Ratiometric references
+Rtop vdd ref_hi {20k*rscale} $ puts ref_hi at 5/7 vdd, 10 uA divider
+Rmid ref_hi ref_lo {30k*rscale} $ middle leg of the divider
+Rbot ref_lo vss {20k*rscale} $ puts ref_lo at 2/7 vdd, the unit source Vds
+Cw_ref_hi ref_hi vss {0.15f*wscale*cscale}
+Cw_ref_lo ref_lo vss {0.15f*wscale*cscale}
+
+* NMOS replica
+Rrepn vdd rep_n {12.5k*rscale} $ replica of the load, 40 uA drops 5/7 vdd
+Nrepn rep_n vbn vss vss nmos_lvt l=20n nfin=4 $ four unit fins held at Vds = ref_lo
+Cw_rep_n rep_n vss {0.15f*wscale*cscale}
+
+* NMOS loop amplifier
+Nptail1 tail1 pfeed vdd vdd pmos_lvt l=20n nfin=4 $ 20 uA tail from the PMOS diode
+Npin1a mir1 rep_n tail1 vdd pmos_slvt l=20n nfin=4 $ PMOS pair because its inputs sit near 0.2 V, slvt for headroom at ss
+Npin1b vbn ref_lo tail1 vdd pmos_slvt l=20n nfin=4 $ matched to Pin1a
+Nload1a mir1 mir1 vss vss nmos_lvt l=20n nfin=1 $ mirror at 10 uA per fin, same Vgs as vbn
+Nload1b vbn mir1 vss vss nmos_lvt l=20n nfin=1 $ matched to Nload1a
+Cw_tail1 tail1 vss {0.15f*wscale*cscale}
+Cw_mir1 mir1 vss {0.15f*wscale*cscale}
+
+* PMOS replica
+Nprepp rep_p vbp vdd vdd pmos_lvt l=20n nfin=4 $ four unit fins held at |Vds| = vdd - ref_hi
+Rrepp rep_p vss {12.5k*rscale} $ replica of the load, 40 uA drops 5/7 vdd
+Cw_rep_p rep_p vss {0.15f*wscale*cscale}
+
+* PMOS loop amplifier
+Ntail2 tail2 iref vss vss nmos_lvt l=20n nfin=2 $ 20 uA tail from the reference diode
+Nin2a mir2 rep_p tail2 vss nmos_lvt l=20n nfin=4 $ NMOS pair because its inputs sit near 0.5 V
+Nin2b vbp ref_hi tail2 vss nmos_lvt l=20n nfin=4 $ matched to Nin2a
+Npload2a mir2 mir2 vdd vdd pmos_lvt l=20n nfin=1 $ mirror at 10 uA per fin, same Vsg as vbp
+Npload2b vbp mir2 vdd vdd pmos_lvt l=20n nfin=1 $ matched to Pload2a
+Cw_tail2 tail2 vss {0.15f*wscale*cscale}
+Cw_mir2 mir2 vss {0.15f*wscale*cscale}
+
+* Decoupling
+Cvbn vbn vss {2p*cscale} $ dominant pole of the NMOS loop, holds vbn against tail drain kicks
+Cvbp vbp vdd {2p*cscale} $ dominant pole of the PMOS loop, tied to vdd so vbp follows supply steps
+
+.ends rx_bias

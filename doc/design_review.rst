@@ -1,0 +1,87 @@
+Design review
+=============
+
+The plan was reviewed before design work began, by reviewers who had only the specification and the plan.
+A second review of the plan added cases R1 to R4. Each row gives the failing case, its severity, the fix
+and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says
+so and ``signoff/pending`` lists the part.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 34 8 28 24
+
+   * - Case
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - DR1
+     - The tap DACs drew full-scale current through the summer loads at every code, leaving the main pair
+       135 mV of its 490 mV I·R at ss_105c. After the run of seven ones of PRBS7 a trained tap set pulled
+       the summer output to about −30 mV and a 1 was sliced as 0.
+     - high
+     - PMOS bleeders in every tap unit supply the taps' common-mode current, so the loads carry only the
+       main pair's current and the taps' differential current.
+     - The lane at tt_25c: PRBS7, which contains the run of seven ones, error-free through the summer with
+       trained codes. The summer bench's compression run is not built yet (pending).
+   * - DR2
+     - With a 0/1 error flag and an 8 mV dither, every window had M_e above 0.5 and the least V_e fell on
+       an untrained window, freezing tap 1 at 0.
+     - high
+     - A sample counts as outside only beyond its dithered threshold away from dLev, the dither is 24 mV,
+       and the least V_e is taken only among windows within a margin of the least M_e.
+     - Logic bench case with untouched first windows. Not built yet (pending).
+   * - DR3
+     - The trim had to cancel the offset of buffer, summer and slicer together, about 40 mV σ, and a
+       ±96 mV trim ran out on 2 to 9% of slicers.
+     - high
+     - A 9-bit trim of about 0.75 mV a step and ±192 mV nominal from a ladder of ideal resistors.
+     - Slicer bench rows offset_trimmed, trim_range and trim_step. Not built yet (pending).
+   * - DR4
+     - One instance per binary weight gave a 1.8 LSB σ step error at the tap-1 carry, against the 4 mV
+       step limit.
+     - high
+     - Unit current sources, one instance each, enabled by thermometer codes into one switch pair per
+       tap, and a bias that holds I·R constant against a replica of the load.
+     - Summer bench rows over 20 mismatch seeds. Not built yet (pending). The units are in
+       ``circuits/tap_dac.sp``.
+   * - DR5
+     - A binary code step flips several wires tens of ps apart and glitches tap 1 by up to ±45 mV.
+     - medium
+     - Thermometer codes, so one LMS step changes one wire.
+     - Logic bench check of one thermometer bit per update. Not built yet (pending).
+   * - DR6
+     - The first budgets counted only the lane and came to about 126 minutes on 2 cores.
+     - medium
+     - A CPU budget for each bench, one ngspice process a seed, faults aimed at short benches.
+     - The CPU time of each bench, taken from the CI logs and listed in the README.
+   * - R1
+     - While the far end sends, a 25 Ω cal switch across a 50 Ω differential line leaves a third of the
+       signal, so the majority vote of offset calibration sees two clusters and can stop more than 10 mV
+       off.
+     - high
+     - Series switches between the pads and the buffer gates. In cal they open and the gates are shorted
+       to vcm, while the line stays terminated.
+     - ``benches/rx_term_cal_tb.sp`` (transmitter sending, residual at the buffer output). The slicer
+       bench and the logic's calibration case with the transmitter on are not built yet (pending).
+   * - R2
+     - On a dead or far too weak channel every sample lies inside dLev ± Δ, so M_e and V_e are 0, tap 1
+       does not saturate and training reports success.
+     - high
+     - Training also fails when dLev − Δ stays below a register limit (default 25 mV) or when a window
+       holds too few d = +1 samples. Silent and heavily attenuated channels join the logic bench.
+     - Not built yet: the rule is part of the sequencer's pending row.
+   * - R3
+     - The delay in words from a dither change to its error bit is not defined, so one word of mismatch
+       counts every good sample as outside and fails training on a good channel.
+     - high
+     - Each dither sign is held for 16 words and the first four words after a change are ignored, for LMS
+       and M_e. The deserialiser's latency is stated from its transistor bench.
+     - Not built yet: the rule is part of the LMS engine's pending row.
+   * - R4
+     - Calibration runs with the taps at 0, and the bleeder mismatch that training adds later (about 5 mV
+       σ at a trained tap 1) is never trimmed.
+     - medium
+     - The bleeders are split into per-unit devices in ``tap_dac``. The slicer bench trims with taps at 0,
+       then measures the offset at trained and full tap codes, averaged over both decision polarities.
+     - Slicer bench. Not built yet (pending).
