@@ -80,7 +80,7 @@ def netlist():
             decisions += list(history[stream][f"d{tap}"])
         net(*decisions)
         words = [f"xsum_{stream}", "vdd", "vss", "buf_p", "buf_n", net(f"y{stream}_p", f"y{stream}_n"), *decisions,
-                 *code_ports(), "vbn", "vbp", "rx_summer"]
+                 *code_ports(), "vbn", "rx_summer"]
         out += [f"* summer {stream.upper()}", wrap(words), ""]
 
     out += ["* level DAC shared by both error slicers",

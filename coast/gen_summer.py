@@ -19,8 +19,20 @@ Cw_srcp srcp vss {0.15f*wscale*cscale}
 Cw_srcn srcn vss {0.15f*wscale*cscale}
 
 * loads
-Rloadp vdd outp {340*rscale} $ 7 uA tap-1 unit gives 2.4 mV, 1.44 mA main current gives 0.49 V of full swing
+Rloadp vdd outp {340*rscale} $ 8.4 uA tap unit gives 2.85 mV, 1.44 mA main current gives 0.49 V of full swing
 Rloadn vdd outn {340*rscale} $ matches Rloadp
+
+* unit references, shared by every tap unit of this summer
+Nref_a ref_a vbn ref_s vss nmos_lvt l=20n nfin=1 $ two in series at vbn give the 8.4 uA unit current
+Nref_b ref_s vbn vss vss nmos_lvt l=20n nfin=4 $ sets the unit size
+Nref_p ref_a ref_a vdd vdd pmos_lvt l=20n nfin=4 $ diode, 2.1 uA per fin, so a 2-fin bleeder gives half a unit
+Nref_copy vsink ref_a vdd vdd pmos_lvt l=20n nfin=4 $ returns the unit current into the sink diode
+Nref_n vsink vsink vss vss nmos_lvt l=20n nfin=2 $ diode matched to the 2-fin unit sink
+Cref_a ref_a vdd {0.5p*cscale} $ holds vbleed against the gate kicks of 123 units
+Cref_n vsink vss {0.5p*cscale} $ holds vsink against the drain kicks of the tap pairs
+Cw_ref_s ref_s vss {0.15f*wscale*cscale}
+Cw_ref_a ref_a vss {0.15f*wscale*cscale}
+Cw_vsink vsink vss {0.15f*wscale*cscale}
 """
 
 
@@ -36,7 +48,7 @@ def header(lines):
     for tap in LATE_TAPS:
         ports.append(f"s{tap}")
         ports += [f"t{tap}_{k}" for k in range(TAP_UNITS)]
-    ports += ["vbn", "vbp"]
+    ports += ["vbn"]
     row = ".subckt rx_summer"
     for port in ports:
         if len(row) + len(port) + 1 > 100:
@@ -49,14 +61,14 @@ def header(lines):
 
 def tap_one(lines):
     lines.append("* tap 1 switch pair")
-    lines.append("Nt1p outp d1p tail1 vss nmos_slvt l=20n nfin=32 $ "
-                 "holds tail1 near 0.3 V at 445 uA so the units stay in compliance")
-    lines.append("Nt1n outn d1n tail1 vss nmos_slvt l=20n nfin=32 $ matches Nt1p")
+    lines.append("Nt1p outp d1p tail1 vss nmos_slvt l=20n nfin=48 $ "
+                 "holds tail1 above 0.26 V at 530 uA so the units stay in compliance at ss")
+    lines.append("Nt1n outn d1n tail1 vss nmos_slvt l=20n nfin=48 $ matches Nt1p")
     lines.append(f"Cw_tail1 tail1 vss {WIRE}")
     lines.append("")
     lines.append("* tap 1 units")
     for k in range(TAP1_UNITS):
-        lines.append(f"X1_{k} tail1 outp outn t1_{k} vbn vbp vdd vss tap_dac fins=2")
+        lines.append(f"X1_{k} tail1 outp outn t1_{k} vsink ref_a vdd vss tap_dac")
     lines.append("")
 
 
@@ -82,14 +94,14 @@ def tap_late(lines, tap):
         lines.append(f"Cw_{net} {net} vss {WIRE}")
     lines.append("")
     lines.append(f"* tap {tap} switch pair")
-    lines.append(f"Nt{tap}p outp {gp} {tail} vss nmos_slvt l=20n nfin=8 $ "
-                 "80 uA full scale, tail stays above the unit compliance")
+    lines.append(f"Nt{tap}p outp {gp} {tail} vss nmos_slvt l=20n nfin=12 $ "
+                 "126 uA full scale, tail stays above the unit compliance")
     lines.append(f"Nt{tap}n outn {gn} {tail} vss nmos_slvt l=20n nfin=8 $ matches Nt{tap}p")
     lines.append(f"Cw_{tail} {tail} vss {WIRE}")
     lines.append("")
     lines.append(f"* tap {tap} units")
     for k in range(TAP_UNITS):
-        lines.append(f"X{tap}_{k} {tail} outp outn t{tap}_{k} vbn vbp vdd vss tap_dac fins=1")
+        lines.append(f"X{tap}_{k} {tail} outp outn t{tap}_{k} vsink ref_a vdd vss tap_dac")
     lines.append("")
 
 

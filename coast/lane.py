@@ -15,14 +15,15 @@ ROOT = Path(__file__).resolve().parent.parent
 BIT_RATE = 12e9
 UI = 1 / BIT_RATE
 CLOCK_PERIOD = 2 * UI
-TAP1_STEP = 2.4e-3
-TAPN_STEP = 1.8e-3
+# Mean steps over the span from benches/rx_summer_tb.sp at tt_25c (178 mV over 63 units, 72 mV over 30)
+TAP1_STEP = 2.8e-3
+TAPN_STEP = 2.4e-3
 LEVEL_STEP = 3.0e-3
 SETTLE_BITS = 24
 LANE_BITS = 16 * 21
 RESET_CYCLES = 4
 STEP_TIME_BITS = 40
-MAX_STEP = 4e-12
+MAX_STEP = 2e-12
 
 
 @dataclasses.dataclass
@@ -110,22 +111,25 @@ def deck(corner, name, transmitter, codes, clock, reset_release, stop, saved):
              "xchannel ch_p ch_n pad_p pad_n channel",
              "cpad_p pad_p 0 {200f*cscale}",
              "cpad_n pad_n 0 {200f*cscale}",
-             "cw_ch_p ch_p 0 {0.15f*wscale*cscale}",
-             "cw_ch_n ch_n 0 {0.15f*wscale*cscale}",
              *clock_sources(clock[0], corner.vdd, stop, clock[1]),
              f"vrst rst_src 0 pwl(0 0 {reset_release:.6e} 0 {reset_release + 20e-12:.6e} {corner.vdd})",
              "rrst rst_src rst_n 50",
-             "xcal vddb cal vddb 0 lane_code_driver"]
+             "xcode_high 0 code_high vddb 0 lane_code_driver",
+             "xcode_low vddb code_low vddb 0 lane_code_driver",
+             "rcal code_low cal 1"]
+    # Static code lines share one driver for each level, through a 1 ohm wire each
     for port, level in levels.items():
-        source = "0" if level else "vddb"
-        lines.append(f"xd_{port} {source} {port} vddb 0 lane_code_driver")
+        lines.append(f"r_{port} {'code_high' if level else 'code_low'} {port} 1")
     outputs = [*(f"data{bit}" for bit in range(16)), "err_e", "err_o", "clk_word"]
     for port in outputs:
         lines.append(f"xl_{port} {port} load_{port} vddb 0 lane_code_driver")
     ports = ["0" if port == "vss" else port for port in gen_slice.slice_ports()]
     lines.append(gen_slice.wrap(["xdut", *ports, "rx_slice"]))
+    # The dynamic nodes of the C2MOS flip-flops float while the clock is stopped, and without a shunt of 10 nS on
+    # every node the operating point fails. The shunt drains a 0.3 fF node in 30 ns, far longer than a clock cycle.
+    # With the default abstol of 1 pA the thousands of idle tap units take about 20 Newton iterations a step.
     lines += [f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-              ".options klu method=gear",
+              ".options klu method=gear rshunt=1e8 abstol=1e-10 vntol=1e-5",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -142,10 +146,13 @@ SUMMER = ["v(xdut.ye_p)", "v(xdut.ye_n)", "v(xdut.yo_p)", "v(xdut.yo_n)"]
 CLOCKS = ["v(xdut.ckp_s)", "v(xdut.ckn_s)", "v(clk_p)", "v(clk_n)"]
 
 
-def tx_lines(bits, start):
-    """Transmitter with its fixed pre-equaliser, AC-coupled on the board so the receiver sets the common mode."""
-    lines = tx.spice_lines(tx.fir(bits, tx.TX_TAPS), start=start, vcm=0.0)
-    return lines + ["cac_p tx_p ch_p 100n", "cac_n tx_n ch_n 100n"]
+def tx_lines(bits, start, vdd):
+    """Transmitter with its fixed pre-equaliser, sitting on the receiver's common mode.
+
+    The board couples the link through capacitors. The bench gives the transmitter the receiver's vcm instead,
+    because a coupling capacitor holds the operating point away from vcm for microseconds.
+    """
+    return tx.spice_lines(tx.fir(bits, tx.TX_TAPS), start=start, vcm=tx.receiver_vcm(vdd), pad_p="ch_p", pad_n="ch_n")
 
 
 # Pulse response
@@ -161,7 +168,7 @@ def pulse_response(corner):
     start = 100e-12
     stop = start + len(bits) * UI + tx.CHANNEL_DELAY
     clock = (start + 0.3e-9, 8)
-    path = deck(corner, "pulse", tx_lines(bits, start), Codes(), clock, 20e-12, stop, SUMMER + CLOCKS)
+    path = deck(corner, "pulse", tx_lines(bits, start, corner.vdd), Codes(), clock, 20e-12, stop, SUMMER + CLOCKS)
     ngspice.run(path)
     time_axis, vectors = waveform.read_wrdata(corner.folder / "pulse.txt", SUMMER + CLOCKS)
     even = vectors["v(xdut.ye_p)"] - vectors["v(xdut.ye_n)"]
@@ -215,7 +222,7 @@ def run_lane(corner, codes, phase, clock_delay):
     reset_release = clock_edge + RESET_CYCLES * CLOCK_PERIOD + CLOCK_PERIOD / 2
     stop = first_sample + len(bits) * UI + 2 * UI
     saved = SUMMER + CLOCKS + [f"v(data{bit})" for bit in range(16)] + ["v(clk_word)", "i(vsup)"]
-    path = deck(corner, "lane", tx_lines(bits, start), codes, (clock_edge, None), reset_release, stop, saved)
+    path = deck(corner, "lane", tx_lines(bits, start, corner.vdd), codes, (clock_edge, None), reset_release, stop, saved)
     started = time.time()
     ngspice.run(path)
     print(f"lane: transistor run took {time.time() - started:.0f} s", flush=True)

@@ -16,20 +16,32 @@ Lane run time
 -------------
 A 100 ps piece of the first lane took 510 s, 367 s of it in the sparse solver's reordering and about
 0.35 s for each time point. The lane now uses KLU, which removed the reordering time. The evaluation of
-the BSIM-CMG devices stays the main cost, and most devices sit in the 246 tap DAC units of the two summers.
-The first unit had 33 devices and the present one has 15.
+the BSIM-CMG devices stays the main cost, and most devices sit in the 246 tap DAC units of the two summers
+(see Tap units).
 
-Operating point of dynamic flip-flops
--------------------------------------
-The C2MOS flip-flops leave a stacked node floating while the clock is low, so the lane's operating point
-reports a singular matrix and converges only by gmin stepping. The warning is expected and harmless.
-The benches of the flip-flops start their transient from zero (``uic``) and settle during reset.
+Operating point of the slice
+----------------------------
+The whole slice's operating point failed through gmin and source stepping, and ngspice fell back to its
+transient operating point, which ran in 100 ns steps through the channel's lossless sections and left the
+pads at 0.14 and 0.24 V instead of vcm. The front end and the summers alone converged, and the digital back
+end alone did not. The C2MOS flip-flops leave a node floating while the clock is stopped, and the tap units'
+thermal and internal device nodes are singular too. A shunt of 10 nS on every node (``rshunt=1e8``) makes
+the operating point converge by gmin stepping in about 35 s. The shunt drains a 0.3 fF dynamic node in
+30 ns, far longer than a clock cycle. The bench also gives the transmitter the receiver's vcm instead of a
+coupling capacitor, which would hold the line away from vcm for microseconds.
 
-Bias reference node
--------------------
-The first pulse run stopped at 0.42 ns with a time step too small at ``iref``, an ideal current source into
-the bias block with no capacitance on the node. The bench now places 1 pF on ``iref``, as the bias line of
-a chip has.
+First clock edge
+----------------
+With a largest time step of 4 ps the lane stopped at its first clock edge with a time step too small. A
+largest step of 2 ps passes. A run with the summers' tap switch gates both held low stalled as well, because
+the tap tails then float. In the slice the latch and flip-flop outputs are complementary, so the tails are
+always held.
+
+Newton iterations of idle devices
+---------------------------------
+With the default absolute current tolerance of 1 pA, a full summer took about 20 Newton iterations a time
+step although no node moved, reaching 6 ps in 10 minutes. An abstol of 0.1 nA and a vntol of 10 µV bring it
+to about 3 iterations a step. The currents of interest are microamperes and the voltages millivolts.
 
 Channel model
 -------------
@@ -87,7 +99,22 @@ fins (tap 1) and 8 fins (taps 2 to 5).
 
 Tap units
 ---------
-The first unit stacked 6 NMOS and 11 PMOS devices per bleeder half, 33 devices in all, which made the
-summer slow to simulate. The unit now has two NMOS in series under its enable switch and four PMOS under
-each bleeder switch, 15 devices, and the 4:3 ratio of tap-1 to tap-2 units comes from the ``fins``
-parameter of the bottom devices.
+The first unit stacked 6 NMOS and 11 PMOS devices per bleeder half, 33 devices in all, and the next one 15.
+With 246 units in the two summers they held about 70% of the slice's devices and set the lane's run time.
+The unit now has 6 devices: an enable switch over one sink device, and two single bleeder devices whose
+gate is switched between the summer's bleeder bias and vdd by two devices driven straight from the code
+line, so no inverter is needed. The sink and bleeder biases come from one reference per summer (a copy of
+the unit at vbn, a PMOS diode and a returning NMOS diode), so the bleeders track the sinks. All five taps
+use the same unit of 8.4 µA. At tt_25c (``benches/rx_summer_tb.sp``) the tap-1 step runs from 3.14 mV to
+2.45 mV over the code, the tap-1 span is 178 mV, taps 2 to 5 span 72 mV each and the output common mode
+moves 3 mV between code 0 and every code on.
+
+The taps 2 to 5 unit is larger than the 1.8 mV of the first plan. The channel's second post-cursor is about
+27 mV at the summer output, at the edge of a ±27 mV tap, and one unit size keeps the references simple.
+
+Tap-1 span at the slow corner
+-----------------------------
+With 7 µA units the tap-1 span was 110.6 mV at ss_105c, short of 120 mV, and the step fell from 2.17 mV to
+1.28 mV over the code. Every enabled unit adds its bleeder in parallel with the load, and the units lose
+current as tail1 falls to 0.24 V. Units of 8.4 µA and a 48-fin tap-1 switch pair gave 128.5 mV at ss_105c
+with the previous unit. The 6-device unit has not been run at ss_105c yet.
