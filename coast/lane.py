@@ -24,6 +24,8 @@ LANE_BITS = 16 * 21
 RESET_CYCLES = 4
 STEP_TIME_BITS = 40
 MAX_STEP = 2e-12
+# The hardware LMS moves a code once per accumulator overflow and takes two error samples a word
+TRAINING_BITS = 20000
 
 
 @dataclasses.dataclass
@@ -129,7 +131,7 @@ def deck(corner, name, transmitter, codes, clock, reset_release, stop, saved):
     # every node the operating point fails. The shunt drains a 0.3 fF node in 30 ns, far longer than a clock cycle.
     # With the default abstol of 1 pA the thousands of idle tap units take about 20 Newton iterations a step.
     lines += [f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
-              ".options klu method=gear rshunt=1e8 abstol=1e-10 vntol=1e-5",
+              ".options klu method=gear rshunt=1e8 abstol=1e-10 vntol=1e-5 itl4=40",
               ".control",
               "set wr_singlescale",
               "set wr_vecnames",
@@ -258,7 +260,8 @@ def main():
     print(f"lane: pulse peak {pulse.max() * 1e3:.1f} mV at {pulse_time[np.argmax(pulse)] * 1e12:.1f} ps, "
           f"clock path {clock_delay * 1e12:.1f} ps", flush=True)
 
-    codes, phase = adapt(pulse_time, pulse, tx.prbs7(2000))
+    np.savetxt(corner.folder / "pulse_response.txt", np.column_stack((pulse_time, pulse)), header="time_s pulse_v")
+    codes, phase = adapt(pulse_time, pulse, tx.prbs7(TRAINING_BITS))
     print(f"lane: codes tap1 {codes.tap1}, taps 2-5 {codes.taps}, level {codes.level}, phase {phase * 1e12:.1f} ps",
           flush=True)
 
@@ -290,7 +293,6 @@ def main():
                "clock_delay_ps": clock_delay * 1e12, "tap1": codes.tap1, "taps": list(codes.taps), "level": codes.level,
                "window_start": window_start, "window_stop": window_stop}
     (corner.folder / "lane.json").write_text(json.dumps(summary, indent=1))
-    np.savetxt(corner.folder / "pulse_response.txt", np.column_stack((pulse_time, pulse)), header="time_s pulse_v")
 
     print(f"errors = {errors}")
     print(f"bits = {compared}")
