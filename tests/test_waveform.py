@@ -5,7 +5,7 @@ from pathlib import Path
 import numpy as np
 import pytest
 
-from coast.lms import prbs7
+from coast.tx import prbs7
 from coast.waveform import (WaveformError, align, crossings, energy_pj, eye_height,
                             logic_bits, read_wrdata, sample)
 
@@ -101,7 +101,7 @@ def test_logic_bits_undecided():
 
 # Alignment of sent and received bits
 
-SENT = prbs7(500)
+SENT = np.array(prbs7(500))
 
 
 def test_align_delayed_with_errors():
