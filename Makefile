@@ -21,13 +21,16 @@ venv: $(VENV)/done
 
 # Generated netlists, rebuilt from their generators
 netlists: venv
+	$(PYTHON) -m coast.gen_summer --out circuits/rx_summer.sp
 	$(PYTHON) -m coast.gen_slice --out circuits/rx_slice.sp
 	$(PYTHON) channel/build_channel.py --out channel/channel.sp
 
 check-netlists: venv
 	mkdir -p build/netlists
+	$(PYTHON) -m coast.gen_summer --out build/netlists/rx_summer.sp
 	$(PYTHON) -m coast.gen_slice --out build/netlists/rx_slice.sp
 	$(PYTHON) channel/build_channel.py --out build/netlists/channel.sp
+	diff -q circuits/rx_summer.sp build/netlists/rx_summer.sp
 	diff -q circuits/rx_slice.sp build/netlists/rx_slice.sp
 	diff -q channel/channel.sp build/netlists/channel.sp
 

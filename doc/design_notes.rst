@@ -30,12 +30,20 @@ the operating point converge by gmin stepping in about 35 s. The shunt drains a 
 30 ns, far longer than a clock cycle. The bench also gives the transmitter the receiver's vcm instead of a
 coupling capacitor, which would hold the line away from vcm for microseconds.
 
-First clock edge
-----------------
-With a largest time step of 4 ps the lane stopped at its first clock edge with a time step too small. A
-largest step of 2 ps passes. A run with the summers' tap switch gates both held low stalled as well, because
-the tap tails then float. In the slice the latch and flip-flop outputs are complementary, so the tails are
-always held.
+Slicer evaluation and the time step
+-----------------------------------
+With a largest time step of 4 ps every lane stopped with a time step too small exactly when the first
+buffered clock edge reached the slicers (0.419 ns in the pulse run), whatever the integration method, and
+ngspice named ``iref`` as the node in trouble. A 1 pF capacitor and a 100 kΩ resistor on ``iref`` did not
+change it, and the same run without clocks passed, so the cause is the regeneration of the StrongARM
+slicers rather than the bias. A largest step of 1 ps passes that edge. With 2 ps the tt_25c pulse run passes,
+but the tt_25c lane run stops at 22.06 ns of its 31.5 ns, with ngspice naming a node of the channel, and
+the ff_0c pulse run stops at 1.10 ns. Raising the limit of Newton iterations a time point from 10 to 40
+moved neither failure. This is not fixed yet. The next steps to try are a largest step of 1 ps, which
+doubles the run time, and transmitter edges without the breakpoints of a piecewise-linear source, which
+the channel's lossless sections carry on. A run
+with the summers' tap switch gates both held low stalled as well, because the tap tails then float. In the
+slice the latch and flip-flop outputs are complementary, so the tails are always held.
 
 Newton iterations of idle devices
 ---------------------------------

@@ -22,8 +22,9 @@ so and ``signoff/pending`` lists the part.
      - high
      - PMOS bleeders in every tap unit supply the taps' common-mode current, so the loads carry only the
        main pair's current and the taps' differential current.
-     - The lane at tt_25c: PRBS7, which contains the run of seven ones, error-free through the summer with
-       trained codes. The summer bench's compression run is not built yet (pending).
+     - The lane at tt_25c carries PRBS7, which contains the run of seven ones, through the summer with
+       trained codes. It does not finish yet (pending), and the summer bench's compression run is not built
+       yet (pending). The main pair compresses by 1 dB at 271 mV of output, short of 340 mV.
    * - DR2
      - With a 0/1 error flag and an 8 mV dither, every window had M_e above 0.5 and the least V_e fell on
        an untrained window, freezing tap 1 at 0.
@@ -44,7 +45,7 @@ so and ``signoff/pending`` lists the part.
      - Unit current sources, one instance each, enabled by thermometer codes into one switch pair per
        tap, and a bias that holds I·R constant against a replica of the load.
      - Summer bench rows over 20 mismatch seeds. Not built yet (pending). The units are in
-       ``circuits/tap_dac.sp``.
+       ``circuits/tap_dac.sp``, and ``benches/rx_summer_tb.sp`` measures the steps without mismatch.
    * - DR5
      - A binary code step flips several wires tens of ps apart and glitches tap 1 by up to ±45 mV.
      - medium
@@ -62,8 +63,9 @@ so and ``signoff/pending`` lists the part.
      - high
      - Series switches between the pads and the buffer gates. In cal they open and the gates are shorted
        to vcm, while the line stays terminated.
-     - ``benches/rx_term_cal_tb.sp`` (transmitter sending, residual at the buffer output). The slicer
-       bench and the logic's calibration case with the transmitter on are not built yet (pending).
+     - ``benches/rx_front_tb.sp`` at tt_25c, transistors: with cal high and ±300 mV at the pads, the
+       buffer input difference is 0.5 µV. The slicer bench and the logic's calibration case with the
+       transmitter on are not built yet (pending).
    * - R2
      - On a dead or far too weak channel every sample lies inside dLev ± Δ, so M_e and V_e are 0, tap 1
        does not saturate and training reports success.
