@@ -46,12 +46,48 @@ def eye_plot(folder, out):
     print(f"plot_lane: wrote {out}")
 
 
+def pulse_plot(folder, out, corner):
+    """Pulse response of the lane's pulse run with the cursors at the chosen phase."""
+    from coast import eye, lane, tx
+
+    data = np.loadtxt(folder / "pulse_response.txt")
+    time_axis, pulse = data[:, 0], data[:, 1]
+    codes, phase = lane.adapt(time_axis, pulse, tx.prbs7(lane.TRAINING_BITS))
+    cursors, main = eye.cursors_from_pulse(time_axis, pulse, UI, phase)
+    height = eye.dfe_eye(cursors, main, np.array(tx.prbs7(2000)), codes.weights()).height
+    instants = phase + UI * (np.arange(len(cursors)) - main)
+
+    # Plot the pulse around its peak with the cursors and the trained tap weights
+    figure, axis = plt.subplots(figsize=(7, 3.4))
+    window = (time_axis > phase - 4 * UI) & (time_axis < phase + 12 * UI)
+    axis.plot((time_axis[window] - phase) / UI, pulse[window] * 1e3, color="tab:blue", label="pulse response")
+    shown = (instants > phase - 4 * UI) & (instants < phase + 12 * UI)
+    axis.plot((instants[shown] - phase) / UI, cursors[shown] * 1e3, "o", color="tab:red", markersize=4,
+              label="cursors at the chosen phase")
+    weights = codes.weights() * 1e3
+    axis.bar(np.arange(1, 6), weights, width=0.25, color="tab:green", alpha=0.6, label="trained taps")
+    axis.set_xlabel("time from the main cursor (UI)")
+    axis.set_ylabel("summer output (mV)")
+    axis.grid(alpha=0.3)
+    axis.legend(fontsize=8)
+    axis.set_title(f"Transistor pulse response at {corner}, lane pulse run; model eye with the codes "
+                   f"{height * 1e3:.0f} mV", fontsize=9)
+    figure.tight_layout()
+    figure.savefig(out, dpi=110)
+    print(f"plot_lane: wrote {out}")
+
+
 def main():
-    parser = argparse.ArgumentParser(description="Eye plot of a lane run")
+    parser = argparse.ArgumentParser(description="Plots of a lane run")
     parser.add_argument("folder", type=Path, help="run folder of the lane bench")
-    parser.add_argument("--out", type=Path, default=Path("doc/plots/lane_eye_tt_25c.png"))
+    parser.add_argument("--pulse", action="store_true", help="plot the pulse response instead of the eye")
+    parser.add_argument("--corner", default="tt_25c")
+    parser.add_argument("--out", type=Path)
     args = parser.parse_args()
-    eye_plot(args.folder, args.out)
+    if args.pulse:
+        pulse_plot(args.folder, args.out or Path(f"doc/plots/pulse_{args.corner}.png"), args.corner)
+    else:
+        eye_plot(args.folder, args.out or Path(f"doc/plots/lane_eye_{args.corner}.png"))
 
 
 if __name__ == "__main__":

@@ -29,6 +29,10 @@ open. The table gives what the runs of this version show.
 | energy | ≤ 1.0 pJ/bit | not measured | lane bench |
 | all other rows | | benches not built yet | `signoff/pending` |
 
+`doc/plots/channel_loss.png` shows the channel's loss, drawn by `channel/build_channel.py --plot`, and
+`doc/plots/pulse_tt_25c.png` the transistor pulse response of the lane's pulse run at tt_25c with the
+trained taps, drawn by `python -m coast.plot_lane RUN_FOLDER --pulse`.
+
 Block figures from the design benches, on transistors at tt_25c unless a corner is named:
 
 | Block | Figure | Bench |
@@ -49,7 +53,8 @@ Every open row and part is listed in `signoff/pending`, which CI prints.
 
 ## Running it
 
-You need `ngspice`, the ASAP7 kit under `$PDK_ROOT` and `signoff`, the project's sign-off command. Only
+You need `ngspice`, the ASAP7 kit under `$PDK_ROOT`, Python 3 with its venv module (Debian's `python3-venv`)
+and `signoff`, the project's sign-off command. Only
 `SIGNOFF PASS`, the last line of a whole `signoff run`, is a sign-off. `SIGNOFF OPEN` means that every
 failing item is listed in `signoff/pending`.
 
