@@ -41,7 +41,7 @@ Block figures from the design benches, on transistors at tt_25c unless a corner 
 | Lane pulse at the summer output | h−1 8.0 mV, h0 95.8 mV, h1 44.6 mV, h2 21.6 mV, h3 13.1 mV at the chosen phase; trained codes tap 1 = 15, taps 2 to 5 = 9, 5, 4, 3, level 32 | lane bench's pulse run |
 | Buffer | gain +0.25 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV; gain −0.54 dB at ss_105c | `benches/rx_front_tb.sp` |
 | Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 178 mV, taps 2 to 5 span 72 mV, common mode moves 3 mV over all codes, 1.78 mW at full codes | `benches/rx_summer_tb.sp` |
-| Slicer and latch | 39.9 ps from clock to the later latch output at 15 mV (53.3 ps at ss_105c) | `benches/sa_slicer_tb.sp` |
+| Slicer and latch | 39.9 ps from clock to the later latch output at 15 mV (53.3 ps at ss_105c), run with the trim pair at 0.35 V before the trim DAC moved it to 0.45 V | `benches/sa_slicer_tb.sp` |
 | History flip-flop | clock to q 15.4 ps (22.4 ps at ss_105c), setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
 | Deserialiser and divider | 0 word errors over 7 words at tt_25c, ss_105c and ff_0c, 28.8 µW each | `benches/deser_tb.sp` |
 
