@@ -42,7 +42,7 @@ def eye_plot(folder, out):
     figure.suptitle(f"Lane at {summary['corner']}, transistors, {summary['bits']} bits compared, "
                     f"eye {summary['eye_mv']:.0f} mV", fontsize=10)
     figure.tight_layout()
-    figure.savefig(out, dpi=110)
+    figure.savefig(out, dpi=72)
     print(f"plot_lane: wrote {out}")
 
 

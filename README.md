@@ -18,20 +18,25 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 
 ## Results
 
-The lane bench exists at every corner but does not finish yet, so the rows of the transistor lane are
-open. The table gives what the runs of this version show.
+The lane bench runs at every corner but does not finish yet with its largest time step of 2 ps, so the
+rows of the transistor lane are open. A hand run of the same tt_25c lane deck with a largest step of 1 ps
+(57 minutes on one core) finished, and its figures are given here as that run's.
 
 | Row | Limit | Figure | Source and run |
 |---|---|---|---|
 | channel_loss | ≥ 16 dB | 16.77 dB at tt_25c, 16.26 dB at ff_0c (the least), 17.42 dB at ss_0c | `benches/channel.sp`, ngspice .ac on the passive channel and pads; held open by a tool row in `signoff/pending` |
-| prbs_typical, prbs_corners, prbs_bits | 0 errors, ≥ 254 bits | no bits compared: the tt_25c run stops at 22.06 ns of 31.5 ns | lane bench, transistors |
-| eye_height, model_agreement | ≥ 50 mVppd, ≤ 20% | transistor eye not measured; deterministic eye of the transistor pulse response with the trained codes 151 mV at tt_25c | lane bench's pulse run, transistors, then the model's eye |
-| energy | ≤ 1.0 pJ/bit | not measured | lane bench |
+| prbs_typical, prbs_bits | 0 errors, ≥ 254 bits | 0 errors over 328 bits | transistors, tt_25c, hand run of the lane deck at 1 ps; the lane bench at 2 ps stops at 22.06 ns |
+| prbs_corners | 0 errors at every corner | not measured | the lane bench stops or runs out of time at every corner |
+| eye_height | ≥ 50 mVppd | 115.8 mV over 304 bits | transistors, tt_25c, the same hand run |
+| energy | ≤ 1.0 pJ/bit | 0.301 pJ/bit | transistors, tt_25c, the same hand run, clock buffers included |
+| model_agreement | ≤ 20% | 30.4% (model 151.0 mV, transistors 115.8 mV) | the same hand run against the deterministic eye of its pulse run (model) |
 | all other rows | | benches not built yet | `signoff/pending` |
 
 `doc/plots/channel_loss.png` shows the channel's loss, drawn by `channel/build_channel.py --plot`, and
 `doc/plots/pulse_tt_25c.png` the transistor pulse response of the lane's pulse run at tt_25c with the
-trained taps, drawn by `python -m coast.plot_lane RUN_FOLDER --pulse`.
+trained taps, drawn by `python -m coast.plot_lane RUN_FOLDER --pulse`, and `doc/plots/lane_eye_tt_25c.png`
+the summer outputs of the 1 ps hand run folded at each slicer clock edge, drawn by
+`python -m coast.plot_lane RUN_FOLDER`.
 
 Block figures from the design benches, on transistors at tt_25c unless a corner is named:
 
@@ -45,9 +50,10 @@ Block figures from the design benches, on transistors at tt_25c unless a corner 
 | History flip-flop | clock to q 15.4 ps (22.4 ps at ss_105c), setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
 | Deserialiser and divider | 0 word errors over 7 words at tt_25c, ss_105c and ff_0c, 28.8 µW each | `benches/deser_tb.sp` |
 
-CPU time on one core: the channel bench takes under a second a corner. The lane bench takes about 5 minutes
-for its pulse run and then more than 30 minutes for its 336 bits, and the CI run stops it at the bench's
-30-minute limit. The plan gave the lane 8 CPU minutes.
+CPU time on one core, from the sign-off runs of this version: the channel bench takes under a second a
+corner. The lane bench takes about 5 minutes for its pulse run and then more than 30 minutes for its 336
+bits at 2 ps, and the CI run stops it at the bench's 30-minute limit. At 1 ps the lane run takes about 57
+minutes. The plan gave the lane 8 CPU minutes.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
