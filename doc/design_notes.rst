@@ -100,7 +100,8 @@ slvt devices in that path bring clock to q to 15.4 ps.
 
 Summer main pair headroom
 -------------------------
-The main pair compresses by 1 dB at 271 mV of output, short of the 340 mV that a trained summer must
+A DC sweep of the first summer at tt_25c, in a scratch deck that was not kept, put the main pair's 1 dB
+compression at 271 mV of output, short of the 340 mV that a trained summer must
 pass. At 340 mV the conducting drain falls 170 mV while its degenerated source follows the gate, so the
 device enters triode. With the tap-1 switch pair at 16 fins, the tap-1 tail fell to 0.17 V at full code,
 below the units' compliance, and the full-scale tap came out 28% low. The switch pairs were doubled to 32
@@ -126,4 +127,5 @@ Tap-1 span at the slow corner
 With 7 µA units the tap-1 span was 110.6 mV at ss_105c, short of 120 mV, and the step fell from 2.17 mV to
 1.28 mV over the code. Every enabled unit adds its bleeder in parallel with the load, and the units lose
 current as tail1 falls to 0.24 V. Units of 8.4 µA and a 48-fin tap-1 switch pair gave 128.5 mV at ss_105c
-with the previous unit. The 6-device unit has not been run at ss_105c yet.
+with the previous unit, in ``benches/rx_summer_tb.sp`` at ss_105c. The 6-device unit has not been run at
+ss_105c yet, and the main pair's compression has not been measured on the present summer.

@@ -24,7 +24,8 @@ so and ``signoff/pending`` lists the part.
        main pair's current and the taps' differential current.
      - The lane at tt_25c carries PRBS7, which contains the run of seven ones, through the summer with
        trained codes. It does not finish yet (pending), and the summer bench's compression run is not built
-       yet (pending). The main pair compresses by 1 dB at 271 mV of output, short of 340 mV.
+       yet (pending). A scratch DC sweep of the first summer put the main pair's 1 dB point at 271 mV of output, short
+       of 340 mV, and it has not been measured on the present summer.
    * - DR2
      - With a 0/1 error flag and an 8 mV dither, every window had M_e above 0.5 and the least V_e fell on
        an untrained window, freezing tap 1 at 0.
