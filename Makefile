@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim signoff lock pending clean
+.PHONY: all venv netlists check-netlists test lane channel sim plots blocks signoff lock pending clean
 
 all: netlists
 
@@ -47,6 +47,24 @@ channel: venv
 
 sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
+
+# Block design benches at tt_25c, one log each in build/blocks
+BLOCK_BENCHES := clk_buf_tb deser_tb hist_dff_tb level_dac_tb rx_bias_tb rx_front_tb rx_summer_tb sa_slicer_tb trim_dac_tb
+blocks:
+	mkdir -p build/blocks
+	printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$${PDK_ROOT:-/opt/pdk}" > build/blocks/.spiceinit
+	cd benches && for deck in $(BLOCK_BENCHES); do \
+		echo "blocks: $$deck"; \
+		SPICE_USERINIT_DIR=../build/blocks ngspice -b $$deck.sp > ../build/blocks/$$deck.log 2>&1 || exit 1; \
+	done
+
+# Plots of the last lane run at CORNER and of the channel
+LANE_RUN := build/signoff/coast.sim.lane/spec/lane/$(CORNER)
+plots: venv
+	$(PYTHON) -m coast.plot_lane $(LANE_RUN) --corner $(CORNER)
+	$(PYTHON) -m coast.plot_lane $(LANE_RUN) --pulse --corner $(CORNER)
+	mkdir -p build/netlists
+	$(PYTHON) channel/build_channel.py --plot --out build/netlists/channel.sp
 
 # Whole sign-off run, every corner
 signoff: venv check-netlists

@@ -15,36 +15,59 @@ ports) listed ``vdd`` last, so both lost their supply. The supplies now come fir
 Lane run time
 -------------
 A 100 ps piece of the first lane took 510 s, 367 s of it in the sparse solver's reordering and about
-0.35 s for each time point. The lane now uses KLU, which removed the reordering time. The evaluation of
-the BSIM-CMG devices stays the main cost, and most devices sit in the 246 tap DAC units of the two summers
-(see Tap units).
+0.35 s for each time point. The lane uses KLU, which removed the reordering time. The evaluation of the
+BSIM-CMG devices is the main cost, and in the first lane 1476 of its 2859 devices sat in the 246 tap DAC
+units of the two summers. The codes are static during a lane run, so the lane bench now merges every group
+of units that share a tap tail and an enable level into one unit whose devices carry ``m`` (``m`` on a
+subcircuit instance is ignored by the OSDI devices). Each summer's 123 units become 10 instances, and
+without mismatch the result is exact (``tests/test_merge.py``). The pulse run takes the front end, the
+summers, their slicers and the clock buffers alone, without the back end.
 
 Operating point of the slice
 ----------------------------
 The whole slice's operating point failed through gmin and source stepping, and ngspice fell back to its
-transient operating point, which ran in 100 ns steps through the channel's lossless sections and left the
-pads at 0.14 and 0.24 V instead of vcm. The front end and the summers alone converged, and the digital back
-end alone did not. The C2MOS flip-flops leave a node floating while the clock is stopped, and the tap units'
-thermal and internal device nodes are singular too. A shunt of 10 nS on every node (``rshunt=1e8``) makes
-the operating point converge by gmin stepping in about 35 s. The shunt drains a 0.3 fF dynamic node in
-30 ns, far longer than a clock cycle. The bench also gives the transmitter the receiver's vcm instead of a
-coupling capacitor, which would hold the line away from vcm for microseconds.
+transient operating point, which was slow and did not always converge. The C2MOS flip-flops leave their
+slave node, and the stack node beside it that is off, floating while the clock is stopped. The first lane
+put 10 nS on every node (``rshunt=1e8``), internal device nodes included, which moved the unit reference by
+5 mV and the lane eye by about 15 mV. The lane bench now puts 10 nS to vss on the dynamic nodes of the
+flip-flops alone (``s``, ``sb`` and their stack nodes in ``hist_dff``, ``s`` and its stack nodes in
+``div8_ff`` and ``deser8_ff``). The operating point then converges by gmin stepping in 8 to 37 s at all five
+corners. With 1 nS on the same nodes it still fails. 10 nS drains a 0.3 fF node by about 2 mV in half a clock
+cycle. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
+the line away from vcm for microseconds.
 
 Slicer evaluation and the time step
 -----------------------------------
 With a largest time step of 4 ps every lane stopped with a time step too small exactly when the first
-buffered clock edge reached the slicers (0.419 ns in the pulse run), whatever the integration method, and
-ngspice named ``iref`` as the node in trouble. A 1 pF capacitor and a 100 kΩ resistor on ``iref`` did not
-change it, and the same run without clocks passed, so the cause is the regeneration of the StrongARM
-slicers rather than the bias. A largest step of 1 ps passes that edge. With 2 ps the tt_25c pulse run passes,
-but the tt_25c lane run stops at 22.06 ns of its 31.5 ns, with ngspice naming a node of the channel, and
-the ff_0c pulse run stops at 1.10 ns. Raising the limit of Newton iterations a time point from 10 to 40
-moved neither failure. A hand run of the tt_25c lane deck with a largest step of 1 ps finished the
-whole 31.5 ns in 57 minutes, with 0 errors over 328 bits, 115.8 mV of eye at the summer outputs and
-0.301 pJ/bit. The lane bench stays at 2 ps in this version. At 1 ps the five lanes need about 65
-minutes in parallel on 8 cores and more than two hours on 2 cores, beyond CI's 120 minutes there. A run
-with the summers' tap switch gates both held low stalled as well, because the tap tails then float. In the
-slice the latch and flip-flop outputs are complementary, so the tails are always held.
+buffered clock edge reached the slicers, whatever the integration method, and ngspice named ``iref`` as
+the node in trouble. A 1 pF capacitor and a 100 kΩ resistor on ``iref`` did not change it, and the same run
+without clocks passed, so the cause is the regeneration of the StrongARM slicers rather than the bias. With
+2 ps the tt_25c lane stopped at 22.06 ns of 31.5 ns and the ff_0c pulse run at 1.10 ns, each about 21 ps
+after a slicer clock edge. Raising the limit of Newton iterations a time point from 10 to 40 moved neither
+failure. The OSDI devices have no voltage limiting, so a step that spans the end of a decision can make
+Newton diverge, and every smaller retry then fails too. The lane bench now uses a largest step of 1 ps and
+sine clocks, whose smooth edges set no breakpoints.
+
+Model agreement
+---------------
+The lane bench compares its transistor eye, the least sampled 1 less the greatest sampled 0 at the summer
+outputs at the slicers' clock edges, with the deterministic eye of its own pulse run over the same bits and
+codes. The lane bench at each corner (``make sim BENCH=lane CORNER=...``) gives:
+
+============  ===========  ===========  =========
+Corner        Transistors  Model        Error
+============  ===========  ===========  =========
+tt_25c        128.5 mV     150.3 mV     17.0%
+ss_105c       118.7 mV     123.4 mV     3.9%
+ss_0c         109.4 mV     120.1 mV     9.7%
+ff_0c         107.0 mV     180.3 mV     68.6%
+ff_105c       93.0 mV      124.3 mV     33.7%
+============  ===========  ===========  =========
+
+The model misses at the fast corners. Their pulse is the largest (116.8 mV main cursor at ff_0c), so the
+main pair's compression, which a clock-stopped pulse run does not show, takes the most from the transistor
+eye, and the slicers' kickback is strongest there. The model bench is to take both from block simulations
+at the same corner.
 
 Newton iterations of idle devices
 ---------------------------------
@@ -100,12 +123,11 @@ slvt devices in that path bring clock to q to 15.4 ps.
 
 Summer main pair headroom
 -------------------------
-A DC sweep of the first summer at tt_25c, in a scratch deck that was not kept, put the main pair's 1 dB
-compression at 271 mV of output, short of the 340 mV that a trained summer must
-pass. At 340 mV the conducting drain falls 170 mV while its degenerated source follows the gate, so the
-device enters triode. With the tap-1 switch pair at 16 fins, the tap-1 tail fell to 0.17 V at full code,
-below the units' compliance, and the full-scale tap came out 28% low. The switch pairs were doubled to 32
-fins (tap 1) and 8 fins (taps 2 to 5).
+At 340 mV of output the conducting drain of the main pair falls 170 mV while its degenerated source
+follows the gate, so the device nears triode. With the tap-1 switch pair at 16 fins, the tap-1 tail fell to
+0.17 V at full code, below the units' compliance, and the full-scale tap came out 28% low. The switch pairs
+were widened to 48 fins (tap 1) and 12 and 8 fins (taps 2 to 5). The main pair's compression with trained
+codes is left to the summer bench, which is not built yet.
 
 Tap units
 ---------

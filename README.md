@@ -18,42 +18,49 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 
 ## Results
 
-The lane bench runs at every corner but does not finish yet with its largest time step of 2 ps, so the
-rows of the transistor lane are open. A hand run of the same tt_25c lane deck with a largest step of 1 ps
-(57 minutes on one core) finished, and its figures are given here as that run's.
+The transistor lane carries PRBS7 through the channel and every block of the slice at every corner. Lane
+figures come from the lane bench (`make lane`, or `make sim BENCH=lane CORNER=...` for another corner),
+which runs the whole slice on transistors in ngspice. The eye model there is the deterministic eye of the
+lane's own pulse run, with no noise or jitter.
 
-| Row | Limit | Figure | Source and run |
-|---|---|---|---|
-| channel_loss | ≥ 16 dB | 16.77 dB at tt_25c, 16.26 dB at ff_0c (the least), 17.42 dB at ss_0c | `benches/channel.sp`, ngspice .ac on the passive channel and pads; held open by a tool row in `signoff/pending` |
-| prbs_typical, prbs_bits | 0 errors, ≥ 254 bits | 0 errors over 328 bits | transistors, tt_25c, hand run of the lane deck at 1 ps; the lane bench at 2 ps stops at 22.06 ns |
-| prbs_corners | 0 errors at every corner | not measured | the lane bench stops or runs out of time at every corner |
-| eye_height | ≥ 50 mVppd | 115.8 mV over 304 bits | transistors, tt_25c, the same hand run |
-| energy | ≤ 1.0 pJ/bit | 0.301 pJ/bit | transistors, tt_25c, the same hand run, clock buffers included |
-| model_agreement | ≤ 20% | 30.4% (model 151.0 mV, transistors 115.8 mV) | the same hand run against the deterministic eye of its pulse run (model) |
-| all other rows | | benches not built yet | `signoff/pending` |
+| Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
+|---|---|---|---|---|---|---|---|
+| channel_loss | ≥ 16 dB | 16.77 | | | 16.26 (least) | | channel bench, ngspice .ac on the passive channel and pads |
+| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
+| prbs_bits | ≥ 254 bits | 280 | 272 | 280 | 280 | 272 | lane bench, transistors |
+| eye_height | ≥ 50 mVppd | 128.5 | 118.7 | 109.4 | 107.0 | 93.0 | lane bench, transistors, summer output |
+| energy | ≤ 1.0 pJ/bit | 0.297 | | | | | lane bench, transistors, clock buffers included |
+| model_agreement | ≤ 20% | 17.0 | 3.9 | 9.7 | 68.6 | 33.7 | lane bench, model eye 150.3, 123.4, 120.1, 180.3 and 124.3 mV |
+| all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
 
-`doc/plots/channel_loss.png` shows the channel's loss, drawn by `channel/build_channel.py --plot`, and
-`doc/plots/pulse_tt_25c.png` the transistor pulse response of the lane's pulse run at tt_25c with the
-trained taps, drawn by `python -m coast.plot_lane RUN_FOLDER --pulse`, and `doc/plots/lane_eye_tt_25c.png`
-the summer outputs of the 1 ps hand run folded at each slicer clock edge, drawn by
-`python -m coast.plot_lane RUN_FOLDER`.
+The model overstates the eye at ff_0c and ff_105c, where the pulse is largest or the
+summer most compressed, because the clock-stopped pulse run sees
+neither the compression of the summer's main pair nor the slicers' kickback. The lane's tap and level codes
+come from the reference LMS in Python, not yet from the logic, and every trim code is 0.
 
-Block figures from the design benches, on transistors at tt_25c unless a corner is named:
+`doc/plots/channel_loss.png` shows the channel's loss at every corner. `doc/plots/pulse_tt_25c.png` shows
+the transistor pulse response of the lane's pulse run at tt_25c with the trained taps, and
+`doc/plots/lane_eye_tt_25c.png` the summer outputs of the tt_25c lane folded at each slicer clock edge.
+`make plots` draws all three from the last `make lane` run.
+
+Block figures from the design benches at tt_25c, on transistors, which `make blocks` reruns:
 
 | Block | Figure | Bench |
 |---|---|---|
 | Channel | pulse at the receive pad with the transmitter's taps (−0.07, 0.83, −0.10): h−1 0.4 mV, h0 103.7 mV, h1 49.2 mV, h2 22.4 mV | `channel/build_channel.py`, ngspice transient |
-| Lane pulse at the summer output | h−1 8.0 mV, h0 95.8 mV, h1 44.6 mV, h2 21.6 mV, h3 13.1 mV at the chosen phase; trained codes tap 1 = 15, taps 2 to 5 = 9, 5, 4, 3, level 32 | lane bench's pulse run |
-| Buffer | gain +0.25 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV; gain −0.54 dB at ss_105c | `benches/rx_front_tb.sp` |
-| Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 178 mV, taps 2 to 5 span 72 mV, common mode moves 3 mV over all codes, 1.78 mW at full codes | `benches/rx_summer_tb.sp` |
-| Slicer and latch | 39.9 ps from clock to the later latch output at 15 mV (53.3 ps at ss_105c), run with the trim pair at 0.35 V before the trim DAC moved it to 0.45 V | `benches/sa_slicer_tb.sp` |
-| History flip-flop | clock to q 15.4 ps (22.4 ps at ss_105c), setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
-| Deserialiser and divider | 0 word errors over 7 words at tt_25c, ss_105c and ff_0c, 28.8 µW each | `benches/deser_tb.sp` |
+| Lane pulse at the summer output | main cursor 96.5 mV; trained codes tap 1 = 15, taps 2 to 5 = 9, 5, 4, 3, level 32 | lane bench's pulse run |
+| Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
+| Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 178 mV, taps 2 to 5 span 72 mV (+30.9 and −40.9 mV at full code), common mode moves 3 mV over all codes, 1.78 mW at full codes | `benches/rx_summer_tb.sp` |
+| Slicer and latch | 39.5 ps from clock to the later latch output at 15 mV | `benches/sa_slicer_tb.sp` |
+| History flip-flop | clock to q 15.4 ps, setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
+| Deserialiser and divider | 0 word errors over 7 words, 28.8 µW each | `benches/deser_tb.sp` |
+| Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
 
-CPU time on one core, from the sign-off runs of this version: the channel bench takes under a second a
-corner. The lane bench takes about 5 minutes for its pulse run and then more than 30 minutes for its 336
-bits at 2 ps, and the CI run stops it at the bench's 30-minute limit. At 1 ps the lane run takes about 57
-minutes. The plan gave the lane 8 CPU minutes.
+CPU time on one core: the channel bench takes under a second a corner. The lane bench takes about 1.5
+minutes for its pulse run and 25 to 28 minutes for its 288 bits, and it prints its own CPU time, which
+`.ci/run` collects at the end. `make lane` at tt_25c took 27 minutes from start to end, against the 20 CPU
+minutes that the plan gives a lane. signoff runs one bench a core, so the five lanes take about 30 minutes
+on 8 cores and about 90 minutes on 2.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
@@ -69,7 +76,7 @@ run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane bench at tt_25c: PRBS7 through the transmitter, channel and every block on transistors |
+| `make lane` | the lane bench at tt_25c: PRBS7 through the transmitter, channel and every block on transistors (about 30 minutes) |
 | `make test` | the unit tests of the project's Python (pytest) |
 
 Other targets:
@@ -79,20 +86,22 @@ Other targets:
 | `make sim BENCH=channel CORNER=ss_105c` | one bench at one corner |
 | `make signoff` | the whole sign-off run at every corner, as CI runs it |
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
+| `make blocks` | the block design benches of `benches/` at tt_25c, with their logs in `build/blocks` |
+| `make plots` | the eye and pulse plots of the last `make lane` run, and the channel's loss plot |
 
 CI runs `.ci/run`, which installs its packages, rebuilds the generated netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## The lane bench
 
-`coast/lane.py` is the command bench `lane`. At its corner it first drives a step through the transmitter,
-the channel and the whole slice with every tap at 0, and takes the pulse response at the even summer's
-output from it. The clocks run for eight cycles before the step arrives, to measure the clock path, and
-then stop. The reference sign-sign LMS of `coast/lms.py` trains the tap and level codes on that pulse
-response over 20,000 bits, and the deterministic eye of `coast/eye.py` picks the sampling phase. The bench
-then runs 336 bits of PRBS7 through the whole transistor slice with those codes and the clocks placed at
-that phase, reads `data[15:0]` at each rising edge of `clk_word`, aligns the words with the bits sent and
-prints:
+`coast/lane.py` is the command bench `lane`. At its corner it first drives a step through the
+transmitter, the channel, the termination, the buffer and both summers with every tap at 0, each summer
+loaded by its data and error slicers, and takes the pulse response at the even summer's output. The
+clocks run for eight cycles before the step arrives, to measure the clock path, and then stop. The
+reference sign-sign LMS of `coast/lms.py` trains the tap and level codes on that pulse response over
+20,000 bits, and the deterministic eye of `coast/eye.py` picks the sampling phase. The bench then runs 288
+bits of PRBS7 through the whole transistor slice with those codes and the clocks placed at that phase,
+reads `data[15:0]` at each rising edge of `clk_word`, aligns the words with the bits sent and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -102,9 +111,15 @@ prints:
 | `energy_pj` | mean supply power over the compared words divided by 12 Gb/s, clock buffers included |
 | `model_error_pct` | the deterministic eye of the pulse response, over the same bits and codes, against `eye_mv` |
 
+The codes are static during a run, so the bench writes a summer in which every group of tap units that
+share a tail and an enable level is one unit with `m` on each device, taken from the `tap_dac` cell that
+signoff supplies. Without mismatch this is exact, and it turns each summer's 123 units into 10 instances.
+The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of the
+flip-flops, which float while the clocks are stopped for the operating point, carry a 10 nS shunt.
+
 The transmitter sits on the receiver's vcm rather than behind coupling capacitors, and the static code
-lines share two bench inverters. A short run proves no low error rate: the count of bits compared is the
-only claim.
+lines share two bench inverters. Every trim code is 0, because the logic that finds the trims is not built
+yet. A short run proves no low error rate: the count of bits compared is the only claim.
 
 ## Layout of the project
 
