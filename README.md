@@ -56,8 +56,8 @@ Block figures from the design benches at tt_25c, on transistors, which `make blo
 | Deserialiser and divider | 0 word errors over 7 words, 28.8 µW each | `benches/deser_tb.sp` |
 | Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
 
-CPU time on one core, from the CI run of this version: the channel bench takes under a second a corner.
-The lane bench took 1572 to 1624 CPU seconds a corner (about 27 minutes), almost all of it in ngspice, with
+CPU time on one core, from two CI runs of this version: the channel bench takes under a second a corner.
+The lane bench took 1437 to 1624 CPU seconds a corner (24 to 27 minutes), almost all of it in ngspice, with
 about 1.5 minutes for its pulse run and the rest for its 288 bits. The plan gives a lane 20 CPU minutes.
 The bench prints its own CPU time, and `.ci/run` collects those lines at the end. signoff runs one bench a
 core, so the five lanes take about 30 minutes on 8 cores and about 90 minutes on 2.
