@@ -50,8 +50,9 @@ sim: venv
 
 # Block design benches at tt_25c, one log each in build/blocks
 BLOCK_BENCHES := clk_buf_tb deser_tb hist_dff_tb level_dac_tb rx_bias_tb rx_front_tb rx_summer_tb sa_slicer_tb trim_dac_tb
-blocks:
+blocks: venv
 	mkdir -p build/blocks
+	$(PYTHON) channel/choose_tx_taps.py > build/blocks/choose_tx_taps.log
 	printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$${PDK_ROOT:-/opt/pdk}" > build/blocks/.spiceinit
 	cd benches && for deck in $(BLOCK_BENCHES); do \
 		echo "blocks: $$deck"; \

@@ -354,7 +354,9 @@ def main():
     corner = Corner.from_environment()
     print(f"lane: corner {corner.name}, vdd {corner.vdd} V, folder {corner.folder}", flush=True)
 
+    started = time.time()
     pulse_time, pulse, clock_delay = pulse_response(corner)
+    print(f"lane: pulse run took {time.time() - started:.0f} s", flush=True)
     print(f"lane: pulse peak {pulse.max() * 1e3:.1f} mV at {pulse_time[np.argmax(pulse)] * 1e12:.1f} ps, "
           f"clock path {clock_delay * 1e12:.1f} ps", flush=True)
 

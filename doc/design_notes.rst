@@ -28,11 +28,12 @@ Operating point of the slice
 The whole slice's operating point failed through gmin and source stepping, and ngspice fell back to its
 transient operating point, which was slow and did not always converge. The C2MOS flip-flops leave their
 slave node, and the stack node beside it that is off, floating while the clock is stopped. The first lane
-put 10 nS on every node (``rshunt=1e8``), internal device nodes included, which moved the unit reference by
-5 mV and the lane eye by about 15 mV. The lane bench now puts 10 nS to vss on the dynamic nodes of the
-flip-flops alone (``s``, ``sb`` and their stack nodes in ``hist_dff``, ``s`` and its stack nodes in
-``div8_ff`` and ``deser8_ff``). The operating point then converges by gmin stepping in 8 to 37 s at all five
-corners. With 1 nS on the same nodes it still fails. 10 nS drains a 0.3 fF node by about 2 mV in half a clock
+put 10 nS on every node (``rshunt=1e8``), internal device nodes included, which the review of that lane found
+to move the unit reference by 5 mV and the lane eye by about 15 mV. The lane bench now puts 10 nS to vss on
+the dynamic nodes of the flip-flops alone (``s``, ``sb`` and their stack nodes in ``hist_dff``, ``s`` and
+its stack nodes in ``div8_ff`` and ``deser8_ff``). In the lane bench's runs (``lane.log`` of each corner) the
+operating point then converges by gmin stepping at tt_25c, ss_0c and ff_0c, and by source stepping at
+ss_105c and ff_105c. A trial deck with 1 nS on the same nodes failed to converge at tt_25c. 10 nS drains a 0.3 fF node by about 2 mV in half a clock
 cycle. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
 the line away from vcm for microseconds.
 
@@ -64,10 +65,11 @@ ff_0c         107.0 mV     180.3 mV     68.6%
 ff_105c       93.0 mV      124.3 mV     33.7%
 ============  ===========  ===========  =========
 
-The model misses at the fast corners. Their pulse is the largest (116.8 mV main cursor at ff_0c), so the
-main pair's compression, which a clock-stopped pulse run does not show, takes the most from the transistor
-eye, and the slicers' kickback is strongest there. The model bench is to take both from block simulations
-at the same corner.
+The model misses at the fast corners. At ff_0c the pulse is the largest of the five (116.8 mV peak in
+its pulse run, against 96.5 mV at tt_25c), and a clock-stopped pulse run shows neither the main pair's
+compression of large swings nor the slicers' kickback. At ff_105c the pulse peak is only 77.7 mV, and which
+effect costs its eye has not been measured. The model bench is to take both from block simulations at the
+same corner.
 
 Newton iterations of idle devices
 ---------------------------------

@@ -33,9 +33,9 @@ lane's own pulse run, with no noise or jitter.
 | model_agreement | ≤ 20% | 17.0 | 3.9 | 9.7 | 68.6 | 33.7 | lane bench, model eye 150.3, 123.4, 120.1, 180.3 and 124.3 mV |
 | all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
 
-The model overstates the eye at ff_0c and ff_105c, where the pulse is largest or the
-summer most compressed, because the clock-stopped pulse run sees
-neither the compression of the summer's main pair nor the slicers' kickback. The lane's tap and level codes
+The model overstates the eye at ff_0c and ff_105c, because the clock-stopped pulse run sees neither the
+compression of the summer's main pair nor the slicers' kickback (see `doc/design_notes.rst`, Model
+agreement). The lane's tap and level codes
 come from the reference LMS in Python, not yet from the logic, and every trim code is 0.
 
 `doc/plots/channel_loss.png` shows the channel's loss at every corner. `doc/plots/pulse_tt_25c.png` shows
@@ -43,12 +43,13 @@ the transistor pulse response of the lane's pulse run at tt_25c with the trained
 `doc/plots/lane_eye_tt_25c.png` the summer outputs of the tt_25c lane folded at each slicer clock edge.
 `make plots` draws all three from the last `make lane` run.
 
-Block figures from the design benches at tt_25c, on transistors, which `make blocks` reruns:
+Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and every deck of
+`benches/`, and the lane pulse comes from the lane bench:
 
 | Block | Figure | Bench |
 |---|---|---|
-| Channel | pulse at the receive pad with the transmitter's taps (−0.07, 0.83, −0.10): h−1 0.4 mV, h0 103.7 mV, h1 49.2 mV, h2 22.4 mV | `channel/build_channel.py`, ngspice transient |
-| Lane pulse at the summer output | main cursor 96.5 mV; trained codes tap 1 = 15, taps 2 to 5 = 9, 5, 4, 3, level 32 | lane bench's pulse run |
+| Channel | pulse at the receive pad with the transmitter's taps (−0.07, 0.83, −0.10): h−1 0.4 mV, h0 103.8 mV, h1 49.2 mV, h2 22.4 mV | `channel/choose_tx_taps.py`, ngspice transient |
+| Lane pulse at the summer output | pulse peak 96.5 mV; trained codes tap 1 = 15, taps 2 to 5 = 9, 5, 4, 3, level 32 | lane bench's pulse run |
 | Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
 | Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 178 mV, taps 2 to 5 span 72 mV (+30.9 and −40.9 mV at full code), common mode moves 3 mV over all codes, 1.78 mW at full codes | `benches/rx_summer_tb.sp` |
 | Slicer and latch | 39.5 ps from clock to the later latch output at 15 mV | `benches/sa_slicer_tb.sp` |
@@ -58,7 +59,7 @@ Block figures from the design benches at tt_25c, on transistors, which `make blo
 
 CPU time on one core, from two CI runs of this version: the channel bench takes under a second a corner.
 The lane bench took 1437 to 1624 CPU seconds a corner (24 to 27 minutes), almost all of it in ngspice, with
-about 1.5 minutes for its pulse run and the rest for its 288 bits. The plan gives a lane 20 CPU minutes.
+about 1.5 minutes for its pulse run (the bench prints both parts) and the rest for its 288 bits. The plan gives a lane 20 CPU minutes.
 The bench prints its own CPU time, and `.ci/run` collects those lines at the end. signoff runs one bench a
 core, so the five lanes take about 30 minutes on 8 cores and about 90 minutes on 2.
 
@@ -86,7 +87,7 @@ Other targets:
 | `make sim BENCH=channel CORNER=ss_105c` | one bench at one corner |
 | `make signoff` | the whole sign-off run at every corner, as CI runs it |
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
-| `make blocks` | the block design benches of `benches/` at tt_25c, with their logs in `build/blocks` |
+| `make blocks` | the transmitter tap choice and the block design benches of `benches/` at tt_25c, with their logs in `build/blocks` |
 | `make plots` | the eye and pulse plots of the last `make lane` run, and the channel's loss plot |
 
 CI runs `.ci/run`, which installs its packages, rebuilds the generated netlists, runs `make test`, runs
