@@ -57,11 +57,13 @@ Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap 
 | Deserialiser and divider | 0 word errors over 7 words, 28.8 µW each | `benches/deser_tb.sp` |
 | Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
 
-CPU time on one core, from two CI runs of this version: the channel bench takes under a second a corner.
-The lane bench took 1437 to 1624 CPU seconds a corner (24 to 27 minutes), almost all of it in ngspice, with
-about 1.5 minutes for its pulse run (the bench prints both parts) and the rest for its 288 bits. The plan gives a lane 20 CPU minutes.
-The bench prints its own CPU time, and `.ci/run` collects those lines at the end. signoff runs one bench a
-core, so the five lanes take about 30 minutes on 8 cores and about 90 minutes on 2.
+CPU time on one core, from three CI runs of this version: the channel bench takes under a second a
+corner. The lane bench took 1437 to 2230 CPU seconds a corner (24 to 37 minutes, the spread following the
+load of the host), almost all of it in ngspice, with 82 to 92 s for its pulse run in the last run and the
+rest for its 288 bits. The plan gives a lane 20 CPU minutes. The bench prints both parts and its CPU time,
+and `.ci/run` collects the CPU lines at the end. signoff runs one bench a core, so the five lanes take 30
+to 40 minutes on 8 cores, and on 2 cores they can pass CI's 120 minutes. The lane's time-out is 60
+minutes.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
