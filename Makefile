@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim plots blocks signoff lock pending clean
+.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test
 
 all: netlists
 
@@ -59,6 +59,46 @@ blocks: venv
 		SPICE_USERINIT_DIR=../build/blocks ngspice -b $$deck.sp > ../build/blocks/$$deck.log 2>&1 || exit 1; \
 	done
 
+# Capture timing at ss_105c and ff_0c with wires at 1 and 2, one log each in build/captures
+captures: venv
+	mkdir -p build/captures
+	failed=0; for corner in ss_105c ff_0c; do for wscale in 1 2; do \
+		run=$(CURDIR)/build/captures/$${corner}_w$${wscale}; log=$$run.log; mkdir -p $$run; \
+		case $$corner in \
+			ss_105c) models=7nm_SS.pm; temp=105; params="vdd=0.665 rscale=1.15 cscale=1.15";; \
+			ff_0c) models=7nm_FF.pm; temp=0; params="vdd=0.735 rscale=1.15 cscale=0.85";; \
+		esac; \
+		printf '.include %s/asap7/models/ngspice/%s\n.temp %s\n.param %s wscale=%s\n' \
+			"$${PDK_ROOT:-/opt/pdk}" $$models $$temp "$$params" $$wscale > $$run/corner.sp; \
+		printf 'set num_threads=1\nosdi %s/asap7/models/osdi/bsimcmg.osdi\n' "$${PDK_ROOT:-/opt/pdk}" > $$run/.spiceinit; \
+		echo "captures: $$corner wscale $$wscale"; \
+		rm -f $$run/flop_times.sp; \
+		(cd $$run && SPICE_USERINIT_DIR=$$run ngspice -b $(CURDIR)/benches/captures_flops.sp && \
+			SPICE_USERINIT_DIR=$$run ngspice -b $(CURDIR)/benches/captures_tb.sp) > $$log 2>&1 \
+			|| { echo "captures: ngspice failed, see $$log"; failed=1; }; \
+		grep -E '^(hist|deser)_(setup|hold)_ps =|^(setup|hold)_margin_ps =' $$log; \
+		awk '/^(setup|hold)_margin_ps =/ { found++; if ($$3 < 5) low++ } END { exit !(found == 2 && low == 0) }' $$log \
+			|| { echo "captures: margin under 5 ps or missing in $$log"; failed=1; }; \
+	done; done; exit $$failed
+
+# Block decks at the crossed corners, logs in build/crossed
+crossed: venv
+	benches/crossed.sh build/crossed
+
+# Model bench with other training registers: DITHER in mV, TAP_SHIFT and TRACK_SHIFT as LMS_SHIFT holds them
+DITHER ?= 16
+TAP_SHIFT ?= 4
+TRACK_SHIFT ?= 4
+model-trial: venv
+	COAST_DITHER_MV=$(DITHER) COAST_TAP_SHIFT=$(TAP_SHIFT) COAST_TRACK_SHIFT=$(TRACK_SHIFT) \
+		signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Bathtub and training plots of the last model run at CORNER
+MODEL_RUN := build/signoff/coast.sim.model/spec/model/$(CORNER)
+model-plots:
+	cp $(MODEL_RUN)/bathtub.png doc/plots/bathtub_$(CORNER).png
+	cp $(MODEL_RUN)/training.png doc/plots/training_$(CORNER).png
+
 # Plots of the last lane run at CORNER and of the channel
 LANE_RUN := build/signoff/coast.sim.lane/spec/lane/$(CORNER)
 plots: venv
@@ -66,6 +106,22 @@ plots: venv
 	$(PYTHON) -m coast.plot_lane $(LANE_RUN) --pulse --corner $(CORNER)
 	mkdir -p build/netlists
 	$(PYTHON) channel/build_channel.py --plot --out build/netlists/channel.sp
+
+# Logic synthesis check of rx_logic, lint first
+RTL_SOURCES := rtl/prbs7_gen.sv rtl/prbs7_chk.sv rtl/lms_engine.sv rtl/offset_cal.sv rtl/train_seq.sv rtl/rx_regs.sv rtl/rx_logic.sv
+synth:
+	mkdir -p build/synth
+	verilator --lint-only -Wall --top-module rx_logic $(RTL_SOURCES)
+	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL_SOURCES); synth -top rx_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*; tee -q -o build/synth/stat.txt stat'
+	@if grep -E '^Warning:' build/synth/yosys.log; then echo "synth: yosys warnings, see build/synth/yosys.log"; exit 1; fi
+	@awk '/ cells$$/ { cells = $$1 } END { if (cells == "") exit 1; print "synth: rx_logic cells = " cells }' build/synth/stat.txt
+
+# Reset test of rx_logic in Icarus
+reset-test:
+	mkdir -p build/reset
+	iverilog -g2012 -Wall -Wno-timescale -o build/reset/rx_logic_reset_tb.vvp -s rx_logic_reset_tb $(RTL_SOURCES) tb/reset/rx_logic_reset_tb.sv
+	vvp -n build/reset/rx_logic_reset_tb.vvp | tee build/reset/reset_test.log
+	@grep -q '^reset_unknowns = [0-9]' build/reset/reset_test.log
 
 # Whole sign-off run, every corner
 signoff: venv check-netlists

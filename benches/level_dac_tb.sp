@@ -33,8 +33,8 @@ xd5 cn5 b5 vdd vss level_tb_driver
 
 * device under test with the level pairs of both error slicers as load
 xdac b0 b1 b2 b3 b4 b5 lp ln vdd vss level_dac
-ntp_load ntpd lp ntps vss nmos_lvt l=20n nfin=4
-ntn_load ntpd ln ntps vss nmos_lvt l=20n nfin=4
+ntp_load ntpd lp ntps vss nmos_lvt l=20n nfin=6
+ntn_load ntpd ln ntps vss nmos_lvt l=20n nfin=6
 vtpd ntpd vss 0.35
 vtps ntps vss 0
 

@@ -354,6 +354,57 @@ set h_t2c1 = "$&h"
 alter vd2 dc=$vhigh
 alter vc2_0 dc=$vhigh
 
+* tap 2 at full code with the output near balance
+echo rx_summer_tb: tap 2 alone at full code
+alter vc2_0 dc=0
+alter vc2_1 dc=0
+alter vc2_2 dc=0
+alter vc2_3 dc=0
+alter vc2_4 dc=0
+alter vc2_5 dc=0
+alter vc2_6 dc=0
+alter vc2_7 dc=0
+alter vc2_8 dc=0
+alter vc2_9 dc=0
+alter vc2_10 dc=0
+alter vc2_11 dc=0
+alter vc2_12 dc=0
+alter vc2_13 dc=0
+alter vc2_14 dc=0
+op
+let vod = v(outp) - v(outn)
+set vm_t2a0 = "$&vod"
+alter vd2 dc=0
+op
+let h = ($vm_t2a0 - v(outp) + v(outn))/2*1e3
+set h_t2a0 = "$&h"
+alter vd2 dc=$vhigh
+alter vs2 dc=0
+op
+let vod = v(outp) - v(outn)
+set vm_t2a1 = "$&vod"
+alter vd2 dc=0
+op
+let h = ($vm_t2a1 - v(outp) + v(outn))/2*1e3
+set h_t2a1 = "$&h"
+alter vd2 dc=$vhigh
+alter vs2 dc=$vhigh
+alter vc2_0 dc=$vhigh
+alter vc2_1 dc=$vhigh
+alter vc2_2 dc=$vhigh
+alter vc2_3 dc=$vhigh
+alter vc2_4 dc=$vhigh
+alter vc2_5 dc=$vhigh
+alter vc2_6 dc=$vhigh
+alter vc2_7 dc=$vhigh
+alter vc2_8 dc=$vhigh
+alter vc2_9 dc=$vhigh
+alter vc2_10 dc=$vhigh
+alter vc2_11 dc=$vhigh
+alter vc2_12 dc=$vhigh
+alter vc2_13 dc=$vhigh
+alter vc2_14 dc=$vhigh
+
 * tap 1 at codes 1, 62 and 63
 echo rx_summer_tb: tap 1 code 1
 alter vc1_0 dc=0
@@ -520,10 +571,14 @@ let power = abs(i(vsum))*v(supply)*1e3
 set power_full_mw = "$&power"
 let vod = v(outp) - v(outn)
 set vm_s0 = "$&vod"
+let tail = v(xsum.tail2)
+set tail2_dn_v = "$&tail"
 alter vd2 dc=0
 op
 let h = ($vm_s0 - v(outp) + v(outn))/2*1e3
 set h_t2s0 = "$&h"
+let tail = v(xsum.tail2)
+set tail2_dp_v = "$&tail"
 alter vd2 dc=$vhigh
 alter vd3 dc=0
 op
@@ -576,6 +631,8 @@ let tap1_step_last_mv = $h_t1c63 - $h_t1c62
 let tap1_span_mv = $h_t1c63
 let tail1_full_v = $tail1_full_v
 let tap2_step_first_mv = $h_t2c1
+let tap2_alone_h_sign0_mv = $h_t2a0
+let tap2_alone_h_sign1_mv = $h_t2a1
 let tap2_h_sign0_mv = $h_t2s0
 let tap2_h_sign1_mv = $h_t2s1
 let tap2_span_mv = $h_t2s0 - $h_t2s1
@@ -588,6 +645,8 @@ let tap4_span_mv = $h_t4s0 - $h_t4s1
 let tap5_h_sign0_mv = $h_t5s0
 let tap5_h_sign1_mv = $h_t5s1
 let tap5_span_mv = $h_t5s0 - $h_t5s1
+let tail2_dn_v = $tail2_dn_v
+let tail2_dp_v = $tail2_dp_v
 let cm_code0_v = $cm_code0_v
 let cm_full_v = $cm_full_v
 let cm_move_mv = ($cm_full_v - $cm_code0_v)*1e3
@@ -597,6 +656,8 @@ echo "tap1_step_last_mv = $&tap1_step_last_mv"
 echo "tap1_span_mv = $&tap1_span_mv"
 echo "tail1_full_v = $&tail1_full_v"
 echo "tap2_step_first_mv = $&tap2_step_first_mv"
+echo "tap2_alone_h_sign0_mv = $&tap2_alone_h_sign0_mv"
+echo "tap2_alone_h_sign1_mv = $&tap2_alone_h_sign1_mv"
 echo "tap2_h_sign0_mv = $&tap2_h_sign0_mv"
 echo "tap2_h_sign1_mv = $&tap2_h_sign1_mv"
 echo "tap2_span_mv = $&tap2_span_mv"
@@ -609,6 +670,8 @@ echo "tap4_span_mv = $&tap4_span_mv"
 echo "tap5_h_sign0_mv = $&tap5_h_sign0_mv"
 echo "tap5_h_sign1_mv = $&tap5_h_sign1_mv"
 echo "tap5_span_mv = $&tap5_span_mv"
+echo "tail2_full_dn_v = $&tail2_dn_v"
+echo "tail2_full_dp_v = $&tail2_dp_v"
 echo "cm_code0_v = $&cm_code0_v"
 echo "cm_full_v = $&cm_full_v"
 echo "cm_move_mv = $&cm_move_mv"

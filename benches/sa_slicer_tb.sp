@@ -10,7 +10,7 @@
 .include ../circuits/nand_latch.sp
 
 * stimulus settings
-.param period=166.67p vcm=0.45 vod=15m vtrim=0.35
+.param period=166.67p vcm=0.45 vod=15m vtrim=0.35 vlevel=0
 
 * supply
 vsup vdd 0 {vdd}
@@ -28,12 +28,14 @@ vin srcn vss pulse({vcm+vod/2} {vcm-vod/2} 80p 20p 20p {period-20p} {2*period})
 rsp srcp inp {1k*rscale} $ summer load resistance
 rsn srcn inn {1k*rscale} $ summer load resistance
 
-* trim and level pairs
+* trim and level pairs, the level pair off as in a data slicer unless vlevel is set
 vtp tp vss {vtrim}
 vtn tn vss {vtrim}
+vlp lp vss {vlevel}
+vln ln vss {vlevel}
 
 * device under test
-xdut inp inn tp tn vss vss ck op on vdd vss sa_slicer
+xdut inp inn tp tn lp ln ck op on vdd vss sa_slicer
 xlat op on q qb vdd vss nand_latch
 cq q vss {4f*cscale} $ tap-1 switch pair, flip-flop and wire
 cqb qb vss {4f*cscale} $ tap-1 switch pair, flip-flop and wire
@@ -51,10 +53,22 @@ cw_qb qb vss {0.15f*wscale*cscale}
 .control
 set noaskquit
 echo "running delay against overdrive"
-foreach cm 0.42 0.48
-  foreach od 1m 5m 15m 50m 300m
+set kinds = ( 0 0 0 0 0 0 0 0 0 0 1 1 )
+set cms = ( 0.42 0.42 0.42 0.42 0.42 0.48 0.48 0.48 0.48 0.48 0.42 0.48 )
+set ods = ( 1m 5m 15m 50m 300m 1m 5m 15m 50m 300m 15m 15m )
+let run = 0
+while run < 12
+    let next = run + 1
+    set idx = "$&next"
+    set kind = $kinds[$idx]
+    set cm = $cms[$idx]
+    set od = $ods[$idx]
     alterparam vcm = $cm
     alterparam vod = $od
+    alterparam vlevel = 0
+    if $kind = 1
+      alterparam vlevel = 0.45
+    end
     reset
     tran 0.5p 0.75n
     let half = 0.5*v(vdd)[0]
@@ -95,10 +109,17 @@ foreach cm 0.42 0.48
       let cross = m_xn
     end
     let cross = 1e12*cross
-    echo "clk_to_cross_ps cm $cm od $od = $&cross"
-    echo "slicer_delay_ps cm $cm od $od = $&slicer"
-    echo "clk_to_q_ps cm $cm od $od = $&latch"
-  end
+    if $kind = 1
+      echo "error_clk_to_cross_ps cm $cm od $od = $&cross"
+      echo "error_slicer_delay_ps cm $cm od $od = $&slicer"
+      echo "error_clk_to_q_ps cm $cm od $od = $&latch"
+    else
+      echo "clk_to_cross_ps cm $cm od $od = $&cross"
+      echo "slicer_delay_ps cm $cm od $od = $&slicer"
+      echo "clk_to_q_ps cm $cm od $od = $&latch"
+    end
+    destroy all
+    let run = run + 1
 end
 .endc
 

@@ -3,8 +3,8 @@
 .subckt deser8_ff d clk clkb q qb vdd vss
 
 * master, open while clk is low
-N1p mp d vdd vdd pmos_lvt l=20n nfin=1 $ half a cycle to settle, minimum size
-N2p m clk mp vdd pmos_lvt l=20n nfin=1 $ series with N1p
+N1p mp d vdd vdd pmos_lvt l=20n nfin=2 $ two fins take the falling-data setup at ss_105c, wires doubled, from 57 to 37 ps
+N2p m clk mp vdd pmos_lvt l=20n nfin=2 $ series with N1p, same size
 N2n m clkb mn vss nmos_lvt l=20n nfin=1 $ series with N1n
 N1n mn d vss vss nmos_lvt l=20n nfin=1 $ half a cycle to settle, minimum size
 

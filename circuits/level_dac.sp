@@ -61,10 +61,10 @@ Rsern4 n4 ln {500k*rscale} $ R rung
 Rlegn5 bn5 ln {1000k*rscale} $ 2R leg
 
 * attenuators to the pair common mode
-Rup lp vdd {211.56k*rscale} $ sets the pair common mode, shifted so code 0 gives zero
-Rdp lp vss {1597.3k*rscale} $ sets the attenuation with Rup
-Run ln vdd {362.56k*rscale} $ sets the pair common mode, shifted so code 0 gives zero
-Rdn ln vss {385.39k*rscale} $ sets the attenuation with Run
+Rup lp vdd {155.56k*rscale} $ sets the pair common mode, shifted so code 0 gives zero
+Rdp lp vss {636.36k*rscale} $ attenuation of 0.2 with Rup, 276 mV full scale keeps the 3-fin pair out of heavy compression
+Run ln vdd {224.22k*rscale} $ sets the pair common mode, shifted so code 0 gives zero
+Rdn ln vss {282.47k*rscale} $ sets the attenuation with Run
 
 * kickback filter
 Cflp lp vss {50f*cscale} $ holds the trim against kickback from the slicer pair

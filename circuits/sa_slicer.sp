@@ -14,8 +14,8 @@ Ntp xn tp tail vss nmos_lvt l=20n nfin=2 $ two fins give the trim pair about hal
 Ntn xp tn tail vss nmos_lvt l=20n nfin=2 $ matches Ntp
 
 * level pair
-Nlp xp lp tail vss nmos_lvt l=20n nfin=1 $ one fin, off when lp and ln sit at vss
-Nln xn ln tail vss nmos_lvt l=20n nfin=1 $ matches Nlp
+Nlp xp lp tail vss nmos_lvt l=20n nfin=3 $ three fins reach 1.25 times the main cursor at ss_105c within 280 mV of DAC swing, off when lp and ln sit at vss
+Nln xn ln tail vss nmos_lvt l=20n nfin=3 $ matches Nlp
 
 * cross-coupled pair
 Ncn on op xn vss nmos_lvt l=20n nfin=3 $ regeneration gm against the output load

@@ -85,10 +85,10 @@ Rsern7 n7 tn {500k*rscale} $ R rung
 Rlegn8 bb8 tn {1000k*rscale} $ 2R leg
 
 * attenuators to the pair common mode
-Rup tp vdd {772.82k*rscale} $ sets the pair common mode, trimmed by half a step so code 0 gives zero
-Rdp tp vss {3604.1k*rscale} $ sets the attenuation with Rup
-Run tn vdd {770.49k*rscale} $ sets the pair common mode, trimmed by half a step so code 0 gives zero
-Rdn tn vss {3655.5k*rscale} $ sets the attenuation with Run
+Rup tp vdd {1096.93k*rscale} $ sets the pair common mode, trimmed by half a step so code 0 gives zero
+Rdp tp vss {15491.5k*rscale} $ attenuation of 0.67 with Rup, reach above 150 mV at the summer output at ss_0c
+Run tn vdd {1092.25k*rscale} $ sets the pair common mode, trimmed by half a step so code 0 gives zero
+Rdn tn vss {16489.3k*rscale} $ sets the attenuation with Run
 
 * kickback filter
 Cftp tp vss {50f*cscale} $ holds the trim against kickback from the slicer pair

@@ -69,11 +69,11 @@ def netlist():
             f"xckn_h clk_n {net('ckn_h')} vdd vss clk_buf",
             f"xckn_d clk_n {net('ckn_d')} vdd vss clk_buf", ""]
 
-    # Tap 1 of each summer is the other stream's latch; taps 2 to 5 come from flip-flops on the other phase.
-    history = {"e": {"d1": ("qo", "qbo"), "d2": ("he2", "hbe2"), "d3": ("he3", "hbe3"),
-                     "d4": ("he4", "hbe4"), "d5": ("he5", "hbe5")},
-               "o": {"d1": ("qe", "qbe"), "d2": ("ho2", "hbo2"), "d3": ("ho3", "hbo3"),
-                     "d4": ("ho4", "hbo4"), "d5": ("ho5", "hbo5")}}
+    # Tap 1 is the other stream's latch, tap 2 the own latch through its inverter, taps 3 to 5 flip-flops
+    history = {"e": {"d1": ("qo", "qbo"), "d2": ("ie", "ibe"), "d3": ("ho3", "hbo3"),
+                     "d4": ("he4", "hbe4"), "d5": ("ho5", "hbo5")},
+               "o": {"d1": ("qe", "qbe"), "d2": ("io", "ibo"), "d3": ("he3", "hbe3"),
+                     "d4": ("ho4", "hbo4"), "d5": ("he5", "hbe5")}}
     for stream in ("e", "o"):
         decisions = []
         for tap in range(1, 6):
@@ -96,15 +96,23 @@ def netlist():
             latch = ("q" + stream, "qb" + stream) if kind == "d" else ("q" + name, "qb" + name)
             out += [f"xlat_{name} o{name}_p o{name}_n {net(*latch)} vdd vss nand_latch", ""]
 
-    # For the even summer (clk_p), flip-flops on clk_n take latch E mid-window and latch O on its own edge.
-    flops = [("he2", "qe", "ckn_h"), ("he4", "he2", "ckn_h"), ("he3", "qo", "ckn_h"), ("he5", "he3", "ckn_h"),
-             ("ho2", "qo", "ckp_h"), ("ho4", "ho2", "ckp_h"), ("ho3", "qe", "ckp_h"), ("ho5", "ho3", "ckp_h")]
-    out += ["* history flip-flops"]
-    for q, d, clock in flops:
-        out.append(f"xh_{q} {d} {clock} {q} {net('hb' + q[1:])} vdd vss hist_dff")
-    out += ["", "* error bits retimed to the deserialiser's phase",
-            f"xh_ee qee ckn_h {net('hee', 'hbee')} vdd vss hist_dff",
-            f"xh_eo qeo ckp_h {net('heo', 'hbeo')} vdd vss hist_dff", ""]
+    # The data latch drives the other summer's tap-1 pair alone, and everything else through an inverter
+    # that keeps the sign, so both latch outputs carry the same load.
+    out += ["* latch inverters",
+            f"xinv_e qe qbe {net('ie', 'ibe')} vdd vss hist_inv",
+            f"xinv_o qo qbo {net('io', 'ibo')} vdd vss hist_inv", ""]
+
+    # Each decision is captured on its own edge while its latch still holds it, and retimed to the other
+    # phase half a cycle later. A latch output is never captured on the other phase.
+    flops = {"e": [("he3", "ie", "ckp_h"), ("he5", "he3", "ckp_h"), ("he4", "he3", "ckn_h")],
+             "o": [("ho3", "io", "ckn_h"), ("ho5", "ho3", "ckn_h"), ("ho4", "ho3", "ckp_h")]}
+    errors = {"e": [("hee3", "qee", "ckp_h"), ("hee4", "hee3", "ckn_h")],
+              "o": [("heo3", "qeo", "ckn_h"), ("heo4", "heo3", "ckp_h")]}
+    for stream in ("e", "o"):
+        out += [f"* history flip-flops {stream.upper()}"]
+        for q, d, clock in flops[stream] + errors[stream]:
+            out.append(f"xh_{q} {d} {clock} {net(q, 'hb' + q[1:])} vdd vss hist_dff")
+        out.append("")
 
     out += ["* reset release retimed: two flops on clk_p for E, one more on clk_n for O",
             f"xrst1 rst_n ckp_d {net('rst_a', 'rst_ab')} vdd vss hist_dff",
@@ -116,8 +124,8 @@ def netlist():
     out += ["* deserialisers",
             f"xdiv_e ckp_d rst_e {net('ld_e')} clk_word vdd vss div8",
             f"xdiv_o ckn_d rst_o {net('ld_o', 'clkw_o')} vdd vss div8",
-            f"xdes_e he2 hee ckp_d ld_e {' '.join(even)} err_e vdd vss deser8",
-            f"xdes_o ho2 heo ckn_d ld_o {' '.join(odd)} err_o vdd vss deser8", ""]
+            f"xdes_e he4 hee4 ckp_d ld_e {' '.join(even)} err_e vdd vss deser8",
+            f"xdes_o ho4 heo4 ckn_d ld_o {' '.join(odd)} err_o vdd vss deser8", ""]
 
     out += ["* wire loads"]
     top = [port for port in slice_ports() if port not in ("vdd", "vss")]

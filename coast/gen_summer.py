@@ -96,7 +96,7 @@ def tap_late(lines, tap):
     lines.append(f"* tap {tap} switch pair")
     lines.append(f"Nt{tap}p outp {gp} {tail} vss nmos_slvt l=20n nfin=12 $ "
                  "126 uA full scale, tail stays above the unit compliance")
-    lines.append(f"Nt{tap}n outn {gn} {tail} vss nmos_slvt l=20n nfin=8 $ matches Nt{tap}p")
+    lines.append(f"Nt{tap}n outn {gn} {tail} vss nmos_slvt l=20n nfin=12 $ matches Nt{tap}p")
     lines.append(f"Cw_{tail} {tail} vss {WIRE}")
     lines.append("")
     lines.append(f"* tap {tap} units")

@@ -1,34 +1,25 @@
 """Lane bench."""
 
 import dataclasses
-import json
 import os
 import re
-import resource
-import sys
 import time
 from pathlib import Path
 
 import numpy as np
 
-from coast import eye, gen_slice, lms, merge, ngspice, tx, waveform
+from coast import gen_slice, merge, ngspice, tx, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT_RATE = 12e9
 UI = 1 / BIT_RATE
 CLOCK_PERIOD = 2 * UI
-# Mean steps over the span from benches/rx_summer_tb.sp at tt_25c (178 mV over 63 units, 72 mV over 30)
-TAP1_STEP = 2.8e-3
-TAPN_STEP = 2.4e-3
-LEVEL_STEP = 3.0e-3
 SETTLE_BITS = 24
 LANE_BITS = 16 * 18
 RESET_CYCLES = 4
 STEP_TIME_BITS = 40
 MAX_STEP = 1e-12
 PULSE_CLOCK_CYCLES = 8
-# The hardware LMS moves a code once per accumulator overflow and takes two error samples a word
-TRAINING_BITS = 20000
 
 
 @dataclasses.dataclass
@@ -55,9 +46,6 @@ class Codes:
     taps: tuple = (0, 0, 0, 0)
     level: int = 0
     trims: dict = dataclasses.field(default_factory=lambda: {"de": 0, "do": 0, "ee": 0, "eo": 0})
-
-    def weights(self):
-        return np.array([self.tap1 * TAP1_STEP, *(code * TAPN_STEP for code in self.taps)])
 
     def levels(self):
         """Logic level of every code port of rx_slice."""
@@ -158,7 +146,7 @@ def code_lines(levels):
     return lines
 
 
-def deck(corner, name, transmitter, body, stop, saved):
+def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initial=False):
     lines = [f"* COAST lane {name} at {corner.name}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
@@ -173,10 +161,13 @@ def deck(corner, name, transmitter, body, stop, saved):
              "cpad_p pad_p 0 {200f*cscale}",
              "cpad_n pad_n 0 {200f*cscale}",
              *body,
-             f".tran 1p {stop:.6e} 0 {MAX_STEP:.3e}",
+             f".tran 1p {stop:.6e} 0 {max_step:.3e}" + (" uic" if initial else ""),
              # Idle devices take about 20 Newton iterations a step at the default abstol of 1 pA
              ".options klu method=gear abstol=1e-10 vntol=1e-5 itl4=40",
              ".control",
+             # Where gmin and source stepping fail, find the operating point by a transient of 1 ps steps
+             # over 10 ns; ngspice's own default steps 100 ns and fails on this slice
+             "optran 1 1 1 1p 10n 0",
              "set wr_singlescale",
              "set wr_vecnames",
              "run",
@@ -205,21 +196,19 @@ def slice_body(corner, codes, clock_edge, reset_release):
     return lines
 
 
-def front_body(corner, clock_edge):
+def front_body(corner, clock_edge, clock_cycles=PULSE_CLOCK_CYCLES, codes=None):
     """Termination, bias, buffer and both summers with every tap at 0, loaded by their four slicers.
 
     The decision inputs of the tap pairs sit at fixed opposite levels, which holds the tap tails. The slicers
     and their clock buffers run for a few cycles, to measure the clock path, and then stop, so the summer
     output carries no kickback while the pulse passes.
     """
-    codes = Codes()
+    codes = Codes() if codes is None else codes
     netlist_text = corner.netlist.read_text()
     summer, _, _ = merge.merged_summer(netlist_text, enable_levels(codes), name="lane_summer")
-    levels = {port: 0 for port in gen_slice.code_ports()} | {f"trim_{slicer}{bit}": 0 for slicer in
-                                                             ("de", "do", "ee", "eo") for bit in range(9)}
-    levels |= {f"dlev{bit}": 0 for bit in range(6)}
+    levels = dict(codes.levels())
     levels |= {f"d{tap}{side}": int(side == "p") for tap in range(1, 6) for side in "pn"}
-    lines = [summer, *clock_sources(clock_edge, corner.vdd, PULSE_CLOCK_CYCLES), *code_lines(levels),
+    lines = [summer, *clock_sources(clock_edge, corner.vdd, clock_cycles), *code_lines(levels),
              "r_cal code_low cal 1",
              "xterm pad_p pad_n bin_p bin_n vcm cal vdd 0 rx_term",
              "xbias iref vbn vbp vdd 0 rx_bias",
@@ -258,59 +247,36 @@ def tx_lines(bits, start, vdd):
     return tx.spice_lines(tx.fir(bits, tx.TX_TAPS), start=start, vcm=tx.receiver_vcm(vdd), pad_p="ch_p", pad_n="ch_n")
 
 
-# Pulse response
+# Clock path
 
-def pulse_response(corner):
-    """Step from -1 to +1 through the front end and summers, taps at 0; the pulse is half the step's first difference."""
-    lead = 4
-    bits = [0] * lead + [1] * STEP_TIME_BITS
+def clock_run(corner):
+    """Delay from the clock pads to the slicer clocks, from a few clock cycles through the front end."""
     start = 100e-12
-    stop = start + len(bits) * UI + tx.CHANNEL_DELAY
-    body = front_body(corner, start + 0.3e-9)
-    path = deck(corner, "pulse", tx_lines(bits, start, corner.vdd), body, stop, FRONT)
+    first_edge = start + 0.2e-9
+    stop = first_edge + (PULSE_CLOCK_CYCLES + 1) * CLOCK_PERIOD
+    body = front_body(corner, first_edge)
+    path = deck(corner, "clocks", tx_lines([0] * 8, start, corner.vdd), body, stop, FRONT)
     ngspice.run(path)
-    time_axis, vectors = waveform.read_wrdata(corner.folder / "pulse.txt", FRONT)
-    even = vectors["v(ye_p)"] - vectors["v(ye_n)"]
-
-    # Subtract the level before the step and difference it by one UI
-    launch = start + lead * UI
-    grid = np.arange(launch + tx.CHANNEL_DELAY - 10 * UI, time_axis[-1] - UI, 0.25e-12)
-    before = waveform.sample(time_axis, even, [launch + tx.CHANNEL_DELAY - 12 * UI])[0]
-    step = waveform.sample(time_axis, even, grid) - before
-    delayed = np.interp(grid - UI, grid, step, left=0.0)
-    pulse = (step - delayed) / 2
-    clock_delay = clock_path_delay(time_axis, vectors, corner.vdd)
-    return grid - launch, pulse, clock_delay
+    time_axis, vectors = waveform.read_wrdata(corner.folder / "clocks.txt", FRONT)
+    return clock_path_delay(time_axis, vectors, corner.vdd)
 
 
 def clock_path_delay(time_axis, vectors, vdd):
     source = waveform.crossings(time_axis, vectors["v(clk_p)"], vdd / 2, rising=True)
     buffered = waveform.crossings(time_axis, vectors["v(ckp_s)"], vdd / 2, rising=True)
     if len(source) < 4 or len(buffered) < 4:
-        raise waveform.WaveformError("clock edges missing in the pulse run")
+        raise waveform.WaveformError("clock edges missing in the clock run")
     delays = [after - edge for edge in source[2:] for after in buffered if 0 < after - edge < CLOCK_PERIOD][:4]
     return float(np.median(delays))
 
 
-# Codes and phase from the model's reference LMS
-
-def adapt(pulse_time, pulse, bits):
-    """Tap and level codes from the reference LMS, then the phase of the widest eye with those codes."""
-    steps = lms.CodeSteps(tap1=TAP1_STEP, taps=TAPN_STEP, level=LEVEL_STEP)
-    phase = float(pulse_time[np.argmax(pulse)])
-    for _ in range(2):
-        cursors, main = eye.cursors_from_pulse(pulse_time, pulse, UI, phase)
-        result = lms.hardware_lms(cursors, bits, steps=steps, main_index=main)
-        tap1, *taps = (int(code) for code in result.tap_codes)
-        codes = Codes(tap1=tap1, taps=tuple(taps), level=int(result.level_code))
-        phase, _ = eye.best_phase(pulse_time, pulse, UI, codes.weights(), bits, step=1e-12)
-    return codes, phase
-
-
 # Lane run
 
-def run_lane(corner, codes, phase, clock_delay):
-    """PRBS7 through the whole slice with the trained codes, the clock placed at the model's best phase."""
+def run_lane(corner, codes, phase, clock_delay, initial=()):
+    """PRBS7 through the whole slice with the trained codes, the clock placed at the model's best phase.
+
+    With initial (.ic lines) the run skips the operating point and starts from those node voltages.
+    """
     bits = tx.prbs7(LANE_BITS)
     start = 100e-12
 
@@ -321,13 +287,26 @@ def run_lane(corner, codes, phase, clock_delay):
     reset_release = clock_edge + RESET_CYCLES * CLOCK_PERIOD + CLOCK_PERIOD / 2
     stop = first_sample + len(bits) * UI + 2 * UI
     saved = SUMMER + CLOCKS + [f"v(data{bit})" for bit in range(16)] + ["v(clk_word)", "i(vsup)"]
-    body = slice_body(corner, codes, clock_edge, reset_release)
-    path = deck(corner, "lane", tx_lines(bits, start, corner.vdd), body, stop, saved)
+    body = slice_body(corner, codes, clock_edge, reset_release) + list(initial)
+    path = deck(corner, "lane", tx_lines(bits, start, corner.vdd), body, stop, saved, initial=bool(initial))
     started = time.time()
     ngspice.run(path)
     print(f"lane: transistor run took {time.time() - started:.0f} s", flush=True)
     time_axis, vectors = waveform.read_wrdata(corner.folder / "lane.txt", saved)
     return bits, start, time_axis, vectors
+
+
+def operating_point_converges(corner, codes):
+    """True when the whole slice's operating point converges by gmin or source stepping alone."""
+    body = slice_body(corner, codes, 1e-9, 2e-9)
+    path = deck(corner, "lane_op", tx_lines([0] * 8, 100e-12, corner.vdd), body, 1e-12, [])
+    text = re.sub(r"^\.tran .*$", ".op", path.read_text(), flags=re.M)
+    path.write_text(re.sub(r"^wrdata .*\n", "", text, flags=re.M))
+    try:
+        log = ngspice.run(path)
+    except ngspice.SimulationError:
+        return False
+    return "Transient op" not in log
 
 
 def words(time_axis, vectors, vdd):
@@ -348,63 +327,3 @@ def summer_samples(time_axis, vectors, vdd, start, phase):
             index = int(round((edge - start - phase) / UI))
             samples[index] = float(waveform.sample(time_axis, y, [edge])[0])
     return samples
-
-
-def main():
-    corner = Corner.from_environment()
-    print(f"lane: corner {corner.name}, vdd {corner.vdd} V, folder {corner.folder}", flush=True)
-
-    started = time.time()
-    pulse_time, pulse, clock_delay = pulse_response(corner)
-    print(f"lane: pulse run took {time.time() - started:.0f} s", flush=True)
-    print(f"lane: pulse peak {pulse.max() * 1e3:.1f} mV at {pulse_time[np.argmax(pulse)] * 1e12:.1f} ps, "
-          f"clock path {clock_delay * 1e12:.1f} ps", flush=True)
-
-    np.savetxt(corner.folder / "pulse_response.txt", np.column_stack((pulse_time, pulse)), header="time_s pulse_v")
-    codes, phase = adapt(pulse_time, pulse, tx.prbs7(TRAINING_BITS))
-    print(f"lane: codes tap1 {codes.tap1}, taps 2-5 {codes.taps}, level {codes.level}, phase {phase * 1e12:.1f} ps",
-          flush=True)
-
-    bits, start, time_axis, vectors = run_lane(corner, codes, phase, clock_delay)
-    received, edges = words(time_axis, vectors, corner.vdd)
-    shift, errors, compared = waveform.align(bits, received, max_shift=min(len(bits), len(received)) - 1)
-    print(f"lane: {compared} bits compared at shift {shift}, {errors} errors", flush=True)
-
-    samples = summer_samples(time_axis, vectors, corner.vdd, start, phase)
-    window = [index for index in samples if SETTLE_BITS + 8 <= index < len(bits)]
-    y = np.array([samples[index] for index in window])
-    sent = np.array([bits[index] for index in window])
-    eye_mv = waveform.eye_height(y, sent) * 1e3
-
-    cursors, main_index = eye.cursors_from_pulse(pulse_time, pulse, UI, phase)
-    model = eye.dfe_eye(cursors, main_index, bits, codes.weights())
-    model_y = {model.first + index: value for index, value in enumerate(model.y)}
-    kept = [index for index in window if index in model_y]
-    model_mv = waveform.eye_height(np.array([model_y[index] for index in kept]), np.array([bits[index] for index in kept])) * 1e3
-    model_error = abs(model_mv - eye_mv) / abs(eye_mv) * 100
-    print(f"lane: model eye {model_mv:.1f} mV over {len(kept)} bits, transistors {eye_mv:.1f} mV over {len(window)}",
-          flush=True)
-
-    window_start, window_stop = edges[1], edges[-1]
-    energy = waveform.energy_pj(time_axis, -vectors["i(vsup)"], corner.vdd, window_start, window_stop, BIT_RATE)
-
-    summary = {"corner": corner.name, "vdd": corner.vdd, "bits": compared, "errors": errors, "eye_mv": eye_mv,
-               "model_eye_mv": model_mv, "energy_pj": energy, "phase_ps": phase * 1e12,
-               "clock_delay_ps": clock_delay * 1e12, "tap1": codes.tap1, "taps": list(codes.taps), "level": codes.level,
-               "window_start": window_start, "window_stop": window_stop}
-    (corner.folder / "lane.json").write_text(json.dumps(summary, indent=1))
-
-    own = resource.getrusage(resource.RUSAGE_SELF)
-    children = resource.getrusage(resource.RUSAGE_CHILDREN)
-    print(f"lane: {own.ru_utime + own.ru_stime + children.ru_utime + children.ru_stime:.0f} CPU seconds in all, "
-          f"{children.ru_utime + children.ru_stime:.0f} of them in ngspice", flush=True)
-    print(f"errors = {errors}")
-    print(f"bits = {compared}")
-    print(f"eye_mv = {eye_mv:.2f}")
-    print(f"energy_pj = {energy:.4f}")
-    print(f"model_error_pct = {model_error:.2f}")
-    return 0
-
-
-if __name__ == "__main__":
-    sys.exit(main())

@@ -47,14 +47,16 @@ def eye_plot(folder, out):
 
 
 def pulse_plot(folder, out, corner):
-    """Pulse response of the lane's pulse run with the cursors at the chosen phase."""
-    from coast import eye, lane, tx
+    """Pulse response of the lane's pulse run with the cursors at the lane's phase and the trained taps."""
+    from coast import eye, tx
 
     data = np.loadtxt(folder / "pulse_response.txt")
     time_axis, pulse = data[:, 0], data[:, 1]
-    codes, phase = lane.adapt(time_axis, pulse, tx.prbs7(lane.TRAINING_BITS))
+    summary = json.loads((folder / "lane.json").read_text())
+    phase = summary["phase_ps"] * 1e-12
+    weights = np.array(summary["weights_mv"]) * 1e-3
     cursors, main = eye.cursors_from_pulse(time_axis, pulse, UI, phase)
-    height = eye.dfe_eye(cursors, main, np.array(tx.prbs7(2000)), codes.weights()).height
+    height = eye.dfe_eye(cursors, main, np.array(tx.prbs7(2000)), weights).height
     instants = phase + UI * (np.arange(len(cursors)) - main)
 
     # Plot the pulse around its peak with the cursors and the trained tap weights
@@ -64,13 +66,12 @@ def pulse_plot(folder, out, corner):
     shown = (instants > phase - 4 * UI) & (instants < phase + 12 * UI)
     axis.plot((instants[shown] - phase) / UI, cursors[shown] * 1e3, "o", color="tab:red", markersize=4,
               label="cursors at the chosen phase")
-    weights = codes.weights() * 1e3
-    axis.bar(np.arange(1, 6), weights, width=0.25, color="tab:green", alpha=0.6, label="trained taps")
+    axis.bar(np.arange(1, 6), weights * 1e3, width=0.25, color="tab:green", alpha=0.6, label="trained taps")
     axis.set_xlabel("time from the main cursor (UI)")
     axis.set_ylabel("summer output (mV)")
     axis.grid(alpha=0.3)
     axis.legend(fontsize=8)
-    axis.set_title(f"Transistor pulse response at {corner}, lane pulse run; model eye with the codes "
+    axis.set_title(f"Transistor pulse response at {corner}, clocks stopped; model eye with the codes "
                    f"{height * 1e3:.0f} mV", fontsize=9)
     figure.tight_layout()
     figure.savefig(out, dpi=110)

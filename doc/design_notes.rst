@@ -23,6 +23,16 @@ subcircuit instance is ignored by the OSDI devices). Each summer's 123 units bec
 without mismatch the result is exact (``tests/test_merge.py``). The pulse run takes the front end, the
 summers, their slicers and the clock buffers alone, without the back end.
 
+The lane still took 1437 to 2230 CPU seconds a corner in CI, against the plan's 20 minutes. Its pulse run
+now holds the slicer clocks low throughout and uses a largest step of 4 ps, because no slicer decides
+during it; the pulse at tt_25c peaks at 96.6 mV against 96.5 mV with 1 ps and clocks running, and the run
+takes about 18 s instead of 80 s. A separate run of nine clock cycles measures the clock path. With the
+block simulations of the model and the training of the logic, the lane bench took 1897 to 1988 CPU
+seconds at tt_25c, ss_0c, ff_0c and ff_105c on a machine running eight benches at a time, 1783 to 1876 s of
+it in the 288-bit transistor run. The three attempts (merged units, smooth clocks with a 1 ps step and no
+blanket shunt, a clock-stopped pulse run at 4 ps) leave the lane over its budget, and ``signoff/pending``
+keeps it open with these figures.
+
 Operating point of the slice
 ----------------------------
 The whole slice's operating point failed through gmin and source stepping, and ngspice fell back to its
@@ -34,7 +44,22 @@ the dynamic nodes of the flip-flops alone (``s``, ``sb`` and their stack nodes i
 its stack nodes in ``div8_ff`` and ``deser8_ff``). In the lane bench's runs (``lane.log`` of each corner) the
 operating point then converges by gmin stepping at tt_25c, ss_0c and ff_0c, and by source stepping at
 ss_105c and ff_105c. A trial deck with 1 nS on the same nodes failed to converge at tt_25c. 10 nS drains a 0.3 fF node by about 2 mV in half a clock
-cycle. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
+cycle.
+
+With the rewired captures, the wider level pair and trained trims, the ss_105c lane failed gmin stepping,
+source stepping and ngspice's transient operating point, which steps 100 ns at a time. None of these
+helped on the operating point alone: 1 pS on every node, 1000 DC iterations, 100 gmin and source steps,
+the Sparse solver instead of KLU, a gmin of 1e-15, every trim or the level code at 0, or 10 nS on every
+tap tail. A transient operating point of 1 ps steps over 10 ns (``optran 1 1 1 1p 10n 0``) converges, but
+to a slice whose bias has not started: ``rx_bias`` takes about 200 ns to start, and the 288-bit lane then
+ran with its supply current rising from 0.4 to 3.6 mA, its summer common mode falling from 0.66 V, and 13
+errors. Steps of 100 ps over 1 µs fail, and the front end's own solution as ``.nodeset`` or ``.ic``
+lines did not help the stepping either. The lane bench now checks the whole slice's operating point first
+(``lane.operating_point_converges``). Where stepping alone does not converge, it takes the operating point
+of the front end, the summers with the lane's codes, the slicers and their DACs with the clocks held low
+(``blocks.slice_initial_conditions``), and starts the transient from those node voltages with ``uic``.
+The latches, flip-flops and clock buffers start from 0 V and settle in the first clock cycles, about 3 ns
+before the first bit arrives through the channel. Of the five corners only ss_105c takes this path. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
 the line away from vcm for microseconds.
 
 Slicer evaluation and the time step
@@ -52,24 +77,45 @@ sine clocks, whose smooth edges set no breakpoints.
 Model agreement
 ---------------
 The lane bench compares its transistor eye, the least sampled 1 less the greatest sampled 0 at the summer
-outputs at the slicers' clock edges, with the deterministic eye of its own pulse run over the same bits and
-codes. The lane bench at each corner (``make sim BENCH=lane CORNER=...``) gives:
+outputs at the slicers' clock edges, with the model's deterministic eye over the same bits and codes. The
+first lane took the pulse of a clock-stopped run and tap steps measured once at tt_25c, and missed by
+68.6% at ff_0c (180.3 mV against 107.0 mV) and 33.7% at ff_105c. A regression of the ff_0c lane's samples
+on the sent bits showed every post-cursor 1 to 5 cancelled by 5 to 12 mV more than the model assumed. The
+tap weights are larger at ff_0c (a tap-1 unit of 3.31 mV at low codes against 2.87 mV at tt_25c), and the
+first model took the tt_25c steps at every corner. With the weights measured at ff_0c the same bits gave
+144.0 mV, still 35% above the transistors.
+
+The model now takes every figure from block simulations at its own corner (``coast/blocks.py``): the
+clock-stopped pulse at a 4 ps step, the tap weights at nine tap-1 codes and at ±15 on taps 2 to 5, the
+front end's DC transfer for the compression of large swings, the slicers' level and trim steps and offsets
+by bisection, and the slicers' kickback and tap-1 settling from two short clocked decks. The kick reaches
+the summer output about 2 ps after the clock crossing, so the sample the lane compares carries almost none
+of it, and tap 1 settles within one UI at every corner measured:
+
+============  ==========  ==========  ==================
+Corner        Kickback k  Offset      Tap 1 settled, f
+============  ==========  ==========  ==================
+tt_25c        0.0005      −0.03 mV    1.000
+ss_105c       0           −0.03 mV    0.998
+ss_0c         0           −0.03 mV    0.999
+ff_0c         0.0021      +0.02 mV    1.000
+ff_105c       0.0015      +0.07 mV    1.000
+============  ==========  ==========  ==================
+
+These come from the model bench at each corner (``make sim BENCH=model CORNER=...``).
+
+The lane bench at each corner (``make sim BENCH=lane CORNER=...``), with its codes from the logic trained
+on that model, gives:
 
 ============  ===========  ===========  =========
 Corner        Transistors  Model        Error
 ============  ===========  ===========  =========
-tt_25c        128.5 mV     150.3 mV     17.0%
-ss_105c       118.7 mV     123.4 mV     3.9%
-ss_0c         109.4 mV     120.1 mV     9.7%
-ff_0c         107.0 mV     180.3 mV     68.6%
-ff_105c       93.0 mV      124.3 mV     33.7%
+tt_25c        140.2 mV     143.8 mV     2.5%     
+ss_105c       … mV         … mV         …%       
+ss_0c         106.4 mV     105.6 mV     0.7%     
+ff_0c         146.4 mV     168.2 mV     14.9%    
+ff_105c       112.1 mV     113.3 mV     1.0%     
 ============  ===========  ===========  =========
-
-The model misses at the fast corners. At ff_0c the pulse is the largest of the five (116.8 mV peak in
-its pulse run, against 96.5 mV at tt_25c), and a clock-stopped pulse run shows neither the main pair's
-compression of large swings nor the slicers' kickback. At ff_105c the pulse peak is only 77.7 mV, and which
-effect costs its eye has not been measured. The model bench is to take both from block simulations at the
-same corner.
 
 Newton iterations of idle devices
 ---------------------------------
@@ -128,7 +174,7 @@ Summer main pair headroom
 At 340 mV of output the conducting drain of the main pair falls 170 mV while its degenerated source
 follows the gate, so the device nears triode. With the tap-1 switch pair at 16 fins, the tap-1 tail fell to
 0.17 V at full code, below the units' compliance, and the full-scale tap came out 28% low. The switch pairs
-were widened to 48 fins (tap 1) and 12 and 8 fins (taps 2 to 5). The main pair's compression with trained
+were widened to 48 fins (tap 1) and 12 fins on each side (taps 2 to 5). The main pair's compression with trained
 codes is left to the summer bench, which is not built yet.
 
 Tap units
@@ -153,3 +199,96 @@ With 7 µA units the tap-1 span was 110.6 mV at ss_105c, short of 120 mV, and th
 current as tail1 falls to 0.24 V. Units of 8.4 µA and a 48-fin tap-1 switch pair gave 128.5 mV at ss_105c
 with the previous unit, in ``benches/rx_summer_tb.sp`` at ss_105c. The 6-device unit has not been run at
 ss_105c yet, and the main pair's compression has not been measured on the present summer.
+
+Level DAC reach
+---------------
+A 1-fin level pair against the 4-fin main pair reached only 68.5 mV at the summer output at ss_105c, below
+1.25 times the main cursor, and it compressed (the step fell from 1.46 to 0.85 mV over the code at tt_25c).
+The pair is now 3 fins with a 276 mV ladder (attenuation 0.20). ``benches/slicer_levels_tb.sp`` bisects
+the summer-side input at which the error slicer flips, so its reach is referred to the summer output. It
+gives 188.5 mV at tt_25c and 165.4 mV at ss_105c, and 156 mV or more at every corner and at every crossing
+of ``doc/crossed_corners.rst``. A 4-fin pair with a 207 mV ladder gave 170.7 mV but loads the data slicers
+more. The data slicer's clock to q at 15 mV rose by 0.3 ps (39.8 ps at tt_25c, 53.7 ps at ss_105c in
+``benches/sa_slicer_tb.sp``). The trim shares the slicer's tail, and at 0.56 attenuation it reached only
+±145.6 mV at ss_105c and ±150.1 mV at ss_0c, so it is now 0.67. Level and trim do not add exactly at large
+inputs: at level code 63 the ±128 trim span is about 20% larger than at code 0, because the main pair
+compresses.
+
+The slicer steps differ by corner (level 2.5 to 3.6 mV, trim 0.63 to 0.92 mV a code), so the model and
+lane benches measure them at their corner with ``blocks.slicer_levels`` and give them to the model and to
+the logic's registers.
+
+Tap switch pairs
+----------------
+The switch pairs of taps 2 to 5 had 12 fins on one side and 8 on the other. Both sides now have 12. The
+asymmetry was not the main cause of the +30.9 and −40.9 mV of ``benches/rx_summer_tb.sp``: a single tap
+gives ±44.2 mV, and the bench's case drives every tap the same way with tap 1 at full code, where the
+output is so unbalanced that the low side's switch has little drain voltage (its tail falls to 0.222 V
+against 0.328 V). That case now gives +31.6 and −41.5 mV at tt_25c and +27.4 and −36.5 mV at ss_105c.
+
+History captures
+----------------
+Each data latch drives the other summer's tap-1 pair directly and reaches its own tap-2 pair and its
+capture flip-flop through ``hist_inv``, so both latch outputs carry equal loads. Each decision is captured
+on its own clock edge (``he3``, ``ho3``), and a second flip-flop on that phase gives tap 5 of the other
+summer. A flip-flop on the other phase gives tap 4 of the own summer and feeds the deserialiser, so no
+latch output is captured on the other phase. The error decisions are captured and retimed the same way.
+
+======================  =========================================  =====================================
+Tap                     Summer E (bit n)                           Summer O (bit n)
+======================  =========================================  =====================================
+1, d(n−1)               latch O (``qo``)                           latch E (``qe``)
+2, d(n−2)               latch E through ``hist_inv`` (``ie``)      latch O through ``hist_inv`` (``io``)
+3, d(n−3)               ``ho3``, ``io`` captured on clk_n          ``he3``, ``ie`` captured on clk_p
+4, d(n−4)               ``he4``, ``he3`` retimed on clk_n          ``ho4``, ``ho3`` retimed on clk_p
+5, d(n−5)               ``ho5``, a second flip-flop on clk_n       ``he5``, a second flip-flop on clk_p
+======================  =========================================  =====================================
+
+Deser E takes ``he4`` and ``hee4`` on clk_p, and deser O takes ``ho4`` and ``heo4`` on clk_n. Both streams
+reach the deserialisers 2 UI later than before, so the word alignment is unchanged.
+
+``make captures`` finds the flip-flops' setup and hold times by bisection and then times the slicers,
+latches and every flip-flop on their clock buffers, with bits at 15 mV and at 300 mV in both directions, at
+ss_105c and ff_0c with wires at 1 and 2. As first rewired, deser O's data input had 4.85 ps of setup at
+ss_105c with doubled wires, because the deserialiser flip-flop needed 57.4 ps of setup for falling data.
+Its two master PMOS went from 1 to 2 fins, which brought that setup time to 36.5 ps. The least margins are
+now 25.5 ps of setup (``he4`` at ss_105c, wires doubled) and 12.7 ps of hold (``rst2`` at ff_0c), against
+the 5 ps the plan asks of every capture. The lock has no row for this bench yet.
+
+Training dither and tracking step
+---------------------------------
+The error slicers compare with dLev ± Δ, and a sample inside ±Δ gives the sign-sign LMS no gradient. On
+the tt_25c pulse of the model bench the logic trained with the register's reset value of Δ = 24 mV left tap
+2 two codes high and tap 5 at 0 (codes 14, 10, 5, 4, 0 against about 15, 8, 5, 3, 2 for the cursors). With
+Δ = 8 mV taps 3 and 5 wandered (16, 7, 8, 3, 6) and the least M_e stayed above its limit of 0.5, because
+most samples then lie outside the dither. With Δ = 16 mV it trained to 15, 7, 5, 2, 1. The model and lane
+benches train with Δ = 16 mV, set through DITHER_DELTA from the trim step of their corner.
+
+In tracking the logic divides the LMS step by 2^track_shift. At the reset value of 2 the statistical eye of
+the model bench's temperature sweep at tt_25c fell to 51.8 mV at 45 °C, below the eye with the codes held
+from 0 °C (85.9 mV), because taps 2 to 5 wandered by a few codes. With a shift of 4 the least tracking eye
+over the sweep was 75.7 mV. The benches use 4.
+
+Tracking eye at ss_0c
+---------------------
+The model bench sweeps 0 to 105 °C at its corner's process, supply and passives. At ss_0c (rscale 0.85)
+the clock-stopped pulse falls from 74.6 mV at 0 °C to 58.3 mV at 105 °C, where the corner becomes the
+``ss_105c_fastrc`` crossing of ``doc/crossed_corners.rst``, whose buffer gain is −1.94 dB. Cursors taken
+at the trained phase and cancelled exactly would give a statistical eye of 90.8 mV at 0 °C and 68.5 mV at
+105 °C. The trained codes give less, and the least tracking eye falls below the specification's 50 mV:
+
+================================================  ==================  ================  ==========
+Attempt (model bench at ss_0c)                    Least tracking eye  Eye at the corner Train
+================================================  ==================  ================  ==========
+tracking step 1/4, dither 16 mV (tt_25c only)     51.8 mV at tt_25c   103.9 mV          14.3 µs
+tracking step 1/16, dither 16 mV                  42.1 mV at 105 °C   77.9 mV           14.8 µs
+tap accumulator doubled, tracking 1/16, 16 mV     42.5 mV at 105 °C   71.3 mV           16.2 µs
+tracking step 1/16, dither 10 mV                  51.7 mV at 100 °C   76.6 mV           14.8 µs
+================================================  ==================  ================  ==========
+
+The sign-sign LMS leaves the taps a code or two from the cursors, and at the small eye of the hot corner
+that costs more than the 8 mV or so that the eye can spare. A smaller dither gives the LMS more samples
+with a gradient, and 10 mV passed at ss_0c, but it has not been run at the other corners or in the lanes,
+and 8 mV failed training at tt_25c. The benches keep 16 mV, and row tracking_eye stays open in
+``signoff/pending`` with the 42.1 mV of the second attempt. ``make model-trial CORNER=ss_0c DITHER=10
+TAP_SHIFT=4 TRACK_SHIFT=4`` repeats an attempt (the first used a tracking shift of 2).

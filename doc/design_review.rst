@@ -32,7 +32,7 @@ so and ``signoff/pending`` lists the part.
      - high
      - A sample counts as outside only beyond its dithered threshold away from dLev, the dither is 24 mV,
        and the least V_e is taken only among windows within a margin of the least M_e.
-     - Logic bench case with untouched first windows. Not built yet (pending).
+     - Logic bench case ``case_untrained_first_windows`` (``tb/logic/``), run by the ``logic`` bench.
    * - DR3
      - The trim had to cancel the offset of buffer, summer and slicer together, about 40 mV σ, and a
        ±96 mV trim ran out on 2 to 9% of slicers.
@@ -51,7 +51,7 @@ so and ``signoff/pending`` lists the part.
      - A binary code step flips several wires tens of ps apart and glitches tap 1 by up to ±45 mV.
      - medium
      - Thermometer codes, so one LMS step changes one wire.
-     - Logic bench check of one thermometer bit per update. Not built yet (pending).
+     - Logic bench case ``case_one_bit_per_update``, run by the ``logic`` bench.
    * - DR6
      - The first budgets counted only the lane and came to about 126 minutes on 2 cores.
      - medium
@@ -101,14 +101,15 @@ so and ``signoff/pending`` lists the part.
      - high
      - No latch output is captured on the other phase. Tap 2 comes from the own latch, each latch is
        captured on its own edge, and the deserialisers take the retimed captures.
-     - Capture-timing bench and the lane at every corner. The rewiring and the bench are not built yet
-       (pending).
+     - ``make captures`` at ss_105c and ff_0c with wires at 1 and 2: least setup margin 25.5 ps, least hold
+       margin 12.7 ps. The lane bench at every corner carries PRBS7 through the rewired slice.
    * - DR9
      - With a 1-fin level pair the level DAC reaches 71.5 mV at ss_105c, below the 96 mV main cursor.
      - high
      - Level pair and ladder sized for 1.25 times the main cursor at every corner, with the level step
        measured at each corner.
-     - Model bench and logic bench. Not built yet (pending).
+     - The 3-fin level pair reaches 165 mV at ss_105c (``benches/slicer_levels_tb.sp``). The model and lane
+       benches measure the level step at their corner (``coast/blocks.py``) and train the logic with it.
    * - DR10
      - The summer's main pair is 1.16 dB compressed at 245 mV of output at ss_105c, near the channel's low-
        frequency level.
@@ -134,7 +135,9 @@ so and ``signoff/pending`` lists the part.
        pulse sees no kickback, compression or unsettled tap 1.
      - high
      - The model takes those effects from block simulations at the same corner.
-     - Row model_agreement of the lane bench at every corner. The model bench is not built yet (pending).
+     - Row model_agreement of the lane bench at every corner. The model takes the tap weights, the slicer
+       steps and offsets and the front end's compression from block simulations at the corner
+       (``coast/blocks.py``). Kickback and tap-1 settling are not modelled yet (pending).
    * - DR14
      - Even a 2.05 mV tap-1 unit of one instance breaks 4 mV at ff_0c over 20 seeds.
      - high
@@ -144,20 +147,22 @@ so and ``signoff/pending`` lists the part.
      - Trims trained on a model with seeded offsets would be applied to a lane without mismatch.
      - high
      - The lane's codes are trained on a model given the lane's own systematic offsets.
-     - The lane at every corner with its trims printed, once the logic and model exist (pending). The lane
-       runs with every trim at 0 until then.
+     - The lane bench at every corner, which trains the logic on a model with the offsets of its own block
+       simulations and prints the trims it applies.
    * - DR16
      - Slicer and latch take 61.6 ps at ss_105c with wires doubled, and tap 2 from the own latch loads one
        decision direction.
      - high
      - The latch drives only the other summer's tap-1 pair directly, and every other load through a small
        inverter.
-     - Rows tap1_settling and tap1_settling_wires2. Not built yet (pending).
+     - Rows tap1_settling and tap1_settling_wires2, whose tap1 bench is not built yet (pending). The
+       inverter (``circuits/hist_inv.sp``) is in the slice.
    * - DR17
      - A deserialiser fed on its own phase meets its divided clock edges.
      - medium
      - Each deserialiser takes its stream's retimed flip-flop on the other phase.
-     - Capture-timing bench and the lane at every corner. Not built yet (pending).
+     - ``make captures`` (the deserialisers' first stages are among the captures it times) and the lane
+       bench at every corner.
    * - DR18
      - A 20-minute lane buys about 232 bits at the measured cost, and the whole run was estimated at 242
        CPU minutes.

@@ -3,7 +3,7 @@
 import numpy as np
 import pytest
 
-from coast.eye import best_phase, channel_output, cursors_from_pulse, dfe_eye
+from coast.eye import Effects, best_phase, channel_output, cursors_from_pulse, dfe_eye
 from coast.tx import prbs7
 from coast.waveform import WaveformError
 
@@ -53,6 +53,48 @@ def test_eye_bad_input():
         dfe_eye([0.1, 0.04], 0, BITS * 2, None)
     with pytest.raises(WaveformError):
         dfe_eye([0.1, 0.04], 0, BITS[:2], [0.04, 0.0])
+
+
+# Transistor effects on the deterministic eye
+
+HALF = Effects(compression=([-1.0, 1.0], [-0.5, 0.5]))
+
+
+def test_tap1_settling_uses_third_bit():
+    eye = dfe_eye([0.100, 0.040], 0, BITS, [0.040], Effects(tap1_settled=0.8))
+    symbols = 2.0 * BITS - 1.0
+    k = np.arange(eye.first, eye.first + len(eye.y))
+    expected = 0.100 * symbols[k] + 0.008 * symbols[k - 1] - 0.008 * symbols[k - 3]
+    print(f"tap 1 at 80%: eye {eye.height * 1e3:.1f} mV")
+    assert np.allclose(eye.y, expected)
+    assert eye.height == pytest.approx(0.168)
+
+
+def test_compression_before_taps():
+    assert dfe_eye([0.100, 0.040], 0, BITS, None, HALF).height == pytest.approx(0.060)
+    assert dfe_eye([0.100, 0.040], 0, BITS, [0.020], HALF).height == pytest.approx(0.100)
+    assert dfe_eye([0.100, 0.040], 0, BITS, [0.040], HALF).height == pytest.approx(0.060)
+
+
+@pytest.mark.parametrize("offset", [0.010, -0.010])
+def test_kickback_and_offset(offset):
+    plain = dfe_eye([0.100, 0.040], 0, BITS, [0.040])
+    seen = dfe_eye([0.100, 0.040], 0, BITS, [0.040], Effects(kickback=0.25, offset=offset))
+    assert seen.height == pytest.approx(0.75 * plain.height)
+    assert np.allclose(seen.y, 0.75 * plain.y + offset)
+
+
+def test_effects_bad_input():
+    with pytest.raises(WaveformError, match="compression table covers"):
+        dfe_eye([0.100, 0.040], 0, BITS, None, Effects(compression=([-0.1, 0.1], [-0.1, 0.1])))
+    with pytest.raises(WaveformError):
+        Effects(compression=([0.0, 1.0], [0.0, np.nan]))
+    with pytest.raises(WaveformError):
+        Effects(compression=([0.0, 1.0], [1.0, 0.0]))
+    with pytest.raises(WaveformError):
+        Effects(kickback=-0.1)
+    with pytest.raises(WaveformError):
+        Effects(tap1_settled=-0.1)
 
 
 # Pulse with a slow tail that ends abruptly: without DFE the best instant is

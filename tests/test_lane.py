@@ -34,12 +34,6 @@ def test_codes_thermometer_sign_and_twos_complement():
     assert set(levels) <= ports
 
 
-def test_code_weights_follow_the_steps():
-    print("checking weights of tap1 10 and taps (4, -3, 0, 1)")
-    weights = lane.Codes(tap1=10, taps=(4, -3, 0, 1)).weights()
-    assert weights == pytest.approx([10 * lane.TAP1_STEP, 4 * lane.TAPN_STEP, -3 * lane.TAPN_STEP, 0, lane.TAPN_STEP])
-
-
 def word_waveform(words_sent, period=16 * lane.UI):
     time_axis = np.arange(0, (len(words_sent) + 2) * period, 1e-12)
     edges = [period * (index + 1.5) for index in range(len(words_sent))]

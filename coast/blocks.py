@@ -1,0 +1,521 @@
+"""Block simulations for the model"""
+
+import dataclasses
+import re
+
+import numpy as np
+
+from coast import gen_slice, lane, merge, ngspice, tx, waveform
+
+TEMPERATURES = (0, 35, 70, 105)
+# Clock-stopped pulse runs hold no decision, so a coarser step is safe there
+QUIET_STEP = 4e-12
+PULSE_BITS = 20
+COMPRESSION_SPAN = 0.8
+
+
+class BlockError(RuntimeError):
+    pass
+
+
+def at_temperature(corner, temperature):
+    """The corner with its header's temperature replaced."""
+    text = corner.header.read_text()
+    if len(re.findall(r"^\.temp\s", text, flags=re.M)) != 1:
+        raise BlockError(f"{corner.header} does not hold exactly one .temp line")
+    header = corner.folder / f"header_{temperature}c.spice"
+    header.write_text(re.sub(r"^\.temp\s.*$", f".temp {temperature}", text, flags=re.M))
+    return dataclasses.replace(corner, header=header)
+
+
+def quiet_pulse(corner, name):
+    """Pulse at the summer output with the slicer clocks held low, from a -1 to +1 step."""
+    lead = 4
+    bits = [0] * lead + [1] * PULSE_BITS
+    start = 100e-12
+    stop = start + len(bits) * lane.UI + tx.CHANNEL_DELAY
+    saved = ["v(ye_p)", "v(ye_n)"]
+    body = lane.front_body(corner, start + 0.3e-9, clock_cycles=0)
+    path = lane.deck(corner, name, lane.tx_lines(bits, start, corner.vdd), body, stop, saved, max_step=QUIET_STEP)
+    ngspice.run(path)
+    time_axis, vectors = waveform.read_wrdata(corner.folder / f"{name}.txt", saved)
+    return step_to_pulse(time_axis, vectors["v(ye_p)"] - vectors["v(ye_n)"], start + lead * lane.UI)
+
+
+def step_to_pulse(time_axis, even, launch):
+    """Pulse of one +1 bit on a grid of 0.25 ps, from the response to a -1 to +1 step launched at launch."""
+    arrival = launch + tx.CHANNEL_DELAY
+    if time_axis[-1] < arrival + 4 * lane.UI:
+        raise BlockError("the run ends before the step has arrived")
+    grid = np.arange(arrival - 10 * lane.UI, time_axis[-1] - lane.UI, 0.25e-12)
+    before = waveform.sample(time_axis, even, [arrival - 12 * lane.UI])[0]
+    step = waveform.sample(time_axis, even, grid) - before
+    delayed = np.interp(grid - lane.UI, grid, step, left=0.0)
+    return grid - launch, (step - delayed) / 2
+
+
+def pulses(corner, temperatures=TEMPERATURES):
+    """Clock-stopped pulses at each temperature of the corner's process, supply and passives."""
+    found = {}
+    for temperature in temperatures:
+        found[temperature] = quiet_pulse(at_temperature(corner, temperature), f"pulse_{temperature}c")
+        peak = found[temperature][1].max()
+        print(f"blocks: pulse at {temperature} C peaks at {peak * 1e3:.1f} mV", flush=True)
+    return found
+
+
+# DC decks of the front end and one summer
+
+def dc_deck(corner, name, body, control):
+    lines = [f"* COAST {name} at {corner.name}",
+             f'.include "{corner.header}"',
+             f'.include "{corner.netlist}"',
+             lane.CODE_DRIVER,
+             "vsup vdd 0 {vdd}",
+             "vbench vddb 0 {vdd}",
+             "iiref 0 iref 50u",
+             "ciref iref 0 {1p*cscale}",
+             *body,
+             # A shunt of 1 pS lets gmin stepping start without moving any bias measurably
+             ".options klu abstol=1e-10 vntol=1e-5 rshunt=1e12",
+             ".control",
+             *control,
+             ".endc",
+             ".end"]
+    path = corner.folder / f"{name}.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
+FRONT_NETS = ("bin_p", "bin_n", "vcm", "vbn", "vbp", "buf_p", "buf_n")
+SLICE_INSTANCES = ("xterm", "xbias", "xbuf", "xsum_e", "xsum_o", "xlevel", "xtrim_de", "xtrim_do", "xtrim_ee",
+                   "xtrim_eo")
+TAP1_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+
+
+def front_end(cal):
+    """Termination, bias and buffer, with cal from a bench source."""
+    lines = [f"vcal cal 0 {'{vdd}' if cal else 0}",
+             "xterm pad_p pad_n bin_p bin_n vcm cal vdd 0 rx_term",
+             "xbias iref vbn vbp vdd 0 rx_bias",
+             "xbuf bin_p bin_n buf_p buf_n vbn vdd 0 rx_buffer",
+             "xcode_high 0 code_high vddb 0 lane_code_driver",
+             "xcode_low vddb code_low vddb 0 lane_code_driver"]
+    return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in FRONT_NETS]
+
+
+def merged_summers(netlist_text, settings):
+    """One merged summer cell for each entry of settings (name to Codes), with the tap units defined once."""
+    units, cells = {}, []
+    for name, codes in settings.items():
+        text, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(codes), name=f"summer_{name}")
+        for subcircuit, (ports, body) in merge.subcircuits(text).items():
+            block = "\n".join([f".subckt {subcircuit} {' '.join(ports)}", *body, f".ends {subcircuit}"])
+            if subcircuit.startswith("summer_"):
+                cells.append(block)
+            elif units.setdefault(subcircuit, block) != block:
+                raise BlockError(f"two different cells named {subcircuit}")
+    return "\n".join([*units.values(), *cells])
+
+
+def summer_instance(name, cell, codes, decision):
+    """A merged summer on the buffer output, its code and decision lines tied to the code drivers."""
+    levels = {port: level for port, level in codes.levels().items() if port in gen_slice.code_ports()}
+    for tap in range(1, 6):
+        levels[f"d{tap}p"] = int(decision > 0)
+        levels[f"d{tap}n"] = int(decision < 0)
+    ports = ["vdd", "0", "buf_p", "buf_n", f"{name}_p", f"{name}_n"]
+    ports += [f"{name}_d{tap}{side}" for tap in range(1, 6) for side in "pn"]
+    ports += [f"{name}_{port}" for port in gen_slice.code_ports()] + ["vbn", f"summer_{cell}"]
+    lines = [gen_slice.wrap([f"xs_{name}", *ports])]
+    lines += [f"r_{name}_{port} {'code_high' if level else 'code_low'} {name}_{port} 1" for port, level in levels.items()]
+    return lines + [f"cw_{name}_{side} {name}_{side} 0 {{0.15f*wscale*cscale}}" for side in "pn"]
+
+
+def printed(log_text, names):
+    """Values of ngspice print lines 'name = value' in a log, every name exactly once."""
+    values = {}
+    for name in names:
+        found = re.findall(rf"^{re.escape(name)}\s*=\s*([-+0-9.eE]+)\s*$", log_text, flags=re.M)
+        if len(found) != 1:
+            raise BlockError(f"the log prints {name} {len(found)} times")
+        values[name] = float(found[0])
+    return values
+
+
+def tap_weights(corner):
+    """Tap weights at the summer output, from operating points of merged summers at a set of codes.
+
+    Each code setting is one deck of the front end with two summers on the buffer output, one for each
+    decision, which carries no DC gate current. The weight is half the output change between the two
+    decisions. Returns the tap-1 weight at TAP1_CODES, the weight of taps 2 to 5 at codes +15 and -15 (the
+    four are equal cells, so tap 2 stands for all) and the output common mode at code 0.
+    """
+    settings = {f"t1c{code}": lane.Codes(tap1=code) for code in TAP1_CODES}
+    settings |= {f"t2c{'m' if code < 0 else 'p'}": lane.Codes(taps=(code, 0, 0, 0)) for code in (15, -15)}
+    netlist_text = corner.netlist.read_text()
+    values = {}
+    for name, codes in settings.items():
+        body = [merged_summers(netlist_text, {name: codes}), *front_end(cal=True)]
+        control, names = ["op"], []
+        for decision, side in ((1, "p"), (-1, "n")):
+            instance = f"{name}{side}"
+            body += summer_instance(instance, name, codes, decision)
+            control += [f"let w_{instance} = v({instance}_p) - v({instance}_n)", f"print w_{instance}",
+                        f"let common_{instance} = (v({instance}_p) + v({instance}_n))/2", f"print common_{instance}"]
+            names += [f"w_{instance}", f"common_{instance}"]
+        path = dc_deck(corner, f"tap_weights_{name}", body, control)
+        values |= printed(ngspice.run(path, quiet=True), names)
+
+    def weight(name):
+        return (values[f"w_{name}n"] - values[f"w_{name}p"]) / 2
+
+    tap1 = np.array([weight(f"t1c{code}") for code in TAP1_CODES])
+    return tap1, np.array([weight("t2cp"), weight("t2cm")]), values["common_t1c0p"]
+
+
+def tap1_steps(weights, codes=TAP1_CODES):
+    """Step of every tap-1 unit, spread evenly within each interval of the measured codes."""
+    codes = np.asarray(codes)
+    weights = np.asarray(weights, dtype=float)
+    if len(codes) != len(weights) or codes[0] != 0 or codes[-1] != 63 or np.any(np.diff(codes) <= 0):
+        raise BlockError("tap-1 weights must be at rising codes from 0 to 63")
+    return np.repeat(np.diff(weights) / np.diff(codes), np.diff(codes))
+
+
+def slice_initial_conditions(corner, codes, prefix):
+    """.ic lines for the front end, summers, slicers and DACs, from their own operating point with the codes.
+
+    The bias starts up in about 200 ns, and where the whole slice's operating point fails to converge, ngspice's
+    transient operating point leaves it off, so such a lane starts from this solution instead. The clock
+    buffers, latches and flip-flops start from 0 V and settle within the first clock cycles, long before the
+    first bit arrives through the channel.
+    """
+    vcm = tx.receiver_vcm(corner.vdd)
+    body = [*lane.front_body(corner, 1e-9, clock_cycles=0, codes=codes), f"vsp src_p 0 {vcm:.5f}",
+            f"vsn src_n 0 {vcm:.5f}", "rsp src_p pad_p 50", "rsn src_n pad_n 50"]
+    path = dc_deck(corner, "slice_initial", body, ["op", "print all"])
+    found = re.findall(r"^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", ngspice.run(path), flags=re.M | re.I)
+    kept = SLICE_INSTANCES
+    nets = set(FRONT_NETS) | {"ye_p", "ye_n", "yo_p", "yo_n", "lev_p", "lev_n"}
+    nets |= {f"tr{kind}{stream}_{side}" for kind in "de" for stream in "eo" for side in "pn"}
+    lines = [f".ic v({prefix}.{name})={float(value):.6g}" for name, value in found
+             if name.split(".")[0] in kept or name in nets]
+    if not any(".xbias." in line for line in lines) or not any(".xsum_o." in line for line in lines):
+        raise BlockError("the slice's front operating point printed no bias or summer nodes")
+    return lines
+
+
+def compression(corner):
+    """DC transfer of the pads to the summer output with taps at 0, the pads driven behind 50 ohm each."""
+    vcm = tx.receiver_vcm(corner.vdd)
+    codes = {"c0": lane.Codes()}
+    body = [merged_summers(corner.netlist.read_text(), codes), *front_end(cal=False),
+            *summer_instance("c0", "c0", codes["c0"], 1)]
+    body += ["vdiff diff 0 0",
+             f"bp src_p 0 v = {vcm:.5f} + v(diff)/2",
+             f"bn src_n 0 v = {vcm:.5f} - v(diff)/2",
+             "rsp src_p pad_p 50", "rsn src_n pad_n 50"]
+    control = [f"dc vdiff {-COMPRESSION_SPAN} {COMPRESSION_SPAN} 0.005",
+                "set wr_singlescale", "set wr_vecnames", "wrdata compression.txt v(c0_p)-v(c0_n)"]
+    path = dc_deck(corner, "compression", body, control)
+    ngspice.run(path)
+    data = np.loadtxt(corner.folder / "compression.txt", skiprows=1)
+    if data.ndim != 2 or data.shape[1] != 2 or len(data) < 50:
+        raise BlockError("compression.txt holds no DC sweep")
+    return data[:, 0], data[:, 1]
+
+
+# Slicer thresholds over level and trim codes
+
+SLICER_POINTS = (("e", 0, 0), ("e", 63, 0), ("e", 0, 64), ("d", 0, 0))
+BISECTIONS = 12
+
+
+@dataclasses.dataclass
+class SlicerLevels:
+    level_step: float
+    trim_step: float
+    data_offset: float
+    error_offset: float
+
+
+def code_bits(code, width):
+    """Bits of a code, two's complement for a negative one, bit 0 first."""
+    if not -(1 << (width - 1)) <= code < (1 << width):
+        raise BlockError(f"code {code} does not fit {width} bits")
+    return [(code % (1 << width) >> bit) & 1 for bit in range(width)]
+
+
+def slicer_levels(corner, common_mode):
+    """Thresholds of an error and a data slicer, each with its own trim DAC, found by bisection.
+
+    Each trial starts from reset with one clock edge and reads the sign of the slicer outputs 55 ps later.
+    The input comes through the summer's load resistance from a common mode of common_mode. A slicer
+    decides 1 when y + offset + trim_step*trim - level_step*dlev > 0, so the threshold is
+    level_step*dlev - trim_step*trim - offset.
+    """
+    vdd = corner.vdd
+    body = ["vck ck_src 0 pwl(0 0 20p 0 35p {vdd})", "rck ck_src ck 50",
+            "xck ck cks vdd 0 clk_buf",
+            f"vip srcp 0 {common_mode:.5f}", f"vin srcn 0 {common_mode:.5f}",
+            "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}"]
+    body += [f"vl{bit} l{bit} 0 0" for bit in range(6)]
+    body += [f"vte{bit} te{bit} 0 0" for bit in range(9)] + [f"vtd{bit} td{bit} 0 0" for bit in range(9)]
+    body += ["xlevel " + " ".join(f"l{bit}" for bit in range(6)) + " lp ln vdd 0 level_dac",
+             "xtrim_e " + " ".join(f"te{bit}" for bit in range(9)) + " tep ten vdd 0 trim_dac",
+             "xtrim_d " + " ".join(f"td{bit}" for bit in range(9)) + " tdp tdn vdd 0 trim_dac",
+             "xsa_e inp inn tep ten lp ln cks oep oen vdd 0 sa_slicer",
+             "xsa_d inp inn tdp tdn 0 0 cks odp odn vdd 0 sa_slicer",
+             "xlat_e oep oen qe qbe vdd 0 nand_latch",
+             "xlat_d odp odn qd qbd vdd 0 nand_latch"]
+    body += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in
+             ("ck", "cks", "inp", "inn", "lp", "ln", "tep", "ten", "tdp", "tdn", "oep", "oen", "odp", "odn",
+              "qe", "qbe", "qd", "qbd")]
+
+    # Keep the bisection vectors in the constant plot, away from the transient plots that each trial drops
+    control = ["op", "destroy all"]
+    names = []
+    for index, (kind, level, trim) in enumerate(SLICER_POINTS):
+        control += [f"alter vl{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(level, 6))]
+        control += [f"alter vt{kind}{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(trim, 9))]
+        control += ["let low = -0.4", "let high = 0.4", "let trial = 0",
+                    f"while trial < {BISECTIONS}",
+                    "  let middle = 0.5*(low + high)",
+                    f"  let side_p = {common_mode:.5f} + middle/2",
+                    f"  let side_n = {common_mode:.5f} - middle/2",
+                    "  alter vip dc = $&side_p",
+                    "  alter vin dc = $&side_n",
+                    "  tran 1p 90p",
+                    "  let last = length(time) - 1",
+                    f"  let decision = v(o{kind}p)[last] - v(o{kind}n)[last]",
+                    '  set decision = "$&decision"',
+                    "  destroy all",
+                    "  if $decision > 0",
+                    "    let high = middle",
+                    "  else",
+                    "    let low = middle",
+                    "  end",
+                    "  let trial = trial + 1",
+                    "end",
+                    f"let threshold_{index} = 0.5*(low + high)",
+                    f"print threshold_{index}"]
+        names.append(f"threshold_{index}")
+    path = dc_deck(corner, "slicer_levels", body, control)
+    values = printed(ngspice.run(path), names)
+    found = {point: values[f"threshold_{index}"] for index, point in enumerate(SLICER_POINTS)}
+    for point, value in found.items():
+        if abs(value) > 0.399:
+            raise BlockError(f"slicer {point} did not flip inside +-400 mV")
+
+    levels = SlicerLevels(level_step=(found[("e", 63, 0)] - found[("e", 0, 0)]) / 63,
+                          trim_step=(found[("e", 0, 0)] - found[("e", 0, 64)]) / 64,
+                          data_offset=-found[("d", 0, 0)], error_offset=-found[("e", 0, 0)])
+    if levels.level_step <= 0 or levels.trim_step <= 0:
+        raise BlockError(f"a DAC moves the threshold the wrong way: {found}")
+    return levels
+
+
+# Slicer kickback and tap-1 settling
+
+FIRST_EDGE = 60e-12
+SKIP_CYCLES = 2
+KICK_LEVELS = (0.06, -0.06)
+KICK_CYCLES = 4
+PAD_SWEEP = 0.4
+# A fit slightly below zero is the noise of the sampling, not a gain
+KICKBACK_NOISE = 0.01
+MAX_KICKBACK = 0.5
+SETTLE_OVERDRIVE = 15e-3
+SETTLE_CYCLES = 6
+# A step may ring a little past its final value one UI after the edge
+SETTLE_OVERSHOOT = 0.02
+LEAST_TAP1_STEP = 5e-3
+
+
+@dataclasses.dataclass
+class SlicerEffects:
+    kickback: float
+    offset: float
+    tap1_settled: float
+    stopped: tuple
+    clocked: tuple
+    settled_one: float
+    settled_zero: float
+    tap1_step: float
+    common_mode: float
+
+
+def kickback_fit(stopped, clocked):
+    """Kickback k and offset from y_clocked = (1 - k)*y_stopped + offset over two or more levels."""
+    stopped = np.asarray(stopped, dtype=float)
+    clocked = np.asarray(clocked, dtype=float)
+    if stopped.ndim != 1 or stopped.shape != clocked.shape or len(stopped) < 2:
+        raise BlockError("the kickback fit needs two or more levels, each stopped and clocked")
+    if not np.all(np.isfinite(stopped)) or not np.all(np.isfinite(clocked)):
+        raise BlockError("a kickback level is NaN or infinite")
+    if np.ptp(stopped) < 1e-3:
+        raise BlockError(f"the kickback levels lie within {np.ptp(stopped) * 1e3:.3f} mV of each other")
+    slope, offset = np.polyfit(stopped, clocked, 1)
+    kickback = 1 - slope
+    if not -KICKBACK_NOISE <= kickback <= MAX_KICKBACK:
+        raise BlockError(f"kickback {kickback:.4f} outside 0 to {MAX_KICKBACK}")
+    return max(float(kickback), 0.0), float(offset)
+
+
+def tap1_settling(time_axis, y, edges, ui=lane.UI, least_step=LEAST_TAP1_STEP):
+    """Fraction of each tap-1 step reached one UI after the slicer edge that caused it.
+
+    The step runs from y at the edge to y at the next edge of the same slicer, two UI later, just before
+    the next decision moves it again. A decision of 1 lowers y, so the steps are grouped by decision.
+    Returns the smaller of the two mean fractions (at most 1), the mean fraction of each decision and the
+    mean step.
+    """
+    edges = [edge for edge in edges if time_axis[0] <= edge and edge + 2 * ui <= time_axis[-1]]
+    found = {1: [], 0: []}
+    steps = []
+    for edge in edges:
+        try:
+            before, middle, final = waveform.sample(time_axis, y, [edge, edge + ui, edge + 2 * ui])
+        except waveform.WaveformError as error:
+            raise BlockError(f"tap-1 waveform: {error}") from None
+        step = final - before
+        if abs(step) < least_step:
+            raise BlockError(f"tap-1 step of {step * 1e3:.2f} mV after the edge at {edge * 1e12:.1f} ps")
+        fraction = (middle - before) / step
+        if not 0 <= fraction <= 1 + SETTLE_OVERSHOOT:
+            raise BlockError(f"tap-1 settling {fraction:.3f} outside 0 to {1 + SETTLE_OVERSHOOT:g} after the edge at {edge * 1e12:.1f} ps")
+        found[int(step < 0)].append(fraction)
+        steps.append(abs(step))
+    if not found[1] or not found[0]:
+        raise BlockError("tap-1 steps of both decisions are needed")
+    by_decision = {decision: float(np.mean(values)) for decision, values in found.items()}
+    return min(*by_decision.values(), 1.0), by_decision, float(np.mean(steps))
+
+
+def read_vectors(path, names):
+    try:
+        return waveform.read_wrdata(path, names)
+    except waveform.WaveformError as error:
+        raise BlockError(str(error)) from None
+
+
+def sample_edges(time_axis, vectors, vdd, clock="v(cks)"):
+    """Rising crossings of vdd/2 by the buffered clock, past the first cycles."""
+    edges = waveform.crossings(time_axis, vectors[clock], vdd / 2, rising=True)
+    if len(edges) <= SKIP_CYCLES:
+        raise BlockError(f"{len(edges)} buffered clock edges, more than {SKIP_CYCLES} needed")
+    return edges[SKIP_CYCLES:]
+
+
+def slicer_pair(y_p, y_n, clock):
+    """A data and an error slicer on one summer output, each with its own trim DAC and NAND latch."""
+    lines = ["xlevel " + " ".join(["code_low"] * 6) + " lev_p lev_n vdd 0 level_dac"]
+    for kind, level in (("d", "0 0"), ("e", "lev_p lev_n")):
+        lines += [f"xtrim_{kind} " + " ".join(["code_low"] * 9) + f" tr{kind}_p tr{kind}_n vdd 0 trim_dac",
+                  f"xsa_{kind} {y_p} {y_n} tr{kind}_p tr{kind}_n {level} {clock} o{kind}_p o{kind}_n vdd 0 sa_slicer",
+                  f"xlat_{kind} o{kind}_p o{kind}_n q{kind} qb{kind} vdd 0 nand_latch"]
+    nets = ["lev_p", "lev_n", *(f"{net}{kind}{side}" for kind in "de" for net in ("tr", "o") for side in ("_p", "_n")),
+            "qd", "qbd", "qe", "qbe"]
+    return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in nets]
+
+
+def clock_lines(vdd):
+    lines = lane.clock_sources(FIRST_EDGE, vdd)
+    lines += ["xck clk_p cks vdd 0 clk_buf"]
+    return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in ("clk_p", "clk_n", "cks")]
+
+
+def kickback_run(corner, tap1_code):
+    """Summer output with the clocks stopped and clocked, at two pad levels, from one deck."""
+    vcm = tx.receiver_vcm(corner.vdd)
+    codes = lane.Codes(tap1=tap1_code)
+    body = [merged_summers(corner.netlist.read_text(), {"kick": codes}), *front_end(cal=False),
+            *summer_instance("y", "kick", codes, 1), *slicer_pair("y_p", "y_n", "cks"), *clock_lines(corner.vdd)]
+    body += ["vdiff diff 0 0",
+             f"bp src_p 0 v = {vcm:.5f} + v(diff)/2",
+             f"bn src_n 0 v = {vcm:.5f} - v(diff)/2",
+             "rsp src_p pad_p 50", "rsn src_n pad_n 50",
+             ".options method=gear itl4=40"]
+    stop = FIRST_EDGE + KICK_CYCLES * lane.CLOCK_PERIOD + 40e-12
+    saved = ["v(y_p)", "v(y_n)", "v(cks)"]
+
+    # Find the pad levels on a DC sweep, where the sine clocks sit at 0
+    control = [f"dc vdiff {-PAD_SWEEP} {PAD_SWEEP} 0.01", "let y = v(y_p) - v(y_n)"]
+    names = []
+    for index, level in enumerate(KICK_LEVELS):
+        control += [f"meas dc pad_{index} when y={level:g}", f'set pad_{index} = "$&pad_{index}"']
+        names.append(f"pad_{index}")
+    control += ["set wr_singlescale", "set wr_vecnames"]
+    for index in range(len(KICK_LEVELS)):
+        control += [f"alter vdiff dc = $pad_{index}", f"tran 1p {stop:.6e} 0 1p",
+                    f"wrdata kickback_{index}.txt " + " ".join(saved)]
+    path = dc_deck(corner, "kickback", body, control)
+    pads = printed(ngspice.run(path), names)
+
+    # The first point of each transient is its operating point, where the sine clocks still sit at 0, so it
+    # stands for the clock-stopped output at exactly the same pad level
+    stopped, clocked, common = [], [], []
+    for index in range(len(KICK_LEVELS)):
+        time_axis, vectors = read_vectors(corner.folder / f"kickback_{index}.txt", saved)
+        y = vectors["v(y_p)"] - vectors["v(y_n)"]
+        edges = sample_edges(time_axis, vectors, corner.vdd)
+        stopped.append(float(y[0]))
+        clocked.append(float(np.mean(waveform.sample(time_axis, y, edges))))
+        common.append(float(vectors["v(y_p)"][0] + vectors["v(y_n)"][0]) / 2)
+        print(f"blocks: pad {pads[f'pad_{index}'] * 1e3:.1f} mV gives {stopped[-1] * 1e3:.2f} mV stopped and "
+              f"{clocked[-1] * 1e3:.2f} mV clocked", flush=True)
+    return stopped, clocked, float(np.mean(common))
+
+
+def settling_run(corner, tap1_code, common_mode):
+    """The other summer's output while a slicer decides +-15 mV in turn and its latch drives tap 1."""
+    codes = lane.Codes(tap1=tap1_code)
+    lines = summer_instance("ys", "settle", codes, 1)
+    lines = [line for line in lines if not line.startswith(("r_ys_d1p ", "r_ys_d1n "))]
+    body = [merged_summers(corner.netlist.read_text(), {"settle": codes}), *front_end(cal=True), *lines,
+            *clock_lines(corner.vdd)]
+
+    # Flip the input late in the reset phase, well clear of the slowest decision
+    change = FIRST_EDGE + 0.7 * lane.CLOCK_PERIOD
+    high = common_mode + SETTLE_OVERDRIVE / 2
+    low = common_mode - SETTLE_OVERDRIVE / 2
+    width = lane.CLOCK_PERIOD - 10e-12
+    period = 2 * lane.CLOCK_PERIOD
+    body += [f"vip srcp 0 pulse({high:.6f} {low:.6f} {change:.6e} 10p 10p {width:.6e} {period:.6e})",
+             f"vin srcn 0 pulse({low:.6f} {high:.6f} {change:.6e} 10p 10p {width:.6e} {period:.6e})",
+             "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}",
+             "xtrim " + " ".join(["code_low"] * 9) + " tr_p tr_n vdd 0 trim_dac",
+             "xsa inp inn tr_p tr_n 0 0 cks o_p o_n vdd 0 sa_slicer",
+             "xlat o_p o_n ys_d1p ys_d1n vdd 0 nand_latch",
+             "xinv ys_d1p ys_d1n i_p i_n vdd 0 hist_inv",
+             ".options method=gear itl4=40"]
+    body += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in
+             ("inp", "inn", "tr_p", "tr_n", "o_p", "o_n", "ys_d1p", "ys_d1n", "i_p", "i_n")]
+    stop = FIRST_EDGE + SETTLE_CYCLES * lane.CLOCK_PERIOD + 40e-12
+    saved = ["v(ys_p)", "v(ys_n)", "v(cks)", "v(ys_d1p)", "v(ys_d1n)"]
+    control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6e} 0 1p",
+               "wrdata settling.txt " + " ".join(saved)]
+    ngspice.run(dc_deck(corner, "settling", body, control))
+    time_axis, vectors = read_vectors(corner.folder / "settling.txt", saved)
+    edges = sample_edges(time_axis, vectors, corner.vdd)
+    return tap1_settling(time_axis, vectors["v(ys_p)"] - vectors["v(ys_n)"], edges)
+
+
+def slicer_effects(corner, tap1_code, common_mode=None):
+    """Slicer kickback, its offset and the tap-1 settling at the other phase's edge, at one corner.
+
+    The slicers see the summer output at the summer's own common mode unless common_mode is given.
+    """
+    stopped, clocked, measured_common = kickback_run(corner, tap1_code)
+    kickback, offset = kickback_fit(stopped, clocked)
+    print(f"blocks: kickback {kickback:.4f}, offset {offset * 1e3:.2f} mV", flush=True)
+
+    if common_mode is None:
+        common_mode = measured_common
+    settled, by_decision, step = settling_run(corner, tap1_code, common_mode)
+    print(f"blocks: tap 1 settles to {by_decision[1]:.3f} after a 1 and {by_decision[0]:.3f} after a 0 "
+          f"of a {step * 1e3:.1f} mV step", flush=True)
+    return SlicerEffects(kickback=kickback, offset=offset, tap1_settled=settled, stopped=tuple(stopped),
+                         clocked=tuple(clocked), settled_one=by_decision[1], settled_zero=by_decision[0],
+                         tap1_step=step, common_mode=common_mode)

@@ -1,0 +1,130 @@
+// Slicer offset calibration
+
+module offset_cal (
+  input  logic              clk,
+  input  logic              rst_n,
+  input  logic              start,
+  input  logic              enable,
+  input  logic [15:0]       word,
+  input  logic              err_e,
+  input  logic              err_o,
+  input  logic [15:0]       vote_words,
+  input  logic [7:0]        settle_words,
+  output logic signed [8:0] trim_de,
+  output logic signed [8:0] trim_do,
+  output logic signed [8:0] trim_ee,
+  output logic signed [8:0] trim_eo,
+  output logic              done,
+  output logic              failed
+);
+
+  typedef logic signed [8:0]  trim_t;
+  typedef logic signed [20:0] vote_t;
+
+  localparam trim_t TRIM_LOW  = -9'sd256;
+  localparam trim_t TRIM_HIGH = 9'sd255;
+
+  trim_t       trim [4];
+  vote_t       vote [4];
+  logic [1:0]  last_sign [4];
+  logic [3:0]  converged;
+  logic [3:0]  hit_end;
+  logic [15:0] word_count;
+  logic [7:0]  settle_count;
+  logic        settling;
+  logic        period_end;
+  logic [15:0] vote_length;
+
+  vote_t       word_vote [4];
+  logic [3:0]  even_ones;
+  logic [3:0]  odd_ones;
+
+  // Count ones of each stream in the word
+  always_comb begin
+    even_ones = '0;
+    odd_ones  = '0;
+    for (int i = 0; i < 8; i++) begin
+      even_ones = even_ones + 4'(word[2*i]);
+      odd_ones  = odd_ones + 4'(word[2*i+1]);
+    end
+  end
+
+  // Vote +1 for each one and -1 for each zero
+  assign word_vote[0] = vote_t'(signed'({1'b0, even_ones})) * 2 - 8;
+  assign word_vote[1] = vote_t'(signed'({1'b0, odd_ones})) * 2 - 8;
+  assign word_vote[2] = err_e ? vote_t'(1) : vote_t'(-1);
+  assign word_vote[3] = err_o ? vote_t'(1) : vote_t'(-1);
+
+  assign vote_length = (vote_words == '0) ? 16'd1 : vote_words;
+  assign settling    = (settle_count != '0);
+  assign period_end  = enable && !settling && (word_count == vote_length - 16'd1);
+
+  // Step each code toward its vote and stop where the vote turns
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int s = 0; s < 4; s++) begin
+        trim[s]      <= '0;
+        vote[s]      <= '0;
+        last_sign[s] <= '0;
+      end
+      converged    <= '0;
+      hit_end      <= '0;
+      word_count   <= '0;
+      settle_count <= '0;
+    end else if (start) begin
+      for (int s = 0; s < 4; s++) begin
+        trim[s]      <= '0;
+        vote[s]      <= '0;
+        last_sign[s] <= '0;
+      end
+      converged    <= '0;
+      hit_end      <= '0;
+      word_count   <= '0;
+      settle_count <= settle_words;
+    end else if (enable && !done) begin
+      if (settling) begin
+        settle_count <= settle_count - 8'd1;
+      end else if (period_end) begin
+        word_count   <= '0;
+        settle_count <= settle_words;
+        for (int s = 0; s < 4; s++) begin
+          vote[s] <= '0;
+          if (!converged[s] && !hit_end[s]) begin
+            if (vote[s] + word_vote[s] > 0) begin
+              // A slicer that reads mostly ones needs a lower code
+              if (last_sign[s] == 2'b01)
+                converged[s] <= 1'b1;
+              else if (trim[s] == TRIM_LOW)
+                hit_end[s] <= 1'b1;
+              else
+                trim[s] <= trim[s] - trim_t'(1);
+              last_sign[s] <= 2'b11;
+            end else if (vote[s] + word_vote[s] < 0) begin
+              if (last_sign[s] == 2'b11)
+                converged[s] <= 1'b1;
+              else if (trim[s] == TRIM_HIGH)
+                hit_end[s] <= 1'b1;
+              else
+                trim[s] <= trim[s] + trim_t'(1);
+              last_sign[s] <= 2'b01;
+            end else begin
+              converged[s] <= 1'b1;
+            end
+          end
+        end
+      end else begin
+        word_count <= word_count + 16'd1;
+        for (int s = 0; s < 4; s++)
+          vote[s] <= vote[s] + word_vote[s];
+      end
+    end
+  end
+
+  assign done    = &(converged | hit_end);
+  assign failed  = |hit_end;
+  assign trim_de = trim[0];
+  assign trim_do = trim[1];
+  assign trim_ee = trim[2];
+  assign trim_eo = trim[3];
+
+endmodule

@@ -1,0 +1,173 @@
+"""Slicer kickback and tap-1 settling tests."""
+
+import numpy as np
+import pytest
+
+from coast import blocks, lane
+
+UI = lane.UI
+DELAY = 40e-12
+STEP = 0.085
+
+
+def stepping_output(taus, first_edge=50e-12, edges=8):
+    """Summer output stepping once per clock cycle, DELAY after each edge, with the time constant of its decision.
+
+    taus maps a decision to its time constant. Decisions alternate, starting with the first key of taus.
+    """
+    decisions = list(taus)
+    time_axis = np.arange(0, first_edge + (edges + 1) * 2 * UI, 0.25e-12)
+    y = np.zeros_like(time_axis)
+    edge_times = first_edge + 2 * UI * np.arange(edges)
+    level = STEP / 2 if decisions[0] == 1 else -STEP / 2
+    y[:] = level
+    for index, edge in enumerate(edge_times):
+        decision = decisions[index % 2]
+        target = -STEP / 2 if decision == 1 else STEP / 2
+        start = edge + DELAY
+        after = time_axis >= start
+        y[after] = target + (y[np.argmax(after)] - target) * np.exp(-(time_axis[after] - start) / taus[decision])
+    return time_axis, y, edge_times
+
+
+def test_kickback_fit_known_pairs_in_both_orders():
+    print("checking the fit of k = 0.1 and offset +2 mV from two levels, both orders")
+    stopped = np.array([0.06, -0.06])
+    clocked = 0.9 * stopped + 0.002
+    for order in (slice(None), slice(None, None, -1)):
+        kickback, offset = blocks.kickback_fit(stopped[order], clocked[order])
+        assert kickback == pytest.approx(0.1, abs=1e-9)
+        assert offset == pytest.approx(0.002, abs=1e-9)
+
+
+def test_kickback_fit_keeps_the_sign_of_the_offset():
+    print("checking a negative offset with k = 0.25")
+    kickback, offset = blocks.kickback_fit([-0.05, 0.07], [-0.75 * 0.05 - 0.008, 0.75 * 0.07 - 0.008])
+    assert kickback == pytest.approx(0.25, abs=1e-9)
+    assert offset == pytest.approx(-0.008, abs=1e-9)
+
+
+@pytest.mark.parametrize("stopped, clocked", [([0.06], [0.055]), ([0.06, 0.06], [0.055, 0.056]), ([], [])])
+def test_kickback_fit_refuses_fewer_than_two_levels(stopped, clocked):
+    print(f"checking that levels {stopped} raise")
+    with pytest.raises(blocks.BlockError):
+        blocks.kickback_fit(stopped, clocked)
+
+
+def test_kickback_fit_takes_a_small_negative_k_as_zero():
+    print("checking that k = -0.004 gives 0 and keeps the offset")
+    stopped = np.array([0.06, -0.06])
+    kickback, offset = blocks.kickback_fit(stopped, 1.004 * stopped + 0.001)
+    assert kickback == 0.0
+    assert offset == pytest.approx(0.001, abs=1e-9)
+
+
+@pytest.mark.parametrize("gain", [1.2, 1.02, 0.4])
+def test_kickback_fit_refuses_k_out_of_range(gain):
+    print(f"checking that a clocked gain of {gain} raises")
+    stopped = np.array([0.06, -0.06])
+    with pytest.raises(blocks.BlockError):
+        blocks.kickback_fit(stopped, gain * stopped)
+
+
+def test_kickback_fit_refuses_nan():
+    print("checking that a NaN level raises")
+    with pytest.raises(blocks.BlockError):
+        blocks.kickback_fit([0.06, -0.06], [np.nan, -0.05])
+
+
+@pytest.mark.parametrize("tau", [10e-12, 20e-12])
+def test_settling_of_an_exponential_step(tau):
+    print(f"checking the settled fraction of steps with tau {tau * 1e12:.0f} ps")
+    time_axis, y, edges = stepping_output({1: tau, 0: tau})
+    settled, by_decision, step = blocks.tap1_settling(time_axis, y, edges[2:])
+    expected = 1 - np.exp(-(UI - DELAY) / tau)
+    assert settled == pytest.approx(expected, rel=0.01)
+    assert by_decision[1] == pytest.approx(expected, rel=0.01)
+    assert by_decision[0] == pytest.approx(expected, rel=0.01)
+    assert step == pytest.approx(STEP, rel=0.01)
+
+
+@pytest.mark.parametrize("first", [1, 0])
+def test_settling_returns_the_slower_decision_whichever_comes_first(first):
+    print(f"checking unequal decisions, a {first} first")
+    taus = {1: 10e-12, 0: 20e-12}
+    order = {first: taus[first], 1 - first: taus[1 - first]}
+    time_axis, y, edges = stepping_output(order)
+    settled, by_decision, _ = blocks.tap1_settling(time_axis, y, edges[2:])
+    fast = 1 - np.exp(-(UI - DELAY) / taus[1])
+    slow = 1 - np.exp(-(UI - DELAY) / taus[0])
+    assert by_decision[1] == pytest.approx(fast, rel=0.01)
+    assert by_decision[0] == pytest.approx(slow, rel=0.01)
+    assert settled == pytest.approx(slow, rel=0.01)
+
+
+def test_settling_takes_a_small_overshoot_as_settled():
+    print("checking that a step 0.5% past its final value one UI after the edge gives 1")
+    time_axis, y, edges = stepping_output({1: 5e-12, 0: 5e-12})
+    ringing = y.copy()
+    for edge in edges:
+        window = (time_axis > edge + DELAY + 20e-12) & (time_axis < edge + 1.5 * UI)
+        ringing[window] *= 1.01
+    settled, by_decision, _ = blocks.tap1_settling(time_axis, ringing, edges[2:])
+    assert settled == 1.0
+    assert by_decision[1] == pytest.approx(1.005, abs=1e-3)
+    overshoot = y.copy()
+    for edge in edges:
+        window = (time_axis > edge + DELAY + 20e-12) & (time_axis < edge + 1.5 * UI)
+        overshoot[window] *= 1.1
+    with pytest.raises(blocks.BlockError):
+        blocks.tap1_settling(time_axis, overshoot, edges[2:])
+
+
+def test_settling_refuses_a_missing_step():
+    print("checking that a flat output raises")
+    time_axis = np.arange(0, 2e-9, 1e-12)
+    with pytest.raises(blocks.BlockError):
+        blocks.tap1_settling(time_axis, np.full_like(time_axis, 0.01), [0.2e-9, 0.533e-9])
+
+
+def test_settling_refuses_one_direction_only():
+    print("checking that steps of one decision only raise")
+    time_axis, y, edges = stepping_output({1: 10e-12, 0: 10e-12})
+    with pytest.raises(blocks.BlockError):
+        blocks.tap1_settling(time_axis, y, edges[2:3])
+
+
+def test_settling_refuses_no_edges():
+    print("checking that no usable edge raises")
+    time_axis, y, edges = stepping_output({1: 10e-12, 0: 10e-12})
+    with pytest.raises(blocks.BlockError):
+        blocks.tap1_settling(time_axis, y, [time_axis[-1] - UI])
+
+
+@pytest.mark.parametrize("log", ["pad_0 = 1.5e-01\n", "pad_0 = 1.5e-01\npad_1 = nan\n",
+                                 "pad_0 = 1.5e-01\npad_0 = 1.5e-01\npad_1 = 2e-2\n"])
+def test_missing_or_garbled_print_raises(log):
+    print(f"checking that the log {log!r} raises")
+    with pytest.raises(blocks.BlockError):
+        blocks.printed(log, ["pad_0", "pad_1"])
+
+
+def test_missing_or_garbled_wrdata_raises(tmp_path):
+    print("checking that a missing and a garbled wrdata file raise")
+    names = ["v(ys_p)", "v(ys_n)"]
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vectors(tmp_path / "settling.txt", names)
+    garbled = tmp_path / "garbled.txt"
+    garbled.write_text("time v(ys_p) v(ys_n)\n0 0.4 0.4\n1e-12 0.4 oops\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vectors(garbled, names)
+    short = tmp_path / "short.txt"
+    short.write_text("time v(ys_p)\n0 0.4\n1e-12 0.4\n")
+    with pytest.raises(blocks.BlockError):
+        blocks.read_vectors(short, names)
+
+
+def test_too_few_clock_edges_raise():
+    print("checking that a clock with two edges raises")
+    time_axis = np.arange(0, 1e-9, 1e-12)
+    clock = np.where((time_axis % lane.CLOCK_PERIOD) > lane.CLOCK_PERIOD / 2, 0.7, 0.0)
+    clock[time_axis > 0.4e-9] = 0
+    with pytest.raises(blocks.BlockError):
+        blocks.sample_edges(time_axis, {"v(cks)": clock}, 0.7)

@@ -4,107 +4,152 @@ COAST is a 12 Gb/s NRZ receiver slice for the line card of a backplane switch, d
 predictive FinFET kit at 0.7 V. A 50 Ω termination and a flat CML buffer feed two current-summing
 summers, one per half-rate stream, each with a five-tap decision-feedback equaliser whose first tap is fed
 back directly from a NAND latch. StrongARM data and error slicers with trim DACs decide each stream on a
-6 GHz phase, and two 1:8 deserialisers deliver a 16-bit word at 750 MHz. The data path is hand-written
-SPICE, one block a file in `circuits/`.
+6 GHz phase, and two 1:8 deserialisers deliver a 16-bit word at 750 MHz. SystemVerilog logic on the word
+clock calibrates the slicer offsets and trains the taps by sign-sign LMS. The data path is hand-written
+SPICE, one block a file in `circuits/`, and the logic is in `rtl/`.
 
 ```
-pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── latch E ─┬─ history ─ deser E ─ data[14,12..0]
- (200 fF)                │            └─ error slicer E ─ latch ───┘                  err_e
-                         └─ summer_o ─┬─ data slicer O ── latch O ─┬─ history ─ deser O ─ data[15,13..1]
-                                      └─ error slicer O ─ latch ───┘                  err_o
- tap 1: latch O → summer_e, latch E → summer_o        taps 2..5: history flip-flops
- clk_p/clk_n 6 GHz ─ clock buffers ─ slicers, history, deser E/O (÷8, clk_word = deser E's)
+pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── latch E ─┬─ captures ─ deser E ─ data[14,12..0]
+ (200 fF)                │            └─ error slicer E ─ latch ───┘                   err_e
+                         └─ summer_o ─┬─ data slicer O ── latch O ─┬─ captures ─ deser O ─ data[15,13..1]
+                                      └─ error slicer O ─ latch ───┘                   err_o
+ tap 1: latch O → summer_e, latch E → summer_o     tap 2: own latch through an inverter
+ taps 3..5: flip-flops that capture each latch on its own clock edge, retimed on the other phase
+ clk_p/clk_n 6 GHz ─ clock buffers ─ slicers, captures, deser E/O (÷8, clk_word = deser E's)
+ rx_logic (clk_word): offset calibration, LMS, sequencer, PRBS7, registers ─ codes ─ DACs
 ```
 
 ## Results
 
-The transistor lane carries PRBS7 through the channel and every block of the slice at every corner. Lane
-figures come from the lane bench (`make lane`, or `make sim BENCH=lane CORNER=...` for another corner),
-which runs the whole slice on transistors in ngspice. The eye model there is the deterministic eye of the
-lane's own pulse run, with no noise or jitter.
+Every figure below comes from a signoff bench at the corner named, run by `make sim BENCH=... CORNER=...`
+(or `make lane` at tt_25c), except the capture margins of `make captures`. Lane figures are transistor runs
+of the whole slice, and a count of 0 errors holds over the bits stated, not as a rate. Model figures are
+estimates from the statistical eye with 5 ps p-p DJ, 0.4 ps rms RJ and 1 mV rms noise at the summer output,
+at a BER of 1e-12.
 
 | Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
 |---|---|---|---|---|---|---|---|
 | channel_loss | ≥ 16 dB | 16.77 | | | 16.26 (least) | | channel bench, ngspice .ac on the passive channel and pads |
-| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
-| prbs_bits | ≥ 254 bits | 280 | 272 | 280 | 280 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 128.5 | 118.7 | 109.4 | 107.0 | 93.0 | lane bench, transistors, summer output |
-| energy | ≤ 1.0 pJ/bit | 0.297 | | | | | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 17.0 | 3.9 | 9.7 | 68.6 | 33.7 | lane bench, model eye 150.3, 123.4, 120.1, 180.3 and 124.3 mV |
+| prbs_typical, prbs_corners | 0 errors | 0 | … | 0 | 0 | 0 | lane bench, transistors |
+| prbs_bits | ≥ 254 bits | 278 | … | 278 | 278 | 272 | lane bench, transistors |
+| eye_height | ≥ 50 mVppd | 140.2 | … | 106.4 | 146.4 | 112.1 | lane bench, transistors, summer output |
+| energy | ≤ 1.0 pJ/bit | 0.291 | | | | | lane bench, transistors, clock buffers included |
+| model_agreement | ≤ 20% | 2.5 | … | 0.7 | 14.9 | 1.0 | lane bench: model eye 143.8, …, 105.6, 168.2 and 113.3 mV over the lane's bits and codes |
+| model_eye | ≥ 50 mVppd | 103.8 | 77.2 | 77.9 | 135.3 | 75.4 | model bench, statistical eye |
+| timing_margin | ≥ 0.2 UI | 0.674 | 0.645 | 0.677 | 0.733 | 0.638 | model bench, bathtub at 0 V |
+| tracking_eye | ≥ 50 mVppd | 71.4 | 73.6 | 42.1 | 98.9 | 59.1 | model bench, least eye over 0 to 105 °C with tracking on |
+| eye_height_wires2 | ≥ 50 mVppd | 111.3 | 88.2 | 77.4 | 138.5 | 74.4 | model bench with every wire load doubled |
+| training_time (stretch) | ≤ 100 µs | 14.3 | 14.0 | 14.8 | 14.7 | 14.5 | model bench, RTL on the model, words to freeze at 1.333 ns |
+| logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
 | all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
 
-The model overstates the eye at ff_0c and ff_105c, because the clock-stopped pulse run sees neither the
-compression of the summer's main pair nor the slicers' kickback (see `doc/design_notes.rst`, Model
-agreement). The lane's tap and level codes
-come from the reference LMS in Python, not yet from the logic, and every trim code is 0.
+The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
+model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
+level and trim steps and offsets, and the front end's compression from block simulations at the same corner
+(`coast/blocks.py`). It does not yet take slicer kickback or an unsettled tap 1.
 
-`doc/plots/channel_loss.png` shows the channel's loss at every corner. `doc/plots/pulse_tt_25c.png` shows
-the transistor pulse response of the lane's pulse run at tt_25c with the trained taps, and
-`doc/plots/lane_eye_tt_25c.png` the summer outputs of the tt_25c lane folded at each slicer clock edge.
-`make plots` draws all three from the last `make lane` run.
+| Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
+|---|---|---|---|---|---|
+| codes tap 1; taps 2 to 5; level | 15; 7, 5, 2, 1; 32 | … | 14; 9, 5, 3, 2; 28 | 15; 7, 4, 3, 2; 32 | 10; 6, 4, 2, 0; 24 |
+| trims de, do, ee, eo | -12, -12, 0, 1 | … | -20, -19, -23, -23 | -9, -9, -20, -20 | -16, -16, -17, -17 |
+| pulse peak at the summer output (mV) | 96.6 | … | 74.6 | 116.9 | 77.8 |
+| clock path (ps) | 23.7 | … | 28.7 | 19.7 | 20.9 |
+
+`doc/plots/bathtub_tt_25c.png` shows the model's BER contours and bathtub at tt_25c, and
+`doc/plots/training_tt_25c.png` the logic's codes while it trains on the model and the eye over the
+temperature sweep, with tracking and with the codes held from 0 °C. `doc/plots/pulse_tt_25c.png` shows the
+clock-stopped pulse response with the lane's cursors and taps, `doc/plots/lane_eye_tt_25c.png` the summer
+outputs of the tt_25c lane folded at each slicer clock edge, and `doc/plots/channel_loss.png` the channel's
+loss at every corner. `make plots` and `make model-plots` redraw them from the last runs.
 
 Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and every deck of
-`benches/`, and the lane pulse comes from the lane bench:
+`benches/`:
 
 | Block | Figure | Bench |
 |---|---|---|
 | Channel | pulse at the receive pad with the transmitter's taps (−0.07, 0.83, −0.10): h−1 0.4 mV, h0 103.8 mV, h1 49.2 mV, h2 22.4 mV | `channel/choose_tx_taps.py`, ngspice transient |
-| Lane pulse at the summer output | pulse peak 96.5 mV; trained codes tap 1 = 15, taps 2 to 5 = 9, 5, 4, 3, level 32 | lane bench's pulse run |
 | Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
-| Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 178 mV, taps 2 to 5 span 72 mV (+30.9 and −40.9 mV at full code), common mode moves 3 mV over all codes, 1.78 mW at full codes | `benches/rx_summer_tb.sp` |
-| Slicer and latch | 39.5 ps from clock to the later latch output at 15 mV | `benches/sa_slicer_tb.sp` |
+| Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 177.9 mV, tap 2 alone ±44.2 mV, taps 2 to 5 with tap 1 at full code +31.6 and −41.5 mV, common mode moves 6.1 mV over all codes | `benches/rx_summer_tb.sp` |
+| Slicer and latch | 39.8 ps from clock to the later latch output at 15 mV (data slicer) | `benches/sa_slicer_tb.sp` |
+| Slicer levels | level reach 188.5 mV (2.99 mV a code), trim ±192.4 mV (0.75 mV a code), referred to the summer output | `benches/slicer_levels_tb.sp` |
 | History flip-flop | clock to q 15.4 ps, setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
-| Deserialiser and divider | 0 word errors over 7 words, 28.8 µW each | `benches/deser_tb.sp` |
+| Deserialiser and divider | 0 word errors over 7 words, 29.5 µW each | `benches/deser_tb.sp` |
 | Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
+| Captures | least setup margin 25.5 ps, least hold margin 12.7 ps over every capture at ss_105c and ff_0c, wires at 1 and 2 | `make captures` |
 
-CPU time on one core, from three CI runs of this version: the channel bench takes under a second a
-corner. The lane bench took 1437 to 2230 CPU seconds a corner (24 to 37 minutes, the spread following the
-load of the host), almost all of it in ngspice, with 82 to 92 s for its pulse run in the last run and the
-rest for its 288 bits. The plan gives a lane 20 CPU minutes. The bench prints both parts and its CPU time,
-and `.ci/run` collects the CPU lines at the end. signoff runs one bench a core, so the five lanes take 30
-to 40 minutes on 8 cores, and on 2 cores they can pass CI's 120 minutes. The lane's time-out is 60
-minutes.
+`doc/crossed_corners.rst` gives the same decks at five crossings of process, supply, temperature and
+passives that the specification allows and the locked corners do not cover (`make crossed`). The input
+buffer misses its 0 dB gain or its 1 dB linearity at four of them, and the trim DAC deck fails to converge
+at one code at one crossing. These are listed in `signoff/pending`.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
+## CPU time
+
+CPU time on one core of this machine, from the runs that made the figures above. The machine was loaded
+with eight runs at a time, so a run alone is faster.
+
+| Bench | CPU time a run | Runs in a sign-off |
+|---|---|---|
+| channel | under 1 s | 5 |
+| lane | 1920 to 2000 s (block simulations 162 to 212 s, the rest for 288 bits at a largest step of 1 ps) | 5 |
+| model | 268 to 307 s | 10 (every corner, wires at 1 and 2) |
+| logic | 32 s | 1, and 1 for its fault |
+
+The plan gives a lane 20 CPU minutes, which it exceeds (`signoff/pending`, lane_run_time). signoff runs one
+bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
+The lane's time-out is 60 minutes. `.ci/run` prints each command bench's CPU line at the end.
+
 ## Running it
 
-You need `ngspice`, the ASAP7 kit under `$PDK_ROOT`, Python 3 with its venv module (Debian's `python3-venv`)
-and `signoff`, the project's sign-off command. Only
-`SIGNOFF PASS`, the last line of a whole `signoff run`, is a sign-off. `SIGNOFF OPEN` means that every
-failing item is listed in `signoff/pending`.
+You need `ngspice`, Icarus Verilog, Yosys, Verilator, the ASAP7 kit under `$PDK_ROOT`, Python 3 with its
+venv module (Debian's `python3-venv`) and `signoff`, the project's sign-off command. Only `SIGNOFF PASS`, the
+last line of a whole `signoff run`, is a sign-off. `SIGNOFF OPEN` means that every failing item is listed in
+`signoff/pending`.
 
 On a fresh machine, these two commands set up what they need (a Python environment in `build/venv`) and
 run:
 
 | Command | What it does |
 |---|---|
-| `make lane` | the lane bench at tt_25c: PRBS7 through the transmitter, channel and every block on transistors (about 30 minutes) |
+| `make lane` | the lane bench at tt_25c: block simulations, the logic trained on the model, then PRBS7 through the transmitter, channel and every block on transistors (about 35 minutes) |
 | `make test` | the unit tests of the project's Python (pytest) |
 
 Other targets:
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=channel CORNER=ss_105c` | one bench at one corner |
+| `make sim BENCH=model CORNER=ss_105c` | one bench at one corner (`channel`, `lane`, `model`, `logic`) |
 | `make signoff` | the whole sign-off run at every corner, as CI runs it |
+| `make synth` | Verilator lint and Yosys synthesis of `rx_logic`, printing its cell count |
+| `make reset-test` | the Icarus reset test of `rx_logic` |
+| `make captures` | the capture-timing deck at ss_105c and ff_0c, wires at 1 and 2, logs in `build/captures` |
+| `make blocks` | the transmitter tap choice and the block decks of `benches/` at tt_25c, logs in `build/blocks` |
+| `make crossed` | the block decks at the crossed corners, logs in `build/crossed` |
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
-| `make blocks` | the transmitter tap choice and the block design benches of `benches/` at tt_25c, with their logs in `build/blocks` |
-| `make plots` | the eye and pulse plots of the last `make lane` run, and the channel's loss plot |
+| `make plots`, `make model-plots` | plots of the last lane and model runs at `CORNER`, and the channel's loss plot |
+
+`python -m coast.stateye PULSE.txt [--taps T1,T2,T3,T4,T5] [--dj 5] [--rj 0.4] [--noise 1] [--ber 1e-12]
+[--plot FILE.png]` gives the statistical eye of any pulse file (two columns, time in s and volts at the node
+where the eye is judged, the response to one +1 bit of a ±1 NRZ stream). It prints `eye_mv` and
+`margin_ui`.
 
 CI runs `.ci/run`, which installs its packages, rebuilds the generated netlists, runs `make test`, runs
 `signoff run` on each configuration in `signoff/` and prints `signoff/pending`.
 
 ## The lane bench
 
-`coast/lane.py` is the command bench `lane`. At its corner it first drives a step through the
-transmitter, the channel, the termination, the buffer and both summers with every tap at 0, each summer
-loaded by its data and error slicers, and takes the pulse response at the even summer's output. The
-clocks run for eight cycles before the step arrives, to measure the clock path, and then stop. The
-reference sign-sign LMS of `coast/lms.py` trains the tap and level codes on that pulse response over
-20,000 bits, and the deterministic eye of `coast/eye.py` picks the sampling phase. The bench then runs 288
-bits of PRBS7 through the whole transistor slice with those codes and the clocks placed at that phase,
-reads `data[15:0]` at each rising edge of `clk_word`, aligns the words with the bits sent and prints:
+`coast/lane_bench.py` is the command bench `lane`. At its corner it first runs the block simulations of
+the model: the front end and both summers with every tap at 0 and the slicer clocks stopped, driven by a
+step through the transmitter and channel, for the pulse response at the even summer's output; the tap
+weights at a set of codes; the front end's DC transfer; the error and data slicers' thresholds by bisection
+for the level and trim steps and the slicers' offsets; and a few clock cycles for the clock path delay. It
+then calibrates and trains `rx_logic` in Icarus on the word-level model of that corner
+(`coast/corner_model.py`, `coast/slice_model.py`, `coast/logic_sim.py`), with the slicers' own offsets as
+the model's offsets. The clock is placed at the statistical eye's best phase with the trained taps less the
+clock path. The bench runs 288 bits of PRBS7 through the whole transistor slice with the trained tap, level
+and trim codes, reads `data[15:0]` at each rising edge of `clk_word`, aligns the words with the bits sent
+and prints:
 
 | Figure | Meaning |
 |---|---|
@@ -112,31 +157,118 @@ reads `data[15:0]` at each rising edge of `clk_word`, aligns the words with the 
 | `bits` | bits compared |
 | `eye_mv` | least sampled 1 less greatest sampled 0 at the summer outputs, at the slicers' clock edges |
 | `energy_pj` | mean supply power over the compared words divided by 12 Gb/s, clock buffers included |
-| `model_error_pct` | the deterministic eye of the pulse response, over the same bits and codes, against `eye_mv` |
+| `model_error_pct` | the model's deterministic eye over the same bits and codes against `eye_mv` |
 
 The codes are static during a run, so the bench writes a summer in which every group of tap units that
 share a tail and an enable level is one unit with `m` on each device, taken from the `tap_dac` cell that
-signoff supplies. Without mismatch this is exact, and it turns each summer's 123 units into 10 instances.
-The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of the
-flip-flops, which float while the clocks are stopped for the operating point, carry a 10 nS shunt.
+signoff supplies. Without mismatch this is exact, and it turns each summer's 123 units into 10 instances or
+fewer. The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of
+the flip-flops, which float while the clocks are stopped for the operating point, carry a 10 nS shunt.
 
 The transmitter sits on the receiver's vcm rather than behind coupling capacitors, and the static code
-lines share two bench inverters. Every trim code is 0, because the logic that finds the trims is not built
-yet. A short run proves no low error rate: the count of bits compared is the only claim.
+lines share two bench inverters. A short run proves no low error rate: the count of bits compared is the
+only claim.
+
+## The model bench
+
+`coast/model_bench.py` is the command bench `model`. It runs the same block simulations as the lane bench,
+with the clock-stopped pulse at 0, 35, 70 and 105 °C and at the corner's own temperature, trains
+`rx_logic` on the model at the corner's temperature, and prints the statistical eye of `coast/stateye.py`
+with the trained taps:
+
+| Figure | Meaning |
+|---|---|
+| `eye_mv` | vertical opening at the best phase at a BER of 1e-12, mVppd |
+| `margin_ui` | width of the bathtub at 0 V below 1e-12, in UI |
+| `tracking_eye_mv` | least eye while the temperature sweeps from 0 to 105 °C in steps of 5 °C, 2048 words each, with the logic trained at 0 °C and tracking on |
+| `train_us` | words from the start of calibration to the freeze, at 1.333 ns a word |
+
+The pulse between the simulated temperatures is interpolated linearly. The model and lane benches train
+with a dither of 16 mV and a tracking step of 1/16 of the training step, both register settings
+(`doc/design_notes.rst`, Training dither and tracking step).
+
+## The logic
+
+`rx_logic` (`rtl/`, SystemVerilog) runs on `clk_word` and sees the slice one 16-bit word at a time. After
+you write the start bit, it calibrates the four slicer trims by majority vote with `cal` asserted, trains
+taps 1 to 5 and dLev by sign-sign LMS in windows of N words, and freezes the tap set of the window with the
+least V_e among those whose M_e is within a margin of the least M_e seen. `doc/logic.md` describes the
+sequencer, its failure rules, the modes and the testbench. `make synth` gives 13238 cells from Yosys.
+
+### Registers
+
+The register port takes one access per cycle of `clk`. A write lands on the rising edge while `reg_we` is asserted, and `reg_rdata` is a combinational read of the register at `reg_addr`. Bits not listed read 0. Signed fields are two's complement and read back sign-extended to 16 bits. Every count is in words of 16 bits (one cycle of `clk`).
+
+M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the largest value (every sample outside). V_e is read in units of 2^-16 of M_e squared and saturates at 0xFFFF.
+
+| Address | Name | Bits | Reset | Access | Meaning |
+|---|---|---|---|---|---|
+| 0x00 | CONTROL | [0] start | 0 | write 1 | runs offset calibration, then training. A write during a run restarts it |
+| | | [1] prbs_clear | 0 | write 1 | clears the PRBS7 error count and lock |
+| 0x01 | MODE | [1:0] mode | 0 | RW | 0 frozen after training, 1 continuous tracking, 2 DFE bypass (tap outputs 0 after training, codes kept), 3 acts as 0 |
+| 0x02 | WINDOW_WORDS | [15:4] N/16 | 1024 | RW | window length N in words, a multiple of 16. A sub-window is N/16 words, and values below 256 act as 256 |
+| 0x03 | WINDOW_LIMIT | [15:0] | 64 | RW | windows before training ends (0 acts as 1) |
+| 0x04 | SETTLE_WINDOWS | [7:0] | 8 | RW | stopping rule, see below. 0 turns the rule and the time-out failure off |
+| 0x05 | ME_MARGIN | [15:0] | 256 | RW | M_e margin over the least M_e seen (256 is 0.0625) |
+| 0x06 | ME_LIMIT | [15:0] | 2048 | RW | training fails when the least M_e is above this (2048 is 0.5) |
+| 0x07 | DLEV_MIN | [5:0] | 8 | RW | lower limit of dLev less the dither, in level codes (8 is 24 mV at 3 mV a code) |
+| 0x08 | MIN_ONES | [15:0] | 256 | RW | least number of counted d = +1 error samples in a window |
+| 0x09 | LMS_SHIFT | [3:0] tap_shift | 4 | RW | tap accumulator size 2^tap_shift |
+| | | [7:4] level_shift | 4 | RW | dLev accumulator size 2^level_shift |
+| | | [11:8] track_shift | 2 | RW | extra shift of both sizes while tracking (the step divided by 2^track_shift) |
+| 0x0A | DITHER_DELTA | [7:0] | 32 | RW | dither Δ in trim codes (32 is 24 mV at 0.75 mV a code) |
+| 0x0B | DITHER_WORDS | [7:0] | 16 | RW | words for which the dither sign s is held (0 acts as 1) |
+| 0x0C | SETTLE_WORDS | [7:0] | 4 | RW | blank words after each dither change and after each calibration step |
+| 0x0D | CAL_VOTE_WORDS | [15:0] | 32 | RW | words in one calibration vote (0 acts as 1) |
+| 0x0E | ME_LAST | [15:0] | 0 | status | M_e of the last window |
+| 0x0F | VE_BEST | [15:0] | 0 | status | V_e of the kept window |
+| 0x10 | STATUS | [2:0] state | 0 | status | 0 idle, 1 calibration, 2 training, 3 trained (frozen, tracking or bypass), 4 failed |
+| | | [3] busy | 0 | status | calibration or training runs |
+| | | [4] trained | 0 | status | training ended with success |
+| | | [5] failed | 0 | status | the sequencer stopped on a failure |
+| | | [10:8] fail_cause | 0 | status | see the failure table |
+| | | [12] prbs_locked | 0 | status | PRBS7 checker lock |
+| | | [13] dither_positive | 1 | status | dither sign s = +1 |
+| 0x11 | TAP1 | [5:0] | 0 | status | tap 1 code, 0 to 63 |
+| 0x12 to 0x15 | TAP2 to TAP5 | [4:0] signed | 0 | status | tap codes, -15 to +15 |
+| 0x16 | DLEV | [5:0] | 0 | status | level code, 0 to 63 |
+| 0x17 | TRIM_DE | [8:0] signed | 0 | status | data slicer E trim |
+| 0x18 | TRIM_DO | [8:0] signed | 0 | status | data slicer O trim |
+| 0x19 | TRIM_EE | [8:0] signed | 0 | status | error slicer E trim from calibration, before the dither |
+| 0x1A | TRIM_EO | [8:0] signed | 0 | status | error slicer O trim from calibration, before the dither |
+| 0x1B | WINDOWS_RUN | [15:0] | 0 | status | windows evaluated in this run |
+| 0x1C | FREEZE_WORDS_LOW | [15:0] | 0 | status | words from start to freeze or failure, low half |
+| 0x1D | FREEZE_WORDS_HIGH | [15:0] | 0 | status | the same, high half (saturates at 2^32 - 1) |
+| 0x1E | ME_LEAST | [15:0] | 0xFFFF | status | least M_e seen in this run |
+| 0x1F | PRBS_ERRORS | [15:0] | 0 | status | PRBS7 bit errors since lock, saturates at 0xFFFF |
+
+The tap and level codes read back are the LMS codes, so they move in tracking and keep the trained values in bypass. The error slicers receive `trim_ee = sat9(TRIM_EE - s*DITHER_DELTA)` and the same for O.
+
+| fail_cause | Failure | Rule |
+|---|---|---|
+| 0 | none | |
+| 1 | calibration | a trim code is at -256 or +255 and its vote still asks for a step beyond |
+| 2 | window time-out | WINDOW_LIMIT windows ran without the stopping rule being met (only when SETTLE_WINDOWS is not 0) |
+| 3 | tap 1 saturated | the tap set to be frozen has tap 1 at 63 |
+| 4 | M_e limit | the least M_e is above ME_LIMIT at the end of training |
+| 5 | level too low | 4*dLev - DITHER_DELTA < 4*DLEV_MIN for the set to be frozen, that is dLev - Δ below the limit |
+| 6 | too few ones | a window counted fewer than MIN_ONES samples with d = +1 |
 
 ## Layout of the project
 
 | Folder | Contents |
 |---|---|
 | `circuits/` | one subcircuit a block, `rx_summer.sp` generated by `coast/gen_summer.py` and `rx_slice.sp` by `coast/gen_slice.py` |
-| `benches/` | ngspice decks: the sign-off channel bench and the block benches used while designing |
+| `benches/` | ngspice decks: the sign-off channel bench, the block benches, the capture-timing deck and the crossed-corner script |
 | `channel/` | the channel's build with scikit-rf and the subcircuit it generates |
-| `coast/` | Python: transmitter, gm/ID and delay tables, reference LMS, deterministic eye, waveform measurement, lane bench |
+| `coast/` | Python: transmitter, gm/ID and delay tables, block simulations, slice and statistical models, reference LMS, waveform measurement, the lane, model and logic benches |
+| `rtl/` | SystemVerilog logic `rx_logic` |
+| `tb/` | the cocotb logic testbench and the Icarus reset test |
 | `signoff/` | `coast.toml`, the locked limits `coast.limits.toml` and `pending` |
-| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` |
-| `doc/` | design review table, design notes and plots |
+| `tests/` | pytest, with `cases/` (own inputs), `fixtures/` and `faults/` (the planted logic fault) |
+| `doc/` | design review table, design notes, the logic's description, crossed corners and plots |
 
 ## Python packages
 
-The environment holds numpy, scipy, scikit-rf, matplotlib and pytest from PyPI, as listed in
+The environment holds numpy, scipy, scikit-rf, matplotlib, pytest and cocotb from PyPI, as listed in
 `requirements.txt`.
