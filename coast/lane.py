@@ -301,7 +301,10 @@ def operating_point_converges(corner, codes):
     body = slice_body(corner, codes, 1e-9, 2e-9)
     path = deck(corner, "lane_op", tx_lines([0] * 8, 100e-12, corner.vdd), body, 1e-12, [])
     text = re.sub(r"^\.tran .*$", ".op", path.read_text(), flags=re.M)
-    path.write_text(re.sub(r"^wrdata .*\n", "", text, flags=re.M))
+    text = re.sub(r"^wrdata .*\n", "", text, flags=re.M)
+
+    # A transient operating point of 2 ps only shows in the log that the stepping failed
+    path.write_text(re.sub(r"^optran .*$", "optran 1 1 1 1p 2p 0", text, flags=re.M))
     try:
         log = ngspice.run(path)
     except ngspice.SimulationError:
