@@ -146,7 +146,7 @@ def code_lines(levels):
     return lines
 
 
-def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initial=False):
+def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initial=False, channel="channel"):
     lines = [f"* COAST lane {name} at {corner.name}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
@@ -157,7 +157,7 @@ def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initia
              "iiref 0 iref 50u",
              "ciref iref 0 {1p*cscale}",
              *transmitter,
-             "xchannel ch_p ch_n pad_p pad_n channel",
+             f"xchannel ch_p ch_n pad_p pad_n {channel}",
              "cpad_p pad_p 0 {200f*cscale}",
              "cpad_n pad_n 0 {200f*cscale}",
              *body,
@@ -272,6 +272,34 @@ def clock_path_delay(time_axis, vectors, vdd):
 
 # Lane run
 
+def channel_at_rest(vcm):
+    """The channel as a cell lane_channel whose lines start at rest, and .ic lines that put its nodes at vcm.
+
+    A transient with uic starts every node at 0 V, and the channel would then ring for many round trips of
+    its 3.2 ns delay. At rest the transmitter, the channel and the terminations all sit at vcm with no
+    current, so the T lines take that state as their initial condition.
+    """
+    text = (ROOT / "channel" / "channel.sp").read_text()
+    cells = merge.subcircuits(text)
+    if "channel" not in cells:
+        raise merge.NetlistError("channel.sp holds no subcircuit channel")
+    ports, body = cells["channel"]
+    lines, nodes = [f".subckt lane_channel {' '.join(ports)}"], set()
+    for line in body:
+        words = line.split("$")[0].split()
+        kind = words[0][0].lower()
+        count = {"t": 4, "r": 2, "l": 2, "c": 2}.get(kind)
+        if count is None:
+            raise merge.NetlistError(f"channel element of unknown kind: {line}")
+        nodes.update(words[1:1 + count])
+        lines.append(f"{line.split('$')[0].rstrip()} ic={vcm:.6g},0,{vcm:.6g},0" if kind == "t" else line)
+    lines.append(".ends lane_channel")
+    inner = sorted(nodes - set(ports) - {"0"})
+    initial = [f".ic v(xchannel.{node})={vcm:.6g}" for node in inner]
+    initial += [f".ic v({node})={vcm:.6g}" for node in ("ch_p", "ch_n", "pad_p", "pad_n")]
+    return lines, initial
+
+
 def run_lane(corner, codes, phase, clock_delay, initial=()):
     """PRBS7 through the whole slice with the trained codes, the clock placed at the model's best phase.
 
@@ -288,7 +316,16 @@ def run_lane(corner, codes, phase, clock_delay, initial=()):
     stop = first_sample + len(bits) * UI + 2 * UI
     saved = SUMMER + CLOCKS + [f"v(data{bit})" for bit in range(16)] + ["v(clk_word)", "i(vsup)"]
     body = slice_body(corner, codes, clock_edge, reset_release) + list(initial)
-    path = deck(corner, "lane", tx_lines(bits, start, corner.vdd), body, stop, saved, initial=bool(initial))
+    transmitter, channel = tx_lines(bits, start, corner.vdd), "channel"
+    if initial:
+        # Start the line at rest: the transmitter idles at vcm for one UI before the first bit
+        vcm = tx.receiver_vcm(corner.vdd)
+        cell, at_rest = channel_at_rest(vcm)
+        body += cell + at_rest
+        transmitter = tx.spice_lines([0.0, *tx.fir(bits, tx.TX_TAPS)], start=start - UI, vcm=vcm, pad_p="ch_p",
+                                     pad_n="ch_n")
+        channel = "lane_channel"
+    path = deck(corner, "lane", transmitter, body, stop, saved, initial=bool(initial), channel=channel)
     started = time.time()
     ngspice.run(path)
     print(f"lane: transistor run took {time.time() - started:.0f} s", flush=True)

@@ -59,7 +59,15 @@ lines did not help the stepping either. The lane bench now checks the whole slic
 of the front end, the summers with the lane's codes, the slicers and their DACs with the clocks held low
 (``blocks.slice_initial_conditions``), and starts the transient from those node voltages with ``uic``.
 The latches, flip-flops and clock buffers start from 0 V and settle in the first clock cycles, about 3 ns
-before the first bit arrives through the channel. Of the five corners only ss_105c takes this path. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
+before the first bit arrives through the channel. Of the five corners only ss_105c takes this path.
+
+The first ss_105c lane on this path gave 1 error and an eye of 17.2 mV over 278 bits, with the supply
+current near 3 mA against about 4.5 mA at ss_0c and rising through the run. ``uic`` had also started the
+channel's lines and the pads at 0 V, and a line of 3.2 ns delay rings for many round trips before it rests
+at vcm. The bench now gives the channel's T lines and nodes their rest state (every node at vcm, no
+current) and lets the transmitter idle at vcm for one UI before the first bit, which makes that state
+exact. A 2.5 ns trial at ss_105c then held the pads at vcm and drew about 5 mA. That version has not
+completed a lane run yet, so the ss_105c lane rows have no figure from it. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
 the line away from vcm for microseconds.
 
 Slicer evaluation and the time step
@@ -111,11 +119,12 @@ on that model, gives:
 Corner        Transistors  Model        Error
 ============  ===========  ===========  =========
 tt_25c        140.2 mV     143.8 mV     2.5%     
-ss_105c       … mV         … mV         …%       
 ss_0c         106.4 mV     105.6 mV     0.7%     
 ff_0c         146.4 mV     168.2 mV     14.9%    
 ff_105c       112.1 mV     113.3 mV     1.0%     
 ============  ===========  ===========  =========
+
+The ss_105c lane has no figure here yet (see Operating point of the slice).
 
 Newton iterations of idle devices
 ---------------------------------

@@ -88,3 +88,22 @@ def test_summer_samples_map_edges_to_bits():
     assert samples[1] == pytest.approx(-0.020, abs=1e-6)
     assert samples[6] == pytest.approx(0.030, abs=1e-6)
     assert samples[7] == pytest.approx(-0.020, abs=1e-6)
+
+
+def test_channel_at_rest_sets_lines_and_nodes_to_vcm():
+    print("checking the channel's rest state at 0.45 V")
+    cell, initial = lane.channel_at_rest(0.45)
+    assert cell[0].startswith(".subckt lane_channel inp inn outp outn") and cell[-1] == ".ends lane_channel"
+    lines = [line for line in cell if line[0].lower() == "t"]
+    assert lines and all(line.endswith(" ic=0.45,0,0.45,0") for line in lines)
+    assert ".ic v(xchannel.p1)=0.45" in initial and ".ic v(pad_p)=0.45" in initial
+    assert not any(f"xchannel.{port})" in line for line in initial for port in ("inp", "inn", "outp", "outn", "0"))
+
+
+def test_channel_at_rest_refuses_an_unknown_element(tmp_path, monkeypatch):
+    print("checking that a channel element of unknown kind raises")
+    (tmp_path / "channel").mkdir()
+    (tmp_path / "channel" / "channel.sp").write_text(".subckt channel inp inn outp outn\nE1 a 0 b 0 1\n.ends channel\n")
+    monkeypatch.setattr(lane, "ROOT", tmp_path)
+    with pytest.raises(lane.merge.NetlistError):
+        lane.channel_at_rest(0.45)

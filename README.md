@@ -30,11 +30,11 @@ at a BER of 1e-12.
 | Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
 |---|---|---|---|---|---|---|---|
 | channel_loss | ≥ 16 dB | 16.77 | | | 16.26 (least) | | channel bench, ngspice .ac on the passive channel and pads |
-| prbs_typical, prbs_corners | 0 errors | 0 | … | 0 | 0 | 0 | lane bench, transistors |
-| prbs_bits | ≥ 254 bits | 278 | … | 278 | 278 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 140.2 | … | 106.4 | 146.4 | 112.1 | lane bench, transistors, summer output |
+| prbs_typical, prbs_corners | 0 errors | 0 | see below | 0 | 0 | 0 | lane bench, transistors |
+| prbs_bits | ≥ 254 bits | 278 | see below | 278 | 278 | 272 | lane bench, transistors |
+| eye_height | ≥ 50 mVppd | 140.2 | see below | 106.4 | 146.4 | 112.1 | lane bench, transistors, summer output |
 | energy | ≤ 1.0 pJ/bit | 0.291 | | | | | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 2.5 | … | 0.7 | 14.9 | 1.0 | lane bench: model eye 143.8, …, 105.6, 168.2 and 113.3 mV over the lane's bits and codes |
+| model_agreement | ≤ 20% | 2.5 | see below | 0.7 | 14.9 | 1.0 | lane bench: model eye 143.8, 105.6, 168.2 and 113.3 mV at tt_25c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
 | model_eye | ≥ 50 mVppd | 103.8 | 77.2 | 77.9 | 135.3 | 75.4 | model bench, statistical eye |
 | timing_margin | ≥ 0.2 UI | 0.674 | 0.645 | 0.677 | 0.733 | 0.638 | model bench, bathtub at 0 V |
 | tracking_eye | ≥ 50 mVppd | 71.4 | 73.6 | 42.1 | 98.9 | 59.1 | model bench, least eye over 0 to 105 °C with tracking on |
@@ -43,6 +43,13 @@ at a BER of 1e-12.
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
 | all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
 
+The ss_105c lane has no figures in this table. At ss_105c the whole slice's operating point does not
+converge by gmin or source stepping, and ngspice's transient operating point leaves the bias off (13 errors
+in that run). A run that started from the front end's own operating point with `uic` gave 1 error and an
+eye of 17.2 mV over 278 bits in CI, because `uic` also started the channel's lines at 0 V, and the line
+then settled for tens of ns. The bench now starts the channel at rest with the transmitter at vcm, and
+that version has not completed a lane run yet (`doc/design_notes.rst`, Operating point of the slice).
+
 The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
 model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
 level and trim steps and offsets, and the front end's compression from block simulations at the same corner
@@ -50,10 +57,10 @@ level and trim steps and offsets, and the front end's compression from block sim
 
 | Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
 |---|---|---|---|---|---|
-| codes tap 1; taps 2 to 5; level | 15; 7, 5, 2, 1; 32 | … | 14; 9, 5, 3, 2; 28 | 15; 7, 4, 3, 2; 32 | 10; 6, 4, 2, 0; 24 |
-| trims de, do, ee, eo | -12, -12, 0, 1 | … | -20, -19, -23, -23 | -9, -9, -20, -20 | -16, -16, -17, -17 |
-| pulse peak at the summer output (mV) | 96.6 | … | 74.6 | 116.9 | 77.8 |
-| clock path (ps) | 23.7 | … | 28.7 | 19.7 | 20.9 |
+| codes tap 1; taps 2 to 5; level | 15; 7, 5, 2, 1; 32 | 13; 7, 5, 2, 0; 29 | 14; 9, 5, 3, 2; 28 | 15; 7, 4, 3, 2; 32 | 10; 6, 4, 2, 0; 24 |
+| trims de, do, ee, eo | -12, -12, 0, 1 | -4, -4, -5, -5 | -20, -19, -23, -23 | -9, -9, -20, -20 | -16, -16, -17, -17 |
+| pulse peak at the summer output (mV) | 96.6 | 83.5 | 74.6 | 116.9 | 77.8 |
+| clock path (ps) | 23.7 | 29.7 | 28.7 | 19.7 | 20.9 |
 
 `doc/plots/bathtub_tt_25c.png` shows the model's BER contours and bathtub at tt_25c, and
 `doc/plots/training_tt_25c.png` the logic's codes while it trains on the model and the eye over the
@@ -164,6 +171,9 @@ share a tail and an enable level is one unit with `m` on each device, taken from
 signoff supplies. Without mismatch this is exact, and it turns each summer's 123 units into 10 instances or
 fewer. The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of
 the flip-flops, which float while the clocks are stopped for the operating point, carry a 10 nS shunt.
+Where the whole slice's operating point does not converge by gmin or source stepping (at ss_105c), the
+run starts with `uic` from the operating point of the front end, summers, slicers and DACs, because
+ngspice's own transient operating point leaves the bias off (`doc/design_notes.rst`).
 
 The transmitter sits on the receiver's vcm rather than behind coupling capacitors, and the static code
 lines share two bench inverters. A short run proves no low error rate: the count of bits compared is the

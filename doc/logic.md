@@ -42,7 +42,7 @@ MODE is applied at once and can be changed at any time. Bypass does not act duri
 
 ## Logic testbench
 
-The logic bench closes the loops of `rx_logic` around a word-level model of the slice (`coast/slice_model.py`). The model carries its own PRBS7 transmitter, the cursors at the summer output, the DAC steps, the four slicer offsets and 1 mV rms of noise from a fixed seed, and it hands the logic each word two words late, standing in for the deserialisers and the retiming. Each cocotb case in `tb/logic/` checks itself and counts in words. `build/venv/bin/python -m coast.logic_sim` runs every case and the Icarus reset test and prints `failures` (failed cases plus any that did not run) and `reset_unknowns`. It exits non-zero when something could not run.
+The logic bench closes the loops of `rx_logic` around a word-level model of the slice (`coast/slice_model.py`). The model carries its own PRBS7 transmitter, the cursors at the summer output, the DAC steps, the four slicer offsets and 1 mV rms of noise from a fixed seed, and it hands the logic each word two words late, standing in for the deserialisers and the retiming. Each cocotb case in `tb/logic/` checks itself and counts in words. `build/venv/bin/python -m coast.logic_sim` runs every case, the synthesis check of `make synth` and the Icarus reset test, and prints `failures` (failed cases plus any that did not run) and `reset_unknowns`. It exits non-zero when something could not run.
 
 | Case | What must happen |
 |---|---|
@@ -56,7 +56,8 @@ The logic bench closes the loops of `rx_logic` around a word-level model of the 
 | one bit per update | no update outside the freeze changes more than one thermometer bit of a tap (DR5) |
 | PRBS7 checker | 0 errors on the generator's stream, every injected error counted |
 | tap 1 beyond reach | fails with cause M_e |
+| closed eye (listed miss) | a channel whose h1 exceeds its main cursor fails; today it ends trained |
 
-The bench trains with a dither of 8 mV and quarter-length windows to stay short. A closed-eye channel whose h1 exceeds its main cursor (main 0.15 V, h1 0.20 V) ends in the trained state while its data carries errors, because the freeze checks the least M_e of any window and a window with wrong decisions can show a low M_e. It is not a bench case yet and is listed as an open item.
+The bench trains with a dither of 8 mV and quarter-length windows to stay short. A closed-eye channel whose h1 exceeds its main cursor (main 0.15 V, h1 0.20 V) ends in the trained state while its data carries errors, because the freeze checks the least M_e of any window and a window with wrong decisions can show a low M_e. It stays in the bench as the listed miss `case_closed_eye`, which the bench runs and reports but does not count in `failures`, and `signoff/pending` lists it.
 
 The model and lane benches train the same RTL through `coast.logic_sim.train(parameters, folder)`, each with the offsets that its own block simulations give (the corner's systematic ones, never seeded ones).
