@@ -66,8 +66,10 @@ current near 3 mA against about 4.5 mA at ss_0c and rising through the run. ``ui
 channel's lines and the pads at 0 V, and a line of 3.2 ns delay rings for many round trips before it rests
 at vcm. The bench now gives the channel's T lines and nodes their rest state (every node at vcm, no
 current) and lets the transmitter idle at vcm for one UI before the first bit, which makes that state
-exact. A 2.5 ns trial at ss_105c then held the pads at vcm and drew about 5 mA. That version has not
-completed a lane run yet, so the ss_105c lane rows have no figure from it. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
+exact. A 2.5 ns trial at ss_105c then held the pads at vcm and drew about 5 mA, but the whole lane in CI
+gave the same 1 error and 17.2 mV eye. The cause therefore lies in the slice's start from the front end's
+node voltages (the summer common mode still rose from 0.41 to 0.43 V over the trial's first 2.5 ns), and
+it is not found yet. The ss_105c lane rows fail in CI until it is. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
 the line away from vcm for microseconds.
 
 Slicer evaluation and the time step

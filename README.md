@@ -47,8 +47,10 @@ The ss_105c lane has no figures in this table. At ss_105c the whole slice's oper
 converge by gmin or source stepping, and ngspice's transient operating point leaves the bias off (13 errors
 in that run). A run that started from the front end's own operating point with `uic` gave 1 error and an
 eye of 17.2 mV over 278 bits in CI, because `uic` also started the channel's lines at 0 V, and the line
-then settled for tens of ns. The bench now starts the channel at rest with the transmitter at vcm, and
-that version has not completed a lane run yet (`doc/design_notes.rst`, Operating point of the slice).
+then settled for tens of ns. With the channel started at rest and the transmitter at vcm the next CI run
+gave the same (1 error, 17.2 mV over 278 bits), so the fault lies in the slice's own start from those node
+voltages and is not found yet (`doc/design_notes.rst`, Operating point of the slice). The ss_105c lane
+rows prbs_corners, eye_height and model_agreement fail in CI until it is.
 
 The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
 model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
