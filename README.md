@@ -55,7 +55,7 @@ rows prbs_corners, eye_height and model_agreement fail in CI until it is.
 The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
 model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
 level and trim steps and offsets, and the front end's compression from block simulations at the same corner
-(`coast/blocks.py`). It does not yet take slicer kickback or an unsettled tap 1.
+(`coast/blocks.py`), with the slicers' kickback and tap-1 settling from two short clocked decks.
 
 | Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
 |---|---|---|---|---|---|
@@ -103,7 +103,7 @@ with eight runs at a time, so a run alone is faster.
 | channel | under 1 s | 5 |
 | lane | 1920 to 2000 s (block simulations 162 to 212 s, the rest for 288 bits at a largest step of 1 ps) | 5 |
 | model | 268 to 307 s | 10 (every corner, wires at 1 and 2) |
-| logic | 32 s | 1, and 1 for its fault |
+| logic | 55 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, which it exceeds (`signoff/pending`, lane_run_time). signoff runs one
 bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
