@@ -190,6 +190,10 @@ def slice_initial_conditions(corner, codes, prefix):
     transient operating point leaves it off, so such a lane starts from this solution instead. The clock
     buffers, latches and flip-flops start from 0 V and settle within the first clock cycles, long before the
     first bit arrives through the channel.
+
+    With uic a capacitor starts from the .ic voltages of its two nodes, and a node without one counts as 0 V,
+    even a supply. Cvbp and the summers' Cref_a sit between a bias node and vdd, so the supply, the reference
+    input and every code line get their .ic too; without them vbp and ref_a start about vdd too high.
     """
     vcm = tx.receiver_vcm(corner.vdd)
     body = [*lane.front_body(corner, 1e-9, clock_cycles=0, codes=codes), f"vsp src_p 0 {vcm:.5f}",
@@ -201,6 +205,10 @@ def slice_initial_conditions(corner, codes, prefix):
     nets |= {f"tr{kind}{stream}_{side}" for kind in "de" for stream in "eo" for side in "pn"}
     lines = [f".ic v({prefix}.{name})={float(value):.6g}" for name, value in found
              if name.split(".")[0] in kept or name in nets]
+    shared = {"vdd", "vddb", "iref", "code_high", "code_low", "cal", *codes.levels()}
+    lines += [f".ic v({name})={float(value):.6g}" for name, value in found if name in shared]
+    if not {"vdd", "iref"} <= {name for name, _ in found}:
+        raise BlockError("the slice's front operating point printed no supply or reference node")
     if not any(".xbias." in line for line in lines) or not any(".xsum_o." in line for line in lines):
         raise BlockError("the slice's front operating point printed no bias or summer nodes")
     return lines

@@ -29,7 +29,8 @@ during it; the pulse at tt_25c peaks at 96.6 mV against 96.5 mV with 1 ps and cl
 takes about 18 s instead of 80 s. A separate run of nine clock cycles measures the clock path. With the
 block simulations of the model and the training of the logic, the lane bench took 1897 to 1988 CPU
 seconds at tt_25c, ss_0c, ff_0c and ff_105c on a machine running eight benches at a time, 1783 to 1876 s of
-it in the 288-bit transistor run. The three attempts (merged units, smooth clocks with a 1 ps step and no
+it in the 288-bit transistor run, and 2025 s at ss_105c (1700 s in the transistor run, which starts from
+the front end's operating point after the whole slice's fails) with up to seven other jobs. The three attempts (merged units, smooth clocks with a 1 ps step and no
 blanket shunt, a clock-stopped pulse run at 4 ps) leave the lane over its budget, and ``signoff/pending``
 keeps it open with these figures.
 
@@ -49,27 +50,36 @@ cycle.
 With the rewired captures, the wider level pair and trained trims, the ss_105c lane failed gmin stepping,
 source stepping and ngspice's transient operating point, which steps 100 ns at a time. None of these
 helped on the operating point alone: 1 pS on every node, 1000 DC iterations, 100 gmin and source steps,
-the Sparse solver instead of KLU, a gmin of 1e-15, every trim or the level code at 0, or 10 nS on every
-tap tail. A transient operating point of 1 ps steps over 10 ns (``optran 1 1 1 1p 10n 0``) converges, but
-to a slice whose bias has not started: ``rx_bias`` takes about 200 ns to start, and the 288-bit lane then
-ran with its supply current rising from 0.4 to 3.6 mA, its summer common mode falling from 0.66 V, and 13
-errors. Steps of 100 ps over 1 µs fail, and the front end's own solution as ``.nodeset`` or ``.ic``
-lines did not help the stepping either. The lane bench now checks the whole slice's operating point first
+the Sparse solver instead of KLU, a gmin of 1e-15, every trim or the level code at 0, 10 nS on every
+tap tail, or ``.nodeset`` lines on the latch, inverter and capture outputs. Operating-point decks at
+ss_105c with one change at a time (``.op`` only, the lane's codes) traced it to the capture rewire: the
+present cells with the previous ``rx_slice`` converge by source stepping, and so does the present slice
+with its two ``hist_inv`` taken out (each latch then drives tap 2 and its capture directly). Reverting the
+level pair, the deserialiser master, the level and trim attenuators and the tap pairs, alone or together,
+left it failing. Why the two inverters stop the stepping is not found; the inverters stay, because the
+plan asks that the latch drive only the other summer's tap-1 pair directly.
+
+A transient operating point of 1 ps steps over 10 ns (``optran 1 1 1 1p 10n 0``) converges, but to a
+slice whose bias has not started: ``rx_bias``, whose two loops each hold 2 pF, takes about 200 ns to
+start, and the 288-bit lane then ran with its supply current rising from 0.4 to 3.6 mA and 13
+errors. The lane bench therefore checks the whole slice's operating point first
 (``lane.operating_point_converges``). Where stepping alone does not converge, it takes the operating point
 of the front end, the summers with the lane's codes, the slicers and their DACs with the clocks held low
 (``blocks.slice_initial_conditions``), and starts the transient from those node voltages with ``uic``.
 The latches, flip-flops and clock buffers start from 0 V and settle in the first clock cycles, about 3 ns
-before the first bit arrives through the channel. Of the five corners only ss_105c takes this path.
+before the first bit arrives through the channel. Of the five corners only ss_105c takes this path. The
+channel's T lines and nodes start at rest (every node at vcm, no current), and the transmitter idles at
+vcm for one UI before the first bit, which makes that state exact.
 
-The first ss_105c lane on this path gave 1 error and an eye of 17.2 mV over 278 bits, with the supply
-current near 3 mA against about 4.5 mA at ss_0c and rising through the run. ``uic`` had also started the
-channel's lines and the pads at 0 V, and a line of 3.2 ns delay rings for many round trips before it rests
-at vcm. The bench now gives the channel's T lines and nodes their rest state (every node at vcm, no
-current) and lets the transmitter idle at vcm for one UI before the first bit, which makes that state
-exact. A 2.5 ns trial at ss_105c then held the pads at vcm and drew about 5 mA, but the whole lane in CI
-gave the same 1 error and 17.2 mV eye. The cause therefore lies in the slice's start from the front end's
-node voltages (the summer common mode still rose from 0.41 to 0.43 V over the trial's first 2.5 ns), and
-it is not found yet. The ss_105c lane rows fail in CI until it is. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
+The first two ss_105c lanes on this path gave 1 error and an eye of 17.2 mV over 278 bits. A regression
+of the summer samples on the bits around each one showed taps 1 to 5 cancelling only about 40% of their
+cursors. With ``uic`` a capacitor starts from the ``.ic`` voltages of its two nodes, and a node without
+one counts as 0 V, supplies included. ``Cvbp`` in ``rx_bias`` and ``Cref_a`` in each summer sit between a
+bias node and vdd, so ``vbp`` and the unit reference ``ref_a`` started a whole vdd too high (``ref_a`` at
+its 0.39 V plus vdd), and ``ref_a`` then discharged over tens of ns through the reference's few µA: every
+tap unit ran short of current. The ``.ic`` lines now include the supply, the reference input and every
+code line, and ``vbp`` and ``ref_a`` start at their operating point. The lane bench's figures at ss_105c
+in the README come from this path. The bench gives the transmitter the receiver's vcm instead of a coupling capacitor, which would hold
 the line away from vcm for microseconds.
 
 Slicer evaluation and the time step
@@ -121,12 +131,13 @@ on that model, gives:
 Corner        Transistors  Model        Error
 ============  ===========  ===========  =========
 tt_25c        140.2 mV     143.8 mV     2.5%     
+ss_105c       117.9 mV     116.4 mV     1.3%     
 ss_0c         106.4 mV     105.6 mV     0.7%     
 ff_0c         146.4 mV     168.2 mV     14.9%    
 ff_105c       112.1 mV     113.3 mV     1.0%     
 ============  ===========  ===========  =========
 
-The ss_105c lane has no figure here yet (see Operating point of the slice).
+The ss_105c lane starts from the front end's operating point (see Operating point of the slice).
 
 Newton iterations of idle devices
 ---------------------------------
@@ -295,11 +306,18 @@ tracking step 1/4, dither 16 mV (tt_25c only)     51.8 mV at tt_25c   103.9 mV  
 tracking step 1/16, dither 16 mV                  42.1 mV at 105 °C   77.9 mV           14.8 µs
 tap accumulator doubled, tracking 1/16, 16 mV     42.5 mV at 105 °C   71.3 mV           16.2 µs
 tracking step 1/16, dither 10 mV                  51.7 mV at 100 °C   76.6 mV           14.8 µs
+tracking step 1/16, dither 11 mV                  45.0 mV at 105 °C   83.0 mV           14.8 µs
+tracking step 1/16, dither 12 mV                  45.9 mV at 105 °C   78.4 mV           14.8 µs
 ================================================  ==================  ================  ==========
+
+The same three dithers at the other four corners (``make model-trial``, tracking step 1/16): with 12 and
+11 mV every other corner trains and tracks above 60 mV, but with 10 mV the tracking run at ff_0c fails its
+training on the least M_e (more than a quarter of the error samples lie outside the narrower dither at
+that corner's larger swing), so the model bench fails there.
 
 The sign-sign LMS leaves the taps a code or two from the cursors, and at the small eye of the hot corner
 that costs more than the 8 mV or so that the eye can spare. A smaller dither gives the LMS more samples
-with a gradient, and 10 mV passed at ss_0c, but it has not been run at the other corners or in the lanes,
-and 8 mV failed training at tt_25c. The benches keep 16 mV, and row tracking_eye stays open in
-``signoff/pending`` with the 42.1 mV of the second attempt. ``make model-trial CORNER=ss_0c DITHER=10
+with a gradient, but the least tracking eye does not follow the dither: 10 mV passed at ss_0c and failed
+training at ff_0c, 11 and 12 mV missed at ss_0c, and 8 mV failed training at tt_25c. The benches keep
+16 mV, and row tracking_eye stays open in ``signoff/pending`` with the 42.1 mV of the second attempt. ``make model-trial CORNER=ss_0c DITHER=10
 TAP_SHIFT=4 TRACK_SHIFT=4`` repeats an attempt (the first used a tracking shift of 2).

@@ -171,3 +171,44 @@ def test_too_few_clock_edges_raise():
     clock[time_axis > 0.4e-9] = 0
     with pytest.raises(blocks.BlockError):
         blocks.sample_edges(time_axis, {"v(cks)": clock}, 0.7)
+
+
+# Initial conditions of a lane that starts from the front end's operating point
+
+FRONT_PRINT = """xbias.vbn_x = 4.07e-01
+xsum_e.ref_a = 3.90e-01
+xsum_o.ref_a = 3.91e-01
+vbp = 2.06e-01
+ye_p = 4.12e-01
+vdd = 6.65e-01
+iref = 4.23e-01
+code_high = 6.64e-01
+tap1_t0 = 6.64e-01
+dlev0 = 4.0e-04
+src_p = 4.27e-01
+"""
+
+
+def fake_front(monkeypatch, tmp_path, text):
+    corner = lane.Corner("tt_25c", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    monkeypatch.setattr(lane, "front_body", lambda *args, **kwargs: [])
+    monkeypatch.setattr(blocks.ngspice, "run", lambda path: text)
+    return corner
+
+
+def test_initial_conditions_hold_the_supply_and_code_lines(monkeypatch, tmp_path):
+    # A capacitor to vdd starts from the .ic of both its nodes, so the supply needs one as well
+    corner = fake_front(monkeypatch, tmp_path, FRONT_PRINT)
+    lines = blocks.slice_initial_conditions(corner, lane.Codes(tap1=1), "xdut")
+    assert ".ic v(vdd)=0.665" in lines and ".ic v(iref)=0.423" in lines
+    assert ".ic v(code_high)=0.664" in lines and ".ic v(tap1_t0)=0.664" in lines and ".ic v(dlev0)=0.0004" in lines
+    assert ".ic v(xdut.xbias.vbn_x)=0.407" in lines and ".ic v(xdut.vbp)=0.206" in lines
+    assert ".ic v(xdut.ye_p)=0.412" in lines
+    assert not any("src_p" in line for line in lines)
+
+
+def test_initial_conditions_refuse_a_print_without_the_supply(monkeypatch, tmp_path):
+    text = "".join(line + "\n" for line in FRONT_PRINT.splitlines() if not line.startswith("vdd"))
+    corner = fake_front(monkeypatch, tmp_path, text)
+    with pytest.raises(blocks.BlockError):
+        blocks.slice_initial_conditions(corner, lane.Codes(), "xdut")

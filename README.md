@@ -30,11 +30,11 @@ at a BER of 1e-12.
 | Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
 |---|---|---|---|---|---|---|---|
 | channel_loss | ≥ 16 dB | 16.77 | | | 16.26 (least) | | channel bench, ngspice .ac on the passive channel and pads |
-| prbs_typical, prbs_corners | 0 errors | 0 | see below | 0 | 0 | 0 | lane bench, transistors |
-| prbs_bits | ≥ 254 bits | 278 | see below | 278 | 278 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 140.2 | see below | 106.4 | 146.4 | 112.1 | lane bench, transistors, summer output |
+| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
+| prbs_bits | ≥ 254 bits | 278 | 278 | 278 | 278 | 272 | lane bench, transistors |
+| eye_height | ≥ 50 mVppd | 140.2 | 117.9 | 106.4 | 146.4 | 112.1 | lane bench, transistors, summer output |
 | energy | ≤ 1.0 pJ/bit | 0.291 | | | | | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 2.5 | see below | 0.7 | 14.9 | 1.0 | lane bench: model eye 143.8, 105.6, 168.2 and 113.3 mV at tt_25c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
+| model_agreement | ≤ 20% | 2.5 | 1.3 | 0.7 | 14.9 | 1.0 | lane bench: model eye 143.8, 116.4, 105.6, 168.2 and 113.3 mV at tt_25c, ss_105c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
 | model_eye | ≥ 50 mVppd | 103.8 | 77.2 | 77.9 | 135.3 | 75.4 | model bench, statistical eye |
 | timing_margin | ≥ 0.2 UI | 0.674 | 0.645 | 0.677 | 0.733 | 0.638 | model bench, bathtub at 0 V |
 | tracking_eye | ≥ 50 mVppd | 71.4 | 73.6 | 42.1 | 98.9 | 59.1 | model bench, least eye over 0 to 105 °C with tracking on |
@@ -43,14 +43,11 @@ at a BER of 1e-12.
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
 | all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
 
-The ss_105c lane has no figures in this table. At ss_105c the whole slice's operating point does not
-converge by gmin or source stepping, and ngspice's transient operating point leaves the bias off (13 errors
-in that run). A run that started from the front end's own operating point with `uic` gave 1 error and an
-eye of 17.2 mV over 278 bits in CI, because `uic` also started the channel's lines at 0 V, and the line
-then settled for tens of ns. With the channel started at rest and the transmitter at vcm the next CI run
-gave the same (1 error, 17.2 mV over 278 bits), so the fault lies in the slice's own start from those node
-voltages and is not found yet (`doc/design_notes.rst`, Operating point of the slice). The ss_105c lane
-rows prbs_corners, eye_height and model_agreement fail in CI until it is.
+At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
+starts with `uic` from the operating point of its front end (see below). Its first two runs on that path
+gave 1 error and an eye of 17.2 mV, because a capacitor between a bias node and vdd started with the
+supply taken as 0 V; the `.ic` lines now include the supply and the code lines (`doc/design_notes.rst`,
+Operating point of the slice).
 
 The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
 model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
@@ -101,7 +98,7 @@ with eight runs at a time, so a run alone is faster.
 | Bench | CPU time a run | Runs in a sign-off |
 |---|---|---|
 | channel | under 1 s | 5 |
-| lane | 1920 to 2000 s (block simulations 162 to 212 s, the rest for 288 bits at a largest step of 1 ps) | 5 |
+| lane | 1920 to 2025 s (block simulations 156 to 212 s, the rest for 288 bits at a largest step of 1 ps) | 5 |
 | model | 268 to 307 s | 10 (every corner, wires at 1 and 2) |
 | logic | 55 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
 
