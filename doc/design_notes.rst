@@ -29,8 +29,8 @@ during it; the pulse at tt_25c peaks at 96.6 mV against 96.5 mV with 1 ps and cl
 takes about 18 s instead of 80 s. A separate run of nine clock cycles measures the clock path. With the
 block simulations of the model and the training of the logic, the lane bench took 1897 to 1988 CPU
 seconds at tt_25c, ss_0c, ff_0c and ff_105c on a machine running eight benches at a time, 1783 to 1876 s of
-it in the 288-bit transistor run, and 2025 s at ss_105c (1700 s in the transistor run, which starts from
-the front end's operating point after the whole slice's fails) with up to seven other jobs. The three attempts (merged units, smooth clocks with a 1 ps step and no
+it in the 288-bit transistor run. In a later CI run, with ss_105c starting from the front end's operating
+point, the five lanes took 1866 to 1921 CPU seconds. The three attempts (merged units, smooth clocks with a 1 ps step and no
 blanket shunt, a clock-stopped pulse run at 4 ps) leave the lane over its budget, and ``signoff/pending``
 keeps it open with these figures.
 
@@ -51,7 +51,8 @@ With the rewired captures, the wider level pair and trained trims, the ss_105c l
 source stepping and ngspice's transient operating point, which steps 100 ns at a time. None of these
 helped on the operating point alone: 1 pS on every node, 1000 DC iterations, 100 gmin and source steps,
 the Sparse solver instead of KLU, a gmin of 1e-15, every trim or the level code at 0, 10 nS on every
-tap tail, or ``.nodeset`` lines on the latch, inverter and capture outputs. Operating-point decks at
+tap tail, ``.nodeset`` lines on the latch, inverter and capture outputs, or 10 nS from each latch's
+``qb`` to vss to break the symmetry of the four latches. Operating-point decks at
 ss_105c with one change at a time (``.op`` only, the lane's codes) traced it to the capture rewire: the
 present cells with the previous ``rx_slice`` converge by source stepping, and so does the present slice
 with its two ``hist_inv`` taken out (each latch then drives tap 2 and its capture directly). Reverting the

@@ -98,8 +98,8 @@ with eight runs at a time, so a run alone is faster.
 | Bench | CPU time a run | Runs in a sign-off |
 |---|---|---|
 | channel | under 1 s | 5 |
-| lane | 1920 to 2025 s (block simulations 156 to 212 s, the rest for 288 bits at a largest step of 1 ps) | 5 |
-| model | 268 to 307 s | 10 (every corner, wires at 1 and 2) |
+| lane | 1866 to 1921 s (about 170 to 220 s of block simulations, the rest for 288 bits at a largest step of 1 ps) | 5 |
+| model | 251 to 319 s | 10 (every corner, wires at 1 and 2) |
 | logic | 55 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, which it exceeds (`signoff/pending`, lane_run_time). signoff runs one
