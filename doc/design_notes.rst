@@ -313,8 +313,8 @@ tracking step 1/16, dither 12 mV                  45.9 mV at 105 °C   78.4 mV  
 
 The same three dithers at the other four corners (``make model-trial``, tracking step 1/16): with 12 and
 11 mV every other corner trains and tracks above 60 mV, but with 10 mV the tracking run at ff_0c fails its
-training on the least M_e (more than a quarter of the error samples lie outside the narrower dither at
-that corner's larger swing), so the model bench fails there.
+training on the least M_e (more than a quarter of the counted error samples lie outside the dither), so
+the model bench fails there.
 
 The sign-sign LMS leaves the taps a code or two from the cursors, and at the small eye of the hot corner
 that costs more than the 8 mV or so that the eye can spare. A smaller dither gives the LMS more samples
