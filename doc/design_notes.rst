@@ -52,8 +52,9 @@ source stepping and ngspice's transient operating point, which steps 100 ns at a
 helped on the operating point alone: 1 pS on every node, 1000 DC iterations, 100 gmin and source steps,
 the Sparse solver instead of KLU, a gmin of 1e-15, every trim or the level code at 0, 10 nS on every
 tap tail, ``.nodeset`` lines on the latch, inverter and capture outputs, or 10 nS from each latch's
-``qb`` to vss to break the symmetry of the four latches. Operating-point decks at
-ss_105c with one change at a time (``.op`` only, the lane's codes) traced it to the capture rewire: the
+``qb`` to vss to break the symmetry of the four latches. One-off operating-point decks at ss_105c, built
+from the lane bench's own ``lane_op.sp`` with one change at a time (``.op`` only, the lane's codes; no make
+target repeats them), traced it to the capture rewire: the
 present cells with the previous ``rx_slice`` converge by source stepping, and so does the present slice
 with its two ``hist_inv`` taken out (each latch then drives tap 2 and its capture directly). Reverting the
 level pair, the deserialiser master, the level and trim attenuators and the tap pairs, alone or together,
@@ -72,9 +73,10 @@ before the first bit arrives through the channel. Of the five corners only ss_10
 channel's T lines and nodes start at rest (every node at vcm, no current), and the transmitter idles at
 vcm for one UI before the first bit, which makes that state exact.
 
-The first two ss_105c lanes on this path gave 1 error and an eye of 17.2 mV over 278 bits. A regression
-of the summer samples on the bits around each one showed taps 1 to 5 cancelling only about 40% of their
-cursors. With ``uic`` a capacitor starts from the ``.ic`` voltages of its two nodes, and a node without
+On this path the lane bench at ss_105c gave 1 error and an eye of 17.2 mV over 278 bits, against 116.4 mV
+from the model, in CI at commits 22b68e0 and 0e750aa. A one-off least-squares fit of that run's summer
+samples on the bits around each one (not a bench) left post-cursors near those of the pulse: the taps
+were far short of their weights. With ``uic`` a capacitor starts from the ``.ic`` voltages of its two nodes, and a node without
 one counts as 0 V, supplies included. ``Cvbp`` in ``rx_bias`` and ``Cref_a`` in each summer sit between a
 bias node and vdd, so ``vbp`` and the unit reference ``ref_a`` started a whole vdd too high (``ref_a`` at
 its 0.39 V plus vdd), and ``ref_a`` then discharged over tens of ns through the reference's few µA: every

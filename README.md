@@ -44,10 +44,8 @@ at a BER of 1e-12.
 | all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
-starts with `uic` from the operating point of its front end (see below). Its first two runs on that path
-gave 1 error and an eye of 17.2 mV, because a capacitor between a bias node and vdd started with the
-supply taken as 0 V; the `.ic` lines now include the supply and the code lines (`doc/design_notes.rst`,
-Operating point of the slice).
+starts with `uic` from the operating point of its front end (see below, and `doc/design_notes.rst`,
+Operating point of the slice, for the fault this start first had and its fix).
 
 The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
 model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
