@@ -23,8 +23,8 @@ Cw_rep_n rep_n vss {0.15f*wscale*cscale}
 
 * NMOS loop amplifier
 Nptail1 tail1 pfeed vdd vdd pmos_lvt l=20n nfin=4 $ 20 uA tail from the PMOS diode
-Npin1a mir1 rep_n tail1 vdd pmos_slvt l=20n nfin=4 $ PMOS pair because its inputs sit near 0.2 V, slvt for headroom at ss
-Npin1b vbn ref_lo tail1 vdd pmos_slvt l=20n nfin=4 $ matched to Pin1a
+Npin1a mir1 rep_n tail1 vdd pmos_lvt l=20n nfin=4 $ PMOS pair because its inputs sit near 0.2 V, lvt so tail1 sits high enough to keep the pair out of triode with vbn at 0.45 V at ss_0c
+Npin1b vbn ref_lo tail1 vdd pmos_lvt l=20n nfin=4 $ matched to Npin1a
 Nload1a mir1 mir1 vss vss nmos_lvt l=20n nfin=1 $ mirror at 10 uA per fin, same Vgs as vbn
 Nload1b vbn mir1 vss vss nmos_lvt l=20n nfin=1 $ matched to Nload1a
 Cw_tail1 tail1 vss {0.15f*wscale*cscale}

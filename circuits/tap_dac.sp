@@ -2,18 +2,24 @@
 .subckt tap_dac tail bp bn en vsink vbleed vdd vss
 
 * sink
-Nen tail en sink vss nmos_lvt l=20n nfin=1 $ one fin keeps the tail node small, drops under 30 mV at 8.4 uA
-Nsink sink vsink vss vss nmos_lvt l=20n nfin=2 $ copies the summer's unit reference, 8.4 uA
+Nen tail en sink vss nmos_lvt l=20n nfin=2 $ two fins halve the switch drop, so the sink keeps its compliance at code 63
+Nsink_a sink vsink stack vss nmos_lvt l=20n nfin=1 $ upper half of the sink, its own threshold draw
+Nsink_b stack vsink vss vss nmos_lvt l=20n nfin=1 $ lower half; two in series halve the draw and lower gm/ID, so a unit moves about 10% at 1 sigma against 25% for one device
 
 * bleeder gate, vbleed when enabled and vdd when not
-Ngate_on gate en vbleed vss nmos_lvt l=20n nfin=1 $ passes the 0.4 V bias level with 0.3 V of drive, static code
+Ngate_on gate en vbleed vss nmos_lvt l=20n nfin=1 $ passes the 0.35 V bias level with 0.35 V of drive, static code
 Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd while the unit is off
 
 * bleeder halves
-Nbleed_p bp gate vdd vdd pmos_lvt l=20n nfin=2 $ half the sink current into outp, 2.1 uA per fin as in the reference
-Nbleed_n bn gate vdd vdd pmos_lvt l=20n nfin=2 $ half the sink current into outn, matched to Nbleed_p
+Nbleed_pt mid_p gate vdd vdd pmos_lvt l=20n nfin=3 $ upper device of the half into outp, 3/8 of the reference
+Nbleed_p bp gate mid_p vdd pmos_lvt l=20n nfin=3 $ stacked, so the half holds its current as outp swings and averages two draws
+Nbleed_nt mid_n gate vdd vdd pmos_lvt l=20n nfin=3 $ matches Nbleed_pt
+Nbleed_n bn gate mid_n vdd pmos_lvt l=20n nfin=3 $ matches Nbleed_p
 
 Cw_sink sink vss {0.15f*wscale*cscale}
+Cw_stack stack vss {0.15f*wscale*cscale}
 Cw_gate gate vss {0.15f*wscale*cscale}
+Cw_mid_p mid_p vss {0.15f*wscale*cscale}
+Cw_mid_n mid_n vss {0.15f*wscale*cscale}
 
 .ends tap_dac
