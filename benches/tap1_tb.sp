@@ -181,12 +181,12 @@ cw_qbeo qbeo 0 {0.15f*wscale*cscale}
 set noaskquit
 
 * search cycles at each trim code, overdrive and clock
-let wide_cycles = 8
+let wide_cycles = 6
 let narrow_cycles = 4
 let overdrive = 15e-3
 let period = 166.6667e-12
 let first_edge = 41.6667e-12
-let least = 1
+let least = 1e9
 
 let run = 0
 while run < 2
@@ -212,8 +212,8 @@ while run < 2
   if run = 0
     let supply_level = v(vdd)[0]
     set supply = "$&supply_level"
-    let low = -0.95*abs(trim_out)
-    let high = -0.1*abs(trim_out)
+    let low = -0.5*abs(trim_out)
+    let high = -0.32*abs(trim_out)
   else
     let center = $threshold_first*trim_out/$trim_first
     let low = center - 12e-3
@@ -222,7 +222,8 @@ while run < 2
   let low_start = low
   let high_start = high
 
-  * bisect, one decision a clock cycle, read from the latch while the clock is low
+  * Bisect, one decision a clock cycle. The latch is read 20 ps before the next edge, after the
+  * slicer's reset, so a decision left unresolved counts as the one the latch still holds.
   let cycle = 0
   while cycle < cycles
     let probe = (low + high)/2
@@ -230,7 +231,7 @@ while run < 2
     let side_n = common - probe/2
     alter vip dc = $&side_p
     alter vin dc = $&side_n
-    let pause = first_edge + cycle*period + 100e-12
+    let pause = first_edge + cycle*period + 140e-12
     stop when time = $&pause
     resume
     let last = length(time) - 1
@@ -252,7 +253,7 @@ while run < 2
     let least = -1e9
   end
 
-  * decide 15 mV on the far side of the threshold from the last probe, then on the near side
+  * decide 15 mV on the side away from the state the latch holds, then 15 mV on the other side
   let direction = 1
   if decision > 0
     let direction = -1
@@ -262,7 +263,7 @@ while run < 2
   let side_n = common - level/2
   alter vip dc = $&side_p
   alter vin dc = $&side_n
-  let pause = first_edge + cycles*period + 100e-12
+  let pause = first_edge + cycles*period + 140e-12
   stop when time = $&pause
   resume
   let level = threshold - direction*overdrive
