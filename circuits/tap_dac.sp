@@ -3,15 +3,15 @@
 
 * sink
 Nen tail en sink vss nmos_lvt l=20n nfin=2 $ two fins halve the switch drop, so the sink keeps its compliance at code 63
-Nsink_a sink vsink stack vss nmos_lvt l=20n nfin=1 $ upper half of the sink, its own threshold draw
-Nsink_b stack vsink vss vss nmos_lvt l=20n nfin=1 $ lower half; two in series halve the draw and lower gm/ID, so a unit moves about 10% at 1 sigma against 25% for one device
+Nsink_a sink vsink stack vss nmos_lvt l=20n nfin=3 $ upper half of the sink at vbn, three fins set the 7.3 uA unit with the lower one
+Nsink_b stack vsink vss vss nmos_lvt l=20n nfin=1 $ lower half with its own draw; the stack averages two draws at a lower gm/ID than one device
 
 * bleeder gate, vbleed when enabled and vdd when not
-Ngate_on gate en vbleed vss nmos_lvt l=20n nfin=1 $ passes the 0.35 V bias level with 0.35 V of drive, static code
+Ngate_on gate en vbleed vss nmos_lvt l=20n nfin=1 $ passes the bleeder bias level, static code
 Ngate_off gate en vdd vdd pmos_lvt l=20n nfin=1 $ parks the gate at vdd while the unit is off
 
 * bleeder halves
-Nbleed_pt mid_p gate vdd vdd pmos_lvt l=20n nfin=3 $ upper device of the half into outp, 3/8 of the reference
+Nbleed_pt mid_p gate vdd vdd pmos_lvt l=20n nfin=3 $ upper device of the half into outp, half a unit
 Nbleed_p bp gate mid_p vdd pmos_lvt l=20n nfin=3 $ stacked, so the half holds its current as outp swings and averages two draws
 Nbleed_nt mid_n gate vdd vdd pmos_lvt l=20n nfin=3 $ matches Nbleed_pt
 Nbleed_n bn gate mid_n vdd pmos_lvt l=20n nfin=3 $ matches Nbleed_p

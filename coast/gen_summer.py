@@ -19,24 +19,18 @@ Cw_srcp srcp vss {0.15f*wscale*cscale}
 Cw_srcn srcn vss {0.15f*wscale*cscale}
 
 * loads
-Rloadp vdd outp {340*rscale} $ 7.8 uA tap unit gives about 2.5 mV, 1.44 mA main current gives 0.49 V of full swing
+Rloadp vdd outp {340*rscale} $ 7.3 uA tap unit gives about 2.4 mV, 1.44 mA main current gives 0.49 V of full swing
 Rloadn vdd outn {340*rscale} $ matches Rloadp
 
-* unit references, shared by every tap unit of this summer
-Nref_a ref_a vbn vss vss nmos_lvt l=20n nfin=1 $ one replica fin at vbn, 10 uA that tracks the load as the replica does
-Nref_pt ref_m ref_a vdd vdd pmos_lvt l=20n nfin=8 $ stacked diode, the same stack as each bleeder half
-Nref_p ref_a ref_a ref_m vdd pmos_lvt l=20n nfin=8 $ 8 fins, so a 3-fin bleeder half carries 3/8 of the reference
-Nref_copyt copy_m ref_a vdd vdd pmos_lvt l=20n nfin=6 $ stacked as the diode
-Nref_copy vsink ref_a copy_m vdd pmos_lvt l=20n nfin=6 $ 6/8 of the reference, the sum of both bleeder halves
-Nref_n vsink vsink ref_ns vss nmos_lvt l=20n nfin=1 $ diode stacked as the unit sink
-Nref_nb ref_ns vsink vss vss nmos_lvt l=20n nfin=1 $ matches the unit's lower sink
+* bleeder reference, shared by every tap unit of this summer
+Nref_a ref_a vbn ref_s vss nmos_lvt l=20n nfin=12 $ four unit sinks in one stack at vbn
+Nref_b ref_s vbn vss vss nmos_lvt l=20n nfin=4 $ lower half of the four sinks
+Nref_pt ref_m ref_a vdd vdd pmos_lvt l=20n nfin=24 $ stacked diode of eight bleeder halves, so each 3-fin half carries half a unit
+Nref_p ref_a ref_a ref_m vdd pmos_lvt l=20n nfin=24 $ lower device of the diode stack
 Cref_a ref_a vdd {0.5p*cscale} $ holds vbleed against the gate kicks of 123 units
-Cref_n vsink vss {0.5p*cscale} $ holds vsink against the drain kicks of the tap pairs
 Cw_ref_a ref_a vss {0.15f*wscale*cscale}
 Cw_ref_m ref_m vss {0.15f*wscale*cscale}
-Cw_copy_m copy_m vss {0.15f*wscale*cscale}
-Cw_ref_ns ref_ns vss {0.15f*wscale*cscale}
-Cw_vsink vsink vss {0.15f*wscale*cscale}
+Cw_ref_s ref_s vss {0.15f*wscale*cscale}
 """
 
 
@@ -72,7 +66,7 @@ def tap_one(lines):
     lines.append("")
     lines.append("* tap 1 units")
     for k in range(TAP1_UNITS):
-        lines.append(f"X1_{k} tail1 outp outn t1_{k} vsink ref_a vdd vss tap_dac")
+        lines.append(f"X1_{k} tail1 outp outn t1_{k} vbn ref_a vdd vss tap_dac")
     lines.append("")
 
 
@@ -105,7 +99,7 @@ def tap_late(lines, tap):
     lines.append("")
     lines.append(f"* tap {tap} units")
     for k in range(TAP_UNITS):
-        lines.append(f"X{tap}_{k} {tail} outp outn t{tap}_{k} vsink ref_a vdd vss tap_dac")
+        lines.append(f"X{tap}_{k} {tail} outp outn t{tap}_{k} vbn ref_a vdd vss tap_dac")
     lines.append("")
 
 
