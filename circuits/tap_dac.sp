@@ -4,7 +4,7 @@
 * sink
 Nen tail en sink vss nmos_lvt l=20n nfin=2 $ two fins halve the switch drop, so the sink keeps its compliance at code 63
 Nsink_a sink vsink stack vss nmos_lvt l=20n nfin=3 $ upper half of the sink at vbn, three fins set the 7.3 uA unit with the lower one
-Nsink_b stack vsink vss vss nmos_lvt l=20n nfin=1 $ lower half with its own draw; the stack averages two draws at a lower gm/ID than one device
+Nsink_b stack vsink vss vss nmos_lvt l=20n nfin=1 $ lower half with its own draw, so the stack averages two draws at a lower gm/ID than one device
 
 * bleeder gate, vbleed when enabled and vdd when not
 Ngate_on gate en vbleed vss nmos_lvt l=20n nfin=1 $ passes the bleeder bias level, static code
