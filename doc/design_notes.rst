@@ -170,10 +170,13 @@ or ff_0c (−1.02 dB), and its gain falls below 0 dB at ss_105c, ss_0c and ff_10
 
 Bias loop gain
 --------------
-Each loop of ``rx_bias`` has one gain stage of 20 nm devices, and the replica node misses its reference by
-11 mV at tt_25c and up to 36 mV at ss_0c. The product I·R then sits 6% under its target at ss_0c and moves
-±3% over rscale 0.85 to 1.15 at tt_25c. A second stage or stacked devices in the amplifier would reduce
-it.
+Each loop of ``rx_bias`` has one gain stage of 20 nm devices, and the replica node missed its reference by
+11 mV at tt_25c and up to 36 mV at ss_0c, so the product I·R sat 6% under its target at ss_0c. The pair's
+inputs sit near 0.2 V and its drains at ``vbn``, near 0.45 V at ss_0c, so with slvt devices the pair's
+common source fell close to its drains and the pair ran near triode. The pair is now lvt, which lifts the
+common source and roughly halved the error at ss_0c in a one-off operating point of the tap-weight
+decks. Stacked mirror devices, tried the same way, overshot the other way at ss_105c. A second stage
+would be the next step.
 
 NAND latch speed
 ----------------
@@ -206,24 +209,41 @@ Tap units
 ---------
 The first unit stacked 6 NMOS and 11 PMOS devices per bleeder half, 33 devices in all, and the next one 15.
 With 246 units in the two summers they held about 70% of the slice's devices and set the lane's run time.
-The unit now has 6 devices: an enable switch over one sink device, and two single bleeder devices whose
-gate is switched between the summer's bleeder bias and vdd by two devices driven straight from the code
-line, so no inverter is needed. The sink and bleeder biases come from one reference per summer (a copy of
-the unit at vbn, a PMOS diode and a returning NMOS diode), so the bleeders track the sinks. All five taps
-use the same unit of 8.4 µA. At tt_25c (``benches/rx_summer_tb.sp``) the tap-1 step runs from 3.14 mV to
-2.45 mV over the code, the tap-1 span is 178 mV, taps 2 to 5 span 72 mV each and the output common mode
-moves 3 mV between code 0 and every code on.
+The unit now has 9 devices. An enable switch sits over a sink of two stacked devices (3 fins over 1 fin)
+whose gates are tied to ``vbn``, and two bleeder halves of two stacked 3-fin PMOS devices each have their
+gate switched between the summer's bleeder bias and vdd by two devices driven straight from the code line,
+so no inverter is needed. The bleeder bias comes from four unit sinks in one stack into a stacked PMOS
+diode of eight bleeder halves, so the bleeders track the sinks. All five taps use the same unit of about
+7.3 µA (2.4 mV at tt_25c).
 
 The taps 2 to 5 unit is larger than the 1.8 mV of the first plan. The channel's second post-cursor is about
 27 mV at the summer output, at the edge of a ±27 mV tap, and one unit size keeps the references simple.
 
-Tap-1 span at the slow corner
------------------------------
-With 7 µA units the tap-1 span was 110.6 mV at ss_105c, short of 120 mV, and the step fell from 2.17 mV to
-1.28 mV over the code. Every enabled unit adds its bleeder in parallel with the load, and the units lose
-current as tail1 falls to 0.24 V. Units of 8.4 µA and a 48-fin tap-1 switch pair gave 128.5 mV at ss_105c
-with the previous unit, in ``benches/rx_summer_tb.sp`` at ss_105c. The 6-device unit has not been run at
-ss_105c yet, and the main pair's compression has not been measured on the present summer.
+Tap mismatch
+------------
+With 15 mV σ on every device, a unit made of one sink device moves about 22% of its current at 1σ, and the
+worst tap-1 step over 20 seeds and 63 steps breaks 4 mV (DR7, DR14). Each sink is now two devices in
+series, each with its own draw. Two in series average two draws and run at a lower gm/ID than one device.
+
+The first summer bench runs showed a larger fault. Over 13 seeds at tt_25c, with the unit current copied to
+the sinks through a chain of single reference devices (an NMOS at ``vbn``, a PMOS diode, a PMOS copy and an
+NMOS diode), the tap-1 span ran from 86 to 247 mV, and taps 2 to 5 moved together within each seed. One
+draw in that chain scales every unit of the summer, and the replica device in ``rx_bias``, a single
+instance, scales every unit of both summers. The sinks are now gated from ``vbn`` directly, which removes
+the chain, and the replica (32 instances of one fin) and the bias loop's pair and mirror (eight instances
+of one fin on each side) are split, so that their mean offsets average over many draws. The summer bench
+over 20 seeds gives the figures in the README. Gating the sinks from ``vbn`` also made the step track
+the corners more closely, because each sink now sees the same gate voltage as the replica.
+
+Tap step uniformity
+-------------------
+The plan asks for a tap-1 step uniform within 10% over the code. The step falls as the code rises, for
+three reasons: the tap-1 tail falls as the switch pair carries more current, which takes compliance from
+the sinks; the bleeders on the lower output lose headroom; and the main pair's drain on that side nears
+triode, so its output conductance loads the summer. The enable switch at 2 fins, stacked bleeders and
+sinks gated from ``vbn`` reduced the fall, but it is still more than 10% at the slow corners (see the
+summer bench's least and mean step in the README). The step limit and the span limit are judged directly
+over 20 seeds, so the uniformity is a design aim, not a row.
 
 Level DAC reach
 ---------------
