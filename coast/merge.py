@@ -64,22 +64,17 @@ def scaled_unit(ports, body, count, name):
     return lines
 
 
-def merged_summer(netlist_text, enable_levels, name="lane_summer"):
-    """The summer with its tap units merged into one instance for each tap tail and enable level.
+def unit_groups(cells, enable_levels):
+    """Units of the summer grouped by every node but the enable, and by the enable's level.
 
-    enable_levels maps each enable port of the summer to 0 or 1. Units on the same tail whose enables sit at
-    the same level carry equal currents, so without mismatch the merged summer is exact.
+    Returns the summer lines that are not units and, for each group, its level and its (instance, nodes) members.
     """
-    cells = subcircuits(netlist_text)
     for cell in (UNIT, SUMMER):
         if cell not in cells:
             raise NetlistError(f"the netlist holds no subcircuit {cell}")
-    unit_ports, unit_body = cells[UNIT]
-    ports, body = cells[SUMMER]
-
-    # Group units by every node but the enable, and by the enable's level
+    unit_ports = cells[UNIT][0]
     groups, kept = {}, []
-    for line in body:
+    for line in cells[SUMMER][1]:
         words = line.split()
         if words[0][0].lower() == "x" and words[-1] == UNIT:
             nodes = words[1:-1]
@@ -92,14 +87,31 @@ def merged_summer(netlist_text, enable_levels, name="lane_summer"):
             groups.setdefault(key, []).append((words[0], nodes))
         else:
             kept.append(line)
+    return kept, [(level, members) for (_, level), members in groups.items()]
+
+
+def merged_name(members):
+    """Instance name of the merged unit that stands for a group."""
+    return f"{members[0][0]}_x{len(members)}"
+
+
+def merged_summer(netlist_text, enable_levels, name="lane_summer"):
+    """The summer with its tap units merged into one instance for each tap tail and enable level.
+
+    enable_levels maps each enable port of the summer to 0 or 1. Units on the same tail whose enables sit at
+    the same level carry equal currents, so without mismatch the merged summer is exact.
+    """
+    cells = subcircuits(netlist_text)
+    kept, groups = unit_groups(cells, enable_levels)
+    unit_ports, unit_body = cells[UNIT]
+    ports = cells[SUMMER][0]
 
     lines, units = [], {}
-    for (_, level), members in groups.items():
+    for _, members in groups:
         count = len(members)
         units.setdefault(count, scaled_unit(unit_ports, unit_body, count, f"{UNIT}_m{count}"))
-        instance, nodes = members[0]
-        lines.append(f"{instance}_x{count} {' '.join(nodes)} {UNIT}_m{count}")
+        lines.append(f"{merged_name(members)} {' '.join(members[0][1])} {UNIT}_m{count}")
 
     text = [line for count in sorted(units) for line in units[count]]
     text += [f".subckt {name} {' '.join(ports)}", *kept, *lines, f".ends {name}"]
-    return "\n".join(text) + "\n", sum(len(members) for members in groups.values()), len(groups)
+    return "\n".join(text) + "\n", sum(len(members) for _, members in groups), len(groups)
