@@ -1,17 +1,22 @@
 """Summer bench"""
 
+import argparse
 import concurrent.futures
+import dataclasses
 import math
+import re
 import sys
 from pathlib import Path
 
 import numpy as np
 
-from coast import gen_slice, lane, mismatch, ngspice, tx
+from coast import blocks, gen_slice, lane, merge, mismatch, ngspice, tx
 
 SEEDS = tuple(range(1, 21))
 WORKERS = 2
 TAP1_CODES = tuple(range(gen_slice.TAP1_UNITS + 1))
+ANCHORS = (0, 21, 42, 63)
+DIRECT_STEP = 0.25
 HISTORY_CODE = gen_slice.TAPN_UNITS
 HISTORY_TAPS = gen_slice.HISTORY_TAPS
 CODE_RESISTANCE = "1k"
@@ -91,27 +96,65 @@ def tap1_figures(weights):
             "least_step": float(np.min(steps)), "mean_step": float(np.mean(steps))}
 
 
-def history_spans(output, phase, tap):
-    """Span of each of taps 2 to 5, weight at +15 less weight at -15, from the sweep of phase inside tap.
+def decision_weights(output, decision, tap, taps):
+    """Weight of each tap from a sweep of the decision (0 for +1, 1 for -1) inside the tap that is driven."""
+    output, decision, tap = (np.asarray(column, dtype=float) for column in (output, decision, tap))
+    if not output.shape == decision.shape == tap.shape:
+        raise SummerError("the decision sweep columns differ in length")
+    weights = {}
+    for number in taps:
+        found = {}
+        for level, sign in ((0, 1), (1, -1)):
+            picked = (np.abs(tap - number) < 0.25) & (np.abs(decision - level) < 0.25)
+            if picked.sum() != 1:
+                raise SummerError(f"tap {number} at decision {sign:+d}: {picked.sum()} points")
+            found[sign] = output[picked][0]
+        weights[number] = float(tap_weight(found[1], found[-1]))
+    return weights
 
-    Phase is the sign line (1 for a negative code) times 2 plus the decision (1 for +1).
+
+def unit_currents(columns, devices):
+    """Mean current of each unit over the points of a sweep, from the signed currents of its devices."""
+    currents = {}
+    for unit, parts in devices.items():
+        total = sum(sign * np.asarray(columns[name], dtype=float) for name, sign in parts)
+        if not np.all(np.isfinite(total)) or np.any(total <= 0):
+            raise SummerError(f"tap-1 unit {unit} carries no current or a NaN")
+        currents[unit] = float(np.mean(total))
+    return currents
+
+
+def estimated_steps(anchors, weights, currents):
+    """Tap-1 step of every unit from the weights at the anchor codes and each unit's own current.
+
+    The weight change across an interval of anchors is shared among its units in proportion to their
+    currents, each scaled by the transfer (weight per current) interpolated linearly between the middles of
+    the intervals. The transfer falls by half over the codes of a strong seed because the output compresses,
+    so a single transfer for all codes would misplace its largest step by about 1 mV.
     """
-    output, phase, tap = (np.asarray(column, dtype=float) for column in (output, phase, tap))
-    if not output.shape == phase.shape == tap.shape:
-        raise SummerError("the history sweep columns differ in length")
-    spans = {}
-    for number in HISTORY_TAPS:
-        weights = {}
-        for sign, code in ((0, HISTORY_CODE), (1, -HISTORY_CODE)):
-            found = {}
-            for decision, value in ((1, 1), (0, -1)):
-                picked = (np.abs(tap - number) < 0.25) & (np.abs(phase - (2 * sign + decision)) < 0.25)
-                if picked.sum() != 1:
-                    raise SummerError(f"tap {number} at code {code:+d}, decision {value:+d}: {picked.sum()} points")
-                found[value] = output[picked][0]
-            weights[code] = float(tap_weight(found[1], found[-1]))
-        spans[number] = weights[HISTORY_CODE] - weights[-HISTORY_CODE]
-    return spans
+    anchors = [int(code) for code in anchors]
+    if anchors[0] != 0 or anchors[-1] != TAP1_CODES[-1] or len(anchors) < 3 or np.any(np.diff(anchors) <= 0):
+        raise SummerError(f"anchors {anchors} must rise from 0 to {TAP1_CODES[-1]} with an interval inside")
+    missing = [unit for unit in range(anchors[-1]) if unit not in currents]
+    if missing or any(code not in weights for code in anchors):
+        raise SummerError(f"no current for units {missing[:5]} or no weight at an anchor")
+    current = np.array([currents[unit] for unit in range(anchors[-1])])
+    if not np.all(np.isfinite(current)) or np.any(current <= 0):
+        raise SummerError("a unit current is not positive")
+    changes = np.diff([weights[code] for code in anchors])
+    bounds = list(zip(anchors[:-1], anchors[1:]))
+    transfer = np.array([change / current[low:high].sum() for change, (low, high) in zip(changes, bounds)])
+    middles = np.array([(low + high - 1) / 2 for low, high in bounds])
+
+    # Interpolate the transfer, and extend the first and last slopes to the ends
+    units = np.arange(anchors[-1])
+    index = np.clip(np.searchsorted(middles, units) - 1, 0, len(middles) - 2)
+    slope = (transfer[index + 1] - transfer[index]) / (middles[index + 1] - middles[index])
+    scale = (transfer[index] + slope * (units - middles[index])) * current
+    steps = np.empty(anchors[-1])
+    for change, (low, high) in zip(changes, bounds):
+        steps[low:high] = change * scale[low:high] / scale[low:high].sum()
+    return steps
 
 
 def worst(values, pick):
@@ -145,22 +188,45 @@ def compression_db(source, output, level):
 
 # Decks
 
-def sweep_expressions():
-    """Line levels as functions of the swept nodes: tap-1 code and decision, history tap, sign and decision."""
-    expressions = {}
-    for unit in range(gen_slice.TAP1_UNITS):
-        expressions[f"t1_{unit}"] = f"{{vdd}}*u(v(sweep_code)-{unit + 0.5:g})"
-    expressions |= {"d1p": "{vdd}*v(sweep_decision)", "d1n": "{vdd}*(1-v(sweep_decision))"}
+@dataclasses.dataclass(frozen=True)
+class Setting:
+    """Codes held for one operating point of the summer, and the taps whose decisions are swept from it."""
+    name: str
+    codes: lane.Codes
+    taps: tuple
 
-    # Phase 0 to 3 of the history sweep is the sign line (1 for a negative code) times 2 plus the decision
-    # (1 for +1), and every history tap takes the same sign and decision
-    decision = "(u(v(sweep_phase)-0.5)-u(v(sweep_phase)-1.5)+u(v(sweep_phase)-2.5))"
-    for tap in HISTORY_TAPS:
-        expressions[f"s{tap}"] = "{vdd}*u(v(sweep_phase)-1.5)"
-        for unit in range(gen_slice.TAPN_UNITS):
-            expressions[f"t{tap}_{unit}"] = f"{{vdd}}*(1-u(abs(v(sweep_tap)-{tap})-0.5))"
-        expressions |= {f"d{tap}p": f"{{vdd}}*{decision}", f"d{tap}n": f"{{vdd}}*(1-{decision})"}
+
+# Every history tap sits at 15 units. A tap with both decision lines high would bridge the outputs through its
+# switches in triode and halve the other weights, so each holds a decision of its own.
+HELD_DECISIONS = {1: 1, 2: 1, 3: 1, 4: -1, 5: -1}
+SETTINGS = tuple([Setting(f"code{code}", lane.Codes(tap1=code, taps=(HISTORY_CODE,) * 4),
+                          (1, *HISTORY_TAPS) if code == 0 else (1,)) for code in ANCHORS]
+                 + [Setting("minus", lane.Codes(taps=(-HISTORY_CODE,) * 4), HISTORY_TAPS)])
+
+
+def static_expressions(codes):
+    """Enable and sign lines of the summer for the codes."""
+    levels = lane.enable_levels(codes)
+    levels |= {f"s{tap}": int(code < 0) for tap, code in zip(HISTORY_TAPS, codes.taps)}
+    return {port: "{vdd}" if level else "0" for port, level in levels.items()}
+
+
+def decision_expressions():
+    """Decision lines: the tap picked by v(sweep_tap) at +1 for v(sweep_decision) = 0 and -1 for 1.
+
+    Every other tap holds its own decision, chosen so that the history taps cancel in pairs.
+    """
+    expressions = {}
+    for tap, held in HELD_DECISIONS.items():
+        picked = f"(1-u(abs(v(sweep_tap)-{tap})-0.5))"
+        expressions[f"d{tap}p"] = f"{{vdd}}*({picked}*(1-v(sweep_decision))+(1-{picked})*{int(held > 0)})"
+        expressions[f"d{tap}n"] = f"{{vdd}}*({picked}*v(sweep_decision)+(1-{picked})*{int(held < 0)})"
     return expressions
+
+
+def ramp_expressions():
+    """Tap-1 enables that follow v(sweep_code), unit k rising from 0 to vdd as the code goes from k to k+1."""
+    return {f"t1_{unit}": f"{{vdd}}*min(max(v(sweep_code)-{unit},0),1)" for unit in range(gen_slice.TAP1_UNITS)}
 
 
 def code_sources(expressions):
@@ -192,13 +258,12 @@ def line_levels(codes, decision):
     return levels
 
 
-def circuit_lines():
+def circuit_lines(summer="rx_summer"):
     """Instances of the blocks: front end, one summer and the two slicers that load its output."""
-    summer = gen_slice.wrap(["xsum", *summer_ports(), "rx_summer"])
     return ["xterm pad_p pad_n bin_p bin_n vcm cal vdd 0 rx_term",
             "xbias iref vbn vbp vdd 0 rx_bias",
             "xbuf bin_p bin_n buf_p buf_n vbn vdd 0 rx_buffer",
-            summer,
+            gen_slice.wrap(["xsum", *summer_ports(), summer]),
             "xck clk cks vdd 0 clk_buf",
             "xsa_d y_p y_n 0 0 0 0 cks od_p od_n vdd 0 sa_slicer",
             "xsa_e y_p y_n 0 0 0 0 cks oe_p oe_n vdd 0 sa_slicer"]
@@ -217,9 +282,14 @@ def bench_lines():
              f"rcal cal_src cal {CODE_RESISTANCE}",
              "vclk clk_src 0 0",
              "rclk clk_src clk 50"]
-    nets = ["pad_p", "pad_n", "cal", "clk", "cks", "bin_p", "bin_n", "vcm", "vbn", "vbp", "buf_p", "buf_n",
-            "y_p", "y_n", "od_p", "od_n", "oe_p", "oe_n"]
+    nets = ["cal", "clk", "cks", "bin_p", "bin_n", "vcm", "vbn", "vbp", "buf_p", "buf_n", "y_p", "y_n", "od_p",
+            "od_n", "oe_p", "oe_n"]
     return lines + [f"cw_{net} {net} 0 {WIRE}" for net in nets]
+
+
+def transmitter_at_rest(vdd):
+    """The transmitter idling on the receiver's common mode behind its 50 ohm, straight onto the pads."""
+    return tx.spice_lines([0.0], vcm=tx.receiver_vcm(vdd), pad_p="pad_p", pad_n="pad_n")
 
 
 def deck(corner, folder, name, elements, control, netlist=False):
@@ -239,49 +309,209 @@ def deck(corner, folder, name, elements, control, netlist=False):
     return path
 
 
+def setting_elements(corner, setting, first_tap):
+    """Bench, transmitter and lines of a setting, the decision sources at the sweep's first point."""
+    expressions = static_expressions(setting.codes) | decision_expressions()
+    return [*bench_lines(), *transmitter_at_rest(corner.vdd), *code_sources(expressions),
+            "vdecision sweep_decision 0 0", f"vtap sweep_tap 0 {first_tap}", "vcode sweep_code 0 0"]
+
+
+# Nominal operating points
+
+def nominal_deck(corner, setting):
+    """Operating point without mismatch at the first point of the setting's sweep, units merged."""
+    netlist_text = corner.netlist.read_text()
+    summer, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(setting.codes), name="bench_summer")
+    elements = [summer, *circuit_lines("bench_summer"), *setting_elements(corner, setting, setting.taps[0])]
+    return deck(corner, corner.folder, f"nominal_{setting.name}", elements,
+                ["op", f"print all > nominal_{setting.name}.txt"], netlist=True)
+
+
+def nominal_nodes(path, netlist_text, codes):
+    """Node voltages of a nominal operating point, each merged unit's nodes given to every unit it stands for."""
+    _, groups = merge.unit_groups(merge.subcircuits(netlist_text), lane.enable_levels(codes))
+    members = {f"xsum.{merge.merged_name(group)}.".lower(): [f"xsum.{name}.".lower() for name, _ in group]
+               for _, group in groups}
+    path = Path(path)
+    if not path.is_file():
+        raise SummerError(f"{path}: no such file")
+    nodes = {}
+    for line in path.read_text().splitlines():
+        found = re.match(r"^\s*([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", line, flags=re.I)
+        if not found:
+            continue
+        name, value = found[1].lower(), float(found[2])
+        prefix = next((prefix for prefix in members if name.startswith(prefix)), None)
+        if prefix is None:
+            nodes[name] = value
+        else:
+            nodes |= {member + name[len(prefix):]: value for member in members[prefix]}
+    if "y_p" not in nodes or "y_n" not in nodes:
+        raise SummerError(f"{path}: no summer output among the node voltages")
+    return nodes
+
+
+def nodeset_lines(nodes):
+    # Skip the swept nodes, because ngspice aborts a DC sweep ("out of memory") when they carry a nodeset
+    return [f".nodeset v({name})={value:.6g}" for name, value in nodes.items() if not name.startswith("sweep_")]
+
+
 # Mismatch seeds
 
-def seed_deck(corner, seed):
-    """One mismatch sample: tap 1 at every code and taps 2 to 5 at +-15, each at both decisions.
+def sink_devices(netlist_text):
+    """For each tap-1 unit, its transistors that touch the tap tail, named as flattened, with the sign of ids.
 
-    The code lines follow swept nodes through bench sources, so each of the two DC sweeps starts a point from
-    the solution of the last one. An operating point from scratch after each alterparam or alter costs about
-    250 Newton iterations on this deck, and 144 of them would not fit the bench's CPU time. The codes run
-    downwards because a unit that turns off converges in far fewer iterations than one that turns on.
+    Units are found by the summer port on their enable, and the transistors by the unit port they reach.
     """
+    cells = merge.subcircuits(netlist_text)
+    unit_ports, unit_body = cells[merge.UNIT]
+    tail = unit_ports[0]
+    parts = []
+    for line in unit_body:
+        words = line.split()
+        if words[0][0].lower() == "n" and tail in (words[1], words[3]):
+            parts.append((words[0], 1 if words[1] == tail else -1))
+    if not parts:
+        raise SummerError(f"no transistor of {merge.UNIT} touches its port {tail}")
+    enables = {f"t1_{unit}": unit for unit in range(gen_slice.TAP1_UNITS)}
+    devices = {}
+    for line in cells[merge.SUMMER][1]:
+        words = line.split()
+        if words[0][0].lower() == "x" and words[-1] == merge.UNIT and words[1 + merge.ENABLE] in enables:
+            unit = enables[words[1 + merge.ENABLE]]
+            devices[unit] = [(f"@{name[0]}.xsum.{words[0]}.{name}[ids]".lower(), sign) for name, sign in parts]
+    if sorted(devices) != list(range(gen_slice.TAP1_UNITS)):
+        raise SummerError(f"{len(devices)} tap-1 units found for {gen_slice.TAP1_UNITS} enables")
+    return devices
+
+
+def interval_units(setting):
+    """Tap-1 units whose currents a setting reads: those turned on since the anchor below."""
+    code = setting.codes.tap1
+    if code == 0 or setting.name != f"code{code}":
+        return ()
+    return tuple(range(ANCHORS[ANCHORS.index(code) - 1], code))
+
+
+def sweep_points(setting):
+    """(tap, decision level) of every operating point of a setting, decision level 0 for +1 and 1 for -1."""
+    return [(tap, level) for tap in setting.taps for level in (0, 1)]
+
+
+def seed_deck(corner, folder, setting, seed, nodes, devices):
+    """One mismatch sample at a setting, one operating point for each decision of each of its taps.
+
+    Each point is an operating point from the nominal nodesets. A DC sweep from point to point would keep the
+    last solution, but Newton then stalls on every decision flip and falls back to gmin stepping, about 400
+    iterations a flip against 6 to 11 from the nodesets.
+    """
+    flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
+    elements = [*flat, *setting_elements(corner, setting, setting.taps[0]), *nodeset_lines(nodes)]
+    currents = [name for unit in interval_units(setting) for name, _ in devices[unit]]
+    control, names = [], []
+    for index, (tap, level) in enumerate(sweep_points(setting)):
+        control += [f"alter vtap dc={tap}", f"alter vdecision dc={level}", "op",
+                    f"let y_{index} = v(y_p) - v(y_n)",
+                    *(f"let i_{index}_{number} = {name}" for number, name in enumerate(currents))]
+        printed = [f"y_{index}", *(f"i_{index}_{number}" for number in range(len(currents)))]
+        control += [f"print {name}" for name in printed]
+        names += printed
+    return deck(corner, folder, setting.name, elements, control), currents, names
+
+
+def point_columns(setting, values, currents):
+    """Columns of a setting's points, as a sweep file would hold them, from the printed values."""
+    points = sweep_points(setting)
+    columns = {"y": np.array([values[f"y_{index}"] for index in range(len(points))]),
+               "v(sweep_tap)": np.array([tap for tap, _ in points], dtype=float),
+               "v(sweep_decision)": np.array([level for _, level in points], dtype=float)}
+    for number, name in enumerate(currents):
+        columns[name] = np.array([values[f"i_{index}_{number}"] for index in range(len(points))])
+    return columns
+
+
+def direct_deck(corner, folder, seed, decision, nodes):
+    """One mismatch sample with tap 1 swept from code 63 down to 0, each unit's enable ramped in small steps."""
+    setting = SETTINGS[ANCHORS.index(TAP1_CODES[-1])]
+    expressions = static_expressions(setting.codes) | decision_expressions() | ramp_expressions()
+    flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
+    elements = [*flat, *bench_lines(), *transmitter_at_rest(corner.vdd), *code_sources(expressions),
+                f"vdecision sweep_decision 0 {int(decision < 0)}", "vtap sweep_tap 0 1",
+                f"vcode sweep_code 0 {TAP1_CODES[-1]}", *nodeset_lines(nodes)]
+    name = f"direct_{'plus' if decision > 0 else 'minus'}"
+    control = [f"dc vcode {TAP1_CODES[-1]} 0 {-DIRECT_STEP}",
+               "let y = v(y_p) - v(y_n)",
+               f"wrdata {name}.txt y v(sweep_code)"]
+    return deck(corner, folder, name, elements, control)
+
+
+def direct_weights(folder):
+    """Tap-1 weight at every code from the two direct sweeps, read where the code is whole."""
+    rows = round(TAP1_CODES[-1] / DIRECT_STEP) + 1
+    outputs = []
+    for name in ("direct_plus", "direct_minus"):
+        found = read_sweep(folder / f"{name}.txt", ["y", "v(sweep_code)"], rows)
+        whole = np.abs(found["v(sweep_code)"] - np.round(found["v(sweep_code)"])) < 1e-6
+        code, output = found["v(sweep_code)"][whole], found["y"][whole]
+        order = np.argsort(code)
+        if not np.allclose(code[order], TAP1_CODES, atol=1e-6):
+            raise SummerError(f"{name}: the sweep does not hold every code from 0 to {TAP1_CODES[-1]}")
+        outputs.append(output[order])
+    return tap_weight(*outputs)
+
+
+def seed_figures(found, devices):
+    """Tap-1 figures and history spans of one seed from the sweeps of its settings."""
+    weights, currents, plus, minus = {}, {}, {}, {}
+    for setting in SETTINGS:
+        columns = found[setting.name]
+        measured = decision_weights(columns["y"], columns["v(sweep_decision)"], columns["v(sweep_tap)"],
+                                    setting.taps)
+        if setting.name == "minus":
+            minus = measured
+        else:
+            weights[setting.codes.tap1] = measured[1]
+            plus |= {tap: weight for tap, weight in measured.items() if tap != 1}
+        currents |= unit_currents(columns, {unit: devices[unit] for unit in interval_units(setting)})
+    steps = estimated_steps(ANCHORS, weights, currents)
+    figures = tap1_figures(weights[0] + np.concatenate([[0.0], np.cumsum(steps)]))
+    figures |= {f"tap{tap}_span": plus[tap] - minus[tap] for tap in HISTORY_TAPS}
+    return figures, steps
+
+
+def run_seed(corner, seed, nominal, devices, direct=False):
+    """Every setting of one seed, and with direct the two full tap-1 sweeps. Returns figures and CPU per deck."""
     folder = corner.folder / f"seed_{seed:02d}"
     folder.mkdir(exist_ok=True)
-    flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
-    elements = [*flat, *bench_lines(), *code_sources(sweep_expressions()),
-                "vcode sweep_code 0 0", "vdecision sweep_decision 0 0", "vtap sweep_tap 0 0",
-                "vphase sweep_phase 0 0"]
-    control = [f"dc vcode {TAP1_CODES[-1]} 0 -1 vdecision 0 1 1",
-               "let y = v(y_p) - v(y_n)",
-               "wrdata tap1.txt y v(sweep_code) v(sweep_decision)",
-               f"dc vphase 0 3 1 vtap {HISTORY_TAPS[0]} {HISTORY_TAPS[-1]} 1",
-               "let y = v(y_p) - v(y_n)",
-               "wrdata history.txt y v(sweep_phase) v(sweep_tap)"]
-    return deck(corner, folder, "seed", elements, control)
-
-
-def seed_figures(folder):
-    """Tap-1 figures and history spans of one seed from its two sweep files."""
-    tap1 = read_sweep(folder / "tap1.txt", ["y", "v(sweep_code)", "v(sweep_decision)"], 2 * len(TAP1_CODES))
-    plus, minus = decision_split(tap1["y"], tap1["v(sweep_decision)"], tap1["v(sweep_code)"], TAP1_CODES)
-    figures = tap1_figures(tap_weight(plus, minus))
-    history = read_sweep(folder / "history.txt", ["y", "v(sweep_phase)", "v(sweep_tap)"], 4 * len(HISTORY_TAPS))
-    spans = history_spans(history["y"], history["v(sweep_phase)"], history["v(sweep_tap)"])
-    return figures | {f"tap{tap}_span": span for tap, span in spans.items()}
-
-
-def run_seed(corner, seed):
-    path = seed_deck(corner, seed)
-    ngspice.run(path, quiet=True)
-    figures = seed_figures(path.parent)
-    print(f"summer: seed {seed:2d} tap-1 span {figures['span'] * 1e3:.2f} mV, steps {figures['least_step'] * 1e3:.2f} "
-          f"to {figures['step'] * 1e3:.2f} mV, history spans "
+    found, spent = {}, {}
+    for setting in SETTINGS:
+        path, currents, names = seed_deck(corner, folder, setting, seed, nominal[setting.name], devices)
+        before = ngspice.cpu_seconds()[1]
+        log = ngspice.run(path, quiet=True)
+        spent[setting.name] = ngspice.cpu_seconds()[1] - before
+        try:
+            values = blocks.printed(log, names)
+        except blocks.BlockError as error:
+            raise SummerError(f"{path}: {error}") from None
+        found[setting.name] = point_columns(setting, values, currents)
+    figures, steps = seed_figures(found, devices)
+    if direct:
+        for decision in (1, -1):
+            path = direct_deck(corner, folder, seed, decision, nominal[f"code{TAP1_CODES[-1]}"])
+            before = ngspice.cpu_seconds()[1]
+            ngspice.run(path, quiet=True)
+            spent[path.stem] = ngspice.cpu_seconds()[1] - before
+        swept_weights = direct_weights(folder)
+        swept = tap1_figures(swept_weights)
+        figures |= {f"direct_{key}": value for key, value in swept.items()}
+        figures["step_error"] = float(np.max(np.abs(steps - np.diff(swept_weights))))
+        print(f"summer: seed {seed:2d} direct sweep span {swept['span'] * 1e3:.2f} mV, steps "
+              f"{swept['least_step'] * 1e3:.3f} to {swept['step'] * 1e3:.3f} mV; estimated largest step "
+              f"{figures['step'] * 1e3:.3f} mV, {(figures['step'] - swept['step']) * 1e3:+.3f} mV off", flush=True)
+    print(f"summer: seed {seed:2d} tap-1 span {figures['span'] * 1e3:.2f} mV, steps {figures['least_step'] * 1e3:.3f} "
+          f"to {figures['step'] * 1e3:.3f} mV, history spans "
           + " ".join(f"{figures[f'tap{tap}_span'] * 1e3:.2f}" for tap in HISTORY_TAPS) + " mV", flush=True)
-    return figures
+    return figures, spent
 
 
 # Compression after a run of ones
@@ -291,26 +521,21 @@ def ones_level():
     return tx.SWING_OPEN / 2 * tx.fir([1, 1, 1])[1]
 
 
-def fixed_expressions(codes, switch):
-    """Line levels of codes applied while v(switch) is 1 (0 otherwise), every decision at +1."""
-    levels = line_levels(codes, 1)
-    expressions = {port: f"{{vdd}}*v({switch})" if level else "0" for port, level in levels.items()
-                   if not port.startswith("d")}
-    for tap in range(1, 6):
-        expressions |= {f"d{tap}p": "{vdd}", f"d{tap}n": "0"}
-    return expressions
+def compression_deck(corner, name, codes, level):
+    """Transmitter, channel and pads at DC on the front end and a merged summer without mismatch.
 
-
-def compression_deck(corner, level):
-    """Transmitter, channel and pads at DC on the front end and summer, without mismatch."""
+    Every decision sits at +1, and the transmitter's differential level follows the swept source vdiff.
+    """
     vcm = tx.receiver_vcm(corner.vdd)
     step = level / COMPRESSION_POINTS
-    elements = [*circuit_lines(), *bench_lines(), *code_sources(fixed_expressions(TRAINED, "sweep_trained")),
+    summer, _, _ = merge.merged_summer(corner.netlist.read_text(), lane.enable_levels(codes), name="bench_summer")
+    expressions = {port: "{vdd}" if level else "0" for port, level in line_levels(codes, 1).items()}
+    elements = [summer, *circuit_lines("bench_summer"), *bench_lines(), *code_sources(expressions),
                 f'.include "{lane.ROOT}/channel/channel.sp"',
                 "vdiff diff 0 0",
-                "vtrained sweep_trained 0 0",
-                f"btx_p tx_src_p 0 v = {vcm:.5f} + v(diff)/2",
-                f"btx_n tx_src_n 0 v = {vcm:.5f} - v(diff)/2",
+                f"vtx_cm tx_cm 0 {vcm:.5f}",
+                "etx_p tx_src_p tx_cm diff 0 0.5",
+                "etx_n tx_src_n tx_cm diff 0 -0.5",
                 "rtx_p tx_src_p ch_p 50",
                 "rtx_n tx_src_n ch_n 50",
                 "ctx_p ch_p 0 {200f*cscale}",
@@ -318,57 +543,82 @@ def compression_deck(corner, level):
                 "xchannel ch_p ch_n pad_p pad_n channel",
                 "cpad_p pad_p 0 {200f*cscale}",
                 "cpad_n pad_n 0 {200f*cscale}",
-                f"cw_ch_p ch_p 0 {WIRE}",
-                f"cw_ch_n ch_n 0 {WIRE}"]
-    control = [f"dc vdiff {-level - step / 2:.6f} {level + step / 2:.6f} {step:.6f} vtrained 0 1 1",
+                *(f"cw_{net} {net} 0 {WIRE}" for net in ("ch_p", "ch_n", "pad_p", "pad_n"))]
+    control = [f"dc vdiff {-level - step / 2:.6f} {level + step / 2:.6f} {step:.6f}",
                "let y = v(y_p) - v(y_n)",
-               "wrdata compression.txt y v(diff) v(sweep_trained)"]
-    return deck(corner, corner.folder, "compression", elements, control, netlist=True)
+               f"wrdata {name}.txt y v(diff)"]
+    return deck(corner, corner.folder, name, elements, control, netlist=True)
 
 
-def compression_figures(path, level):
+def compression_figures(folder, level):
     """Summer output after a run of ones with the trained codes, and the compression with taps at 0."""
-    rows = 2 * (2 * COMPRESSION_POINTS + 2)
-    found = read_sweep(path, ["y", "v(diff)", "v(sweep_trained)"], rows)
-    figures = {}
-    for trained in (0, 1):
-        picked = np.abs(found["v(sweep_trained)"] - trained) < 0.25
-        source, output = found["v(diff)"][picked], found["y"][picked]
-        if trained:
-            figures["ones_run"] = float(np.interp(level, source, output))
-        else:
-            figures["compression_db"] = compression_db(source, output, level)
-    return figures
+    rows = 2 * COMPRESSION_POINTS + 2
+    trained = read_sweep(folder / "ones_run.txt", ["y", "v(diff)"], rows)
+    flat = read_sweep(folder / "compression.txt", ["y", "v(diff)"], rows)
+    return {"ones_run": float(np.interp(level, trained["v(diff)"], trained["y"])),
+            "compression_db": compression_db(flat["v(diff)"], flat["y"], level)}
 
 
-def main():
-    corner = lane.Corner.from_environment()
-    print(f"summer: corner {corner.name}, vdd {corner.vdd} V, folder {corner.folder}", flush=True)
-
-    # Run the seeds, two ngspice processes at a time
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        results = dict(zip(SEEDS, pool.map(lambda seed: run_seed(corner, seed), SEEDS)))
-
-    # Run the compression deck without mismatch
-    level = ones_level()
-    path = compression_deck(corner, level)
+def timed_run(path):
+    """Run a deck alone and return the CPU seconds ngspice spent on it."""
+    before = ngspice.cpu_seconds()[1]
     ngspice.run(path, quiet=True)
-    compression = compression_figures(corner.folder / "compression.txt", level)
+    return ngspice.cpu_seconds()[1] - before
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description="Summer tap weights over mismatch seeds, and compression")
+    parser.add_argument("--direct", action="store_true",
+                        help="also sweep tap 1 over every code, and report the tap-1 steps of that sweep")
+    parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    args = parser.parse_args(argv)
+    corner = lane.Corner.from_environment()
+    netlist_text = corner.netlist.read_text()
+    print(f"summer: corner {corner.name}, vdd {corner.vdd} V, folder {corner.folder}, seeds {args.seeds[0]} to "
+          f"{args.seeds[-1]}{', direct tap-1 sweep' if args.direct else ''}", flush=True)
+    devices = sink_devices(netlist_text)
+
+    # Find the nominal operating point of every setting, the starting guess of every seed
+    nominal, spent = {}, 0.0
+    for setting in SETTINGS:
+        spent += timed_run(nominal_deck(corner, setting))
+        nominal[setting.name] = nominal_nodes(corner.folder / f"nominal_{setting.name}.txt", netlist_text,
+                                              setting.codes)
+    print(f"summer: nominal operating points of {len(SETTINGS)} settings, {spent:.1f} CPU seconds", flush=True)
+
+    # Run the first seed alone to time its decks, then the rest two ngspice processes at a time
+    first, cpu = run_seed(corner, args.seeds[0], nominal, devices, args.direct)
+    print("summer: CPU seconds of the first seed: " + ", ".join(f"{name} {value:.2f}" for name, value in cpu.items())
+          + f", {sum(cpu.values()):.2f} in all", flush=True)
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        rest = pool.map(lambda seed: run_seed(corner, seed, nominal, devices, args.direct)[0], args.seeds[1:])
+        results = {args.seeds[0]: first, **dict(zip(args.seeds[1:], rest))}
+
+    # Run the compression decks without mismatch
+    level = ones_level()
+    spent = timed_run(compression_deck(corner, "ones_run", TRAINED, level))
+    spent += timed_run(compression_deck(corner, "compression", lane.Codes(), level))
+    compression = compression_figures(corner.folder, level)
     print(f"summer: transmitter at {level * 1e3:.1f} mV open circuit after a run of ones; trained codes tap 1 "
-          f"{TRAINED.tap1}, taps 2-5 {list(TRAINED.taps)}", flush=True)
+          f"{TRAINED.tap1}, taps 2-5 {list(TRAINED.taps)}; {spent:.1f} CPU seconds", flush=True)
 
     # Pick the worst seed of every figure
-    rows = [("tap1_span_mv", "span", min), ("tap1_step_mv", "step", max)]
+    prefix = "direct_" if args.direct else ""
+    rows = [("tap1_span_mv", f"{prefix}span", min), ("tap1_step_mv", f"{prefix}step", max)]
     rows += [(f"tap{tap}_span_mv", f"tap{tap}_span", min) for tap in HISTORY_TAPS]
     worst_found = {}
     for name, key, pick in rows:
         worst_found[name] = worst({seed: figures[key] for seed, figures in results.items()}, pick)
-    least_step, least_seed = worst({seed: figures["least_step"] for seed, figures in results.items()}, min)
-    mean_step = float(np.mean([figures["mean_step"] for figures in results.values()]))
+    least_step, least_seed = worst({seed: figures[f"{prefix}least_step"] for seed, figures in results.items()}, min)
+    mean_step = float(np.mean([figures[f"{prefix}mean_step"] for figures in results.values()]))
     for name, (value, seed) in worst_found.items():
         print(f"summer: {name} worst at seed {seed}", flush=True)
     print(f"summer: least tap-1 step {least_step * 1e3:.3f} mV at seed {least_seed}, mean step "
           f"{mean_step * 1e3:.3f} mV over {len(results)} seeds", flush=True)
+    if args.direct:
+        for seed, figures in results.items():
+            print(f"summer: seed {seed} estimated steps off the direct sweep by {figures['step_error'] * 1e3:.3f} mV "
+                  f"at most, largest step by {(figures['step'] - figures['direct_step']) * 1e3:+.3f} mV", flush=True)
 
     total, simulators = ngspice.cpu_seconds()
     print(f"summer: {total:.0f} CPU seconds in all, {simulators:.0f} of them in ngspice", flush=True)

@@ -60,23 +60,48 @@ def test_falling_step_counts_as_large():
     assert figures["least_step"] == pytest.approx(-4.5e-3, abs=1e-12)
 
 
-def test_history_spans_known_answer():
-    print("checking history spans of 54, 50, 46 and 42 mV")
-    output, phase, tap = [], [], []
+def test_decision_weights_known_answer():
+    print("checking weights of 27, 25, 23 and 21 mV from one point per tap and decision")
+    output, decision, tap = [], [], []
     for number, weight in zip(summer_bench.HISTORY_TAPS, (27e-3, 25e-3, 23e-3, 21e-3)):
-        for value in range(4):
-            sign, decision = divmod(value, 2)
-            signed = -weight if sign else weight
-            output.append(OFFSET - (signed if decision else -signed))
-            phase.append(value)
+        for level, sign in ((0, 1), (1, -1)):
+            output.append(OFFSET - sign * weight)
+            decision.append(level)
             tap.append(number)
-    spans = summer_bench.history_spans(output, phase, tap)
-    assert spans == pytest.approx({2: 54e-3, 3: 50e-3, 4: 46e-3, 5: 42e-3}, abs=1e-12)
+    weights = summer_bench.decision_weights(output, decision, tap, summer_bench.HISTORY_TAPS)
+    assert weights == pytest.approx({2: 27e-3, 3: 25e-3, 4: 23e-3, 5: 21e-3}, abs=1e-12)
+    swapped = summer_bench.decision_weights(output, [1 - level for level in decision], tap, (2,))
+    assert swapped[2] == pytest.approx(-27e-3, abs=1e-12)
 
 
-def test_history_missing_point_fails():
+def test_decision_missing_point_fails():
     with pytest.raises(summer_bench.SummerError):
-        summer_bench.history_spans([0.0] * 15, [0, 1, 2, 3] * 3 + [0, 1, 2], [2] * 4 + [3] * 4 + [4] * 4 + [5] * 3)
+        summer_bench.decision_weights([0.0] * 3, [0, 1, 0], [2, 2, 3], (2, 3))
+
+
+def test_estimated_steps_known_answer():
+    print("checking unit steps shared by current, with the transfer falling linearly over the codes")
+    anchors = summer_bench.ANCHORS
+    current = 7.5e-6 * (1 + 0.1 * np.sin(np.arange(63)))
+    transfer = 330.0 - 1.5 * np.arange(63)
+    steps = transfer * current
+    weights = {code: float(steps[:code].sum()) for code in anchors}
+    found = summer_bench.estimated_steps(anchors, weights, dict(enumerate(current)))
+    assert found.sum() == pytest.approx(steps.sum(), abs=1e-12)
+    assert np.max(np.abs(found - steps)) < 2e-6
+    flat = summer_bench.estimated_steps(anchors, weights, dict(enumerate(2 * current)))
+    assert flat == pytest.approx(found, abs=1e-12)
+
+
+def test_estimated_steps_bad_input_fails():
+    current = dict(enumerate([7.5e-6] * 63))
+    weights = {code: 2.5e-3 * code for code in summer_bench.ANCHORS}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.estimated_steps((0, 63), weights, current)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.estimated_steps(summer_bench.ANCHORS, weights, {**current, 5: 0.0})
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.estimated_steps(summer_bench.ANCHORS, {0: 0.0, 63: 0.1}, current)
 
 
 @pytest.mark.parametrize("pick, expected", [(min, (1.0, 3)), (max, (9.0, 7))])
@@ -132,13 +157,6 @@ def test_read_sweep(tmp_path):
         summer_bench.read_sweep(path, names, 128)
     with pytest.raises(summer_bench.SummerError):
         summer_bench.read_sweep(tmp_path / "missing.txt", names, 128)
-
-
-def test_seed_without_history_fails(tmp_path):
-    write_sweep(tmp_path / "tap1.txt", ["y", "v(sweep_code)", "v(sweep_decision)"],
-                tap1_sweep(UNIT * CODES.astype(float)))
-    with pytest.raises(summer_bench.SummerError):
-        summer_bench.seed_figures(tmp_path)
 
 
 def test_compression_known_answer():
