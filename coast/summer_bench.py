@@ -70,22 +70,6 @@ def tap_weight(output_plus, output_minus):
     return (output_minus - output_plus) / 2
 
 
-def decision_split(output, decision, code, codes):
-    """Outputs at decision +1 and -1, each ordered by code, from a sweep of code inside decision."""
-    output, decision, code = (np.asarray(column, dtype=float) for column in (output, decision, code))
-    count = len(codes)
-    if not output.shape == decision.shape == code.shape == (2 * count,):
-        raise SummerError(f"{len(output)} sweep points, {2 * count} expected")
-    rows = {}
-    for level, sign in ((0, -1), (1, 1)):
-        picked = np.flatnonzero(np.abs(decision - level) < 0.25)
-        picked = picked[np.argsort(code[picked], kind="stable")]
-        if len(picked) != count or not np.allclose(code[picked], codes, atol=1e-6):
-            raise SummerError(f"the sweep does not hold codes {codes[0]} to {codes[-1]} at decision {sign:+d}")
-        rows[sign] = output[picked]
-    return rows[1], rows[-1]
-
-
 def tap1_figures(weights):
     """Span, largest, least and mean step of the tap-1 weights at codes 0 to 63."""
     weights = np.asarray(weights, dtype=float)
@@ -94,23 +78,6 @@ def tap1_figures(weights):
     steps = np.diff(weights)
     return {"span": float(weights[-1] - weights[0]), "step": float(np.max(np.abs(steps))),
             "least_step": float(np.min(steps)), "mean_step": float(np.mean(steps))}
-
-
-def decision_weights(output, decision, tap, taps):
-    """Weight of each tap from a sweep of the decision (0 for +1, 1 for -1) inside the tap that is driven."""
-    output, decision, tap = (np.asarray(column, dtype=float) for column in (output, decision, tap))
-    if not output.shape == decision.shape == tap.shape:
-        raise SummerError("the decision sweep columns differ in length")
-    weights = {}
-    for number in taps:
-        found = {}
-        for level, sign in ((0, 1), (1, -1)):
-            picked = (np.abs(tap - number) < 0.25) & (np.abs(decision - level) < 0.25)
-            if picked.sum() != 1:
-                raise SummerError(f"tap {number} at decision {sign:+d}: {picked.sum()} points")
-            found[sign] = output[picked][0]
-        weights[number] = float(tap_weight(found[1], found[-1]))
-    return weights
 
 
 def unit_currents(columns, devices):
@@ -190,18 +157,28 @@ def compression_db(source, output, level):
 
 @dataclasses.dataclass(frozen=True)
 class Setting:
-    """Codes held for one operating point of the summer, and the taps whose decisions are swept from it."""
+    """Codes held for one operating point of the summer, and the tap whose decision flips in it."""
     name: str
     codes: lane.Codes
-    taps: tuple
+    tap: int
 
 
-# Every history tap sits at 15 units. A tap with both decision lines high would bridge the outputs through its
-# switches in triode and halve the other weights, so each holds a decision of its own.
+# Tap 1 is judged on its own, with the history taps at code 0, and each history tap with every other tap at 0.
+# Taps whose units are off still hold one decision line high, because a tap with both lines high would bridge
+# the outputs through its switches in triode and halve the other weights.
 HELD_DECISIONS = {1: 1, 2: 1, 3: 1, 4: -1, 5: -1}
-SETTINGS = tuple([Setting(f"code{code}", lane.Codes(tap1=code, taps=(HISTORY_CODE,) * 4),
-                          (1, *HISTORY_TAPS) if code == 0 else (1,)) for code in ANCHORS]
-                 + [Setting("minus", lane.Codes(taps=(-HISTORY_CODE,) * 4), HISTORY_TAPS)])
+LEVELS = (0, 1)
+
+
+def settings(anchors=ANCHORS):
+    tap1 = [Setting(f"code{code}", lane.Codes(tap1=code), 1) for code in anchors]
+    history = [Setting(f"tap{tap}", lane.Codes(taps=tuple(HISTORY_CODE if other == tap else 0
+                                                          for other in HISTORY_TAPS)), tap)
+               for tap in HISTORY_TAPS]
+    return tuple(tap1 + history)
+
+
+SETTINGS = settings()
 
 
 def static_expressions(codes):
@@ -211,16 +188,14 @@ def static_expressions(codes):
     return {port: "{vdd}" if level else "0" for port, level in levels.items()}
 
 
-def decision_expressions():
-    """Decision lines: the tap picked by v(sweep_tap) at +1 for v(sweep_decision) = 0 and -1 for 1.
-
-    Every other tap holds its own decision, chosen so that the history taps cancel in pairs.
-    """
+def decision_expressions(tap):
+    """Decision lines: tap at +1 for v(sweep_decision) = 0 and -1 for 1, every other tap at its held decision."""
     expressions = {}
-    for tap, held in HELD_DECISIONS.items():
-        picked = f"(1-u(abs(v(sweep_tap)-{tap})-0.5))"
-        expressions[f"d{tap}p"] = f"{{vdd}}*({picked}*(1-v(sweep_decision))+(1-{picked})*{int(held > 0)})"
-        expressions[f"d{tap}n"] = f"{{vdd}}*({picked}*v(sweep_decision)+(1-{picked})*{int(held < 0)})"
+    for number, held in HELD_DECISIONS.items():
+        if number == tap:
+            expressions |= {f"d{number}p": "{vdd}*(1-v(sweep_decision))", f"d{number}n": "{vdd}*v(sweep_decision)"}
+        else:
+            expressions |= {f"d{number}p": "{vdd}" if held > 0 else "0", f"d{number}n": "0" if held > 0 else "{vdd}"}
     return expressions
 
 
@@ -309,29 +284,37 @@ def deck(corner, folder, name, elements, control, netlist=False):
     return path
 
 
-def setting_elements(corner, setting, first_tap):
-    """Bench, transmitter and lines of a setting, the decision sources at the sweep's first point."""
-    expressions = static_expressions(setting.codes) | decision_expressions()
+def setting_elements(corner, setting, level):
+    """Bench, transmitter and lines of a setting, the decision source at level (0 for +1, 1 for -1)."""
+    expressions = static_expressions(setting.codes) | decision_expressions(setting.tap)
     return [*bench_lines(), *transmitter_at_rest(corner.vdd), *code_sources(expressions),
-            "vdecision sweep_decision 0 0", f"vtap sweep_tap 0 {first_tap}", "vcode sweep_code 0 0"]
+            f"vdecision sweep_decision 0 {level}"]
 
 
 # Nominal operating points
 
-def nominal_deck(corner, setting):
-    """Operating point without mismatch at the first point of the setting's sweep, units merged."""
+def nominal_deck(corner, setting, level, nodes=None):
+    """Operating point without mismatch of a setting at one decision level, units merged.
+
+    The first level is solved from scratch, about 340 Newton iterations. The second takes the first level's
+    nodes as nodesets, because an op that follows an alter in the same run starts from scratch again.
+    """
     netlist_text = corner.netlist.read_text()
     summer, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(setting.codes), name="bench_summer")
-    elements = [summer, *circuit_lines("bench_summer"), *setting_elements(corner, setting, setting.taps[0])]
-    return deck(corner, corner.folder, f"nominal_{setting.name}", elements,
-                ["op", f"print all > nominal_{setting.name}.txt"], netlist=True)
+    elements = [summer, *circuit_lines("bench_summer"), *setting_elements(corner, setting, level),
+                *nodeset_lines(nodes or {})]
+    name = f"nominal_{setting.name}_{level}"
+    return deck(corner, corner.folder, name, elements, ["op", f"print all > {name}.txt"], netlist=True)
 
 
-def nominal_nodes(path, netlist_text, codes):
-    """Node voltages of a nominal operating point, each merged unit's nodes given to every unit it stands for."""
+def nominal_nodes(path, netlist_text, codes, merged=False):
+    """Node voltages of a nominal operating point, each merged unit's nodes given to every unit it stands for.
+
+    With merged, the nodes keep the merged units' names, as the nominal decks name them.
+    """
     _, groups = merge.unit_groups(merge.subcircuits(netlist_text), lane.enable_levels(codes))
     members = {f"xsum.{merge.merged_name(group)}.".lower(): [f"xsum.{name}.".lower() for name, _ in group]
-               for _, group in groups}
+               for _, group in groups if not merged}
     path = Path(path)
     if not path.is_file():
         raise SummerError(f"{path}: no such file")
@@ -385,59 +368,47 @@ def sink_devices(netlist_text):
     return devices
 
 
-def interval_units(setting):
+def interval_units(setting, anchors):
     """Tap-1 units whose currents a setting reads: those turned on since the anchor below."""
     code = setting.codes.tap1
-    if code == 0 or setting.name != f"code{code}":
+    if setting.tap != 1 or code == 0:
         return ()
-    return tuple(range(ANCHORS[ANCHORS.index(code) - 1], code))
+    return tuple(range(anchors[anchors.index(code) - 1], code))
 
 
-def sweep_points(setting):
-    """(tap, decision level) of every operating point of a setting, decision level 0 for +1 and 1 for -1."""
-    return [(tap, level) for tap in setting.taps for level in (0, 1)]
+def seed_deck(corner, folder, setting, level, seed, nodes, currents):
+    """One mismatch sample at a setting and decision level, one operating point from the nominal nodesets.
 
-
-def seed_deck(corner, folder, setting, seed, nodes, devices):
-    """One mismatch sample at a setting, one operating point for each decision of each of its taps.
-
-    Each point is an operating point from the nominal nodesets. A DC sweep from point to point would keep the
-    last solution, but Newton then stalls on every decision flip and falls back to gmin stepping, about 400
-    iterations a flip against 6 to 11 from the nodesets.
+    Each decision level has a deck and nodesets of its own. A decision flip from the other level's solution
+    converges too, but a code change or flip that Newton cannot reach in a few steps falls back to gmin
+    stepping at about 400 iterations.
     """
     flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
-    elements = [*flat, *setting_elements(corner, setting, setting.taps[0]), *nodeset_lines(nodes)]
-    currents = [name for unit in interval_units(setting) for name, _ in devices[unit]]
-    control, names = [], []
-    for index, (tap, level) in enumerate(sweep_points(setting)):
-        control += [f"alter vtap dc={tap}", f"alter vdecision dc={level}", "op",
-                    f"let y_{index} = v(y_p) - v(y_n)",
-                    *(f"let i_{index}_{number} = {name}" for number, name in enumerate(currents))]
-        printed = [f"y_{index}", *(f"i_{index}_{number}" for number in range(len(currents)))]
-        control += [f"print {name}" for name in printed]
-        names += printed
-    return deck(corner, folder, setting.name, elements, control), currents, names
+    elements = [*flat, *setting_elements(corner, setting, level), *nodeset_lines(nodes)]
+    control = ["op", "let y = v(y_p) - v(y_n)", "print y",
+               *(f"let i_{number} = {name}" for number, name in enumerate(currents)),
+               *(f"print i_{number}" for number in range(len(currents))),
+               "rusage totiter"]
+    names = ["y", *(f"i_{number}" for number in range(len(currents)))]
+    return deck(corner, folder, f"{setting.name}_{level}", elements, control), names
 
 
-def point_columns(setting, values, currents):
-    """Columns of a setting's points, as a sweep file would hold them, from the printed values."""
-    points = sweep_points(setting)
-    columns = {"y": np.array([values[f"y_{index}"] for index in range(len(points))]),
-               "v(sweep_tap)": np.array([tap for tap, _ in points], dtype=float),
-               "v(sweep_decision)": np.array([level for _, level in points], dtype=float)}
-    for number, name in enumerate(currents):
-        columns[name] = np.array([values[f"i_{index}_{number}"] for index in range(len(points))])
-    return columns
+def iterations(log_text):
+    """Newton iterations of a run, from its rusage line."""
+    found = re.findall(r"^Total iterations\s*=\s*(\d+)\s*$", log_text, flags=re.M)
+    if len(found) != 1:
+        raise SummerError(f"the log gives the iterations {len(found)} times")
+    return int(found[0])
 
 
 def direct_deck(corner, folder, seed, decision, nodes):
     """One mismatch sample with tap 1 swept from code 63 down to 0, each unit's enable ramped in small steps."""
-    setting = SETTINGS[ANCHORS.index(TAP1_CODES[-1])]
-    expressions = static_expressions(setting.codes) | decision_expressions() | ramp_expressions()
+    setting = Setting(f"code{TAP1_CODES[-1]}", lane.Codes(tap1=TAP1_CODES[-1]), 1)
+    expressions = static_expressions(setting.codes) | decision_expressions(1) | ramp_expressions()
     flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
     elements = [*flat, *bench_lines(), *transmitter_at_rest(corner.vdd), *code_sources(expressions),
-                f"vdecision sweep_decision 0 {int(decision < 0)}", "vtap sweep_tap 0 1",
-                f"vcode sweep_code 0 {TAP1_CODES[-1]}", *nodeset_lines(nodes)]
+                f"vdecision sweep_decision 0 {int(decision < 0)}", f"vcode sweep_code 0 {TAP1_CODES[-1]}",
+                *nodeset_lines(nodes)]
     name = f"direct_{'plus' if decision > 0 else 'minus'}"
     control = [f"dc vcode {TAP1_CODES[-1]} 0 {-DIRECT_STEP}",
                "let y = v(y_p) - v(y_n)",
@@ -460,54 +431,71 @@ def direct_weights(folder):
     return tap_weight(*outputs)
 
 
-def seed_figures(found, devices):
-    """Tap-1 figures and history spans of one seed from the sweeps of its settings."""
-    weights, currents, plus, minus = {}, {}, {}, {}
-    for setting in SETTINGS:
+def seed_figures(found, devices, anchors):
+    """Tap-1 figures and history spans of one seed from its operating points.
+
+    found maps each setting's name to its output at decision levels 0 and 1, and to the currents read there.
+    """
+    weights, currents, spans = {}, {}, {}
+    for setting in settings(anchors):
         columns = found[setting.name]
-        measured = decision_weights(columns["y"], columns["v(sweep_decision)"], columns["v(sweep_tap)"],
-                                    setting.taps)
-        if setting.name == "minus":
-            minus = measured
+        weight = float(tap_weight(*columns["y"]))
+        if setting.tap == 1:
+            weights[setting.codes.tap1] = weight
+            currents |= unit_currents(columns, {unit: devices[unit] for unit in interval_units(setting, anchors)})
         else:
-            weights[setting.codes.tap1] = measured[1]
-            plus |= {tap: weight for tap, weight in measured.items() if tap != 1}
-        currents |= unit_currents(columns, {unit: devices[unit] for unit in interval_units(setting)})
-    steps = estimated_steps(ANCHORS, weights, currents)
+            # The sign crossbar only swaps which switch takes which decision, so the weight at -15 is the
+            # negative of that at +15 and the span is twice the weight
+            spans[f"tap{setting.tap}_span"] = 2 * weight
+    steps = estimated_steps(anchors, weights, currents)
     figures = tap1_figures(weights[0] + np.concatenate([[0.0], np.cumsum(steps)]))
-    figures |= {f"tap{tap}_span": plus[tap] - minus[tap] for tap in HISTORY_TAPS}
-    return figures, steps
+    return figures | spans, steps
 
 
-def run_seed(corner, seed, nominal, devices, direct=False):
-    """Every setting of one seed, and with direct the two full tap-1 sweeps. Returns figures and CPU per deck."""
-    folder = corner.folder / f"seed_{seed:02d}"
-    folder.mkdir(exist_ok=True)
-    found, spent = {}, {}
-    for setting in SETTINGS:
-        path, currents, names = seed_deck(corner, folder, setting, seed, nominal[setting.name], devices)
+def run_setting(corner, folder, setting, seed, nominal, devices, anchors):
+    """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations."""
+    currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
+    outputs, read, spent, steps = [], {name: [] for name in currents}, 0.0, []
+    for level in LEVELS:
+        path, names = seed_deck(corner, folder, setting, level, seed, nominal[setting.name, level], currents)
         before = ngspice.cpu_seconds()[1]
         log = ngspice.run(path, quiet=True)
-        spent[setting.name] = ngspice.cpu_seconds()[1] - before
+        spent += ngspice.cpu_seconds()[1] - before
         try:
             values = blocks.printed(log, names)
         except blocks.BlockError as error:
             raise SummerError(f"{path}: {error}") from None
-        found[setting.name] = point_columns(setting, values, currents)
-    figures, steps = seed_figures(found, devices)
+        outputs.append(values["y"])
+        for number, name in enumerate(currents):
+            read[name].append(values[f"i_{number}"])
+        steps.append(iterations(log))
+    return {"y": np.array(outputs), **{name: np.array(value) for name, value in read.items()}}, spent, steps
+
+
+def run_seed(corner, seed, nominal, devices, anchors, direct=False):
+    """Every setting of one seed, and with direct the two full tap-1 sweeps. Returns figures and CPU per deck."""
+    folder = corner.folder / f"seed_{seed:02d}"
+    folder.mkdir(exist_ok=True)
+    found, spent, steps = {}, {}, {}
+    for setting in settings(anchors):
+        found[setting.name], spent[setting.name], steps[setting.name] = run_setting(
+            corner, folder, setting, seed, nominal, devices, anchors)
+    figures, estimate = seed_figures(found, devices, anchors)
+    figures["iterations"] = steps
     if direct:
         for decision in (1, -1):
-            path = direct_deck(corner, folder, seed, decision, nominal[f"code{TAP1_CODES[-1]}"])
+            path = direct_deck(corner, folder, seed, decision, nominal[f"code{TAP1_CODES[-1]}", int(decision < 0)])
             before = ngspice.cpu_seconds()[1]
             ngspice.run(path, quiet=True)
             spent[path.stem] = ngspice.cpu_seconds()[1] - before
         swept_weights = direct_weights(folder)
         swept = tap1_figures(swept_weights)
         figures |= {f"direct_{key}": value for key, value in swept.items()}
-        figures["step_error"] = float(np.max(np.abs(steps - np.diff(swept_weights))))
+        figures["step_error"] = float(np.max(np.abs(estimate - np.diff(swept_weights))))
         print(f"summer: seed {seed:2d} direct sweep span {swept['span'] * 1e3:.2f} mV, steps "
-              f"{swept['least_step'] * 1e3:.3f} to {swept['step'] * 1e3:.3f} mV; estimated largest step "
-              f"{figures['step'] * 1e3:.3f} mV, {(figures['step'] - swept['step']) * 1e3:+.3f} mV off", flush=True)
+              f"{swept['least_step'] * 1e3:.3f} to {swept['step'] * 1e3:.3f} mV; estimated steps off by "
+              f"{figures['step_error'] * 1e3:.3f} mV at most, largest step by "
+              f"{(figures['step'] - swept['step']) * 1e3:+.3f} mV", flush=True)
     print(f"summer: seed {seed:2d} tap-1 span {figures['span'] * 1e3:.2f} mV, steps {figures['least_step'] * 1e3:.3f} "
           f"to {figures['step'] * 1e3:.3f} mV, history spans "
           + " ".join(f"{figures[f'tap{tap}_span'] * 1e3:.2f}" for tap in HISTORY_TAPS) + " mV", flush=True)
@@ -571,36 +559,59 @@ def main(argv=None):
     parser.add_argument("--direct", action="store_true",
                         help="also sweep tap 1 over every code, and report the tap-1 steps of that sweep")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
+    parser.add_argument("--anchors", type=int, nargs="+", default=list(ANCHORS),
+                        help="tap-1 codes whose weights are measured, 0 and 63 among them")
     args = parser.parse_args(argv)
+    anchors = tuple(args.anchors)
     corner = lane.Corner.from_environment()
     netlist_text = corner.netlist.read_text()
     print(f"summer: corner {corner.name}, vdd {corner.vdd} V, folder {corner.folder}, seeds {args.seeds[0]} to "
-          f"{args.seeds[-1]}{', direct tap-1 sweep' if args.direct else ''}", flush=True)
+          f"{args.seeds[-1]}, tap-1 codes {' '.join(map(str, anchors))}"
+          f"{', direct tap-1 sweep' if args.direct else ''}", flush=True)
     devices = sink_devices(netlist_text)
+    phases = {}
 
-    # Find the nominal operating point of every setting, the starting guess of every seed
-    nominal, spent = {}, 0.0
-    for setting in SETTINGS:
-        spent += timed_run(nominal_deck(corner, setting))
-        nominal[setting.name] = nominal_nodes(corner.folder / f"nominal_{setting.name}.txt", netlist_text,
-                                              setting.codes)
-    print(f"summer: nominal operating points of {len(SETTINGS)} settings, {spent:.1f} CPU seconds", flush=True)
+    # Find the nominal operating point of every setting and level, the starting guess of every seed
+    points = [(setting, level) for setting in settings(anchors) for level in LEVELS]
+    if args.direct and f"code{TAP1_CODES[-1]}" not in {setting.name for setting, _ in points}:
+        raise SummerError(f"the direct sweep starts from code {TAP1_CODES[-1]}, which is not among the codes")
+    def solve(setting):
+        first = corner.folder / f"nominal_{setting.name}_{LEVELS[0]}.txt"
+        ngspice.run(nominal_deck(corner, setting, LEVELS[0]), quiet=True)
+        nodes = nominal_nodes(first, netlist_text, setting.codes, merged=True)
+        ngspice.run(nominal_deck(corner, setting, LEVELS[1], nodes), quiet=True)
+
+    before = ngspice.cpu_seconds()[1]
+    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
+        list(pool.map(solve, settings(anchors)))
+    nominal = {(setting.name, level): nominal_nodes(corner.folder / f"nominal_{setting.name}_{level}.txt",
+                                                    netlist_text, setting.codes) for setting, level in points}
+    phases["nominal"] = ngspice.cpu_seconds()[1] - before
+    print(f"summer: {len(points)} nominal operating points, {phases['nominal']:.1f} CPU seconds", flush=True)
 
     # Run the first seed alone to time its decks, then the rest two ngspice processes at a time
-    first, cpu = run_seed(corner, args.seeds[0], nominal, devices, args.direct)
+    before = ngspice.cpu_seconds()[1]
+    first, cpu = run_seed(corner, args.seeds[0], nominal, devices, anchors, args.direct)
     print("summer: CPU seconds of the first seed: " + ", ".join(f"{name} {value:.2f}" for name, value in cpu.items())
           + f", {sum(cpu.values()):.2f} in all", flush=True)
+    print("summer: Newton iterations of the first seed, decision +1 and -1: "
+          + ", ".join(f"{name} {plus} {minus}" for name, (plus, minus) in first["iterations"].items()), flush=True)
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        rest = pool.map(lambda seed: run_seed(corner, seed, nominal, devices, args.direct)[0], args.seeds[1:])
+        rest = pool.map(lambda seed: run_seed(corner, seed, nominal, devices, anchors, args.direct)[0],
+                        args.seeds[1:])
         results = {args.seeds[0]: first, **dict(zip(args.seeds[1:], rest))}
+    phases["seeds"] = ngspice.cpu_seconds()[1] - before
+    most = max(max(steps) for figures in results.values() for steps in figures["iterations"].values())
+    print(f"summer: {len(results)} seeds, {phases['seeds']:.1f} CPU seconds, at most {most} Newton iterations "
+          "in a deck", flush=True)
 
     # Run the compression decks without mismatch
     level = ones_level()
-    spent = timed_run(compression_deck(corner, "ones_run", TRAINED, level))
-    spent += timed_run(compression_deck(corner, "compression", lane.Codes(), level))
+    phases["compression"] = timed_run(compression_deck(corner, "ones_run", TRAINED, level))
+    phases["compression"] += timed_run(compression_deck(corner, "compression", lane.Codes(), level))
     compression = compression_figures(corner.folder, level)
     print(f"summer: transmitter at {level * 1e3:.1f} mV open circuit after a run of ones; trained codes tap 1 "
-          f"{TRAINED.tap1}, taps 2-5 {list(TRAINED.taps)}; {spent:.1f} CPU seconds", flush=True)
+          f"{TRAINED.tap1}, taps 2-5 {list(TRAINED.taps)}; {phases['compression']:.1f} CPU seconds", flush=True)
 
     # Pick the worst seed of every figure
     prefix = "direct_" if args.direct else ""
@@ -621,7 +632,8 @@ def main(argv=None):
                   f"at most, largest step by {(figures['step'] - figures['direct_step']) * 1e3:+.3f} mV", flush=True)
 
     total, simulators = ngspice.cpu_seconds()
-    print(f"summer: {total:.0f} CPU seconds in all, {simulators:.0f} of them in ngspice", flush=True)
+    print(f"summer: {total:.0f} CPU seconds in all, {simulators:.0f} of them in ngspice ("
+          + ", ".join(f"{name} {value:.0f}" for name, value in phases.items()) + ")", flush=True)
     for name, (value, _) in worst_found.items():
         print(f"{name} = {value * 1e3:.3f}")
     print(f"ones_run_mv = {compression['ones_run'] * 1e3:.3f}")
