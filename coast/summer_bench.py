@@ -81,9 +81,12 @@ def tap1_figures(weights):
 
 
 def unit_currents(columns, devices):
-    """Mean current of each unit over the points of a sweep, from the signed currents of its devices."""
+    """Mean current of each unit over its operating points, from the signed currents of its devices."""
     currents = {}
     for unit, parts in devices.items():
+        missing = [name for name, _ in parts if name not in columns]
+        if missing:
+            raise SummerError(f"tap-1 unit {unit}: no current {missing[0]}")
         total = sum(sign * np.asarray(columns[name], dtype=float) for name, sign in parts)
         if not np.all(np.isfinite(total)) or np.any(total <= 0):
             raise SummerError(f"tap-1 unit {unit} carries no current or a NaN")
@@ -436,9 +439,14 @@ def seed_figures(found, devices, anchors):
 
     found maps each setting's name to its output at decision levels 0 and 1, and to the currents read there.
     """
+    expected = [setting.name for setting in settings(anchors)]
+    if sorted(found) != sorted(expected):
+        raise SummerError(f"settings {' '.join(sorted(found))} found for {' '.join(sorted(expected))}")
     weights, currents, spans = {}, {}, {}
     for setting in settings(anchors):
         columns = found[setting.name]
+        if np.shape(columns.get("y")) != (len(LEVELS),):
+            raise SummerError(f"{setting.name}: the output at each of the {len(LEVELS)} decision levels expected")
         weight = float(tap_weight(*columns["y"]))
         if setting.tap == 1:
             weights[setting.codes.tap1] = weight

@@ -29,26 +29,21 @@ def write_sweep(path, names, columns):
     path.write_text("\n".join(rows) + "\n")
 
 
-def test_tap1_weights_and_figures_known_answer():
+def test_tap1_figures_known_answer():
     print("checking a 2.2 mV unit with one 3.1 mV step at code 40")
     weights = UNIT * CODES.astype(float)
     weights[40:] += 0.9e-3
-    plus, minus = summer_bench.decision_split(*tap1_sweep(weights), CODES)
-    found = summer_bench.tap_weight(plus, minus)
-    assert found == pytest.approx(weights, abs=1e-12)
-    figures = summer_bench.tap1_figures(found)
+    figures = summer_bench.tap1_figures(weights)
     assert figures["span"] == pytest.approx(63 * UNIT + 0.9e-3, abs=1e-12)
     assert figures["step"] == pytest.approx(UNIT + 0.9e-3, abs=1e-12)
     assert figures["least_step"] == pytest.approx(UNIT, abs=1e-12)
     assert figures["mean_step"] == pytest.approx((63 * UNIT + 0.9e-3) / 63, abs=1e-12)
 
 
-def test_swapped_decision_gives_negative_weights():
-    print("checking the sign of the weight when the decisions are swapped")
-    weights = UNIT * CODES.astype(float)
-    output, decision, code = tap1_sweep(weights, descending=False)
-    plus, minus = summer_bench.decision_split(output, 1 - decision, code, CODES)
-    assert summer_bench.tap_weight(plus, minus)[-1] == pytest.approx(-63 * UNIT, abs=1e-12)
+def test_tap_weight_sign():
+    print("checking that +1 lowering the output by 27 mV is a weight of +27 mV, and swapped is -27 mV")
+    assert summer_bench.tap_weight(OFFSET - 27e-3, OFFSET + 27e-3) == pytest.approx(27e-3, abs=1e-12)
+    assert summer_bench.tap_weight(OFFSET + 27e-3, OFFSET - 27e-3) == pytest.approx(-27e-3, abs=1e-12)
 
 
 def test_falling_step_counts_as_large():
@@ -60,23 +55,72 @@ def test_falling_step_counts_as_large():
     assert figures["least_step"] == pytest.approx(-4.5e-3, abs=1e-12)
 
 
-def test_decision_weights_known_answer():
-    print("checking weights of 27, 25, 23 and 21 mV from one point per tap and decision")
-    output, decision, tap = [], [], []
-    for number, weight in zip(summer_bench.HISTORY_TAPS, (27e-3, 25e-3, 23e-3, 21e-3)):
-        for level, sign in ((0, 1), (1, -1)):
-            output.append(OFFSET - sign * weight)
-            decision.append(level)
-            tap.append(number)
-    weights = summer_bench.decision_weights(output, decision, tap, summer_bench.HISTORY_TAPS)
-    assert weights == pytest.approx({2: 27e-3, 3: 25e-3, 4: 23e-3, 5: 21e-3}, abs=1e-12)
-    swapped = summer_bench.decision_weights(output, [1 - level for level in decision], tap, (2,))
-    assert swapped[2] == pytest.approx(-27e-3, abs=1e-12)
+def seed_points(history=(27e-3, 25e-3, 23e-3, 21e-3), swapped=()):
+    """Outputs of every setting of a seed, tap-1 units of 7.5 uA at 330 ohm each, and their currents."""
+    anchors = summer_bench.ANCHORS
+    devices = {unit: [(f"@n.xsum.x1_{unit}.nen[ids]", 1)] for unit in range(63)}
+    found = {}
+    for setting in summer_bench.settings(anchors):
+        if setting.tap == 1:
+            weight = 330.0 * 7.5e-6 * setting.codes.tap1
+            units = summer_bench.interval_units(setting, anchors)
+            columns = {name: np.array([7.4e-6, 7.6e-6]) for unit in units for name, _ in devices[unit]}
+        else:
+            weight = history[setting.tap - 2]
+            columns = {}
+        levels = (1, -1) if setting.tap in swapped else (-1, 1)
+        found[setting.name] = {"y": np.array([OFFSET + level * weight for level in levels]), **columns}
+    return found, devices
 
 
-def test_decision_missing_point_fails():
+def test_seed_figures_known_answer():
+    print("checking spans of 54, 50, 46 and 42 mV and a tap-1 span of 63 units of 2.475 mV")
+    found, devices = seed_points()
+    figures, steps = summer_bench.seed_figures(found, devices, summer_bench.ANCHORS)
+    assert figures["tap2_span"] == pytest.approx(54e-3, abs=1e-12)
+    assert figures["tap5_span"] == pytest.approx(42e-3, abs=1e-12)
+    assert figures["span"] == pytest.approx(63 * 2.475e-3, abs=1e-12)
+    assert steps == pytest.approx(np.full(63, 2.475e-3), abs=1e-12)
+    assert figures["step"] == pytest.approx(2.475e-3, abs=1e-12)
+
+
+def test_seed_figures_swapped_decision():
+    print("checking that a swapped decision of tap 3 gives a negative span")
+    found, devices = seed_points(swapped=(3,))
+    figures, _ = summer_bench.seed_figures(found, devices, summer_bench.ANCHORS)
+    assert figures["tap3_span"] == pytest.approx(-50e-3, abs=1e-12)
+    assert figures["tap2_span"] == pytest.approx(54e-3, abs=1e-12)
+
+
+def test_seed_figures_missing_point_fails():
+    found, devices = seed_points()
+    short = dict(found)
+    del short["tap4"]
     with pytest.raises(summer_bench.SummerError):
-        summer_bench.decision_weights([0.0] * 3, [0, 1, 0], [2, 2, 3], (2, 3))
+        summer_bench.seed_figures(short, devices, summer_bench.ANCHORS)
+    short = dict(found)
+    short["code21"] = {**found["code21"], "y": found["code21"]["y"][:1]}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.seed_figures(short, devices, summer_bench.ANCHORS)
+    short = dict(found)
+    short["code42"] = {"y": found["code42"]["y"]}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.seed_figures(short, devices, summer_bench.ANCHORS)
+
+
+def test_decision_lines():
+    print("checking that tap 3 follows the decision source and the other taps hold +, +, -, -")
+    lines = summer_bench.decision_expressions(3)
+    assert lines["d3p"] == "{vdd}*(1-v(sweep_decision))"
+    assert lines["d3n"] == "{vdd}*v(sweep_decision)"
+    assert (lines["d1p"], lines["d1n"], lines["d2p"], lines["d2n"]) == ("{vdd}", "0", "{vdd}", "0")
+    assert (lines["d4p"], lines["d4n"], lines["d5p"], lines["d5n"]) == ("0", "{vdd}", "0", "{vdd}")
+
+
+def test_iterations():
+    assert summer_bench.iterations("op\nTotal iterations = 7\n") == 7
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.iterations("op\nno statistics\n")
 
 
 def test_estimated_steps_known_answer():
@@ -119,13 +163,9 @@ def test_worst_nan_or_empty_fails():
         summer_bench.worst({}, max)
 
 
-def test_short_sweep_fails():
-    weights = UNIT * CODES.astype(float)
-    output, decision, code = tap1_sweep(weights)
+def test_short_weights_fail():
     with pytest.raises(summer_bench.SummerError):
-        summer_bench.decision_split(output[:-1], decision[:-1], code[:-1], CODES)
-    with pytest.raises(summer_bench.SummerError):
-        summer_bench.tap1_figures(weights[:-1])
+        summer_bench.tap1_figures(UNIT * CODES[:-1].astype(float))
 
 
 def test_nan_weight_fails():
