@@ -95,11 +95,12 @@ def merged_name(members):
     return f"{members[0][0]}_x{len(members)}"
 
 
-def merged_summer(netlist_text, enable_levels, name="lane_summer"):
+def merged_summer(netlist_text, enable_levels, name="lane_summer", levels=(0, 1)):
     """The summer with its tap units merged into one instance for each tap tail and enable level.
 
     enable_levels maps each enable port of the summer to 0 or 1. Units on the same tail whose enables sit at
-    the same level carry equal currents, so without mismatch the merged summer is exact.
+    the same level carry equal currents, so without mismatch the merged summer is exact. Groups at an enable
+    level outside levels keep their own instances.
     """
     cells = subcircuits(netlist_text)
     kept, groups = unit_groups(cells, enable_levels)
@@ -107,7 +108,10 @@ def merged_summer(netlist_text, enable_levels, name="lane_summer"):
     ports = cells[SUMMER][0]
 
     lines, units = [], {}
-    for _, members in groups:
+    for level, members in groups:
+        if level not in levels:
+            lines += [f"{instance} {' '.join(nodes)} {UNIT}" for instance, nodes in members]
+            continue
         count = len(members)
         units.setdefault(count, scaled_unit(unit_ports, unit_body, count, f"{UNIT}_m{count}"))
         lines.append(f"{merged_name(members)} {' '.join(members[0][1])} {UNIT}_m{count}")

@@ -310,14 +310,14 @@ def nominal_deck(corner, setting, level, nodes=None):
     return deck(corner, corner.folder, name, elements, ["op", f"print all > {name}.txt"], netlist=True)
 
 
-def nominal_nodes(path, netlist_text, codes, merged=False):
+def nominal_nodes(path, netlist_text, codes, expand=LEVELS):
     """Node voltages of a nominal operating point, each merged unit's nodes given to every unit it stands for.
 
-    With merged, the nodes keep the merged units' names, as the nominal decks name them.
+    Only the groups of units at an enable level in expand are handed out, the others keep their merged names.
     """
     _, groups = merge.unit_groups(merge.subcircuits(netlist_text), lane.enable_levels(codes))
     members = {f"xsum.{merge.merged_name(group)}.".lower(): [f"xsum.{name}.".lower() for name, _ in group]
-               for _, group in groups if not merged}
+               for level, group in groups if level in expand}
     path = Path(path)
     if not path.is_file():
         raise SummerError(f"{path}: no such file")
@@ -379,14 +379,24 @@ def interval_units(setting, anchors):
     return tuple(range(anchors[anchors.index(code) - 1], code))
 
 
-def seed_deck(corner, folder, setting, level, seed, nodes, currents):
+def seed_circuit(netlist_text, codes, seed):
+    """The blocks of one mismatch sample, with the summer's units that are off merged for each tap.
+
+    A unit that is off passes leakage alone, so merging those units moves no weight by more than a few
+    microvolts, and it leaves a third to two thirds of the devices to evaluate. Units that are on keep their
+    own instances and draws.
+    """
+    summer, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(codes), name="bench_summer", levels=(0,))
+    return mismatch.flatten(netlist_text + summer, circuit_lines("bench_summer"), seed)
+
+
+def seed_deck(corner, folder, setting, level, flat, nodes, currents):
     """One mismatch sample at a setting and decision level, one operating point from the nominal nodesets.
 
     Each decision level has a deck and nodesets of its own. A decision flip from the other level's solution
     converges too, but a code change or flip that Newton cannot reach in a few steps falls back to gmin
     stepping at about 400 iterations.
     """
-    flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
     elements = [*flat, *setting_elements(corner, setting, level), *nodeset_lines(nodes)]
     control = ["op", "let y = v(y_p) - v(y_n)", "print y",
                *(f"let i_{number} = {name}" for number, name in enumerate(currents)),
@@ -463,9 +473,10 @@ def seed_figures(found, devices, anchors):
 def run_setting(corner, folder, setting, seed, nominal, devices, anchors):
     """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations."""
     currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
+    flat = seed_circuit(corner.netlist.read_text(), setting.codes, seed)
     outputs, read, spent, steps = [], {name: [] for name in currents}, 0.0, []
     for level in LEVELS:
-        path, names = seed_deck(corner, folder, setting, level, seed, nominal[setting.name, level], currents)
+        path, names = seed_deck(corner, folder, setting, level, flat, nominal[setting.name, level], currents)
         before = ngspice.cpu_seconds()[1]
         log = ngspice.run(path, quiet=True)
         spent += ngspice.cpu_seconds()[1] - before
@@ -586,14 +597,15 @@ def main(argv=None):
     def solve(setting):
         first = corner.folder / f"nominal_{setting.name}_{LEVELS[0]}.txt"
         ngspice.run(nominal_deck(corner, setting, LEVELS[0]), quiet=True)
-        nodes = nominal_nodes(first, netlist_text, setting.codes, merged=True)
+        nodes = nominal_nodes(first, netlist_text, setting.codes, expand=())
         ngspice.run(nominal_deck(corner, setting, LEVELS[1], nodes), quiet=True)
 
     before = ngspice.cpu_seconds()[1]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
         list(pool.map(solve, settings(anchors)))
     nominal = {(setting.name, level): nominal_nodes(corner.folder / f"nominal_{setting.name}_{level}.txt",
-                                                    netlist_text, setting.codes) for setting, level in points}
+                                                    netlist_text, setting.codes, expand=(1,))
+               for setting, level in points}
     phases["nominal"] = ngspice.cpu_seconds()[1] - before
     print(f"summer: {len(points)} nominal operating points, {phases['nominal']:.1f} CPU seconds", flush=True)
 
