@@ -208,6 +208,17 @@ def test_merged_toy_summer(levels, expected):
         assert body == [f"{line} m={count}" for line in unit_body]
 
 
+def test_merged_toy_summer_keeps_units_that_are_on():
+    print("merging only the units that are off, the three on tail 1 that are on keep their instances")
+    levels = {"e0": 1, "e1": 1, "e2": 1, "e3": 0, "e4": 0, "f0": 0, "f1": 0}
+    merged, _, _ = merge.merged_summer(TOY, levels, levels=(0,))
+    found = instances(merge.subcircuits(merged)["lane_summer"][1])
+    plain = instances(merge.subcircuits(TOY)["rx_summer"][1])
+    assert set(found) == {"X1_0", "X1_1", "X1_2", "X1_3_x2", "X2_0_x2"}
+    assert all(found[name] == plain[name] for name in ("X1_0", "X1_1", "X1_2"))
+    assert found["X1_3_x2"] == (plain["X1_3"][0], "tap_dac_m2")
+
+
 # Garbled or missing input
 
 UNIT_LEVELS = {"e0": 1, "e1": 1, "e2": 0, "e3": 0, "e4": 0, "f0": 1, "f1": 0}
