@@ -174,14 +174,12 @@ LEVELS = (0, 1)
 
 
 def settings(anchors=ANCHORS):
+    """Tap 1 at each anchor code, then each history tap at +15."""
     tap1 = [Setting(f"code{code}", lane.Codes(tap1=code), 1) for code in anchors]
     history = [Setting(f"tap{tap}", lane.Codes(taps=tuple(HISTORY_CODE if other == tap else 0
                                                           for other in HISTORY_TAPS)), tap)
                for tap in HISTORY_TAPS]
     return tuple(tap1 + history)
-
-
-SETTINGS = settings()
 
 
 def static_expressions(codes):
@@ -393,9 +391,8 @@ def seed_circuit(netlist_text, codes, seed):
 def seed_deck(corner, folder, setting, level, flat, nodes, currents):
     """One mismatch sample at a setting and decision level, one operating point from the nominal nodesets.
 
-    Each decision level has a deck and nodesets of its own. A decision flip from the other level's solution
-    converges too, but a code change or flip that Newton cannot reach in a few steps falls back to gmin
-    stepping at about 400 iterations.
+    Each decision level has a deck and nominal nodesets of its own, which Newton leaves in 6 or 7 iterations.
+    A code change that Newton cannot reach in a few steps falls back to gmin stepping at about 400 iterations.
     """
     elements = [*flat, *setting_elements(corner, setting, level), *nodeset_lines(nodes)]
     control = ["op", "let y = v(y_p) - v(y_n)", "print y",
@@ -474,7 +471,7 @@ def run_setting(corner, folder, setting, seed, nominal, devices, anchors):
     """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations."""
     currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
     flat = seed_circuit(corner.netlist.read_text(), setting.codes, seed)
-    outputs, read, spent, steps = [], {name: [] for name in currents}, 0.0, []
+    outputs, read, spent, counts = [], {name: [] for name in currents}, 0.0, []
     for level in LEVELS:
         path, names = seed_deck(corner, folder, setting, level, flat, nominal[setting.name, level], currents)
         before = ngspice.cpu_seconds()[1]
@@ -487,20 +484,20 @@ def run_setting(corner, folder, setting, seed, nominal, devices, anchors):
         outputs.append(values["y"])
         for number, name in enumerate(currents):
             read[name].append(values[f"i_{number}"])
-        steps.append(iterations(log))
-    return {"y": np.array(outputs), **{name: np.array(value) for name, value in read.items()}}, spent, steps
+        counts.append(iterations(log))
+    return {"y": np.array(outputs), **{name: np.array(value) for name, value in read.items()}}, spent, counts
 
 
 def run_seed(corner, seed, nominal, devices, anchors, direct=False):
     """Every setting of one seed, and with direct the two full tap-1 sweeps. Returns figures and CPU per deck."""
     folder = corner.folder / f"seed_{seed:02d}"
     folder.mkdir(exist_ok=True)
-    found, spent, steps = {}, {}, {}
+    found, spent, counts = {}, {}, {}
     for setting in settings(anchors):
-        found[setting.name], spent[setting.name], steps[setting.name] = run_setting(
+        found[setting.name], spent[setting.name], counts[setting.name] = run_setting(
             corner, folder, setting, seed, nominal, devices, anchors)
     figures, estimate = seed_figures(found, devices, anchors)
-    figures["iterations"] = steps
+    figures["iterations"] = counts
     if direct:
         for decision in (1, -1):
             path = direct_deck(corner, folder, seed, decision, nominal[f"code{TAP1_CODES[-1]}", int(decision < 0)])
@@ -594,6 +591,7 @@ def main(argv=None):
     points = [(setting, level) for setting in settings(anchors) for level in LEVELS]
     if args.direct and f"code{TAP1_CODES[-1]}" not in {setting.name for setting, _ in points}:
         raise SummerError(f"the direct sweep starts from code {TAP1_CODES[-1]}, which is not among the codes")
+
     def solve(setting):
         first = corner.folder / f"nominal_{setting.name}_{LEVELS[0]}.txt"
         ngspice.run(nominal_deck(corner, setting, LEVELS[0]), quiet=True)
