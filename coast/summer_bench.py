@@ -16,7 +16,6 @@ SEEDS = tuple(range(1, 21))
 WORKERS = 2
 TAP1_CODES = tuple(range(gen_slice.TAP1_UNITS + 1))
 ANCHORS = (0, 21, 42, 63)
-DIRECT_STEP = 0.25
 HISTORY_CODE = gen_slice.TAPN_UNITS
 HISTORY_TAPS = gen_slice.HISTORY_TAPS
 CODE_RESISTANCE = "1k"
@@ -173,9 +172,13 @@ HELD_DECISIONS = {1: 1, 2: 1, 3: 1, 4: -1, 5: -1}
 LEVELS = (0, 1)
 
 
+def tap1_setting(code, name="code"):
+    return Setting(f"{name}{code}", lane.Codes(tap1=code), 1)
+
+
 def settings(anchors=ANCHORS):
     """Tap 1 at each anchor code, then each history tap at +15."""
-    tap1 = [Setting(f"code{code}", lane.Codes(tap1=code), 1) for code in anchors]
+    tap1 = [tap1_setting(code) for code in anchors]
     history = [Setting(f"tap{tap}", lane.Codes(taps=tuple(HISTORY_CODE if other == tap else 0
                                                           for other in HISTORY_TAPS)), tap)
                for tap in HISTORY_TAPS]
@@ -198,11 +201,6 @@ def decision_expressions(tap):
         else:
             expressions |= {f"d{number}p": "{vdd}" if held > 0 else "0", f"d{number}n": "0" if held > 0 else "{vdd}"}
     return expressions
-
-
-def ramp_expressions():
-    """Tap-1 enables that follow v(sweep_code), unit k rising from 0 to vdd as the code goes from k to k+1."""
-    return {f"t1_{unit}": f"{{vdd}}*min(max(v(sweep_code)-{unit},0),1)" for unit in range(gen_slice.TAP1_UNITS)}
 
 
 def code_sources(expressions):
@@ -377,13 +375,15 @@ def interval_units(setting, anchors):
     return tuple(range(anchors[anchors.index(code) - 1], code))
 
 
-def seed_circuit(netlist_text, codes, seed):
+def seed_circuit(netlist_text, codes, seed, merged=True):
     """The blocks of one mismatch sample, with the summer's units that are off merged for each tap.
 
     A unit that is off passes leakage alone, so merging those units moves no weight by more than a few
-    microvolts, and it leaves a third to two thirds of the devices to evaluate. Units that are on keep their
-    own instances and draws.
+    microvolts, and it leaves 230 to 790 of the 1291 transistors to evaluate. Units that are on keep their
+    own instances and draws. Without merged, every unit keeps its own.
     """
+    if not merged:
+        return mismatch.flatten(netlist_text, circuit_lines(), seed)
     summer, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(codes), name="bench_summer", levels=(0,))
     return mismatch.flatten(netlist_text + summer, circuit_lines("bench_summer"), seed)
 
@@ -409,36 +409,6 @@ def iterations(log_text):
     if len(found) != 1:
         raise SummerError(f"the log gives the iterations {len(found)} times")
     return int(found[0])
-
-
-def direct_deck(corner, folder, seed, decision, nodes):
-    """One mismatch sample with tap 1 swept from code 63 down to 0, each unit's enable ramped in small steps."""
-    setting = Setting(f"code{TAP1_CODES[-1]}", lane.Codes(tap1=TAP1_CODES[-1]), 1)
-    expressions = static_expressions(setting.codes) | decision_expressions(1) | ramp_expressions()
-    flat = mismatch.flatten(corner.netlist.read_text(), circuit_lines(), seed)
-    elements = [*flat, *bench_lines(), *transmitter_at_rest(corner.vdd), *code_sources(expressions),
-                f"vdecision sweep_decision 0 {int(decision < 0)}", f"vcode sweep_code 0 {TAP1_CODES[-1]}",
-                *nodeset_lines(nodes)]
-    name = f"direct_{'plus' if decision > 0 else 'minus'}"
-    control = [f"dc vcode {TAP1_CODES[-1]} 0 {-DIRECT_STEP}",
-               "let y = v(y_p) - v(y_n)",
-               f"wrdata {name}.txt y v(sweep_code)"]
-    return deck(corner, folder, name, elements, control)
-
-
-def direct_weights(folder):
-    """Tap-1 weight at every code from the two direct sweeps, read where the code is whole."""
-    rows = round(TAP1_CODES[-1] / DIRECT_STEP) + 1
-    outputs = []
-    for name in ("direct_plus", "direct_minus"):
-        found = read_sweep(folder / f"{name}.txt", ["y", "v(sweep_code)"], rows)
-        whole = np.abs(found["v(sweep_code)"] - np.round(found["v(sweep_code)"])) < 1e-6
-        code, output = found["v(sweep_code)"][whole], found["y"][whole]
-        order = np.argsort(code)
-        if not np.allclose(code[order], TAP1_CODES, atol=1e-6):
-            raise SummerError(f"{name}: the sweep does not hold every code from 0 to {TAP1_CODES[-1]}")
-        outputs.append(output[order])
-    return tap_weight(*outputs)
 
 
 def seed_figures(found, devices, anchors):
@@ -467,10 +437,9 @@ def seed_figures(found, devices, anchors):
     return figures | spans, steps
 
 
-def run_setting(corner, folder, setting, seed, nominal, devices, anchors):
+def run_setting(corner, folder, setting, seed, nominal, currents=(), merged=True):
     """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations."""
-    currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
-    flat = seed_circuit(corner.netlist.read_text(), setting.codes, seed)
+    flat = seed_circuit(corner.netlist.read_text(), setting.codes, seed, merged)
     outputs, read, spent, counts = [], {name: [] for name in currents}, 0.0, []
     for level in LEVELS:
         path, names = seed_deck(corner, folder, setting, level, flat, nominal[setting.name, level], currents)
@@ -488,30 +457,36 @@ def run_setting(corner, folder, setting, seed, nominal, devices, anchors):
     return {"y": np.array(outputs), **{name: np.array(value) for name, value in read.items()}}, spent, counts
 
 
+def direct_weights(corner, folder, seed, nominal):
+    """Tap-1 weight at every code, each from its own operating points on the whole sample, units unmerged."""
+    weights, spent = [], 0.0
+    for code in TAP1_CODES:
+        columns, cpu, _ = run_setting(corner, folder, tap1_setting(code, "direct"), seed, nominal, merged=False)
+        weights.append(float(tap_weight(*columns["y"])))
+        spent += cpu
+    return np.array(weights), spent
+
+
 def run_seed(corner, seed, nominal, devices, anchors, direct=False):
-    """Every setting of one seed, and with direct the two full tap-1 sweeps. Returns figures and CPU per deck."""
+    """Every setting of one seed, and with direct the tap-1 weight at every code. Returns figures and CPU."""
     folder = corner.folder / f"seed_{seed:02d}"
     folder.mkdir(exist_ok=True)
     found, spent, counts = {}, {}, {}
     for setting in settings(anchors):
+        currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
         found[setting.name], spent[setting.name], counts[setting.name] = run_setting(
-            corner, folder, setting, seed, nominal, devices, anchors)
+            corner, folder, setting, seed, nominal, currents)
     figures, estimate = seed_figures(found, devices, anchors)
     figures["iterations"] = counts
     if direct:
-        for decision in (1, -1):
-            path = direct_deck(corner, folder, seed, decision, nominal[f"code{TAP1_CODES[-1]}", int(decision < 0)])
-            before = ngspice.cpu_seconds()[1]
-            ngspice.run(path, quiet=True)
-            spent[path.stem] = ngspice.cpu_seconds()[1] - before
-        swept_weights = direct_weights(folder)
-        swept = tap1_figures(swept_weights)
-        figures |= {f"direct_{key}": value for key, value in swept.items()}
-        figures["step_error"] = float(np.max(np.abs(estimate - np.diff(swept_weights))))
-        print(f"summer: seed {seed:2d} direct sweep span {swept['span'] * 1e3:.2f} mV, steps "
-              f"{swept['least_step'] * 1e3:.3f} to {swept['step'] * 1e3:.3f} mV; estimated steps off by "
+        weights, spent["direct"] = direct_weights(corner, folder, seed, nominal)
+        measured = tap1_figures(weights)
+        figures |= {f"direct_{key}": value for key, value in measured.items()}
+        figures["step_error"] = float(np.max(np.abs(estimate - np.diff(weights))))
+        print(f"summer: seed {seed:2d} every code measured: span {measured['span'] * 1e3:.3f} mV, steps "
+              f"{measured['least_step'] * 1e3:.3f} to {measured['step'] * 1e3:.3f} mV; estimated steps off by "
               f"{figures['step_error'] * 1e3:.3f} mV at most, largest step by "
-              f"{(figures['step'] - swept['step']) * 1e3:+.3f} mV", flush=True)
+              f"{(figures['step'] - measured['step']) * 1e3:+.3f} mV", flush=True)
     print(f"summer: seed {seed:2d} tap-1 span {figures['span'] * 1e3:.2f} mV, steps {figures['least_step'] * 1e3:.3f} "
           f"to {figures['step'] * 1e3:.3f} mV, history spans "
           + " ".join(f"{figures[f'tap{tap}_span'] * 1e3:.2f}" for tap in HISTORY_TAPS) + " mV", flush=True)
@@ -573,7 +548,7 @@ def timed_run(path):
 def main(argv=None):
     parser = argparse.ArgumentParser(description="Summer tap weights over mismatch seeds, and compression")
     parser.add_argument("--direct", action="store_true",
-                        help="also sweep tap 1 over every code, and report the tap-1 steps of that sweep")
+                        help="also measure the tap-1 weight at every code, and judge the steps so measured")
     parser.add_argument("--seeds", type=int, nargs="+", default=list(SEEDS))
     parser.add_argument("--anchors", type=int, nargs="+", default=list(ANCHORS),
                         help="tap-1 codes whose weights are measured, 0 and 63 among them")
@@ -583,14 +558,13 @@ def main(argv=None):
     netlist_text = corner.netlist.read_text()
     print(f"summer: corner {corner.name}, vdd {corner.vdd} V, folder {corner.folder}, seeds {args.seeds[0]} to "
           f"{args.seeds[-1]}, tap-1 codes {' '.join(map(str, anchors))}"
-          f"{', direct tap-1 sweep' if args.direct else ''}", flush=True)
+          f"{', tap-1 weight at every code' if args.direct else ''}", flush=True)
     devices = sink_devices(netlist_text)
     phases = {}
 
     # Find the nominal operating point of every setting and level, the starting guess of every seed
-    points = [(setting, level) for setting in settings(anchors) for level in LEVELS]
-    if args.direct and f"code{TAP1_CODES[-1]}" not in {setting.name for setting, _ in points}:
-        raise SummerError(f"the direct sweep starts from code {TAP1_CODES[-1]}, which is not among the codes")
+    merged = settings(anchors)
+    whole = tuple(tap1_setting(code, "direct") for code in TAP1_CODES) if args.direct else ()
 
     def solve(setting):
         first = corner.folder / f"nominal_{setting.name}_{LEVELS[0]}.txt"
@@ -600,12 +574,15 @@ def main(argv=None):
 
     before = ngspice.cpu_seconds()[1]
     with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        list(pool.map(solve, settings(anchors)))
-    nominal = {(setting.name, level): nominal_nodes(corner.folder / f"nominal_{setting.name}_{level}.txt",
-                                                    netlist_text, setting.codes, expand=(1,))
-               for setting, level in points}
+        list(pool.map(solve, merged + whole))
+    nominal = {}
+    for group, expand in ((merged, (1,)), (whole, LEVELS)):
+        for setting in group:
+            for level in LEVELS:
+                path = corner.folder / f"nominal_{setting.name}_{level}.txt"
+                nominal[setting.name, level] = nominal_nodes(path, netlist_text, setting.codes, expand)
     phases["nominal"] = ngspice.cpu_seconds()[1] - before
-    print(f"summer: {len(points)} nominal operating points, {phases['nominal']:.1f} CPU seconds", flush=True)
+    print(f"summer: {len(nominal)} nominal operating points, {phases['nominal']:.1f} CPU seconds", flush=True)
 
     # Run the first seed alone to time its decks, then the rest two ngspice processes at a time
     before = ngspice.cpu_seconds()[1]
@@ -646,7 +623,7 @@ def main(argv=None):
           f"{mean_step * 1e3:.3f} mV over {len(results)} seeds", flush=True)
     if args.direct:
         for seed, figures in results.items():
-            print(f"summer: seed {seed} estimated steps off the direct sweep by {figures['step_error'] * 1e3:.3f} mV "
+            print(f"summer: seed {seed} estimated steps off the measured ones by {figures['step_error'] * 1e3:.3f} mV "
                   f"at most, largest step by {(figures['step'] - figures['direct_step']) * 1e3:+.3f} mV", flush=True)
 
     total, simulators = ngspice.cpu_seconds()
