@@ -98,8 +98,9 @@ def estimated_steps(anchors, weights, currents):
 
     The weight change across an interval of anchors is shared among its units in proportion to their
     currents, each scaled by the transfer (weight per current) interpolated linearly between the middles of
-    the intervals. The transfer falls by half over the codes of a strong seed because the output compresses,
-    so a single transfer for all codes would misplace its largest step by about 1 mV.
+    the intervals. The transfer falls over the codes because the output compresses, so one transfer for all
+    codes would misplace the largest step. Against the weight measured at every code (--direct) at tt_25c,
+    seeds 1, 7, 17 and 18, no estimated step is off by more than 0.12 mV.
     """
     anchors = [int(code) for code in anchors]
     if anchors[0] != 0 or anchors[-1] != TAP1_CODES[-1] or len(anchors) < 3 or np.any(np.diff(anchors) <= 0):
