@@ -117,6 +117,15 @@ def test_decision_lines():
     assert (lines["d4p"], lines["d4n"], lines["d5p"], lines["d5n"]) == ("0", "{vdd}", "0", "{vdd}")
 
 
+def test_interval_units():
+    print("checking that code 42 reads units 21 to 41, and code 0 and tap 3 read none")
+    anchors = summer_bench.ANCHORS
+    found = {setting.name: summer_bench.interval_units(setting, anchors) for setting in summer_bench.settings()}
+    assert found["code42"] == tuple(range(21, 42))
+    assert found["code63"] == tuple(range(42, 63))
+    assert found["code0"] == found["tap3"] == ()
+
+
 def test_iterations():
     assert summer_bench.iterations("op\nTotal iterations = 7\n") == 7
     with pytest.raises(summer_bench.SummerError):
