@@ -1,0 +1,232 @@
+"""Summer bench measurement tests."""
+
+import math
+
+import numpy as np
+import pytest
+
+from coast import summer_bench
+
+CODES = np.array(summer_bench.TAP1_CODES)
+UNIT = 2.2e-3
+OFFSET = 0.004
+
+
+def tap1_sweep(weights, descending=True):
+    """Columns of a tap-1 sweep, decision outer and code inner, with a bleeder offset on the output."""
+    order = CODES[::-1] if descending else CODES
+    output, decision, code = [], [], []
+    for level, sign in ((0, -1), (1, 1)):
+        output += [OFFSET - sign * weights[value] for value in order]
+        decision += [level] * len(order)
+        code += list(order)
+    return np.array(output), np.array(decision, dtype=float), np.array(code, dtype=float)
+
+
+def write_sweep(path, names, columns):
+    rows = ["v-sweep " + " ".join(names)]
+    rows += [" ".join(["0"] + [f"{value:.10e}" for value in row]) for row in zip(*columns)]
+    path.write_text("\n".join(rows) + "\n")
+
+
+def test_tap1_figures_known_answer():
+    print("checking a 2.2 mV unit with one 3.1 mV step at code 40")
+    weights = UNIT * CODES.astype(float)
+    weights[40:] += 0.9e-3
+    figures = summer_bench.tap1_figures(weights)
+    assert figures["span"] == pytest.approx(63 * UNIT + 0.9e-3, abs=1e-12)
+    assert figures["step"] == pytest.approx(UNIT + 0.9e-3, abs=1e-12)
+    assert figures["least_step"] == pytest.approx(UNIT, abs=1e-12)
+    assert figures["mean_step"] == pytest.approx((63 * UNIT + 0.9e-3) / 63, abs=1e-12)
+
+
+def test_tap_weight_sign():
+    print("checking that +1 lowering the output by 27 mV is a weight of +27 mV, and swapped is -27 mV")
+    assert summer_bench.tap_weight(OFFSET - 27e-3, OFFSET + 27e-3) == pytest.approx(27e-3, abs=1e-12)
+    assert summer_bench.tap_weight(OFFSET + 27e-3, OFFSET - 27e-3) == pytest.approx(-27e-3, abs=1e-12)
+
+
+def test_falling_step_counts_as_large():
+    print("checking that a step of -4.5 mV is the largest step")
+    weights = UNIT * CODES.astype(float)
+    weights[10:] -= 6.7e-3
+    figures = summer_bench.tap1_figures(weights)
+    assert figures["step"] == pytest.approx(4.5e-3, abs=1e-12)
+    assert figures["least_step"] == pytest.approx(-4.5e-3, abs=1e-12)
+
+
+def seed_points(history=(27e-3, 25e-3, 23e-3, 21e-3), swapped=()):
+    """Outputs of every setting of a seed, tap-1 units of 7.5 uA at 330 ohm each, and their currents."""
+    anchors = summer_bench.ANCHORS
+    devices = {unit: [(f"@n.xsum.x1_{unit}.nen[ids]", 1)] for unit in range(63)}
+    found = {}
+    for setting in summer_bench.settings(anchors):
+        if setting.tap == 1:
+            weight = 330.0 * 7.5e-6 * setting.codes.tap1
+            units = summer_bench.interval_units(setting, anchors)
+            columns = {name: np.array([7.4e-6, 7.6e-6]) for unit in units for name, _ in devices[unit]}
+        else:
+            weight = history[setting.tap - 2]
+            columns = {}
+        levels = (1, -1) if setting.tap in swapped else (-1, 1)
+        found[setting.name] = {"y": np.array([OFFSET + level * weight for level in levels]), **columns}
+    return found, devices
+
+
+def test_seed_figures_known_answer():
+    print("checking spans of 54, 50, 46 and 42 mV and a tap-1 span of 63 units of 2.475 mV")
+    found, devices = seed_points()
+    figures, steps = summer_bench.seed_figures(found, devices, summer_bench.ANCHORS)
+    assert figures["tap2_span"] == pytest.approx(54e-3, abs=1e-12)
+    assert figures["tap5_span"] == pytest.approx(42e-3, abs=1e-12)
+    assert figures["span"] == pytest.approx(63 * 2.475e-3, abs=1e-12)
+    assert steps == pytest.approx(np.full(63, 2.475e-3), abs=1e-12)
+    assert figures["step"] == pytest.approx(2.475e-3, abs=1e-12)
+
+
+def test_seed_figures_swapped_decision():
+    print("checking that a swapped decision of tap 3 gives a negative span")
+    found, devices = seed_points(swapped=(3,))
+    figures, _ = summer_bench.seed_figures(found, devices, summer_bench.ANCHORS)
+    assert figures["tap3_span"] == pytest.approx(-50e-3, abs=1e-12)
+    assert figures["tap2_span"] == pytest.approx(54e-3, abs=1e-12)
+
+
+def test_seed_figures_missing_point_fails():
+    found, devices = seed_points()
+    short = dict(found)
+    del short["tap4"]
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.seed_figures(short, devices, summer_bench.ANCHORS)
+    short = dict(found)
+    short["code21"] = {**found["code21"], "y": found["code21"]["y"][:1]}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.seed_figures(short, devices, summer_bench.ANCHORS)
+    short = dict(found)
+    short["code42"] = {"y": found["code42"]["y"]}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.seed_figures(short, devices, summer_bench.ANCHORS)
+
+
+def test_decision_lines():
+    print("checking that tap 3 follows the decision source and the other taps hold +, +, -, -")
+    lines = summer_bench.decision_expressions(3)
+    assert lines["d3p"] == "{vdd}*(1-v(sweep_decision))"
+    assert lines["d3n"] == "{vdd}*v(sweep_decision)"
+    assert (lines["d1p"], lines["d1n"], lines["d2p"], lines["d2n"]) == ("{vdd}", "0", "{vdd}", "0")
+    assert (lines["d4p"], lines["d4n"], lines["d5p"], lines["d5n"]) == ("0", "{vdd}", "0", "{vdd}")
+
+
+def test_interval_units():
+    print("checking that code 42 reads units 21 to 41, and code 0 and tap 3 read none")
+    anchors = summer_bench.ANCHORS
+    found = {setting.name: summer_bench.interval_units(setting, anchors) for setting in summer_bench.settings()}
+    assert found["code42"] == tuple(range(21, 42))
+    assert found["code63"] == tuple(range(42, 63))
+    assert found["code0"] == found["tap3"] == ()
+
+
+def test_iterations():
+    assert summer_bench.iterations("op\nTotal iterations = 7\n") == 7
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.iterations("op\nno statistics\n")
+
+
+def test_estimated_steps_known_answer():
+    print("checking unit steps shared by current, with the transfer falling linearly over the codes")
+    anchors = summer_bench.ANCHORS
+    current = 7.5e-6 * (1 + 0.1 * np.sin(np.arange(63)))
+    transfer = 330.0 - 1.5 * np.arange(63)
+    steps = transfer * current
+    weights = {code: float(steps[:code].sum()) for code in anchors}
+    found = summer_bench.estimated_steps(anchors, weights, dict(enumerate(current)))
+    assert found.sum() == pytest.approx(steps.sum(), abs=1e-12)
+    assert np.max(np.abs(found - steps)) < 2e-6
+    flat = summer_bench.estimated_steps(anchors, weights, dict(enumerate(2 * current)))
+    assert flat == pytest.approx(found, abs=1e-12)
+
+
+def test_estimated_steps_bad_input_fails():
+    current = dict(enumerate([7.5e-6] * 63))
+    weights = {code: 2.5e-3 * code for code in summer_bench.ANCHORS}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.estimated_steps((0, 63), weights, current)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.estimated_steps(summer_bench.ANCHORS, weights, {**current, 5: 0.0})
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.estimated_steps(summer_bench.ANCHORS, {0: 0.0, 63: 0.1}, current)
+
+
+@pytest.mark.parametrize("pick, expected", [(min, (1.0, 3)), (max, (9.0, 7))])
+def test_worst_in_both_orders(pick, expected):
+    print(f"checking the {pick.__name__} of three seeds with the worst first and last")
+    values = {3: 1.0, 5: 4.0, 7: 9.0}
+    assert summer_bench.worst(values, pick) == expected
+    assert summer_bench.worst(dict(reversed(list(values.items()))), pick) == expected
+
+
+def test_worst_nan_or_empty_fails():
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.worst({1: 2.0, 2: math.nan}, min)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.worst({}, max)
+
+
+def test_short_weights_fail():
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.tap1_figures(UNIT * CODES[:-1].astype(float))
+
+
+def test_nan_weight_fails():
+    weights = UNIT * CODES.astype(float)
+    weights[5] = math.nan
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.tap1_figures(weights)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.tap_weight([0.0, math.nan], [0.0, 0.0])
+
+
+def test_read_sweep(tmp_path):
+    print("reading a sweep file, then a short one, a NaN and a missing column")
+    path = tmp_path / "tap1.txt"
+    names = ["y", "v(sweep_code)", "v(sweep_decision)"]
+    columns = tap1_sweep(UNIT * CODES.astype(float))
+    write_sweep(path, names, columns)
+    found = summer_bench.read_sweep(path, names, 128)
+    assert found["y"] == pytest.approx(columns[0], abs=1e-12)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.read_sweep(path, names, 130)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.read_sweep(path, ["y", "v(sweep_tap)"], 128)
+    lines = path.read_text().splitlines()
+    words = lines[5].split()
+    lines[5] = " ".join([words[0], "nan", *words[2:]])
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.read_sweep(path, names, 128)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.read_sweep(tmp_path / "missing.txt", names, 128)
+
+
+def test_compression_known_answer():
+    print("checking a tanh transfer of gain 1.1 at 300 mV")
+    source = np.linspace(-0.5, 0.5, 101) + 0.0025
+    output = 0.3 * np.tanh(1.1 * source / 0.3) + 0.002
+    level = 0.3
+    expected = 20 * math.log10(0.3 * math.tanh(1.1) / (1.1 * level))
+    assert summer_bench.compression_db(source, output, level) == pytest.approx(expected, abs=0.01)
+    assert summer_bench.compression_db(source, 1.1 * source, level) == pytest.approx(0.0, abs=1e-9)
+
+
+def test_compression_bad_input_fails():
+    source = np.linspace(-0.5, 0.5, 11)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.compression_db(source, source, 0.7)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.compression_db(source, -source, 0.3)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.compression_db(source[:2], source[:2], 0.3)
+    output = source.copy()
+    output[3] = math.nan
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.compression_db(source, output, 0.3)
