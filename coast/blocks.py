@@ -241,6 +241,63 @@ BISECTIONS = 12
 
 
 @dataclasses.dataclass
+class Probe:
+    source_p: str
+    source_n: str
+    common_mode: float
+    low: object
+    high: object
+    out_p: str
+    out_n: str
+
+
+# Inputs step away from their common mode just after the start, so every trial's operating point is the
+# same as the last one and converges at once; an altered DC level costs a fresh gmin stepping each trial
+INPUT_STEP = 2e-12
+TRIAL_STOP = 90e-12
+# A slicer's self-heating node is singular at rest, so the first plain Newton try of every operating point
+# fails; going straight to gmin stepping saves that try
+TRIAL_OPTIONS = ".options noopiter"
+
+
+def step_sources(source_p, source_n, node_p, node_n, common_mode):
+    return [f"{source_p} {node_p} 0 pwl(0 {common_mode:.5f} {INPUT_STEP:.3g} {common_mode:.5f})",
+            f"{source_n} {node_n} 0 pwl(0 {common_mode:.5f} {INPUT_STEP:.3g} {common_mode:.5f})"]
+
+
+def bisection_lines(probes, trials):
+    """Control lines that bisect the threshold of several slicers at once, a short run from reset a trial.
+
+    probes maps the printed name of each threshold to its Probe, whose low and high may be expressions of
+    the control language. A trial sets each input to its middle, runs one clock edge and reads the sign of
+    each slicer's outputs 55 ps later. The vectors live in the constant plot, away from the transient plots
+    that each trial drops, so the control block must start with an op and destroy all.
+    """
+    lines = []
+    for name, probe in probes.items():
+        lines += [f"let low_{name} = {probe.low}", f"let high_{name} = {probe.high}"]
+    lines += ["let trial = 0", f"while trial < {trials}"]
+    for name, probe in probes.items():
+        lines += [f"  let middle_{name} = 0.5*(low_{name} + high_{name})",
+                  f"  let side_p = {probe.common_mode:.5f} + middle_{name}/2",
+                  f"  let side_n = {probe.common_mode:.5f} - middle_{name}/2",
+                  f"  alter {probe.source_p} pwl = [ 0 {probe.common_mode:.5f} {INPUT_STEP:.3g} $&side_p ]",
+                  f"  alter {probe.source_n} pwl = [ 0 {probe.common_mode:.5f} {INPUT_STEP:.3g} $&side_n ]"]
+    lines += [f"  tran 1p {TRIAL_STOP:.3g}", "  let last = length(time) - 1"]
+    for name, probe in probes.items():
+        lines += [f"  let decision_{name} = {probe.out_p}[last] - {probe.out_n}[last]",
+                  f'  set decision_{name} = "$&decision_{name}"']
+    lines += ["  destroy all"]
+    for name in probes:
+        lines += [f"  if $decision_{name} > 0", f"    let high_{name} = middle_{name}", "  else",
+                  f"    let low_{name} = middle_{name}", "  end"]
+    lines += ["  let trial = trial + 1", "end"]
+    for name in probes:
+        lines += [f"let {name} = 0.5*(low_{name} + high_{name})", f"print {name}"]
+    return lines
+
+
+@dataclasses.dataclass
 class SlicerLevels:
     level_step: float
     trim_step: float
@@ -266,8 +323,8 @@ def slicer_levels(corner, common_mode):
     vdd = corner.vdd
     body = ["vck ck_src 0 pwl(0 0 20p 0 35p {vdd})", "rck ck_src ck 50",
             "xck ck cks vdd 0 clk_buf",
-            f"vip srcp 0 {common_mode:.5f}", f"vin srcn 0 {common_mode:.5f}",
-            "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}"]
+            *step_sources("vip", "vin", "srcp", "srcn", common_mode),
+            "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}", TRIAL_OPTIONS]
     body += [f"vl{bit} l{bit} 0 0" for bit in range(6)]
     body += [f"vte{bit} te{bit} 0 0" for bit in range(9)] + [f"vtd{bit} td{bit} 0 0" for bit in range(9)]
     body += ["xlevel " + " ".join(f"l{bit}" for bit in range(6)) + " lp ln vdd 0 level_dac",
@@ -281,33 +338,12 @@ def slicer_levels(corner, common_mode):
              ("ck", "cks", "inp", "inn", "lp", "ln", "tep", "ten", "tdp", "tdn", "oep", "oen", "odp", "odn",
               "qe", "qbe", "qd", "qbd")]
 
-    # Keep the bisection vectors in the constant plot, away from the transient plots that each trial drops
-    control = ["op", "destroy all"]
-    names = []
+    control, names = ["op", "destroy all"], []
     for index, (kind, level, trim) in enumerate(SLICER_POINTS):
         control += [f"alter vl{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(level, 6))]
         control += [f"alter vt{kind}{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(trim, 9))]
-        control += ["let low = -0.4", "let high = 0.4", "let trial = 0",
-                    f"while trial < {BISECTIONS}",
-                    "  let middle = 0.5*(low + high)",
-                    f"  let side_p = {common_mode:.5f} + middle/2",
-                    f"  let side_n = {common_mode:.5f} - middle/2",
-                    "  alter vip dc = $&side_p",
-                    "  alter vin dc = $&side_n",
-                    "  tran 1p 90p",
-                    "  let last = length(time) - 1",
-                    f"  let decision = v(o{kind}p)[last] - v(o{kind}n)[last]",
-                    '  set decision = "$&decision"',
-                    "  destroy all",
-                    "  if $decision > 0",
-                    "    let high = middle",
-                    "  else",
-                    "    let low = middle",
-                    "  end",
-                    "  let trial = trial + 1",
-                    "end",
-                    f"let threshold_{index} = 0.5*(low + high)",
-                    f"print threshold_{index}"]
+        control += bisection_lines({f"threshold_{index}": Probe("vip", "vin", common_mode, -0.4, 0.4,
+                                                                f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS)
         names.append(f"threshold_{index}")
     path = dc_deck(corner, "slicer_levels", body, control)
     values = printed(ngspice.run(path), names)
