@@ -265,28 +265,37 @@ def step_sources(source_p, source_n, node_p, node_n, common_mode):
             f"{source_n} {node_n} 0 pwl(0 {common_mode:.5f} {INPUT_STEP:.3g} {common_mode:.5f})"]
 
 
-def bisection_lines(probes, trials):
+def bisection_lines(probes, trials, stop=TRIAL_STOP, resolved=None, long_stop=None):
     """Control lines that bisect the threshold of several slicers at once, a short run from reset a trial.
 
     probes maps the printed name of each threshold to its Probe, whose low and high may be expressions of
     the control language. A trial sets each input to its middle, runs one clock edge and reads the sign of
-    each slicer's outputs 55 ps later. The vectors live in the constant plot, away from the transient plots
+    each slicer's outputs at stop. The vectors live in the constant plot, away from the transient plots
     that each trial drops, so the control block must start with an op and destroy all.
+
+    With resolved, a trial whose outputs lie closer than resolved volts at stop is run again to long_stop,
+    and the trials still closer than that are counted in the printed vector unresolved.
     """
     lines = []
     for name, probe in probes.items():
         lines += [f"let low_{name} = {probe.low}", f"let high_{name} = {probe.high}"]
-    lines += ["let trial = 0", f"while trial < {trials}"]
+    lines += ["let unresolved = 0", "let trial = 0", f"while trial < {trials}"]
     for name, probe in probes.items():
         lines += [f"  let middle_{name} = 0.5*(low_{name} + high_{name})",
                   f"  let side_p = {probe.common_mode:.5f} + middle_{name}/2",
                   f"  let side_n = {probe.common_mode:.5f} - middle_{name}/2",
                   f"  alter {probe.source_p} pwl = [ 0 {probe.common_mode:.5f} {INPUT_STEP:.3g} $&side_p ]",
                   f"  alter {probe.source_n} pwl = [ 0 {probe.common_mode:.5f} {INPUT_STEP:.3g} $&side_n ]"]
-    lines += [f"  tran 1p {TRIAL_STOP:.3g}", "  let last = length(time) - 1"]
-    for name, probe in probes.items():
-        lines += [f"  let decision_{name} = {probe.out_p}[last] - {probe.out_n}[last]",
-                  f'  set decision_{name} = "$&decision_{name}"']
+    lines += decision_lines(probes, stop)
+    if resolved is not None:
+        lines += ["  let rerun = 0"]
+        for name in probes:
+            lines += [f"  if abs(decision_{name}) < {resolved:g}", "    let rerun = 1", "  end"]
+        lines += ["  if rerun > 0", "    destroy all"]
+        lines += ["  " + line for line in decision_lines(probes, long_stop)]
+        for name in probes:
+            lines += [f"    if abs(decision_{name}) < {resolved:g}", "      let unresolved = unresolved + 1", "    end"]
+        lines += ["  end"]
     lines += ["  destroy all"]
     for name in probes:
         lines += [f"  if $decision_{name} > 0", f"    let high_{name} = middle_{name}", "  else",
@@ -294,6 +303,14 @@ def bisection_lines(probes, trials):
     lines += ["  let trial = trial + 1", "end"]
     for name in probes:
         lines += [f"let {name} = 0.5*(low_{name} + high_{name})", f"print {name}"]
+    return lines + (["print unresolved"] if resolved is not None else [])
+
+
+def decision_lines(probes, stop):
+    lines = [f"  tran 1p {stop:.3g}", "  let last = length(time) - 1"]
+    for name, probe in probes.items():
+        lines += [f"  let decision_{name} = {probe.out_p}[last] - {probe.out_n}[last]",
+                  f'  set decision_{name} = "$&decision_{name}"']
     return lines
 
 

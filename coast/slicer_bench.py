@@ -3,6 +3,7 @@
 import concurrent.futures
 import dataclasses
 import math
+import re
 import sys
 
 import numpy as np
@@ -14,18 +15,31 @@ SEEDS = tuple(range(1, 41))
 WORKERS = 3
 TRIM_LOW = -256
 TRIM_HIGH = 255
+TRIM_BITS = 9
 TRAINED = lane.Codes(tap1=16, taps=(7, 5, 2, 0))
 FULL = lane.Codes(tap1=63, taps=(15, 15, 15, 15))
+
+# Code 0 is bisected over +-200 mV to 0.78 mV, and each end 50 to 350 mV from it to 1.2 mV, enough for a
+# reach judged against 80 mV
 ZERO_BRACKET = 0.2
-ZERO_TRIALS = 8
-# The far ends are looked for between 50 and 350 mV from code 0, to 2.3 mV
+ZERO_TRIALS = 9
 END_BRACKET = (0.05, 0.35)
-END_TRIALS = 7
-FOUND_BRACKET = 6e-3
-FOUND_TRIALS = 6
-FOUND_TRIES = 5
-LEAST_PAD_SPREAD = 0.5e-3
-SEARCH_LIMIT = 4 * (TRIM_HIGH - TRIM_LOW)
+END_TRIALS = 8
+
+# The found code's threshold lies on the known side of the calibration offset, within one step of it. The
+# bracket reaches 3.1 mV past it (a step above 2 mV already fails trim_step) and 0.1 mV back, so 5 trials
+# leave 0.1 mV.
+FOUND_REACH = 3.1e-3
+FOUND_BACK = 0.1e-3
+FOUND_TRIALS = 5
+PROBE_LIMIT = 12
+
+# Trials start the clock 5 ps after the input step and stop 100 ps later, where a decision 0.03 mV from
+# the threshold has resolved at tt_25c; a trial still closer than RESOLVED at the stop is run to LONG_STOP.
+# A maximum step of 1 ps moves thresholds by under 0.1 mV against 0.5 ps; 2.4 ps moves them by 5 mV.
+TRIAL_STOP = 100e-12
+LONG_STOP = 250e-12
+RESOLVED = 0.2
 
 
 class SlicerError(RuntimeError):
@@ -38,10 +52,14 @@ class CalibrationError(SlicerError):
 
 # Measurements
 
+def finite(values):
+    return all(isinstance(value, (int, float)) and math.isfinite(value) for value in values)
+
+
 def bisected(low, high, start_low, start_high, trials):
     """Threshold from the last bracket of a bisection, refused when it never left an end of its start."""
     values = (low, high, start_low, start_high)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not finite(values):
         raise SlicerError(f"bisection bracket {values} is not finite")
     if not start_low < start_high or not start_low <= low <= high <= start_high:
         raise SlicerError(f"bracket {low:.6g} to {high:.6g} outside its start {start_low:.6g} to {start_high:.6g}")
@@ -53,14 +71,14 @@ def bisected(low, high, start_low, start_high, trials):
     return 0.5 * (low + high)
 
 
-def search(decide, low=TRIM_LOW, high=TRIM_HIGH, limit=SEARCH_LIMIT):
+def search(decide, low=TRIM_LOW, high=TRIM_HIGH):
     """Trim code found as offset_cal finds it: step toward the vote and stop at the code where it turns.
 
     decide(code) gives +1 when the slicer reads mostly ones at that code and -1 for mostly zeros. A vote that
     is still unchanged at either end is a failed calibration.
     """
     code, last = 0, 0
-    for _ in range(limit):
+    for _ in range(high - low + 2):
         vote = decide(code)
         if vote not in (1, -1):
             raise SlicerError(f"vote {vote!r} at code {code} is not +1 or -1")
@@ -76,13 +94,62 @@ def search(decide, low=TRIM_LOW, high=TRIM_HIGH, limit=SEARCH_LIMIT):
             if code == high:
                 raise CalibrationError(f"the vote still reads zeros at code {high}")
             code, last = code + 1, -1
-    raise SlicerError(f"search undecided after {limit} votes")
+    raise SlicerError(f"search undecided after {high - low + 2} votes")
+
+
+def flip_bracket(votes, low=TRIM_LOW, high=TRIM_HIGH):
+    """Highest code voting zeros and lowest code voting ones, among simulated votes that include both ends.
+
+    A higher code lowers the threshold, so the votes must rise with the code. Ones at the lowest code or
+    zeros at the highest is a failed calibration.
+    """
+    if low not in votes or high not in votes:
+        raise SlicerError(f"the votes at codes {low} and {high} are needed")
+    if any(vote not in (1, -1) for vote in votes.values()):
+        raise SlicerError(f"votes {votes} are not all +1 or -1")
+    if votes[low] > 0:
+        raise CalibrationError(f"the slicer reads ones at code {low}")
+    if votes[high] < 0:
+        raise CalibrationError(f"the slicer reads zeros at code {high}")
+    zeros = max(code for code, vote in votes.items() if vote < 0)
+    ones = min(code for code, vote in votes.items() if vote > 0)
+    if zeros > ones:
+        raise SlicerError(f"the votes do not rise with the code: {dict(sorted(votes.items()))}")
+    return zeros, ones
+
+
+def next_probe(votes, guess):
+    """Code to simulate next in the search for the flip, or None once two neighbouring codes disagree.
+
+    The guess is tried first. From a guess on the wrong side the distance doubles, and once the flip is
+    bracketed from both sides the bracket is halved.
+    """
+    zeros, ones = flip_bracket(votes)
+    if ones - zeros == 1:
+        return None
+    if zeros < guess < ones:
+        return guess
+    probe = guess - 2 * (guess - ones) - 1 if guess >= ones else guess + 2 * (zeros - guess) + 1
+    if not zeros < probe < ones:
+        probe = (zeros + ones) // 2
+    return probe
+
+
+def calibrated(votes):
+    """Code that offset_cal ends at, from simulated votes that show the flip between two neighbouring codes.
+
+    The votes at codes not simulated follow from the flip, because the threshold falls with the code.
+    """
+    zeros, ones = flip_bracket(votes)
+    if ones - zeros != 1:
+        raise SlicerError(f"the flip lies between codes {zeros} and {ones}, not yet between neighbours")
+    return search(lambda code: 1 if code >= ones else -1)
 
 
 def residual(threshold, positive, negative):
     """Offset left at the summer output: the slicer's threshold less the mean of both decision polarities."""
     values = (threshold, positive, negative)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not finite(values):
         raise SlicerError(f"residual of {values} is not finite")
     return threshold - 0.5 * (positive + negative)
 
@@ -92,7 +159,7 @@ def worst(values):
     values = list(values)
     if not values:
         raise SlicerError("no values to take the worst of")
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not finite(values):
         raise SlicerError(f"a value is not finite: {values}")
     return max(abs(value) for value in values)
 
@@ -100,7 +167,7 @@ def worst(values):
 def reach(low_end, zero, high_end):
     """Smaller reach of the trim from code 0 to either end; a higher code lowers the threshold."""
     values = (low_end, zero, high_end)
-    if not all(isinstance(value, (int, float)) and math.isfinite(value) for value in values):
+    if not finite(values):
         raise SlicerError(f"trim thresholds {values} are not finite")
     up, down = zero - high_end, low_end - zero
     if up <= 0 or down <= 0:
@@ -111,10 +178,10 @@ def reach(low_end, zero, high_end):
 def trim_levels(zero, bits):
     """Differential DAC output at every code from 0 to 511 by superposition of its nine bits."""
     bits = np.asarray(bits, dtype=float)
-    if bits.shape != (9,) or not np.all(np.isfinite(bits)) or not math.isfinite(zero):
+    if bits.shape != (TRIM_BITS,) or not np.all(np.isfinite(bits)) or not math.isfinite(zero):
         raise SlicerError("the trim DAC needs its level at code 0 and one level for each of its nine bits")
     codes = np.arange(512)
-    weights = (codes[:, None] >> np.arange(9)) & 1
+    weights = (codes[:, None] >> np.arange(TRIM_BITS)) & 1
     return zero + weights @ (bits - zero)
 
 
@@ -147,18 +214,72 @@ def trim_gain(points, levels, least_span=32):
     return max(gains)
 
 
-def threshold_model(codes, thresholds):
-    """Threshold against trim code, a monotone cubic through every measured code."""
-    codes = np.asarray(codes, dtype=float)
-    thresholds = np.asarray(thresholds, dtype=float)
-    if codes.shape != thresholds.shape or len(codes) < 2 or not np.all(np.isfinite(thresholds)):
+def predicted_flip(points, levels, calibration):
+    """Lowest code whose threshold lies below the calibration offset, on a monotone cubic in DAC level."""
+    codes = sorted(points)
+    x = np.array([levels[code_index(code)] for code in codes])
+    y = np.array([points[code] for code in codes])
+    if len(codes) < 2 or not np.all(np.isfinite(y)) or not np.all(np.isfinite(x)):
         raise SlicerError("the threshold model needs two or more finite points")
-    order = np.argsort(codes)
-    if np.any(np.diff(codes[order]) <= 0):
-        raise SlicerError(f"codes {codes.tolist()} repeat")
-    if np.any(np.diff(thresholds[order]) >= 0):
-        raise SlicerError(f"the threshold does not fall with the code: {dict(zip(codes.tolist(), thresholds.tolist()))}")
-    return interpolate.PchipInterpolator(codes[order], thresholds[order], extrapolate=False)
+    if np.any(np.diff(x) <= 0) or np.any(np.diff(y) >= 0):
+        raise SlicerError(f"the thresholds do not fall with the DAC level: {dict(zip(codes, y.tolist()))}")
+    model = interpolate.PchipInterpolator(x, y, extrapolate=False)
+    all_codes = np.arange(TRIM_LOW, TRIM_HIGH + 1)
+    predicted = model(levels[all_codes % 512])
+    below = all_codes[predicted < calibration]
+    return int(below[0]) if len(below) else TRIM_HIGH
+
+
+def guessed_ladder(netlist_text, code, vdd, rscale):
+    """Node voltages of a trim_dac at a code, its buffers taken as ideal rails, for a .nodeset only."""
+    ports, body = merge.subcircuits(netlist_text)["trim_dac"]
+    fixed = {"vdd": vdd, "vss": 0.0, "tsp": 0.0, "tsn": 0.0}
+    for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+        fixed |= {f"bn{bit}": vdd * (1 - value), f"bb{bit}": vdd * value}
+    resistors = []
+    for line in body:
+        words = line.split()
+        if words[0][0].lower() == "r":
+            match = re.fullmatch(r"\{([\d.]+)k\*rscale\}", words[3])
+            if not match:
+                raise SlicerError(f"trim_dac resistor value {words[3]} is not in the expected form")
+            resistors.append((words[1], words[2], float(match[1]) * 1e3 * rscale))
+    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - set(fixed))
+    index = {node: row for row, node in enumerate(nodes)}
+    matrix, current = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
+    for a, b, value in resistors:
+        for near, far in ((a, b), (b, a)):
+            if near in index:
+                matrix[index[near], index[near]] += 1 / value
+                if far in index:
+                    matrix[index[near], index[far]] -= 1 / value
+                else:
+                    current[index[near]] += fixed[far] / value
+    solved = dict(zip(nodes, np.linalg.solve(matrix, current)))
+    return solved | {node: value for node, value in fixed.items() if node not in ("vdd", "vss")}
+
+
+# Operating points
+
+def solved_nodes(text):
+    """Node voltages of a 'print all' listing, internal device nodes and branches left out."""
+    found = re.findall(r"^([a-z_][\w.]*)\s*=\s*([-+0-9.eE]+)\s*$", text, flags=re.M | re.I)
+    if not found:
+        raise SlicerError("the listing holds no node voltages")
+    return {name: float(value) for name, value in found}
+
+
+def nodeset_lines(nodes):
+    return [f".nodeset v({name})={value:.6g}" for name, value in nodes.items()]
+
+
+# Without gmin stepping in steps of 100 a cold operating point of the front end takes about 1800 iterations,
+# most of them on the floating thermal nodes of the OSDI devices; a .nodeset from seed 1 brings it to under 10
+COLD_OPTIONS = ".options gminfactor=100"
+
+
+def cold_or_guessed(guess):
+    return [COLD_OPTIONS] + (nodeset_lines(guess) if guess else [])
 
 
 # Front end and summer
@@ -201,33 +322,54 @@ def front_lines(corner):
     return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in nets]
 
 
-FRONT_STATES = (("pad_high", None, 1, 1.0), ("pad_low", None, 1, -1.0), ("trained_p", "trained", 1, 0.0),
-                ("trained_n", "trained", -1, 0.0), ("full_p", "full", 1, 0.0), ("full_n", "full", -1, 0.0))
+# Each run holds the states that one .nodeset serves: the two pad levels differ only ahead of the open cal
+# switches, while a change of codes or decision needs its own
+FRONT_RUNS = {"cal": (("pad_high", None, 1, 1.0), ("pad_low", None, 1, -1.0)),
+              "trained_p": (("trained_p", "trained", 1, 0.0),), "trained_n": (("trained_n", "trained", -1, 0.0),),
+              "full_p": (("full_p", "full", 1, 0.0),), "full_n": (("full_n", "full", -1, 0.0),)}
 
 
-def front_offsets(corner, seed, folder):
-    """Summer output with cal asserted at each state of FRONT_STATES, and its common mode in cal."""
-    # Cal holds the buffer input at vcm and the decisions are static, so operating points stand in for the
-    # calibration transient: a vote over a PRBS settles between the outputs at the transmitter's two levels
+def state_control(corner, group, decision, level):
     vdd, vcm = corner.vdd, tx.receiver_vcm(corner.vdd)
+    control = []
+    for side, sign in (("p", 1), ("n", -1)):
+        value = vcm + sign * tx.SWING_OPEN / 4 * level
+        control.append(f"alter vtx_{side} pwl = [ 0 {value:.5f} 1 {value:.5f} ]")
+    for other in ("trained", "full"):
+        on = group == other or (group == "full" and other == "trained")
+        control.append(f"alter vsel_{other} dc = {0 if on else vdd}")
+    return control + [f"alter vsel_dp dc = {0 if decision > 0 else vdd}",
+                      f"alter vsel_dn dc = {vdd if decision > 0 else 0}"]
+
+
+def front_offsets(corner, seed, folder, guesses):
+    """Summer output with cal asserted at each state of FRONT_RUNS, its common mode in cal, and the nodes.
+
+    Cal holds the buffer input at vcm and the decisions are static, so operating points stand in for the
+    calibration transient: a vote over a PRBS settles between the outputs at the transmitter's two levels.
+    guesses holds a solution of each run to start from, or is empty; the nodes of every run are returned.
+    """
     netlist_text = corner.netlist.read_text()
     body = [f'.include "{lane.ROOT}/channel/channel.sp"', *seeded(netlist_text, front_lines(corner), seed)]
-    control, names = [], []
-    for name, group, decision, level in FRONT_STATES:
-        for side, sign in (("p", 1), ("n", -1)):
-            value = vcm + sign * tx.SWING_OPEN / 4 * level
-            control.append(f"alter vtx_{side} pwl = [ 0 {value:.5f} 1 {value:.5f} ]")
-        for other in ("trained", "full"):
-            on = group == other or (group == "full" and other == "trained")
-            control.append(f"alter vsel_{other} dc = {0 if on else vdd}")
-        control += [f"alter vsel_dp dc = {0 if decision > 0 else vdd}", f"alter vsel_dn dc = {vdd if decision > 0 else 0}"]
-        control += ["op", f"let y_{name} = v(ye_p) - v(ye_n)", f"print y_{name}"]
-        names.append(f"y_{name}")
-        if name == "pad_high":
-            control += ["let common = (v(ye_p) + v(ye_n))/2", "print common"]
-            names.append("common")
-    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), "front", body, control)
-    return blocks.printed(ngspice.run(path, quiet=True), names)
+    shared = folder / "front_body.sp"
+    shared.write_text("\n".join(body) + "\n")
+    values, nodes = {}, {}
+    for run, states in FRONT_RUNS.items():
+        control, names = [], []
+        for index, (name, group, decision, level) in enumerate(states):
+            control += state_control(corner, group, decision, level)
+            control += ["op", f"let y_{name} = v(ye_p) - v(ye_n)", f"print y_{name}"]
+            names.append(f"y_{name}")
+            if index == 0:
+                control += [f"print all > nodes_{run}.txt"]
+            if name == "pad_high":
+                control += ["let common = (v(ye_p) + v(ye_n))/2", "print common"]
+                names.append("common")
+        deck = [f'.include "{shared}"', *cold_or_guessed(guesses.get(run))]
+        path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), f"front_{run}", deck, control)
+        values |= blocks.printed(ngspice.run(path, quiet=True), names)
+        nodes[run] = solved_nodes((folder / f"nodes_{run}.txt").read_text())
+    return values, nodes
 
 
 # Slicers
@@ -239,74 +381,122 @@ def slicer_lines():
     """Clock buffer, the data and error slicers with their trim DACs and latches, and the level DAC.
 
     Each slicer has its own input behind the summer's load resistors, so both are bisected in the same
-    trials. Trim bits hang on both code lines, one through 1 ohm and the other through 1 Gohm, and the
-    control block sets a code by swapping the two.
+    trials. Trim bits hang on both code lines, one through 1 ohm and the other through 1 Gohm.
     """
-    lines = ["vck ck_src 0 pwl(0 0 20p 0 35p {vdd})", "rck ck_src ck 50", "xckp_s ck cks vdd 0 clk_buf",
+    lines = ["vck ck_src 0 pwl(0 0 5p 0 20p {vdd})", "rck ck_src ck 50", "xckp_s ck cks vdd 0 clk_buf",
              "xcode_high 0 code_high vddb 0 lane_code_driver", "xcode_low vddb code_low vddb 0 lane_code_driver",
-             blocks.TRIAL_OPTIONS,
              "xlevel " + " ".join(["code_low"] * 6) + " lev_p lev_n vdd 0 level_dac"]
     nets = ["ck", "cks", "code_high", "code_low", "lev_p", "lev_n"]
     for slicer in SLICERS:
         level = "lev_p lev_n" if slicer[0] == "e" else "0 0"
         lines += blocks.step_sources(f"vi{slicer}_p", f"vi{slicer}_n", f"src{slicer}_p", f"src{slicer}_n", 0.45)
         lines += [f"rs{slicer}_p src{slicer}_p y{slicer}_p {{340*rscale}}", f"rs{slicer}_n src{slicer}_n y{slicer}_n {{340*rscale}}",
-                  f"xtrim_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in range(9)) + f" tr{slicer}_p tr{slicer}_n vdd 0 trim_dac",
+                  f"xtrim_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in range(TRIM_BITS)) + f" tr{slicer}_p tr{slicer}_n vdd 0 trim_dac",
                   f"xsa_{slicer} y{slicer}_p y{slicer}_n tr{slicer}_p tr{slicer}_n {level} cks o{slicer}_p o{slicer}_n vdd 0 sa_slicer",
                   f"xlat_{slicer} o{slicer}_p o{slicer}_n q{slicer} qb{slicer} vdd 0 nand_latch"]
-        for bit in range(9):
-            lines += [f"rh_{slicer}{bit} code_high trim_{slicer}{bit} 1g", f"rl_{slicer}{bit} code_low trim_{slicer}{bit} 1"]
         nets += [f"{net}{slicer}_{side}" for net in ("y", "tr", "o") for side in "pn"]
-        nets += [f"q{slicer}", f"qb{slicer}", *(f"trim_{slicer}{bit}" for bit in range(9))]
+        nets += [f"q{slicer}", f"qb{slicer}", *(f"trim_{slicer}{bit}" for bit in range(TRIM_BITS))]
     return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in nets]
 
 
-def code_control(slicer, code):
+def code_lines(slicer, code):
     lines = []
-    for bit, value in enumerate(blocks.code_bits(code, 9)):
-        lines += [f"alter rh_{slicer}{bit} = {'1' if value else '1g'}", f"alter rl_{slicer}{bit} = {'1g' if value else '1'}"]
+    for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+        lines += [f"rh_{slicer}{bit} code_high trim_{slicer}{bit} {'1' if value else '1g'}",
+                  f"rl_{slicer}{bit} code_low trim_{slicer}{bit} {'1g' if value else '1'}"]
     return lines
 
 
-def slicer_run(corner, seed, folder, name, common_mode, steps):
-    """Thresholds at a list of steps, each giving both slicers a code and a start bracket.
+def rscale_of(corner):
+    found = re.findall(r"^\.param\s+rscale\s*=\s*([-+0-9.eE]+)\s*$", corner.header.read_text(), flags=re.M)
+    if len(found) != 1:
+        raise SlicerError(f"{corner.header} does not set rscale exactly once")
+    return float(found[0])
 
-    A step is a dict of slicer to (code, low, high); low and high may name earlier thresholds of the same run.
-    Returns every threshold by name (t{index}_{slicer}) and the DAC levels that the run printed.
+
+def code_guess(corner, guess, codes):
+    """A solution at code 0 with the trim DACs' nodes moved to the given codes."""
+    netlist_text, rscale = corner.netlist.read_text(), rscale_of(corner)
+    moved = dict(guess)
+    for slicer, code in codes.items():
+        high, low = guess["code_high"], guess["code_low"]
+        for node, value in guessed_ladder(netlist_text, code, corner.vdd, rscale).items():
+            name = {"tp": f"tr{slicer}_p", "tn": f"tr{slicer}_n"}.get(node, f"xtrim_{slicer}.{node}")
+            moved[name] = value
+        for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+            moved[f"trim_{slicer}{bit}"] = high if value else low
+    return moved
+
+
+@dataclasses.dataclass
+class SlicerSeed:
+    body: object
+    common_mode: float
+    guess: dict
+
+
+def slicer_run(corner, folder, setup, name, codes, steps):
+    """Thresholds of both slicers at one code each, from a list of bisections.
+
+    A step is (dict of slicer to (low, high), trials); low and high may name earlier thresholds of the same
+    run as t{index}_{slicer}. Returns every threshold with its bracket by name, and the nodes at the run's
+    operating point when the run starts cold.
     """
-    lines = [line.replace(" 0.45000", f" {common_mode:.5f}") if line.startswith("vi") else line
-             for line in slicer_lines()]
-    body = seeded(corner.netlist.read_text(), lines, seed)
-    control, names = ["op", "destroy all"], []
+    guess = code_guess(corner, setup.guess, codes) if setup.guess else None
+    deck = [f'.include "{setup.body}"', *(line for slicer in SLICERS for line in code_lines(slicer, codes[slicer])),
+            *cold_or_guessed(guess)]
+    control, names = ["op", f"print all > nodes_{name}.txt", "destroy all"], []
     for index, (step, trials) in enumerate(steps):
-        probes = {}
-        for slicer, (code, low, high) in step.items():
-            control += code_control(slicer, code)
-            probes[f"t{index}_{slicer}"] = blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", common_mode, low, high,
-                                                        f"v(o{slicer}_p)", f"v(o{slicer}_n)")
-        control += blocks.bisection_lines(probes, trials)
+        probes = {f"t{index}_{slicer}": blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", setup.common_mode, low, high,
+                                                     f"v(o{slicer}_p)", f"v(o{slicer}_n)")
+                  for slicer, (low, high) in step.items()}
+        control += blocks.bisection_lines(probes, trials, TRIAL_STOP, RESOLVED, LONG_STOP)
+        control += ["let unresolved_{} = unresolved".format(index), f"print unresolved_{index}"]
+        names.append(f"unresolved_{index}")
         for probe in probes:
             control += [f"print low_{probe} high_{probe}"]
             names += [probe, f"low_{probe}", f"high_{probe}"]
-    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), name, body, control)
-    return blocks.printed(ngspice.run(path, quiet=True), names)
+    control = [line for line in control if line != "print unresolved"]
+    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), name, deck, control)
+    values = blocks.printed(ngspice.run(path, quiet=True), names)
+    unresolved = sum(values[f"unresolved_{index}"] for index in range(len(steps)))
+    if unresolved:
+        raise SlicerError(f"{name}: {unresolved:.0f} trials undecided {LONG_STOP * 1e12:.0f} ps after the start")
+    nodes = solved_nodes((folder / f"nodes_{name}.txt").read_text())
+    return values, nodes
+
+
+def single_trial(level):
+    """Bracket whose first middle is level, for a one-trial bisection that reads the decision there."""
+    return f"{level:.10e} - 1e-3", f"{level:.10e} + 1e-3"
+
+
+def vote_of(values, probe, level):
+    """+1 when the slicer read ones at level (its threshold lies below), -1 for zeros."""
+    low, high = values[f"low_{probe}"], values[f"high_{probe}"]
+    if math.isclose(high, level, abs_tol=1e-9):
+        return 1
+    if math.isclose(low, level, abs_tol=1e-9):
+        return -1
+    raise SlicerError(f"the trial of {probe} did not take place at {level:.6g} V")
 
 
 def dac_levels(corner, seed, folder):
     """Differential output of both trim DACs at code 0 and at each bit alone, from operating points."""
     lines = ["xcode_high 0 code_high vddb 0 lane_code_driver", "xcode_low vddb code_low vddb 0 lane_code_driver"]
     for slicer in SLICERS:
-        lines.append(f"xtrim_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in range(9)) +
+        lines.append(f"xtrim_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in range(TRIM_BITS)) +
                      f" tr{slicer}_p tr{slicer}_n vdd 0 trim_dac")
-        for bit in range(9):
-            lines += [f"rh_{slicer}{bit} code_high trim_{slicer}{bit} 1g", f"rl_{slicer}{bit} code_low trim_{slicer}{bit} 1"]
+        lines += code_lines(slicer, 0)
         lines += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in (f"tr{slicer}_p", f"tr{slicer}_n")]
-    body = seeded(corner.netlist.read_text(), lines, seed)
+    body = seeded(corner.netlist.read_text(), lines, seed) + [COLD_OPTIONS]
     control, names = [], []
-    for bit in (None, *range(9)):
+    for bit in (None, *range(TRIM_BITS)):
         code = 0 if bit is None else -256 if bit == 8 else 1 << bit
         for slicer in SLICERS:
-            control += code_control(slicer, code)
+            for index, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+                control += [f"alter rh_{slicer}{index} = {'1' if value else '1g'}",
+                            f"alter rl_{slicer}{index} = {'1g' if value else '1'}"]
         control.append("op")
         for slicer in SLICERS:
             label = f"{slicer}_{'zero' if bit is None else bit}"
@@ -314,7 +504,7 @@ def dac_levels(corner, seed, folder):
             names.append(f"v_{label}")
     path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), "trim_dac", body, control)
     values = blocks.printed(ngspice.run(path, quiet=True), names)
-    return {slicer: trim_levels(values[f"v_{slicer}_zero"], [values[f"v_{slicer}_{bit}"] for bit in range(9)])
+    return {slicer: trim_levels(values[f"v_{slicer}_zero"], [values[f"v_{slicer}_{bit}"] for bit in range(TRIM_BITS)])
             for slicer in SLICERS}
 
 
@@ -328,59 +518,93 @@ class SeedResult:
     spread: float
 
 
-def run_seed(corner, seed):
+class Phases:
+    """CPU seconds of each step of one seed, this process and its finished children together."""
+
+    def __init__(self):
+        self.spent, self.last = {}, ngspice.cpu_seconds()[0]
+
+    def mark(self, name):
+        now = ngspice.cpu_seconds()[0]
+        self.spent[name] = self.spent.get(name, 0.0) + now - self.last
+        self.last = now
+
+
+def run_seed(corner, seed, guesses, phases=None):
+    """One seed's calibration chain. guesses maps each run to a solution to start from; it is filled when empty."""
+    phases = phases or Phases()
     folder = corner.folder / f"seed{seed}"
     folder.mkdir(exist_ok=True)
-    front = front_offsets(corner, seed, folder)
-    calibration = 0.5 * (front["y_pad_high"] + front["y_pad_low"])
+    front, nodes = front_offsets(corner, seed, folder, guesses)
+    calibration = float(f"{0.5 * (front['y_pad_high'] + front['y_pad_low']):.10e}")
     spread = abs(front["y_pad_high"] - front["y_pad_low"]) / 2
+    phases.mark("front end")
     levels = dac_levels(corner, seed, folder)
+    phases.mark("trim DAC levels")
 
-    # Thresholds at code 0 and at both ends, each end bracketed from code 0
-    steps = [({slicer: (0, -ZERO_BRACKET, ZERO_BRACKET) for slicer in SLICERS}, ZERO_TRIALS),
-             ({slicer: (TRIM_HIGH, f"t0_{slicer} - {END_BRACKET[1]}", f"t0_{slicer} - {END_BRACKET[0]}")
-               for slicer in SLICERS}, END_TRIALS),
-             ({slicer: (TRIM_LOW, f"t0_{slicer} + {END_BRACKET[0]}", f"t0_{slicer} + {END_BRACKET[1]}")
-               for slicer in SLICERS}, END_TRIALS)]
-    values = slicer_run(corner, seed, folder, "slicer_ends", front["common"], steps)
-    measured = {}
+    body = folder / "slicer_body.sp"
+    lines = [line.replace(" 0.45000", f" {front['common']:.5f}") if line.startswith("vi") else line
+             for line in slicer_lines()]
+    body.write_text("\n".join(seeded(corner.netlist.read_text(), lines, seed)) + "\n")
+    setup = SlicerSeed(body, front["common"], guesses.get("slicer"))
+
+    # Threshold at code 0 and at both ends, each with the vote at the calibration offset
+    cal = single_trial(calibration)
+    values, slicer_nodes = slicer_run(corner, folder, setup, "slicer_zero", {slicer: 0 for slicer in SLICERS},
+                                      [({slicer: (-ZERO_BRACKET, ZERO_BRACKET) for slicer in SLICERS}, ZERO_TRIALS),
+                                       ({slicer: cal for slicer in SLICERS}, 1)])
+    if not guesses:
+        setup.guess = slicer_nodes
+        guesses |= nodes | {"slicer": slicer_nodes}
+    measured, votes = {slicer: {} for slicer in SLICERS}, {slicer: {} for slicer in SLICERS}
     for slicer in SLICERS:
-        zero = bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], -ZERO_BRACKET, ZERO_BRACKET,
-                        ZERO_TRIALS)
-        ends = []
-        for index, sign in ((1, -1), (2, 1)):
-            start = sorted(zero + sign * offset for offset in END_BRACKET)
-            ends.append(bisected(values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"], *start, END_TRIALS))
-        measured[slicer] = {0: zero, TRIM_HIGH: ends[0], TRIM_LOW: ends[1]}
+        measured[slicer][0] = bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], -ZERO_BRACKET,
+                                       ZERO_BRACKET, ZERO_TRIALS)
+        votes[slicer][0] = vote_of(values, f"t1_{slicer}", calibration)
+    for code, sign in ((TRIM_HIGH, -1), (TRIM_LOW, 1)):
+        starts = {slicer: sorted(measured[slicer][0] + sign * offset for offset in END_BRACKET) for slicer in SLICERS}
+        values, _ = slicer_run(corner, folder, setup, f"slicer_{'high' if sign < 0 else 'low'}",
+                               {slicer: code for slicer in SLICERS},
+                               [({slicer: tuple(f"{value:.7g}" for value in starts[slicer]) for slicer in SLICERS},
+                                 END_TRIALS), ({slicer: cal for slicer in SLICERS}, 1)])
+        for slicer in SLICERS:
+            start = [float(f"{value:.7g}") for value in starts[slicer]]
+            measured[slicer][code] = bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], *start,
+                                              END_TRIALS)
+            votes[slicer][code] = vote_of(values, f"t1_{slicer}", calibration)
+    phases.mark("code 0 and both ends")
 
-    # Search on the model of the measured codes, bisect at the code found, and repeat with that point added
-    # until the search lands on a code already measured
-    codes, found, pending = {}, {}, set(SLICERS)
-    brackets = {slicer: FOUND_BRACKET for slicer in SLICERS}
-    for attempt in range(FOUND_TRIES):
-        step = {}
-        for slicer in sorted(pending):
-            codes[slicer] = calibrated_code(measured[slicer], calibration, f"seed {seed}, slicer {slicer}")
-            if codes[slicer] in measured[slicer] and codes[slicer] not in (0, TRIM_LOW, TRIM_HIGH):
-                found[slicer] = measured[slicer][codes[slicer]]
-                pending.discard(slicer)
-                continue
-            centre = float(threshold_model(list(measured[slicer]), list(measured[slicer].values()))(codes[slicer]))
-            step[slicer] = (codes[slicer], centre - brackets[slicer], centre + brackets[slicer])
-        if not step:
+    # Votes at the calibration offset, from the predicted flip until two neighbouring codes disagree
+    guess = {slicer: predicted_flip(measured[slicer], levels[slicer], calibration) for slicer in SLICERS}
+    for attempt in range(PROBE_LIMIT):
+        probes = {slicer: next_probe(votes[slicer], guess[slicer]) for slicer in SLICERS}
+        if all(probe is None for probe in probes.values()):
             break
-        values = slicer_run(corner, seed, folder, f"slicer_found{attempt}", front["common"],
-                            [({slicer: (code, f"{low:.7g}", f"{high:.7g}") for slicer, (code, low, high) in step.items()},
-                              FOUND_TRIALS)])
-        for slicer, (code, low, high) in step.items():
-            try:
-                measured[slicer][code] = bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"],
-                                                  float(f"{low:.7g}"), float(f"{high:.7g}"), FOUND_TRIALS)
-            except SlicerError as error:
-                print(f"slicer: seed {seed}, slicer {slicer} at code {code}: {error}; widening", flush=True)
-                brackets[slicer] *= 4
-    if pending:
-        raise SlicerError(f"seed {seed}: the codes of {sorted(pending)} were not confirmed in {FOUND_TRIES} runs")
+        codes = {slicer: 0 if probe is None else probe for slicer, probe in probes.items()}
+        values, _ = slicer_run(corner, folder, setup, f"slicer_probe{attempt}", codes,
+                               [({slicer: cal for slicer in SLICERS}, 1)])
+        for slicer, probe in probes.items():
+            if probe is not None:
+                votes[slicer][probe] = vote_of(values, f"t0_{slicer}", calibration)
+    else:
+        raise SlicerError(f"seed {seed}: the flip was not between neighbouring codes after {PROBE_LIMIT} probes")
+    codes = {slicer: calibrated(votes[slicer]) for slicer in SLICERS}
+    phases.mark("search")
+
+    # Threshold at the found code, on the side of the calibration offset that its own vote shows
+    brackets = {}
+    for slicer in SLICERS:
+        if votes[slicer][codes[slicer]] > 0:
+            brackets[slicer] = (calibration - FOUND_REACH, calibration + FOUND_BACK)
+        else:
+            brackets[slicer] = (calibration - FOUND_BACK, calibration + FOUND_REACH)
+        brackets[slicer] = tuple(float(f"{value:.7g}") for value in brackets[slicer])
+    values, _ = slicer_run(corner, folder, setup, "slicer_found", codes,
+                           [({slicer: tuple(f"{value:.7g}" for value in brackets[slicer]) for slicer in SLICERS},
+                             FOUND_TRIALS)])
+    found = {slicer: bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], *brackets[slicer],
+                              FOUND_TRIALS) for slicer in SLICERS}
+    phases.mark("found code")
 
     residuals, reaches, steps_found = {}, {}, {}
     for slicer in SLICERS:
@@ -389,43 +613,50 @@ def run_seed(corner, seed):
         residuals[(slicer, "cal")] = found[slicer] - calibration
         ends = measured[slicer]
         reaches[slicer] = reach(ends[TRIM_LOW], ends[0], ends[TRIM_HIGH])
-        dac = levels[slicer]
-        steps_found[slicer] = largest_step(dac, trim_gain(ends, dac))
+        points = dict(ends) | {codes[slicer]: found[slicer]}
+        steps_found[slicer] = largest_step(levels[slicer], trim_gain(points, levels[slicer]))
     print(f"slicer: seed {seed} codes {codes}, residuals " +
           ", ".join(f"{slicer} {label} {value * 1e3:.2f}" for (slicer, label), value in residuals.items()) +
           f" mV, reach {min(reaches.values()) * 1e3:.1f} mV", flush=True)
     return SeedResult(seed, codes, residuals, reaches, steps_found, spread)
 
 
-def calibrated_code(points, calibration, label):
-    """Code that the search finds on the threshold model of the measured points."""
-    model = threshold_model(list(points), list(points.values()))
-    try:
-        return search(lambda code: 1 if calibration > model(code) else -1)
-    except CalibrationError as error:
-        raise CalibrationError(f"{label}: {error}") from None
-
-
 def main():
     corner = lane.Corner.from_environment()
-    seeds = SEEDS
-    if len(sys.argv) > 1:
-        seeds = tuple(range(1, int(sys.argv[1]) + 1))
-    print(f"slicer: corner {corner.name}, {len(seeds)} seeds in {WORKERS} workers", flush=True)
-    try:
-        with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-            results = list(pool.map(lambda seed: run_seed(corner, seed), seeds))
-    except CalibrationError as error:
-        print(f"slicer: calibration failed: {error}", flush=True)
+    print(f"slicer: corner {corner.name}, {len(SEEDS)} seeds in {WORKERS} workers", flush=True)
+    results, failures, guesses = [], [], {}
+
+    # Run the first seed alone and cold, so its solutions can start every other seed's operating points
+    def one(seed, phases=None):
+        try:
+            results.append(run_seed(corner, seed, guesses, phases))
+        except CalibrationError as error:
+            print(f"slicer: seed {seed} failed calibration: {error}", flush=True)
+            failures.append(seed)
+
+    phases = Phases()
+    one(SEEDS[0], phases)
+    print("slicer: CPU seconds of seed {}: ".format(SEEDS[0]) +
+          ", ".join(f"{name} {value:.1f}" for name, value in phases.spent.items()), flush=True)
+    if not guesses:
+        print(f"slicer: seed {SEEDS[0]} gave no operating points to start from", flush=True)
         return 1
+    with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
+        list(pool.map(one, SEEDS[1:]))
+    total, simulators = ngspice.cpu_seconds()
+    print(f"slicer: {total:.0f} CPU seconds in all, {simulators:.0f} of them in ngspice", flush=True)
+    if failures:
+        print(f"slicer: {len(failures)} seeds ran off an end of the trim: {sorted(failures)}", flush=True)
+        return 1
+
     offset = worst(value for result in results for (_, label), value in result.residuals.items() if label != "cal")
     trim_range = min(min(result.reaches.values()) for result in results)
     trim_step = max(max(result.steps.values()) for result in results)
     largest = max(abs(code) for result in results for code in result.codes.values())
     spread = max(result.spread for result in results)
+    calibration = worst(value for result in results for (_, label), value in result.residuals.items() if label == "cal")
     print(f"slicer: largest pad-level spread of the calibration offset {spread * 1e3:.3f} mV", flush=True)
-    total, simulators = ngspice.cpu_seconds()
-    print(f"slicer: {total:.0f} CPU seconds in all, {simulators:.0f} of them in ngspice", flush=True)
+    print(f"slicer: largest offset left at the calibration input {calibration * 1e3:.3f} mV", flush=True)
     print(f"offset_mv = {offset * 1e3:.3f}")
     print(f"trim_range_mv = {trim_range * 1e3:.2f}")
     print(f"trim_step_mv = {trim_step * 1e3:.3f}")
