@@ -32,7 +32,7 @@ END_TRIALS = 8
 FOUND_REACH = 3.1e-3
 FOUND_BACK = 0.1e-3
 FOUND_TRIALS = 5
-PROBE_LIMIT = 12
+PROBE_LIMIT = 20
 
 # Trials start the clock 5 ps after the input step and stop 100 ps later, where a decision 0.03 mV from
 # the threshold has resolved at tt_25c; a trial still closer than RESOLVED at the stop is run to LONG_STOP.

@@ -126,9 +126,89 @@ def test_trim_gain_takes_the_steepest_pair_in_both_orders():
     assert bench.trim_gain(steep, levels) == pytest.approx(1.0)
 
 
-def test_threshold_model_passes_every_point_and_refuses_a_rising_one():
-    model = bench.threshold_model([-256, 0, -11, 255], [0.285, 0.035, 0.044, -0.119])
-    assert float(model(-11)) == pytest.approx(0.044)
-    assert float(model(-5)) < 0.044
+# Flip search on simulated votes
+
+def votes_of(offset, codes, step=0.75e-3):
+    vote = linear_slicer(offset, step)
+    return {code: vote(code) for code in codes}
+
+
+def searched(offset, guess, step=0.75e-3):
+    """Votes of a linear slicer gathered as the bench gathers them, and the number of probes."""
+    votes = votes_of(offset, (0, bench.TRIM_LOW, bench.TRIM_HIGH), step)
+    for count in range(bench.PROBE_LIMIT):
+        probe = bench.next_probe(votes, guess)
+        if probe is None:
+            return votes, count
+        votes[probe] = linear_slicer(offset, step)(probe)
+    raise AssertionError("no flip within the probe limit")
+
+
+@pytest.mark.parametrize("guess", [41, 38, 46, 0, 200, -100])
+def test_next_probe_finds_the_flip_from_any_guess(guess):
+    print(f"flip search from code {guess}")
+    votes, count = searched(30.2e-3, guess)
+    assert votes[40] == -1 and votes[41] == 1
+    assert bench.calibrated(votes) == 41
+    assert count <= {41: 2, 38: 6, 46: 6}.get(guess, bench.PROBE_LIMIT)
+
+
+def test_calibrated_matches_offset_cal_on_both_sides():
+    # Threshold 30.2 mV above: offset_cal steps up to the first code reading ones
+    votes, _ = searched(30.2e-3, 41)
+    assert bench.calibrated(votes) == bench.search(linear_slicer(30.2e-3)) == 41
+    # Threshold 30.2 mV below: it steps down to the first code reading zeros, one under the flip
+    votes, _ = searched(-30.2e-3, -40)
+    assert votes[-41] == -1 and votes[-40] == 1
+    assert bench.calibrated(votes) == bench.search(linear_slicer(-30.2e-3)) == -41
+
+
+@pytest.mark.parametrize("offset", [0.25, -0.25])
+def test_flip_off_either_end_fails(offset):
+    votes = votes_of(offset, (0, bench.TRIM_LOW, bench.TRIM_HIGH))
+    with pytest.raises(bench.CalibrationError):
+        bench.flip_bracket(votes)
+    with pytest.raises(bench.CalibrationError):
+        bench.next_probe(votes, 0)
+
+
+def test_flip_bracket_refuses_garbled_votes():
     with pytest.raises(bench.SlicerError):
-        bench.threshold_model([-256, 0, 255], [-0.2, 0.0, 0.2])
+        bench.flip_bracket({0: 1, bench.TRIM_HIGH: 1})
+    with pytest.raises(bench.SlicerError):
+        bench.flip_bracket({bench.TRIM_LOW: -1, 0: 0, bench.TRIM_HIGH: 1})
+    with pytest.raises(bench.SlicerError):
+        bench.flip_bracket({bench.TRIM_LOW: -1, 10: 1, 20: -1, bench.TRIM_HIGH: 1})
+
+
+def test_calibrated_needs_neighbouring_votes():
+    with pytest.raises(bench.SlicerError):
+        bench.calibrated({bench.TRIM_LOW: -1, 0: -1, 50: 1, bench.TRIM_HIGH: 1})
+
+
+def test_vote_of_reads_the_moved_end():
+    low, high = bench.single_trial(0.0432)
+    assert low.endswith("- 1e-3") and high.endswith("+ 1e-3")
+    assert bench.vote_of({"low_t": 0.0422, "high_t": 0.0432}, "t", 0.0432) == 1
+    assert bench.vote_of({"low_t": 0.0432, "high_t": 0.0442}, "t", 0.0432) == -1
+    with pytest.raises(bench.SlicerError):
+        bench.vote_of({"low_t": 0.0422, "high_t": 0.0442}, "t", 0.0432)
+
+
+def test_predicted_flip_on_a_linear_dac():
+    print("predicted flip")
+    levels = 2e-3 * np.roll(np.arange(-256, 256, dtype=float), -256)
+    points = {-256: 0.256, 0: 0.0, 255: -0.255}
+    # 1 mV a code: the first code below -20.25 mV is 21, and below +20.25 mV it is -20
+    assert bench.predicted_flip(points, levels, -20.25e-3) == 21
+    assert bench.predicted_flip(points, levels, 20.25e-3) == -20
+    with pytest.raises(bench.SlicerError):
+        bench.predicted_flip({-256: -0.2, 0: 0.0, 255: 0.2}, levels, 0.0)
+
+
+def test_guessed_ladder_gives_the_r2r_level():
+    netlist = open(bench.lane.ROOT / "circuits" / "trim_dac.sp").read()
+    zero = bench.guessed_ladder(netlist, 0, 0.7, 1.0)
+    top = bench.guessed_ladder(netlist, 128, 0.7, 1.0)
+    assert top["tp"] - top["tn"] > zero["tp"] - zero["tn"] + 0.1
+    assert bench.guessed_ladder(netlist, -256, 0.7, 1.0)["tp"] < zero["tp"]
