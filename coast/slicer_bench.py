@@ -19,12 +19,12 @@ TRIM_BITS = 9
 TRAINED = lane.Codes(tap1=16, taps=(7, 5, 2, 0))
 FULL = lane.Codes(tap1=63, taps=(15, 15, 15, 15))
 
-# Code 0 is bisected over +-200 mV to 0.78 mV, and each end 50 to 350 mV from it to 1.2 mV, enough for a
-# reach judged against 80 mV
+# Code 0 is bisected over +-200 mV to 0.78 mV, and each end 50 to 550 mV from it to 0.98 mV, enough for a
+# reach judged against 80 mV. One tt_25c seed reached past 350 mV on its low side.
 ZERO_BRACKET = 0.2
 ZERO_TRIALS = 9
-END_BRACKET = (0.05, 0.35)
-END_TRIALS = 8
+END_BRACKET = (0.05, 0.55)
+END_TRIALS = 9
 
 # The found code's threshold lies on the known side of the calibration offset, within one step of it. The
 # bracket reaches 3.1 mV past it (a step above 2 mV already fails trim_step) and 0.1 mV back, so 5 trials
