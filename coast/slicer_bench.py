@@ -2,6 +2,7 @@
 
 import concurrent.futures
 import dataclasses
+import itertools
 import math
 import re
 import sys
@@ -19,12 +20,12 @@ TRIM_BITS = 9
 TRAINED = lane.Codes(tap1=16, taps=(7, 5, 2, 0))
 FULL = lane.Codes(tap1=63, taps=(15, 15, 15, 15))
 
-# Code 0 is bisected over +-200 mV to 0.78 mV, and each end 50 to 550 mV from it to 0.98 mV, enough for a
-# reach judged against 80 mV. One tt_25c seed reached past 350 mV on its low side.
+# Code 0 is bisected over +-200 mV to 1.6 mV, and each end 50 to 550 mV from it to 2.0 mV, so a reach is
+# known within 1.8 mV against its limit of 80 mV. One tt_25c seed reached past 350 mV on its low side.
 ZERO_BRACKET = 0.2
-ZERO_TRIALS = 9
+ZERO_TRIALS = 8
 END_BRACKET = (0.05, 0.55)
-END_TRIALS = 9
+END_TRIALS = 8
 
 # The found code's threshold lies on the known side of the calibration offset, within one step of it. The
 # bracket reaches 3.1 mV past it (a step above 2 mV already fails trim_step) and 0.1 mV back, so 5 trials
@@ -40,6 +41,11 @@ PROBE_LIMIT = 20
 TRIAL_STOP = 100e-12
 LONG_STOP = 250e-12
 RESOLVED = 0.2
+
+# A trial also ends as soon as each slicer has one output under 20% of vdd and the other over 80%, a state
+# that the regenerating pair never leaves. On seeds 1 to 3 at tt_25c every threshold and vote matched
+# those of trials run to the full stop, at about two thirds of the CPU.
+REGENERATED = (0.2, 0.8)
 
 
 class SlicerError(RuntimeError):
@@ -445,7 +451,8 @@ def slicer_run(corner, folder, setup, name, codes, steps):
     guess = code_guess(corner, setup.guess, codes) if setup.guess else None
     deck = [f'.include "{setup.body}"', *(line for slicer in SLICERS for line in code_lines(slicer, codes[slicer])),
             *cold_or_guessed(guess)]
-    control, names = ["op", f"print all > nodes_{name}.txt", "destroy all"], []
+    control = ["op", f"print all > nodes_{name}.txt", "destroy all", *regenerated_stops(corner.vdd)]
+    names = []
     for index, (step, trials) in enumerate(steps):
         probes = {f"t{index}_{slicer}": blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", setup.common_mode, low, high,
                                                      f"v(o{slicer}_p)", f"v(o{slicer}_n)")
@@ -464,6 +471,17 @@ def slicer_run(corner, folder, setup, name, codes, steps):
         raise SlicerError(f"{name}: {unresolved:.0f} trials undecided {LONG_STOP * 1e12:.0f} ps after the start")
     nodes = solved_nodes((folder / f"nodes_{name}.txt").read_text())
     return values, nodes
+
+
+def regenerated_stops(vdd):
+    """Breakpoints that end a transient once every slicer has regenerated, one for each set of decisions."""
+    low, high = (vdd * fraction for fraction in REGENERATED)
+    lines = []
+    for sides in itertools.product(("pn", "np"), repeat=len(SLICERS)):
+        conditions = [f"when v(o{slicer}_{down}) < {low:.4g} when v(o{slicer}_{up}) > {high:.4g}"
+                      for slicer, (down, up) in zip(SLICERS, sides)]
+        lines.append("stop " + " ".join(conditions))
+    return lines
 
 
 def single_trial(level):
@@ -489,6 +507,7 @@ def dac_levels(corner, seed, folder):
                      f" tr{slicer}_p tr{slicer}_n vdd 0 trim_dac")
         lines += code_lines(slicer, 0)
         lines += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in (f"tr{slicer}_p", f"tr{slicer}_n")]
+    # A .nodeset from seed 1 made this deck two to three times slower, so it starts cold
     body = seeded(corner.netlist.read_text(), lines, seed) + [COLD_OPTIONS]
     control, names = [], []
     for bit in (None, *range(TRIM_BITS)):

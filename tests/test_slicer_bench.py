@@ -212,3 +212,17 @@ def test_guessed_ladder_gives_the_r2r_level():
     top = bench.guessed_ladder(netlist, 128, 0.7, 1.0)
     assert top["tp"] - top["tn"] > zero["tp"] - zero["tn"] + 0.1
     assert bench.guessed_ladder(netlist, -256, 0.7, 1.0)["tp"] < zero["tp"]
+
+
+def test_regenerated_stops_cover_every_pair_of_decisions():
+    print("stop conditions of a trial")
+    lines = bench.regenerated_stops(0.7)
+    assert len(lines) == 4 and len(set(lines)) == 4
+    for line in lines:
+        assert line.startswith("stop ")
+        for slicer in bench.SLICERS:
+            down = "p" if f"v(o{slicer}_p) < 0.14 " in line else "n"
+            up = "n" if down == "p" else "p"
+            assert f"v(o{slicer}_{down}) < 0.14 " in line
+            assert f"v(o{slicer}_{up}) > 0.56" in line
+    assert "< 0.133 " in bench.regenerated_stops(0.665)[0]
