@@ -653,22 +653,28 @@ def main():
             print(f"slicer: seed {seed} failed calibration: {error}", flush=True)
             failures.append(seed)
 
-    phases = Phases()
-    one(SEEDS[0], phases)
-    print("slicer: CPU seconds of seed {}: ".format(SEEDS[0]) +
-          ", ".join(f"{name} {value:.1f}" for name, value in phases.spent.items()), flush=True)
-    if not guesses:
-        print(f"slicer: seed {SEEDS[0]} gave no operating points to start from", flush=True)
-        return 1
+    # Time the second seed alone too, as one started from the first seed's solutions
+    for seed in SEEDS[:2]:
+        phases = Phases()
+        one(seed, phases)
+        print(f"slicer: CPU seconds of seed {seed}: " +
+              ", ".join(f"{name} {value:.1f}" for name, value in phases.spent.items()), flush=True)
+        if not guesses:
+            print(f"slicer: seed {seed} gave no operating points to start from", flush=True)
+            return 1
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
-        list(pool.map(one, SEEDS[1:]))
+        list(pool.map(one, SEEDS[2:]))
     total, simulators = ngspice.cpu_seconds()
     print(f"slicer: {total:.0f} CPU seconds in all, {simulators:.0f} of them in ngspice", flush=True)
+    print(f"failed_calibrations = {len(failures)}")
     if failures:
         print(f"slicer: {len(failures)} seeds ran off an end of the trim: {sorted(failures)}", flush=True)
         return 1
 
-    offset = worst(value for result in results for (_, label), value in result.residuals.items() if label != "cal")
+    offsets = {}
+    for label in ("trained", "full"):
+        offsets[label] = worst(value for result in results for (_, kind), value in result.residuals.items()
+                               if kind == label)
     trim_range = min(min(result.reaches.values()) for result in results)
     trim_step = max(max(result.steps.values()) for result in results)
     largest = max(abs(code) for result in results for code in result.codes.values())
@@ -676,7 +682,9 @@ def main():
     calibration = worst(value for result in results for (_, label), value in result.residuals.items() if label == "cal")
     print(f"slicer: largest pad-level spread of the calibration offset {spread * 1e3:.3f} mV", flush=True)
     print(f"slicer: largest offset left at the calibration input {calibration * 1e3:.3f} mV", flush=True)
-    print(f"offset_mv = {offset * 1e3:.3f}")
+    print(f"offset_mv = {max(offsets.values()) * 1e3:.3f}")
+    print(f"offset_trained_mv = {offsets['trained'] * 1e3:.3f}")
+    print(f"offset_full_mv = {offsets['full'] * 1e3:.3f}")
     print(f"trim_range_mv = {trim_range * 1e3:.2f}")
     print(f"trim_step_mv = {trim_step * 1e3:.3f}")
     print(f"largest_code = {largest}")
