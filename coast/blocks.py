@@ -307,7 +307,10 @@ def bisection_lines(probes, trials, stop=TRIAL_STOP, resolved=None, long_stop=No
 
 
 def decision_lines(probes, stop):
-    lines = [f"  tran 1p {stop:.3g}", "  let last = length(time) - 1"]
+    # A stop condition first met at the last point of a transient stays pending and ends the next transient
+    # at its first point, so a transient that holds one point only is run again
+    lines = [f"  tran 1p {stop:.3g}", "  if length(time) < 2", "    destroy all", f"    tran 1p {stop:.3g}", "  end",
+             "  let last = length(time) - 1"]
     for name, probe in probes.items():
         lines += [f"  let decision_{name} = {probe.out_p}[last] - {probe.out_n}[last]",
                   f'  set decision_{name} = "$&decision_{name}"']

@@ -43,8 +43,8 @@ LONG_STOP = 250e-12
 RESOLVED = 0.2
 
 # A trial also ends as soon as each slicer has one output under 20% of vdd and the other over 80%, a state
-# that the regenerating pair never leaves. On seeds 1 to 3 at tt_25c every threshold and vote matched
-# those of trials run to the full stop, at about two thirds of the CPU.
+# that the regenerating pair never leaves. On seeds 1 to 3 at tt_25c this left every code and residual as
+# it was with trials run to the full stop, and a bisection took about two thirds of the CPU.
 REGENERATED = (0.2, 0.8)
 
 
