@@ -226,3 +226,13 @@ def test_regenerated_stops_cover_every_pair_of_decisions():
             assert f"v(o{slicer}_{down}) < 0.14 " in line
             assert f"v(o{slicer}_{up}) > 0.56" in line
     assert "< 0.133 " in bench.regenerated_stops(0.665)[0]
+
+
+def test_every_transient_is_rerun_when_a_pending_stop_ended_it():
+    print("rerun of a transient cut at its first point")
+    probe = bench.blocks.Probe("vip", "vin", 0.45, -0.2, 0.2, "v(op)", "v(on)")
+    lines = [line.strip() for line in bench.blocks.bisection_lines({"t": probe}, 3, 100e-12, 0.2, 250e-12)]
+    starts = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[index] for index in starts] == ["tran 1p 1e-10"] * 2 + ["tran 1p 2.5e-10"] * 2
+    for first in starts[::2]:
+        assert lines[first + 1:first + 5] == ["if length(time) < 2", "destroy all", lines[first], "end"]
