@@ -238,6 +238,11 @@ def compression(corner):
 
 SLICER_POINTS = (("e", 0, 0), ("e", 63, 0), ("e", 0, 64), ("d", 0, 0))
 BISECTIONS = 12
+# Read 90 ps after the start, a decision near threshold was often still unresolved at the slow corners and
+# its sign came from the reset state, which moved the thresholds by several mV from run to run
+LEVEL_STOP = 100e-12
+LEVEL_RESOLVED = 0.2
+LEVEL_LONG_STOP = 250e-12
 
 
 @dataclasses.dataclass
@@ -335,8 +340,9 @@ def code_bits(code, width):
 def slicer_levels(corner, common_mode):
     """Thresholds of an error and a data slicer, each with its own trim DAC, found by bisection.
 
-    Each trial starts from reset with one clock edge and reads the sign of the slicer outputs 55 ps later.
-    The input comes through the summer's load resistance from a common mode of common_mode. A slicer
+    Each trial starts from reset with one clock edge and reads the sign of the slicer outputs 65 ps later,
+    or 215 ps later when they are still closer than LEVEL_RESOLVED; a trial undecided even then fails. The
+    input comes through the summer's load resistance from a common mode of common_mode. A slicer
     decides 1 when y + offset + trim_step*trim - level_step*dlev > 0, so the threshold is
     level_step*dlev - trim_step*trim - offset.
     """
@@ -363,10 +369,16 @@ def slicer_levels(corner, common_mode):
         control += [f"alter vl{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(level, 6))]
         control += [f"alter vt{kind}{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(trim, 9))]
         control += bisection_lines({f"threshold_{index}": Probe("vip", "vin", common_mode, -0.4, 0.4,
-                                                                f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS)
+                                                                f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS,
+                                   LEVEL_STOP, LEVEL_RESOLVED, LEVEL_LONG_STOP)
         names.append(f"threshold_{index}")
     path = dc_deck(corner, "slicer_levels", body, control)
-    values = printed(ngspice.run(path), names)
+    log_text = ngspice.run(path)
+    values = printed(log_text, names)
+    unresolved = [float(value) for value in
+                  re.findall(r"^unresolved\s*=\s*([-+0-9.eE]+)\s*$", log_text, flags=re.M)]
+    if len(unresolved) != len(SLICER_POINTS) or any(unresolved):
+        raise BlockError(f"slicer decisions undecided {LEVEL_LONG_STOP * 1e12:.0f} ps after the start: {unresolved}")
     found = {point: values[f"threshold_{index}"] for index, point in enumerate(SLICER_POINTS)}
     for point, value in found.items():
         if abs(value) > 0.399:
