@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test
+.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test wire-report
 
 all: netlists
 
@@ -92,6 +92,12 @@ TRACK_SHIFT ?= 4
 model-trial: venv
 	COAST_DITHER_MV=$(DITHER) COAST_TAP_SHIFT=$(TAP_SHIFT) COAST_TRACK_SHIFT=$(TRACK_SHIFT) \
 		signoff sim $(CONFIG) model --corner $(CORNER)
+
+# Wire-load report from the values of the last whole sign-off run, RUN naming that run
+SIGNOFF_VALUES := build/signoff/coast/spec/values.csv
+RUN ?= the last whole sign-off run (make signoff)
+wire-report: venv
+	$(PYTHON) -m coast.wire_report $(SIGNOFF_VALUES) --run "$(RUN)" --out doc/wire_loads.rst
 
 # Bathtub and training plots of the last model run at CORNER
 MODEL_RUN := build/signoff/coast.sim.model/spec/model/$(CORNER)

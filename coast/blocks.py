@@ -11,6 +11,7 @@ TEMPERATURES = (0, 35, 70, 105)
 # Clock-stopped pulse runs hold no decision, so a coarser step is safe there
 QUIET_STEP = 4e-12
 PULSE_BITS = 20
+PULSE_SCALE = 8
 COMPRESSION_SPAN = 0.8
 
 
@@ -29,17 +30,26 @@ def at_temperature(corner, temperature):
 
 
 def quiet_pulse(corner, name):
-    """Pulse at the summer output with the slicer clocks held low, from a -1 to +1 step."""
+    """Small-signal pulse at the summer output with the slicer clocks held low, from a -1 to +1 step.
+
+    The step is driven at 1/PULSE_SCALE of the transmitter's swing and the pulse scaled back up, so the pulse
+    is the front end's linear response. The model applies the compression of large swings once, from the
+    front end's DC transfer. A full-swing step compresses at the summer, so its pulse came out low and
+    late and the model counted the compression twice.
+    """
     lead = 4
     bits = [0] * lead + [1] * PULSE_BITS
     start = 100e-12
     stop = start + len(bits) * lane.UI + tx.CHANNEL_DELAY
     saved = ["v(ye_p)", "v(ye_n)"]
     body = lane.front_body(corner, start + 0.3e-9, clock_cycles=0)
-    path = lane.deck(corner, name, lane.tx_lines(bits, start, corner.vdd), body, stop, saved, max_step=QUIET_STEP)
+    transmitter = tx.spice_lines(tx.fir(bits, tx.TX_TAPS), start=start, vcm=tx.receiver_vcm(corner.vdd),
+                                 pad_p="ch_p", pad_n="ch_n", swing_open=tx.SWING_OPEN / PULSE_SCALE)
+    path = lane.deck(corner, name, transmitter, body, stop, saved, max_step=QUIET_STEP)
     ngspice.run(path)
     time_axis, vectors = waveform.read_wrdata(corner.folder / f"{name}.txt", saved)
-    return step_to_pulse(time_axis, vectors["v(ye_p)"] - vectors["v(ye_n)"], start + lead * lane.UI)
+    pulse_time, pulse = step_to_pulse(time_axis, vectors["v(ye_p)"] - vectors["v(ye_n)"], start + lead * lane.UI)
+    return pulse_time, pulse * PULSE_SCALE
 
 
 def step_to_pulse(time_axis, even, launch):

@@ -7,6 +7,11 @@ resistors and capacitors ±15 %) allow other pairings. This page gives the block
 ``benches/`` at five such crossings, each run once outside CI, next to tt_25c as the reference. Wire loads
 are at their estimate (``wscale=1``) and no mismatch is applied.
 
+The figures below were made before the tap unit and the bias loop of ``rx_bias`` were changed (the tap
+sinks now hang on ``vbn``, and the replica and the loop amplifier are split into single-fin instances).
+They have not been run again on the present circuits, so the crossings of the buffer, the front end and
+the summer may have moved. ``make crossed`` repeats them.
+
 ==================  =============  =====  ========  ======  ======  =====================================
 Crossing            Process model  vdd    temp (C)  rscale  cscale  Meaning
 ==================  =============  =====  ========  ======  ======  =====================================

@@ -342,5 +342,61 @@ The sign-sign LMS leaves the taps a code or two from the cursors, and at the sma
 that costs more than the 8 mV or so that the eye can spare. A smaller dither gives the LMS more samples
 with a gradient, but the least tracking eye does not follow the dither: 10 mV passed at ss_0c and failed
 training at ff_0c, 11 and 12 mV missed at ss_0c, and 8 mV failed training at tt_25c. The benches keep
-16 mV, and row tracking_eye stays open in ``signoff/pending`` with the 42.1 mV of the second attempt. ``make model-trial CORNER=ss_0c DITHER=10
+16 mV, and row tracking_eye stays open in ``signoff/pending``. The attempts above ran on the previous tap
+unit and took the clock-stopped pulse from a full-swing step. With the present unit, the slicer thresholds
+from resolved decisions (see Slicer thresholds in the model) and the small-signal pulse (see Model
+agreement), the least tracking eye at ss_0c is 56.4 mV at 16 mV, and row tracking_eye is met at every
+corner. ``make model-trial CORNER=ss_0c DITHER=10
 TAP_SHIFT=4 TRACK_SHIFT=4`` repeats an attempt (the first used a tracking shift of 2).
+
+Slicer thresholds in the model
+------------------------------
+The model's slicer thresholds come from a bisection of short transients, one clock edge a trial. The first
+version read the slicer outputs 55 ps after the edge. Near threshold a StrongARM takes longer than that at
+the slow corners, so an unresolved trial was read from its reset state, and between two model bench runs
+whose summer common mode differed by 3 mV the data slicer's threshold at tt_25c moved from −9.5 to
++11.2 mV. The model then took systematic offsets of 10 to 25 mV
+that the slicers do not have, the logic trained trims against them, and the trim step came out anywhere
+from 0.53 to 1.43 mV a code. A trial now reads the outputs 65 ps after the edge and runs again to 215 ps
+when they are still within 0.2 V of each other; one still undecided fails the bench. The data and error
+slicers' offsets are now within 0.1 mV of zero at every corner, as they must be without mismatch, and the
+trained trims are within one code of zero.
+
+Offset at full tap codes
+------------------------
+Calibration shorts the input and trims each slicer with every tap at 0, so the trim cancels the offset of
+the buffer, the summer's main pair and the slicer together. The slicer bench then measures the residual
+with the taps at trained codes and at full codes, averaged over both decision polarities. At trained codes
+the worst residual over 40 seeds is 4.2 mV at tt_25c and 3.4 mV at ss_105c. At full codes it is 28.6 mV at
+tt_25c and 23.5 mV at ss_105c, against the specification's 10 mV, and it grows with the trim code the seed
+needed (about 0.19 mV a code). With every tap at full code the taps put about ±290 mV on the summer
+outputs, the main pair's lower drain nears triode and the pair compresses, so the part of the offset that
+comes from ahead of the summer reaches the slicer with less gain than at calibration and the trim
+over-cancels it.
+
+These were tried:
+
+- Bleeder halves of two stacked devices, each with its own draw, so each half averages two draws. In a
+  one-off operating point over six seeds at tt_25c with draws on the bleeders alone, the offset at full
+  codes moved by at most 6.6 mV, less than the residual the bench finds.
+- The buffer's and the main pair's input devices and tails split into 5 to 8 instances each, in a one-off
+  operating point of the front end and summer over six seeds (not a bench). The offset at code 0 fell, but
+  the shift between code 0 and full codes did not, because the compression also acts on the offset of
+  every device that the trim cancels.
+
+A fix needs either an offset trim ahead of the summer's main pair, so that compression acts on no
+residual, or enough headroom that the main pair stays linear with every tap at full code (DR10), which
+also closes ``summer_compression``. Neither is built, and row offset_trimmed stays open.
+
+Slicer bench run time
+---------------------
+The slicer bench runs 40 seeds of the whole calibration chain, every transistor with its own draw. A
+transient of the whole chain costs about 45 CPU seconds a simulated nanosecond, so the bench splits the
+chain: the front end and summer are static during calibration and come from operating points (started
+from the first seed's solution, about 3 s a seed), the trim DACs from a DC deck, and each slicer's search
+from a small deck of clock buffer, slicers, DACs and latches fed behind the summer's output resistance,
+with the same device paths and draws. The split leaves out kickback between the slicers and into the
+summer. Trials stop once both slicers have resolved, and code 0 and the ends take 8 trials each. A seed
+still costs about 30 CPU seconds, mostly in the 24 trials at code 0 and at the two ends, so a corner takes
+about 20 CPU minutes against the plan's 6 (``signoff/pending``, slicer_run_time).
+

@@ -5,8 +5,7 @@ The plan was reviewed before design work began, by reviewers who had only the sp
 A second review of the plan added cases R1 to R4. The first transistor lane was then reviewed with short
 block simulations (DR7 to DR13), and the plan's revision after it was reviewed once more (DR14 to DR18).
 Each row gives the failing case, its severity, the fix
-and the test or run that covers it. Where that test belongs to a part that is not built yet, the row says
-so and ``signoff/pending`` lists the part.
+and the test or run that covers it. Where that test is open, the row says so and ``signoff/pending`` lists it.
 
 .. list-table::
    :header-rows: 1
@@ -25,7 +24,9 @@ so and ``signoff/pending`` lists the part.
      - PMOS bleeders in every tap unit supply the taps' common-mode current, so the loads carry only the
        main pair's current and the taps' differential current.
      - The lane bench at every corner carries PRBS7, which contains the run of seven ones, through the
-       summer with trained codes. The summer bench's compression run is not built yet (pending).
+       summer with trained codes. The summer bench holds the pads at the level of a long run of ones
+       with trained codes and prints the summer output there (``ones_run_mv``, 131 to 205 mV over
+       tt_25c, ss_105c and ff_0c).
    * - DR2
      - With a 0/1 error flag and an 8 mV dither, every window had M_e above 0.5 and the least V_e fell on
        an untrained window, freezing tap 1 at 0.
@@ -38,15 +39,16 @@ so and ``signoff/pending`` lists the part.
        ±96 mV trim ran out on 2 to 9% of slicers.
      - high
      - A 9-bit trim of about 0.75 mV a step and ±192 mV nominal from a ladder of ideal resistors.
-     - Slicer bench rows offset_trimmed, trim_range and trim_step. Not built yet (pending).
+     - Slicer bench rows trim_range and trim_step over 40 seeds of the whole chain: least reach 142.8 mV
+       at tt_25c and 136.9 mV at ss_105c, largest code used 235. Row offset_trimmed is open (R4).
    * - DR4
      - One instance per binary weight gave a 1.8 LSB σ step error at the tap-1 carry, against the 4 mV
        step limit.
      - high
      - Unit current sources, one instance each, enabled by thermometer codes into one switch pair per
        tap, and a bias that holds I·R constant against a replica of the load.
-     - Summer bench rows over 20 mismatch seeds. Not built yet (pending). The units are in
-       ``circuits/tap_dac.sp``, and ``benches/rx_summer_tb.sp`` measures the steps without mismatch.
+     - Summer bench rows tap1_span, tap1_step and tap2_span to tap5_span over 20 mismatch seeds at every
+       corner. ``benches/rx_summer_tb.sp`` measures the steps without mismatch.
    * - DR5
      - A binary code step flips several wires tens of ps apart and glitches tap 1 by up to ±45 mV.
      - medium
@@ -65,36 +67,42 @@ so and ``signoff/pending`` lists the part.
      - Series switches between the pads and the buffer gates. In cal they open and the gates are shorted
        to vcm, while the line stays terminated.
      - ``benches/rx_front_tb.sp`` at tt_25c, transistors: with cal high and ±300 mV at the pads, the
-       buffer input difference is 0.5 µV. The slicer bench and the logic's calibration case with the
-       transmitter on are not built yet (pending).
+       buffer input difference is 0.5 µV. The slicer bench calibrates with the transmitter at both of its
+       levels, and the calibration offsets of the two differ by at most 0.5 mV over 40 seeds.
    * - R2
      - On a dead or far too weak channel every sample lies inside dLev ± Δ, so M_e and V_e are 0, tap 1
        does not saturate and training reports success.
      - high
      - Training also fails when dLev − Δ stays below a register limit (default 25 mV) or when a window
        holds too few d = +1 samples. Silent and heavily attenuated channels join the logic bench.
-     - Not built yet: the rule is part of the sequencer's pending row.
+     - Logic bench cases ``case_silent_channel`` and ``case_attenuated_channel``, run by the ``logic`` bench
+       (``rtl/train_seq.sv``, registers dlev_min and min_ones).
    * - R3
      - The delay in words from a dither change to its error bit is not defined, so one word of mismatch
        counts every good sample as outside and fails training on a good channel.
      - high
      - Each dither sign is held for 16 words and the first four words after a change are ignored, for LMS
        and M_e. The deserialiser's latency is stated from its transistor bench.
-     - Not built yet: the rule is part of the LMS engine's pending row.
+     - ``rtl/train_seq.sv`` holds each dither sign for dither_words words and blanks settle_words words
+       after each change. The logic bench's ``case_good_channel`` trains with them at their defaults.
    * - R4
      - Calibration runs with the taps at 0, and the bleeder mismatch that training adds later (about 5 mV
        σ at a trained tap 1) is never trimmed.
      - medium
      - The bleeders are split into per-unit devices in ``tap_dac``. The slicer bench trims with taps at 0,
        then measures the offset at trained and full tap codes, averaged over both decision polarities.
-     - Slicer bench. Not built yet (pending).
+     - Slicer bench over 40 seeds: worst residual 4.2 mV at trained codes, but 28.6 mV at full codes,
+       where the main pair compresses (``doc/design_notes.rst``, Offset at full tap codes). Row
+       offset_trimmed is open in ``signoff/pending``.
    * - DR7
      - One unit instance carries one 15 mV draw, so the worst tap-1 step over 20 seeds reaches about 4.9 mV
        against 4 mV.
      - high
      - A tap-1 step of about 2.2 mV, uniform within 10% over the code, with each unit's sink split into two
        instances.
-     - Summer bench over 20 seeds. Not built yet (pending), and the unit is not resized yet.
+     - Summer bench over 20 seeds at every corner: largest tap-1 step 3.71 mV at ff_0c, least span
+       124.1 mV at ss_105c. The step is not uniform within 10% over the code (``doc/design_notes.rst``,
+       Tap step uniformity).
    * - DR8
      - A history flip-flop that captures the other phase's latch has 0.8 ps of setup at ss_105c and a
        negative margin at 5 mV or with doubled wires.
@@ -115,7 +123,8 @@ so and ``signoff/pending`` lists the part.
        frequency level.
      - medium
      - The main pair passes the sum of the pulse cursors within 1 dB at every corner.
-     - Summer bench compression run at every corner. Not built yet (pending).
+     - Summer bench compression run at every corner: −1.66 dB at tt_25c and −2.03 dB at ff_0c, buffer and
+       main pair together. Not met, open in ``signoff/pending`` (summer_compression).
    * - DR11
      - The lane figures of the README came from a 1 ps run of the lane deck that no command repeated.
      - medium
@@ -137,12 +146,13 @@ so and ``signoff/pending`` lists the part.
      - The model takes those effects from block simulations at the same corner.
      - Row model_agreement of the lane bench at every corner. The model takes the tap weights, the slicer
        steps and offsets and the front end's compression from block simulations at the corner
-       (``coast/blocks.py``). Kickback and tap-1 settling are not modelled yet (pending).
+       (``coast/blocks.py``), with kickback and tap-1 settling from two short clocked decks.
    * - DR14
      - Even a 2.05 mV tap-1 unit of one instance breaks 4 mV at ff_0c over 20 seeds.
      - high
      - Each tap-1 unit's sink is two instances with their own draws.
-     - Summer bench over 20 seeds at every corner. Not built yet (pending).
+     - Summer bench over 20 seeds at every corner. Each sink is two stacked instances, and the sinks are
+       gated from ``vbn``, whose replica is 32 instances (``doc/design_notes.rst``, Tap mismatch).
    * - DR15
      - Trims trained on a model with seeded offsets would be applied to a lane without mismatch.
      - high
@@ -155,8 +165,8 @@ so and ``signoff/pending`` lists the part.
      - high
      - The latch drives only the other summer's tap-1 pair directly, and every other load through a small
        inverter.
-     - Rows tap1_settling and tap1_settling_wires2, whose tap1 bench is not built yet (pending). The
-       inverter (``circuits/hist_inv.sp``) is in the slice.
+     - Rows tap1_settling and tap1_settling_wires2 of the tap1 bench, with both decision directions and
+       the trim at both extreme codes, at every corner and with wires doubled (``doc/wire_loads.rst``).
    * - DR17
      - A deserialiser fed on its own phase meets its divided clock edges.
      - medium

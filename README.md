@@ -73,7 +73,7 @@ Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap 
 |---|---|---|
 | Channel | pulse at the receive pad with the transmitter's taps (−0.07, 0.83, −0.10): h−1 0.4 mV, h0 103.8 mV, h1 49.2 mV, h2 22.4 mV | `channel/choose_tx_taps.py`, ngspice transient |
 | Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
-| Summer | tap-1 step 3.14 to 2.45 mV, tap-1 span 177.9 mV, tap 2 alone ±44.2 mV, taps 2 to 5 with tap 1 at full code +31.6 and −41.5 mV, common mode moves 6.1 mV over all codes | `benches/rx_summer_tb.sp` |
+| Summer | tap-1 step 2.59 to 2.18 mV, tap-1 span 148.3 mV, tap 2 alone ±36.7 mV, taps 2 to 5 with tap 1 at full code +29.3 and −34.3 mV, common mode moves 0.6 mV over all codes (no mismatch) | `benches/rx_summer_tb.sp` |
 | Slicer and latch | 39.8 ps from clock to the later latch output at 15 mV (data slicer) | `benches/sa_slicer_tb.sp` |
 | Slicer levels | level reach 188.5 mV (2.99 mV a code), trim ±192.4 mV (0.75 mV a code), referred to the summer output | `benches/slicer_levels_tb.sp` |
 | History flip-flop | clock to q 15.4 ps, setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
@@ -123,7 +123,7 @@ Other targets:
 
 | Command | What it does |
 |---|---|
-| `make sim BENCH=model CORNER=ss_105c` | one bench at one corner (`channel`, `lane`, `model`, `logic`) |
+| `make sim BENCH=model CORNER=ss_105c` | one bench at one corner (`channel`, `lane`, `model`, `summer`, `tap1`, `slicer`, `logic`) |
 | `make signoff` | the whole sign-off run at every corner, as CI runs it |
 | `make synth` | Verilator lint and Yosys synthesis of `rx_logic`, printing its cell count |
 | `make reset-test` | the Icarus reset test of `rx_logic` |
@@ -132,6 +132,7 @@ Other targets:
 | `make crossed` | the block decks at the crossed corners, logs in `build/crossed` |
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
 | `make plots`, `make model-plots` | plots of the last lane and model runs at `CORNER`, and the channel's loss plot |
+| `make wire-report RUN="..."` | `doc/wire_loads.rst` from the values of the last whole sign-off run |
 
 `python -m coast.stateye PULSE.txt [--taps T1,T2,T3,T4,T5] [--dj 5] [--rj 0.4] [--noise 1] [--ber 1e-12]
 [--plot FILE.png]` gives the statistical eye of any pulse file (two columns, time in s and volts at the node
