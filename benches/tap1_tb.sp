@@ -175,6 +175,9 @@ cw_qbeo qbeo 0 {0.15f*wscale*cscale}
 .save v(vdd) v(yo_p) v(yo_n) v(ckp_s) v(ckn_s) v(ode_p) v(ode_n) v(qe) v(qbe) v(trde_p) v(trde_n)
 * start every latch in a defined state, the slicer's own in the state of a -1
 .nodeset v(qe)=0 v(qbe)={vdd} v(qee)=0 v(qbee)={vdd} v(qo)=0 v(qbo)={vdd} v(qeo)=0 v(qbeo)={vdd}
+* Guess the bias loop near its solution. From 0 V the operating point failed gmin and source stepping at
+* ss_105c with the split replica and the sinks on vbn.
+.nodeset v(vbn)=0.4 v(xbias.rep_n)=0.2 v(xbias.mir1)=0.4 v(xbias.tail1)=0.5
 .options klu method=gear abstol=1e-10 vntol=1e-5 itl4=40 noopiter gminsteps=1
 
 .control
@@ -187,6 +190,7 @@ let overdrive = 15e-3
 let period = 166.6667e-12
 let first_edge = 41.6667e-12
 let least = 1e9
+let measured = 0
 
 let run = 0
 while run < 2
@@ -320,6 +324,7 @@ while run < 2
     echo latch_ps_$name = $&latch
     echo settle_ps_$name = $&settle
     echo step_mv_$name = $&tap1_step
+    let measured = measured + 1
     if margin < least
       let least = margin
     end
@@ -337,15 +342,19 @@ while run < 2
     set trim_first = "$&trim_out"
   end
   set least = "$&least"
+  set measured = "$&measured"
   rusage totcputime
   destroy all
   let least = $least
+  let measured = $measured
   let run = run + 1
 end
 
-* void the run when a search did not bracket its threshold
-if least > -1e8
-  echo margin_ps = $&least
+* void the run when a search did not bracket its threshold or a margin was not measured
+if measured = 4
+  if least > -1e8
+    echo margin_ps = $&least
+  end
 end
 .endc
 

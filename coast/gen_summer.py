@@ -10,11 +10,42 @@ WIRE = "{0.15f*wscale*cscale}"
 
 MAIN = """\
 * main pair
-Nmainp outn inp srcp vss nmos_slvt l=20n nfin=96 $ slvt at 7.5 uA per fin holds the sources near 0.17 V, enough for the tails
-Nmainn outp inn srcn vss nmos_slvt l=20n nfin=96 $ matches Nmainp
+* Eight instances of each device, each with its own threshold draw, so the pair's and the tails' offsets
+* average over eight draws. The trim has to cancel that offset, and at full tap codes the main pair
+* compresses it.
+Nmainp0 outn inp srcp vss nmos_slvt l=20n nfin=12 $ 12 fins each, slvt at 7.5 uA per fin holds the sources near 0.17 V, enough for the tails
+Nmainp1 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainp2 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainp3 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainp4 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainp5 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainp6 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainp7 outn inp srcp vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn0 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn1 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn2 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn3 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn4 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn5 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn6 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
+Nmainn7 outp inn srcn vss nmos_slvt l=20n nfin=12 $ matches Nmainp0
 Rdeg srcp srcn {400*rscale} $ degeneration sets the gain near 1.1 and linear range past 340 mV at the output
-Ntailp srcp vbn vss vss nmos_lvt l=20n nfin=72 $ 720 uA per side at the 10 uA per fin bias
-Ntailn srcn vbn vss vss nmos_lvt l=20n nfin=72 $ matches Ntailp
+Ntailp0 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ 9 fins each, 720 uA per side at the 10 uA per fin bias
+Ntailp1 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailp2 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailp3 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailp4 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailp5 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailp6 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailp7 srcp vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn0 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn1 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn2 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn3 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn4 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn5 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn6 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
+Ntailn7 srcn vbn vss vss nmos_lvt l=20n nfin=9 $ matches Ntailp0
 Cw_srcp srcp vss {0.15f*wscale*cscale}
 Cw_srcn srcn vss {0.15f*wscale*cscale}
 
