@@ -13,7 +13,8 @@ from scipy import interpolate
 from coast import blocks, gen_slice, lane, merge, mismatch, ngspice, tx
 
 SEEDS = tuple(range(1, 41))
-WORKERS = 3
+# One seed at a time, because signoff already runs the five corners and the other benches side by side
+WORKERS = 1
 TRIM_LOW = -256
 TRIM_HIGH = 255
 TRIM_BITS = 9
