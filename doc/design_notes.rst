@@ -32,7 +32,8 @@ seconds at tt_25c, ss_0c, ff_0c and ff_105c on a machine running eight benches a
 it in the 288-bit transistor run. In a later CI run, with ss_105c starting from the front end's operating
 point, the five lanes took 1866 to 1921 CPU seconds. The three attempts (merged units, smooth clocks with a 1 ps step and no
 blanket shunt, a clock-stopped pulse run at 4 ps) leave the lane over its budget, and ``signoff/pending``
-keeps it open with these figures.
+keeps it open with these figures. With the split bias loop and front end and the 9-device tap units, the
+five lanes took 2208 to 2366 CPU seconds in the CI run of commit 72ba994.
 
 Operating point of the slice
 ----------------------------
@@ -128,19 +129,30 @@ ff_105c       0.0015      +0.07 mV    1.000
 These come from the model bench at each corner (``make sim BENCH=model CORNER=...``).
 
 The lane bench at each corner (``make sim BENCH=lane CORNER=...``), with its codes from the logic trained
-on that model, gives:
+on that model, gives (sign-off run of the present circuits and model):
 
 ============  ===========  ===========  =========
 Corner        Transistors  Model        Error
 ============  ===========  ===========  =========
-tt_25c        140.2 mV     143.8 mV     2.5%     
-ss_105c       117.9 mV     116.4 mV     1.3%     
-ss_0c         106.4 mV     105.6 mV     0.7%     
-ff_0c         146.4 mV     168.2 mV     14.9%    
-ff_105c       112.1 mV     113.3 mV     1.0%     
+tt_25c        155.9 mV     167.2 mV     7.3%
+ss_105c       140.3 mV     140.2 mV     0.1%
+ss_0c         110.7 mV     122.0 mV     10.2%
+ff_0c         193.4 mV     202.3 mV     4.6%
+ff_105c       116.2 mV     125.4 mV     7.9%
 ============  ===========  ===========  =========
 
 The ss_105c lane starts from the front end's operating point (see Operating point of the slice).
+
+With the present tap unit, the same lane at ss_105c missed by 20.7% (136.7 mV on transistors, 108.5 mV in
+the model). Its trained codes put the sampling phase 14 ps before the pulse's peak, where the pulse is
+steep, and a regression of the lane's summer samples on the sent bits gave a main cursor of 90.0 mV against
+77.2 mV in the pulse at that phase. The clock-stopped pulse came from a step of the full swing, which takes
+the summer output through about ±200 mV, where the front end compresses, so that pulse was low and late,
+and the model then applied the front end's compression a second time. The pulse is now the response to a
+step at 1/8 of the swing, scaled up by 8 (``blocks.quiet_pulse``), and the model applies the compression
+once. In a one-off evaluation over the bits and codes of those lanes, the model's eye with the small-signal
+pulse came within 4.4% at ss_105c, 0.5% at tt_25c and 1.2% at ff_0c. The table above is from the lanes
+with the small-signal pulse.
 
 Newton iterations of idle devices
 ---------------------------------
@@ -366,27 +378,38 @@ Offset at full tap codes
 ------------------------
 Calibration shorts the input and trims each slicer with every tap at 0, so the trim cancels the offset of
 the buffer, the summer's main pair and the slicer together. The slicer bench then measures the residual
-with the taps at trained codes and at full codes, averaged over both decision polarities. At trained codes
-the worst residual over 40 seeds is 4.2 mV at tt_25c and 3.4 mV at ss_105c. At full codes it is 28.6 mV at
-tt_25c and 23.5 mV at ss_105c, against the specification's 10 mV, and it grows with the trim code the seed
-needed (about 0.19 mV a code). With every tap at full code the taps put about ±290 mV on the summer
-outputs, the main pair's lower drain nears triode and the pair compresses, so the part of the offset that
-comes from ahead of the summer reaches the slicer with less gain than at calibration and the trim
-over-cancels it.
+with the taps at trained codes and at full codes, averaged over both decision polarities. In the sign-off
+run of CI the worst residual over 40 seeds at trained codes is at most 4.6 mV at every corner, but at full
+codes it is 16.0 mV at tt_25c, 12.8 mV at ss_105c, 12.7 mV at ss_0c, 21.8 mV at ff_0c and 15.2 mV at
+ff_105c, against the specification's 10 mV. With every tap at full code the taps put about ±290 mV on
+the summer outputs, the main pair's lower drain nears triode and the pair compresses, so the part of the
+offset that comes from ahead of the summer reaches the slicer with less gain than at calibration and the trim
+over-cancels it. Before the front end's devices were split, the residual was 28.6 mV at tt_25c in the CI run of commit
+f0c4b11, and it grew with the trim code a seed needed.
 
 These were tried:
 
 - Bleeder halves of two stacked devices, each with its own draw, so each half averages two draws. In a
   one-off operating point over six seeds at tt_25c with draws on the bleeders alone, the offset at full
   codes moved by at most 6.6 mV, less than the residual the bench finds.
-- The buffer's and the main pair's input devices and tails split into 5 to 8 instances each, in a one-off
-  operating point of the front end and summer over six seeds (not a bench). The offset at code 0 fell, but
-  the shift between code 0 and full codes did not, because the compression also acts on the offset of
-  every device that the trim cancels.
+- The buffer's and the main pair's input devices and tails split into instances (see Chain offset and the
+  trim's reach), which shrinks the offset the trim must cancel. In the slicer bench at ff_0c the worst
+  full-code residual was still 21.8 mV, and its worst seed needed a trim code of only −25, so the residual
+  does not follow the trimmed offset alone.
 
 A fix needs either an offset trim ahead of the summer's main pair, so that compression acts on no
 residual, or enough headroom that the main pair stays linear with every tap at full code (DR10), which
 also closes ``summer_compression``. Neither is built, and row offset_trimmed stays open.
+
+Chain offset and the trim's reach
+---------------------------------
+With one instance for each input device and tail of the buffer and the summer's main pair, each of those
+carried a single threshold draw whatever its fin count, and in the CI run of commit f0c4b11 the slicer
+bench's largest trim code over 40 seeds was 235 of 255 at tt_25c. At ff_0c the calibration of two of 40 seeds ran off the end of the trim
+(DR3). The buffer's input devices are now five instances of 10 fins and its tails two of 31, and the
+summer's main pair and tails eight instances each, with the same fins in all. At ff_0c the largest code
+fell to 163 and no seed failed, and over the five corners of the sign-off run the largest code is 149 to
+163 and the least reach 125.2 mV (ss_0c).
 
 Slicer bench run time
 ---------------------

@@ -25,8 +25,8 @@ and the test or run that covers it. Where that test is open, the row says so and
        main pair's current and the taps' differential current.
      - The lane bench at every corner carries PRBS7, which contains the run of seven ones, through the
        summer with trained codes. The summer bench holds the pads at the level of a long run of ones
-       with trained codes and prints the summer output there (``ones_run_mv``, 131 to 205 mV over
-       tt_25c, ss_105c and ff_0c).
+       with trained codes and prints the summer output there (``ones_run_mv``, 114 to 205 mV over the
+       five corners).
    * - DR2
      - With a 0/1 error flag and an 8 mV dither, every window had M_e above 0.5 and the least V_e fell on
        an untrained window, freezing tap 1 at 0.
@@ -39,8 +39,9 @@ and the test or run that covers it. Where that test is open, the row says so and
        ±96 mV trim ran out on 2 to 9% of slicers.
      - high
      - A 9-bit trim of about 0.75 mV a step and ±192 mV nominal from a ladder of ideal resistors.
-     - Slicer bench rows trim_range and trim_step over 40 seeds of the whole chain: least reach 142.8 mV
-       at tt_25c and 136.9 mV at ss_105c, largest code used 235. Row offset_trimmed is open (R4).
+     - Slicer bench rows trim_range and trim_step over 40 seeds of the whole chain at every corner: least
+       reach 125.2 mV (ss_0c), largest step 1.55 mV, largest code used 163 after the front end's devices
+       were split into instances. Row offset_trimmed is open (R4).
    * - DR4
      - One instance per binary weight gave a 1.8 LSB σ step error at the tap-1 carry, against the 4 mV
        step limit.
@@ -91,7 +92,7 @@ and the test or run that covers it. Where that test is open, the row says so and
      - medium
      - The bleeders are split into per-unit devices in ``tap_dac``. The slicer bench trims with taps at 0,
        then measures the offset at trained and full tap codes, averaged over both decision polarities.
-     - Slicer bench over 40 seeds: worst residual 4.2 mV at trained codes, but 28.6 mV at full codes,
+     - Slicer bench over 40 seeds: worst residual 4.6 mV at trained codes, but up to 21.8 mV at full codes,
        where the main pair compresses (``doc/design_notes.rst``, Offset at full tap codes). Row
        offset_trimmed is open in ``signoff/pending``.
    * - DR7
@@ -101,7 +102,7 @@ and the test or run that covers it. Where that test is open, the row says so and
      - A tap-1 step of about 2.2 mV, uniform within 10% over the code, with each unit's sink split into two
        instances.
      - Summer bench over 20 seeds at every corner: largest tap-1 step 3.71 mV at ff_0c, least span
-       124.1 mV at ss_105c. The step is not uniform within 10% over the code (``doc/design_notes.rst``,
+       124.9 mV at ss_105c. The step is not uniform within 10% over the code (``doc/design_notes.rst``,
        Tap step uniformity).
    * - DR8
      - A history flip-flop that captures the other phase's latch has 0.8 ps of setup at ss_105c and a
@@ -123,7 +124,7 @@ and the test or run that covers it. Where that test is open, the row says so and
        frequency level.
      - medium
      - The main pair passes the sum of the pulse cursors within 1 dB at every corner.
-     - Summer bench compression run at every corner: −1.66 dB at tt_25c and −2.03 dB at ff_0c, buffer and
+     - Summer bench compression run at every corner: −1.11 dB at ss_0c to −2.03 dB at ff_0c, buffer and
        main pair together. Not met, open in ``signoff/pending`` (summer_compression).
    * - DR11
      - The lane figures of the README came from a 1 ps run of the lane deck that no command repeated.

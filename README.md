@@ -21,42 +21,56 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 
 ## Results
 
-Every figure below comes from a signoff bench at the corner named, run by `make sim BENCH=... CORNER=...`
-(or `make lane` at tt_25c), except the capture margins of `make captures`. Lane figures are transistor runs
+Every figure below comes from the sign-off run of CI at commit 72ba994 (`signoff run signoff/coast.toml`),
+which `make sim BENCH=... CORNER=...` repeats for one bench at one corner. The summer, tap1 and slicer
+figures are transistor runs, the first and last with a fixed threshold draw of 15 mV σ on every transistor
+(20 and 40 seeds). Lane figures are transistor runs
 of the whole slice, and a count of 0 errors holds over the bits stated, not as a rate. Model figures are
 estimates from the statistical eye with 5 ps p-p DJ, 0.4 ps rms RJ and 1 mV rms noise at the summer output,
 at a BER of 1e-12.
 
 | Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
 |---|---|---|---|---|---|---|---|
-| channel_loss | ≥ 16 dB | 16.77 | | | 16.26 (least) | | channel bench, ngspice .ac on the passive channel and pads |
-| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
+| channel_loss | ≥ 16 dB | 16.77 |  |  | 16.26 (least) |  | channel bench, ngspice .ac on the passive channel and pads |
+| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors (prbs_typical and prbs_corners) |
 | prbs_bits | ≥ 254 bits | 278 | 278 | 278 | 278 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 140.2 | 117.9 | 106.4 | 146.4 | 112.1 | lane bench, transistors, summer output |
-| energy | ≤ 1.0 pJ/bit | 0.291 | | | | | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 2.5 | 1.3 | 0.7 | 14.9 | 1.0 | lane bench: model eye 143.8, 116.4, 105.6, 168.2 and 113.3 mV at tt_25c, ss_105c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
-| model_eye | ≥ 50 mVppd | 103.8 | 77.2 | 77.9 | 135.3 | 75.4 | model bench, statistical eye |
-| timing_margin | ≥ 0.2 UI | 0.674 | 0.645 | 0.677 | 0.733 | 0.638 | model bench, bathtub at 0 V |
-| tracking_eye | ≥ 50 mVppd | 71.4 | 73.6 | 42.1 | 98.9 | 59.1 | model bench, least eye over 0 to 105 °C with tracking on |
-| eye_height_wires2 | ≥ 50 mVppd | 111.3 | 88.2 | 77.4 | 138.5 | 74.4 | model bench with every wire load doubled |
-| training_time (stretch) | ≤ 100 µs | 14.3 | 14.0 | 14.8 | 14.7 | 14.5 | model bench, RTL on the model, words to freeze at 1.333 ns |
+| eye_height | ≥ 50 mVppd | 155.9 | 140.3 | 110.7 | 193.4 | 116.2 | lane bench, transistors, summer output |
+| energy | ≤ 1.0 pJ/bit | 0.310 |  |  |  |  | lane bench, transistors, clock buffers included |
+| model_agreement | ≤ 20% | 7.3 | 0.1 | 10.2 | 4.6 | 7.9 | lane bench: model eye 167.2, 140.2, 122.0, 202.3, 125.4 mV at tt_25c, ss_105c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
+| model_eye | ≥ 50 mVppd | 112.8 | 99.9 | 88.0 | 153.5 | 91.9 | model bench, statistical eye |
+| timing_margin | ≥ 0.2 UI | 0.618 | 0.618 | 0.629 | 0.644 | 0.628 | model bench, bathtub at 0 V |
+| tracking_eye | ≥ 50 mVppd | 76.8 | 59.0 | 56.4 | 102.7 | 68.4 | model bench, least eye over 0 to 105 °C with tracking on |
+| eye_height_wires2 | ≥ 50 mVppd | 117.1 | 101.6 | 77.9 | 156.6 | 91.8 | model bench with every wire load doubled |
+| training_time | ≤ 100 µs | 15.1 | 15.1 | 13.8 | 15.1 | 13.8 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
+| tap1_settling | ≥ 5 ps | 43.9 | 33.3 | 38.5 | 45.6 | 46.0 | tap1 bench, transistors, least over both trim extremes and both decisions |
+| tap1_settling_wires2 | ≥ 5 ps | 38.6 | 25.3 | 31.4 | 42.3 | 43.3 | tap1 bench with every wire load doubled |
+| tap1_span | ≥ 120 mV | 137.1 | 124.9 | 129.3 | 141.7 | 140.6 | summer bench, transistors, least over 20 mismatch seeds |
+| tap1_step | ≤ 4 mV | 3.36 | 2.99 | 3.03 | 3.71 | 3.32 | summer bench, largest over 20 seeds and 63 steps |
+| tap2_span | ≥ 40 mV | 65.3 | 60.6 | 62.5 | 66.5 | 67.8 | summer bench, least over 20 seeds (taps 3 to 5 in the rows below) |
+| tap3_span | ≥ 40 mV | 63.8 | 59.4 | 61.5 | 64.1 | 66.2 | summer bench |
+| tap4_span | ≥ 40 mV | 68.3 | 63.3 | 65.1 | 69.0 | 70.4 | summer bench |
+| tap5_span | ≥ 40 mV | 64.7 | 60.2 | 62.0 | 65.8 | 67.3 | summer bench |
+| trim_range | ≥ 80 mV | 140.8 | 135.0 | 125.2 | 148.6 | 154.5 | slicer bench, transistors, least reach over 40 mismatch seeds of the whole calibration chain |
+| trim_step | ≤ 2 mV | 1.32 | 1.17 | 1.15 | 1.55 | 1.42 | slicer bench, largest step |
+| offset_trimmed | ≤ 10 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench, worst residual at trained and full tap codes over 40 seeds; open, see `signoff/pending` |
+| offset_trimmed_stretch | ≤ 6 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench (stretch) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
-| all other rows | | | | | | | benches not built yet, listed in `signoff/pending` |
+| flow_setup, flow_hold, flow_violations | | | | | | | the logic's OpenROAD flow is not built yet, listed in `signoff/pending` |
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
 starts with `uic` from the operating point of its front end (see below, and `doc/design_notes.rst`,
 Operating point of the slice, for the fault this start first had and its fix).
 
 The lane's codes come from the logic (`rtl/`) trained on the statistical model of its corner. The
-model takes the clock-stopped pulse response of the front end and both summers, the tap weights, the slicer
+model takes the clock-stopped small-signal pulse response of the front end and both summers, the tap weights, the slicer
 level and trim steps and offsets, and the front end's compression from block simulations at the same corner
 (`coast/blocks.py`), with the slicers' kickback and tap-1 settling from two short clocked decks.
 
 | Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
 |---|---|---|---|---|---|
-| codes tap 1; taps 2 to 5; level | 15; 7, 5, 2, 1; 32 | 13; 7, 5, 2, 0; 29 | 14; 9, 5, 3, 2; 28 | 15; 7, 4, 3, 2; 32 | 10; 6, 4, 2, 0; 24 |
-| trims de, do, ee, eo | -12, -12, 0, 1 | -4, -4, -5, -5 | -20, -19, -23, -23 | -9, -9, -20, -20 | -16, -16, -17, -17 |
-| pulse peak at the summer output (mV) | 96.6 | 83.5 | 74.6 | 116.9 | 77.8 |
+| codes tap 1; taps 2 to 5; level | 19; 8, 7, 3, 1; 38 | 18; 8, 6, 3, 1; 39 | 18; 6, 5, 4, 3; 35 | 23; 10, 8, 5, 2; 40 | 17; 6, 5, 4, 3; 28 |
+| trims de, do, ee, eo | 1, 1, 1, 1 | -1, -1, 1, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 |
+| small-signal pulse peak at the summer output (mV) | 113.0 | 97.3 | 85.3 | 138.7 | 89.1 |
 | clock path (ps) | 23.7 | 29.7 | 28.7 | 19.7 | 20.9 |
 
 `doc/plots/bathtub_tt_25c.png` shows the model's BER contours and bathtub at tt_25c, and
@@ -86,6 +100,9 @@ passives that the specification allows and the locked corners do not cover (`mak
 buffer misses its 0 dB gain or its 1 dB linearity at four of them, and the trim DAC deck fails to converge
 at one code at one crossing. These are listed in `signoff/pending`.
 
+`doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
+and the model's eye height, from the same sign-off run.
+
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
 ## CPU time
@@ -96,11 +113,16 @@ with eight runs at a time, so a run alone is faster.
 | Bench | CPU time a run | Runs in a sign-off |
 |---|---|---|
 | channel | under 1 s | 5 |
-| lane | 1866 to 1921 s (about 170 to 220 s of block simulations, the rest for 288 bits at a largest step of 1 ps) | 5 |
-| model | 251 to 319 s | 10 (every corner, wires at 1 and 2) |
+| lane | 2208 to 2366 s (about 170 to 190 s of block simulations, the rest for 288 bits at a largest step of 1 ps) | 5 |
+| model | 340 to 390 s | 10 (every corner, wires at 1 and 2) |
+| summer | 71 to 85 s (20 seeds) | 5, and 5 for its fault |
+| tap1 | 110 to 130 s (from runs of the bench alone) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
+| slicer | 1152 to 1469 s (40 seeds) | 5 |
 | logic | 55 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
 
-The plan gives a lane 20 CPU minutes, which it exceeds (`signoff/pending`, lane_run_time). signoff runs one
+The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
+(`signoff/pending`). The whole CI run took about 75 minutes on 8 cores, over its 60 (`signoff/pending`,
+ci_run_time). signoff runs one
 bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
 The lane's time-out is 60 minutes. `.ci/run` prints each command bench's CPU line at the end.
 
