@@ -121,7 +121,7 @@ with eight runs at a time, so a run alone is faster.
 | logic | 55 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
-(`signoff/pending`). The whole CI run took about 75 minutes on 8 cores, over its 60 (`signoff/pending`,
+(`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60 (`signoff/pending`,
 ci_run_time). signoff runs one
 bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
 The lane's time-out is 60 minutes. `.ci/run` prints each command bench's CPU line at the end.
