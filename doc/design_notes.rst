@@ -119,14 +119,15 @@ of it, and tap 1 settles within one UI at every corner measured:
 ============  ==========  ==========  ==================
 Corner        Kickback k  Offset      Tap 1 settled, f
 ============  ==========  ==========  ==================
-tt_25c        0.0005      −0.03 mV    1.000
-ss_105c       0           −0.03 mV    0.998
-ss_0c         0           −0.03 mV    0.999
-ff_0c         0.0021      +0.02 mV    1.000
-ff_105c       0.0015      +0.07 mV    1.000
+tt_25c        0.0004      −0.04 mV    0.999
+ss_105c       0           −0.04 mV    0.998
+ss_0c         0           −0.04 mV    0.998
+ff_0c         0.0019      0.00 mV     0.999
+ff_105c       0.0012      +0.05 mV    1.000
 ============  ==========  ==========  ==================
 
-These come from the model bench at each corner (``make sim BENCH=model CORNER=...``).
+These come from the model bench at each corner in the CI run of commit 72ba994 (``make sim BENCH=model
+CORNER=...`` repeats one).
 
 The lane bench at each corner (``make sim BENCH=lane CORNER=...``), with its codes from the logic trained
 on that model, gives (sign-off run of the present circuits and model):
