@@ -238,7 +238,8 @@ With 15 mV σ on every device, a unit made of one sink device moves about 22% of
 worst tap-1 step over 20 seeds and 63 steps breaks 4 mV (DR7, DR14). Each sink is now two devices in
 series, each with its own draw. Two in series average two draws and run at a lower gm/ID than one device.
 
-The first summer bench runs showed a larger fault. Over 13 seeds at tt_25c, with the unit current copied to
+The first summer bench runs showed a larger fault. Over 13 seeds at tt_25c (the first version of the
+bench, ``make sim BENCH=summer``, on the cells of commit 04061ac), with the unit current copied to
 the sinks through a chain of single reference devices (an NMOS at ``vbn``, a PMOS diode, a PMOS copy and an
 NMOS diode), the tap-1 span ran from 86 to 247 mV, and taps 2 to 5 moved together within each seed. One
 draw in that chain scales every unit of the summer, and the replica device in ``rx_bias``, a single
@@ -366,10 +367,10 @@ Slicer thresholds in the model
 ------------------------------
 The model's slicer thresholds come from a bisection of short transients, one clock edge a trial. The first
 version read the slicer outputs 55 ps after the edge. Near threshold a StrongARM takes longer than that at
-the slow corners, so an unresolved trial was read from its reset state, and between two model bench runs
-whose summer common mode differed by 3 mV the data slicer's threshold at tt_25c moved from −9.5 to
-+11.2 mV. The model then took systematic offsets of 10 to 25 mV
-that the slicers do not have, the logic trained trims against them, and the trim step came out anywhere
+the slow corners, so an unresolved trial was read from its reset state, and between the model bench runs
+of commits 04061ac (CI) and 20711fb, whose summer common mode differed by 3 mV, the data slicer's
+threshold at tt_25c moved from −9.5 to +11.2 mV. In the lane bench runs of commits 20711fb and
+d906859 the model took systematic offsets of 10 to 25 mV that the slicers do not have, the logic trained trims against them, and the trim step came out anywhere
 from 0.53 to 1.43 mV a code. A trial now reads the outputs 65 ps after the edge and runs again to 215 ps
 when they are still within 0.2 V of each other; one still undecided fails the bench. The data and error
 slicers' offsets are now within 0.1 mV of zero at every corner, as they must be without mismatch, and the
