@@ -114,7 +114,7 @@ plots: venv
 	$(PYTHON) channel/build_channel.py --plot --out build/netlists/channel.sp
 
 # Logic synthesis check of rx_logic, lint first
-RTL_SOURCES := rtl/prbs7_gen.sv rtl/prbs7_chk.sv rtl/lms_engine.sv rtl/offset_cal.sv rtl/train_seq.sv rtl/rx_regs.sv rtl/rx_logic.sv
+RTL_SOURCES := rtl/prbs7_gen.sv rtl/prbs7_chk.sv rtl/divider.sv rtl/lms_engine.sv rtl/offset_cal.sv rtl/train_seq.sv rtl/rx_regs.sv rtl/rx_logic.sv
 synth:
 	mkdir -p build/synth
 	verilator --lint-only -Wall --top-module rx_logic $(RTL_SOURCES)

@@ -7,9 +7,10 @@ import numpy as np
 
 from coast import blocks, eye, lane, logic_sim, stateye
 
-# Dither of the error slicers during training. On the tt_25c pulse the register's reset value of 24 mV left
-# tap 2 two codes high and tap 5 at 0, because the residual ISI lies mostly inside the dither, where the
-# error sign carries no gradient; 8 mV let taps 3 and 5 wander and held M_e above its limit.
+# Dither of the error slicers during training, the register's reset value at the nominal trim step. On the
+# tt_25c pulse 24 mV left tap 2 two codes high and tap 5 at 0, because the residual ISI lies mostly inside
+# the dither, where the error sign carries no gradient; 8 mV let taps 3 and 5 wander and held M_e above its
+# limit.
 TRAINING_DITHER = float(os.environ.get("COAST_DITHER_MV", "16")) * 1e-3
 # Lowest dLev less the dither that training accepts
 LEVEL_FLOOR = 25e-3
@@ -128,6 +129,9 @@ class CornerModel:
         print(f"model: trained in {result['words_to_freeze']} words, tap 1 {result['tap1']}, taps "
               f"{[result[f'tap{tap}'] for tap in range(2, 6)]}, level {result['dlev']}, trims "
               f"{[result[f'trim_{slicer}'] for slicer in ('de', 'do', 'ee', 'eo')]}", flush=True)
+        print(f"model: kept window M_e {result['me_best'] / 4096:.3f} (least {result['me_least'] / 4096:.3f}), "
+              f"agreement with the next decision {result['agree_best'] / 4096:+.3f}, over "
+              f"{result['windows_run']} windows", flush=True)
         return result
 
     def trained_weights(self, result):

@@ -21,9 +21,11 @@ PARAMETERS_VARIABLE = "COAST_LOGIC_PARAMETERS"
 RESULT_VARIABLE = "COAST_LOGIC_RESULT"
 CASES = ("case_good_channel", "case_untrained_first_windows", "case_calibration_out_of_reach",
          "case_silent_channel", "case_attenuated_channel", "case_window_timeout", "case_modes",
-         "case_one_bit_per_update", "case_prbs_checker", "case_tap1_beyond_reach")
+         "case_one_bit_per_update", "case_prbs_checker", "case_tap1_beyond_reach", "case_closed_eye",
+         "case_closed_eye_default_windows", "case_late_lock", "case_late_lock_default_windows",
+         "case_reset_defaults")
 # Cases that fail on the present logic and stay in as listed misses, reported but not counted
-MISSES = ("case_closed_eye",)
+MISSES = ()
 # Bounds on wall time that only catch a hung simulator. Every case itself is bounded by word counts
 BENCH_TIMEOUT = 1200
 TRAIN_TIMEOUT = 1800

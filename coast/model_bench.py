@@ -66,8 +66,9 @@ def main():
     summary = {"corner": corner.name, "temperature": temperature, "phase_ps": eye.phase * 1e12,
                "eye_mv": eye.eye * 1e3, "margin_ui": eye.margin, "train_us": train_us,
                "tracking_eye_mv": tracking_eye, "weights_mv": (weights * 1e3).tolist(),
-               "training": {key: result[key] for key in ("words_to_freeze", "tap1", "tap2", "tap3", "tap4", "tap5",
-                                                         "dlev", "trim_de", "trim_do", "trim_ee", "trim_eo")},
+               "training": {key: result[key] for key in ("words_to_freeze", "me_best", "me_least", "agree_best",
+                                                         "tap1", "tap2", "tap3", "tap4", "tap5", "dlev", "trim_de",
+                                                         "trim_do", "trim_ee", "trim_eo")},
                "trace": result["trace"], "sweep": sweep,
                "level_step_mv": model.levels.level_step * 1e3, "trim_step_mv": model.levels.trim_step * 1e3}
     (corner.folder / "model.json").write_text(json.dumps(summary, indent=1))

@@ -317,11 +317,13 @@ the 5 ps the plan asks of every capture. The lock has no row for this bench yet.
 Training dither and tracking step
 ---------------------------------
 The error slicers compare with dLev ± Δ, and a sample inside ±Δ gives the sign-sign LMS no gradient. On
-the tt_25c pulse of the model bench the logic trained with the register's reset value of Δ = 24 mV left tap
+the tt_25c pulse of the model bench the logic trained with the register's first reset value of Δ = 24 mV left tap
 2 two codes high and tap 5 at 0 (codes 14, 10, 5, 4, 0 against about 15, 8, 5, 3, 2 for the cursors). With
 Δ = 8 mV taps 3 and 5 wandered (16, 7, 8, 3, 6) and the least M_e stayed above its limit of 0.5, because
 most samples then lie outside the dither. With Δ = 16 mV it trained to 15, 7, 5, 2, 1. The model and lane
-benches train with Δ = 16 mV, set through DITHER_DELTA from the trim step of their corner.
+benches train with Δ = 16 mV, set through DITHER_DELTA from the trim step of their corner. The register
+now resets to 21 codes (15.75 mV at the nominal 0.75 mV a code), so a slice trained at its reset values
+trains as the benches do (DR24).
 
 In tracking the logic divides the LMS step by 2^track_shift. At the reset value of 2 the statistical eye of
 the model bench's temperature sweep at tt_25c fell to 51.8 mV at 45 °C, below the eye with the codes held

@@ -4,6 +4,8 @@ Design review
 The plan was reviewed before design work began, by reviewers who had only the specification and the plan.
 A second review of the plan added cases R1 to R4. The first transistor lane was then reviewed with short
 block simulations (DR7 to DR13), and the plan's revision after it was reviewed once more (DR14 to DR18).
+The landed slice and its revision were reviewed again (DR19 to DR31). The rows for the logic's findings
+among them are below, and the others follow with the work that closes them.
 Each row gives the failing case, its severity, the fix
 and the test or run that covers it. Where that test is open, the row says so and ``signoff/pending`` lists it.
 
@@ -181,3 +183,45 @@ and the test or run that covers it. Where that test is open, the row says so and
      - The lane compares about 280 bits, with smooth clocks and no blanket shunt, and the lanes start
        first.
      - The CPU times of the benches in the README.
+   * - DR21
+     - A channel whose h1 exceeds its main cursor locks one bit late, and a short window that catches dLev
+       on one cluster of ones shows an M_e of 0.44. The freeze judged the least M_e of any window and
+       reported the channel as trained with half its bits wrong.
+     - high
+     - The freeze judges the kept set's own window, and each window counts how many error samples agree
+       with the next decision. When the kept window's or the last window's agreement is farther from half
+       than AGREE_LIMIT, training fails with cause 7 (late lock).
+     - Logic bench cases ``case_closed_eye`` (h0 0.15 V, h1 0.20 V) and ``case_late_lock`` (h0 80 mV, h1
+       135 mV), each also at the default windows (``case_closed_eye_default_windows``,
+       ``case_late_lock_default_windows``), and the good-channel cases at the new defaults.
+   * - DR22
+     - The logic took the odd bits and err_o on clk_word's falling edge, 83 ps before deser O changes, so a
+       flow that repairs hold could pair each even half with the previous word's odd half.
+     - high
+     - Every bit and both error bits are taken on the rising edge of clk_word, about 600 ps from either
+       deserialiser's change, and the SDC gives those inputs delays from the deserialisers' clock-to-q.
+     - The logic bench drives every case with the slice's own timing (the even half and err_e after
+       clk_word falls, the odd half and err_o one UI later). With the falling-edge capture,
+       ``case_good_channel`` and ``case_prbs_checker`` fail. The flow's rows flow_setup and flow_hold.
+   * - DR23
+     - The LMS added a word's two samples through two cascaded adds and compares, and the sequencer
+       squared, subtracted, compared and froze in one cycle, about 1.7 ns of depth against 1333 ps.
+     - high
+     - The LMS takes a word's samples as one signed step from −2 to +2, computed a word ahead. The window
+       evaluation runs as a sequence of one-word steps (divides, serial squares, V_e, margin, kept set,
+       freeze checks) over about 50 words, and the sub-window square is serial too.
+     - Rows flow_setup and flow_hold of the ``flow`` bench, at the slow and fast corners with a 5% derate.
+   * - DR24
+     - At a 24 mV dither a good channel's residual ISI lies inside ±Δ and the taps wander, while the
+       benches trained at 16 mV.
+     - medium
+     - DITHER_DELTA resets to 21 codes (15.75 mV at 0.75 mV a code).
+     - Logic bench case ``case_reset_defaults``, which trains with every register at its reset value and
+       checks each frozen code against the reference LMS of ``coast/lms.py``.
+   * - DR28
+     - A tighter M_e limit would fail a good channel at ff_0c, whose least M_e at a 16 mV dither is about
+       0.26.
+     - medium
+     - The late lock is found by the agreement count, and ME_LIMIT stays at 0.5.
+     - The model bench at every corner trains at the new defaults, and ``doc/logic.md`` gives the M_e and
+       agreement that a good channel reaches at each corner.

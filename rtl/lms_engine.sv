@@ -15,8 +15,8 @@ module lms_engine (
   input  logic [15:9]       word,
   input  logic              err_e,
   input  logic              err_o,
-  input  logic [4:0]        tap_shift,
-  input  logic [4:0]        level_shift,
+  input  logic [3:0]        tap_shift,
+  input  logic [3:0]        level_shift,
   output logic [5:0]        tap1,
   output logic signed [4:0] tap2,
   output logic signed [4:0] tap3,
@@ -25,19 +25,13 @@ module lms_engine (
   output logic [5:0]        dlev
 );
 
-  localparam int ACC_BITS = 23;
+  // An accumulator holds |acc| < 2^shift with shift at most 15, and a step adds at most 2
+  localparam int ACC_BITS = 18;
   localparam int COUNTERS = 6;
 
   typedef logic signed [ACC_BITS-1:0] acc_t;
   typedef logic signed [6:0] code_t;
 
-  acc_t tap_limit;
-  acc_t level_limit;
-
-  assign tap_limit   = acc_t'(1) <<< tap_shift;
-  assign level_limit = acc_t'(1) <<< level_shift;
-
-  // Counters 0 to 4 are taps 1 to 5 and counter 5 is dLev
   code_t code [COUNTERS];
   code_t load_code [COUNTERS];
 
@@ -48,67 +42,112 @@ module lms_engine (
   assign load_code[4] = code_t'(load_tap5);
   assign load_code[5] = code_t'(load_dlev);
 
+  // Limits as masks, registered because the shifts are static settings
+  acc_t tap_limit;
+  acc_t tap_high;
+  acc_t level_limit;
+  acc_t level_high;
+
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      tap_limit   <= acc_t'(2);
+      tap_high    <= ~acc_t'(1);
+      level_limit <= acc_t'(2);
+      level_high  <= ~acc_t'(1);
+    end else begin
+      tap_limit   <= acc_t'(1) << tap_shift;
+      tap_high    <= ~acc_t'(0) << tap_shift;
+      level_limit <= acc_t'(1) << level_shift;
+      level_high  <= ~acc_t'(0) << level_shift;
+    end
+  end
+
+  // Counters 0 to 4 are taps 1 to 5 and counter 5 is dLev
   for (genvar k = 0; k < COUNTERS; k++) begin : g_counter
     localparam code_t LOW  = (k == 0 || k == 5) ? code_t'(0) : code_t'(-15);
     localparam code_t HIGH = (k == 0 || k == 5) ? code_t'(63) : code_t'(15);
 
-    acc_t  acc;
-    acc_t  limit;
-    logic  use_e;
-    logic  use_o;
-    logic  up_e;
-    logic  up_o;
-    acc_t  sum_e;
-    acc_t  sum_o;
-    acc_t  acc_middle;
-    acc_t  acc_next;
-    code_t code_middle;
-    code_t code_next;
+    logic       up_e;
+    logic       up_o;
+    logic       use_e;
+    logic       use_o;
+    logic [2:0] step_now;
+    logic [2:0] step;
+    acc_t       acc;
+    acc_t       limit;
+    acc_t       high;
+    acc_t       sum;
+    logic       over;
+    logic       under;
+    logic       move_up;
+    logic       move_down;
 
     // Sign of e(k) d(k-j) for a tap, of e(k) for dLev
     if (k < 5) begin : g_tap
       assign up_e  = (err_e == word[13-k]);
       assign up_o  = (err_o == word[14-k]);
       assign limit = tap_limit;
+      assign high  = tap_high;
     end else begin : g_level
       assign up_e  = err_e;
       assign up_o  = err_o;
       assign limit = level_limit;
+      assign high  = level_high;
     end
 
-    // Apply E (bit 14) before O (bit 15), in time order
+    // Take both samples of a word as one signed step from -2 to +2
     assign use_e = update && word[14];
     assign use_o = update && word[15];
 
-    // Clear the accumulator on overflow and move the code, held at its ends
-    assign sum_e       = up_e ? acc + acc_t'(1) : acc - acc_t'(1);
-    assign acc_middle  = !use_e ? acc
-                       : (sum_e >= limit || sum_e <= -limit) ? '0 : sum_e;
-    assign code_middle = !use_e ? code[k]
-                       : (sum_e >= limit && code[k] < HIGH) ? code[k] + code_t'(1)
-                       : (sum_e <= -limit && code[k] > LOW) ? code[k] - code_t'(1) : code[k];
+    always_comb begin
+      case ({use_e, up_e, use_o, up_o})
+        4'b1111:                   step_now = 3'sd2;
+        4'b1010:                   step_now = -3'sd2;
+        4'b1100, 4'b0011,
+        4'b1101, 4'b0111:          step_now = 3'sd1;
+        4'b1000, 4'b0010,
+        4'b1001, 4'b0110:          step_now = -3'sd1;
+        default:                   step_now = 3'sd0;
+      endcase
+    end
 
-    assign sum_o       = up_o ? acc_middle + acc_t'(1) : acc_middle - acc_t'(1);
-    assign acc_next    = !use_o ? acc_middle
-                       : (sum_o >= limit || sum_o <= -limit) ? '0 : sum_o;
-    assign code_next   = !use_o ? code_middle
-                       : (sum_o >= limit && code_middle < HIGH) ? code_middle + code_t'(1)
-                       : (sum_o <= -limit && code_middle > LOW) ? code_middle - code_t'(1)
-                       : code_middle;
+    // Add the step and move the code when the sum reaches the limit L. The sum lies within
+    // -L-1 to L+1, so L or more has a bit set at or above the limit's, and -L or less has
+    // the limit's bit clear or nothing below it. An odd sum past the limit keeps its one count
+    // over, so that a step of two loses nothing against counting the samples one at a time
+    assign sum   = acc + acc_t'(signed'(step));
+    assign over  = !sum[ACC_BITS-1] && |(sum & high);
+    assign under = sum[ACC_BITS-1] && (!(|(sum & limit)) || !(|(sum & ~high)));
 
+    // Move the code in the word after the overflow, held at its ends
     always_ff @(posedge clk or negedge rst_n) begin
       if (!rst_n) begin
-        acc     <= '0;
-        code[k] <= '0;
+        step      <= '0;
+        acc       <= '0;
+        move_up   <= 1'b0;
+        move_down <= 1'b0;
+        code[k]   <= '0;
       end else if (clear) begin
-        acc     <= '0;
-        code[k] <= '0;
+        step      <= '0;
+        acc       <= '0;
+        move_up   <= 1'b0;
+        move_down <= 1'b0;
+        code[k]   <= '0;
       end else if (load) begin
-        acc     <= '0;
-        code[k] <= load_code[k];
+        step      <= '0;
+        acc       <= '0;
+        move_up   <= 1'b0;
+        move_down <= 1'b0;
+        code[k]   <= load_code[k];
       end else begin
-        acc     <= acc_next;
-        code[k] <= code_next;
+        step      <= step_now;
+        acc       <= over ? acc_t'(sum[0]) : under ? -acc_t'(sum[0]) : sum;
+        move_up   <= over;
+        move_down <= under;
+        if (move_up && code[k] != HIGH)
+          code[k] <= code[k] + code_t'(1);
+        else if (move_down && code[k] != LOW)
+          code[k] <= code[k] - code_t'(1);
       end
     end
   end

@@ -30,12 +30,12 @@ module offset_cal (
   logic [3:0]  converged;
   logic [3:0]  hit_end;
   logic [15:0] word_count;
-  logic [7:0]  settle_count;
+  logic [8:0]  settle_count;
   logic        settling;
-  logic        period_end;
   logic [15:0] vote_length;
 
   vote_t       word_vote [4];
+  vote_t       held_vote [4];
   logic [3:0]  even_ones;
   logic [3:0]  odd_ones;
 
@@ -57,9 +57,34 @@ module offset_cal (
 
   assign vote_length = (vote_words == '0) ? 16'd1 : vote_words;
   assign settling    = (settle_count != '0);
-  assign period_end  = enable && !settling && (word_count == vote_length - 16'd1);
 
-  // Step each code toward its vote and stop where the vote turns
+  // Sign of each vote
+  logic [3:0] vote_positive;
+  logic [3:0] vote_negative;
+
+  for (genvar s = 0; s < 4; s++) begin : g_sign
+    assign vote_negative[s] = vote[s][20];
+    assign vote_positive[s] = !vote[s][20] && (vote[s] != '0);
+  end
+
+  // Register each word's votes, so the sums lag the captured word by one word
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n) begin
+      for (int s = 0; s < 4; s++)
+        held_vote[s] <= '0;
+    end else begin
+      for (int s = 0; s < 4; s++)
+        held_vote[s] <= word_vote[s];
+    end
+  end
+
+  // Each vote counts vote_length words, then takes one word to decide from the sums alone. The
+  // settling blank is one word longer than settle_words to cover the vote register
+  logic deciding;
+  logic [8:0] settle_length;
+
+  assign settle_length = 9'(settle_words) + 9'd1;
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
       for (int s = 0; s < 4; s++) begin
@@ -71,6 +96,7 @@ module offset_cal (
       hit_end      <= '0;
       word_count   <= '0;
       settle_count <= '0;
+      deciding     <= 1'b0;
     end else if (start) begin
       for (int s = 0; s < 4; s++) begin
         trim[s]      <= '0;
@@ -80,17 +106,18 @@ module offset_cal (
       converged    <= '0;
       hit_end      <= '0;
       word_count   <= '0;
-      settle_count <= settle_words;
+      settle_count <= settle_length;
+      deciding     <= 1'b0;
     end else if (enable && !done) begin
       if (settling) begin
-        settle_count <= settle_count - 8'd1;
-      end else if (period_end) begin
-        word_count   <= '0;
-        settle_count <= settle_words;
+        settle_count <= settle_count - 9'd1;
+      end else if (deciding) begin
+        deciding     <= 1'b0;
+        settle_count <= settle_length;
         for (int s = 0; s < 4; s++) begin
           vote[s] <= '0;
           if (!converged[s] && !hit_end[s]) begin
-            if (vote[s] + word_vote[s] > 0) begin
+            if (vote_positive[s]) begin
               // A slicer that reads mostly ones needs a lower code
               if (last_sign[s] == 2'b01)
                 converged[s] <= 1'b1;
@@ -99,7 +126,7 @@ module offset_cal (
               else
                 trim[s] <= trim[s] - trim_t'(1);
               last_sign[s] <= 2'b11;
-            end else if (vote[s] + word_vote[s] < 0) begin
+            end else if (vote_negative[s]) begin
               if (last_sign[s] == 2'b11)
                 converged[s] <= 1'b1;
               else if (trim[s] == TRIM_HIGH)
@@ -113,9 +140,14 @@ module offset_cal (
           end
         end
       end else begin
-        word_count <= word_count + 16'd1;
         for (int s = 0; s < 4; s++)
-          vote[s] <= vote[s] + word_vote[s];
+          vote[s] <= vote[s] + held_vote[s];
+        if (word_count == vote_length - 16'd1) begin
+          word_count <= '0;
+          deciding   <= 1'b1;
+        end else begin
+          word_count <= word_count + 16'd1;
+        end
       end
     end
   end

@@ -52,23 +52,34 @@ module prbs7_chk (
 
   assign mismatch_count = 5'(octet_count[0]) + 5'(octet_count[1]);
 
-  assign error_sum = {1'b0, errors} + 17'(mismatch_count);
+  // Lock on the first word that matches, then count until cleared. A word's mismatches are
+  // added to the count one word later
+  logic [4:0] counted;
+  logic       counting;
 
-  // Lock on the first word that matches, then count until cleared
+  assign error_sum = {1'b0, errors} + 17'(counted);
+
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
-      locked <= 1'b0;
-      errors <= '0;
+      locked   <= 1'b0;
+      errors   <= '0;
+      counted  <= '0;
+      counting <= 1'b0;
     end else if (clear) begin
-      locked <= 1'b0;
-      errors <= '0;
-    end else if (valid) begin
-      if (locked) begin
+      locked   <= 1'b0;
+      errors   <= '0;
+      counted  <= '0;
+      counting <= 1'b0;
+    end else begin
+      counted  <= mismatch_count;
+      counting <= valid && locked;
+      if (counting)
         errors <= error_sum[16] ? 16'hffff : error_sum[15:0];
-        if (mismatch_count >= 5'(LOSS_BITS))
+      if (valid) begin
+        if (locked && mismatch_count >= 5'(LOSS_BITS))
           locked <= 1'b0;
-      end else if (mismatch_count == '0) begin
-        locked <= 1'b1;
+        else if (!locked && mismatch_count == '0)
+          locked <= 1'b1;
       end
     end
   end

@@ -30,7 +30,7 @@ module rx_logic (
   output logic [2:0]  fail_cause,
 
   input  logic        reg_we,
-  input  logic [4:0]  reg_addr,
+  input  logic [5:0]  reg_addr,
   input  logic [15:0] reg_wdata,
   output logic [15:0] reg_rdata
 );
@@ -54,21 +54,8 @@ module rx_logic (
 
   assign reset_n = reset_pipe[1];
 
-  // Capture odd bits and err_o on the falling edge, while they are valid
-  logic [7:0] odd_capture;
-  logic       err_o_capture;
-
-  always_ff @(negedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      odd_capture   <= '0;
-      err_o_capture <= 1'b0;
-    end else begin
-      odd_capture   <= {data[15], data[13], data[11], data[9], data[7], data[5], data[3], data[1]};
-      err_o_capture <= err_o;
-    end
-  end
-
-  // Align both streams into one word on the rising edge
+  // Capture every bit and both error bits on the rising edge, about 600 ps after either
+  // deserialiser changes, so a word's two halves always arrive together
   logic [15:0] word;
   logic        word_err_e;
   logic        word_err_o;
@@ -79,12 +66,9 @@ module rx_logic (
       word_err_e <= 1'b0;
       word_err_o <= 1'b0;
     end else begin
-      word       <= {odd_capture[7], data[14], odd_capture[6], data[12],
-                     odd_capture[5], data[10], odd_capture[4], data[8],
-                     odd_capture[3], data[6], odd_capture[2], data[4],
-                     odd_capture[1], data[2], odd_capture[0], data[0]};
+      word       <= data;
       word_err_e <= err_e;
-      word_err_o <= err_o_capture;
+      word_err_o <= err_o;
     end
   end
 
@@ -97,6 +81,7 @@ module rx_logic (
   logic [7:0]  settle_windows;
   logic [15:0] me_margin;
   logic [15:0] me_limit;
+  logic [15:0] agree_limit;
   logic [5:0]  dlev_min;
   logic [15:0] min_ones;
   logic [3:0]  tap_shift;
@@ -117,7 +102,10 @@ module rx_logic (
   logic [31:0] freeze_words;
   logic [15:0] me_last;
   logic [15:0] me_least;
+  logic [15:0] me_best;
   logic [15:0] ve_best;
+  logic [15:0] agree_last;
+  logic [15:0] agree_best;
   logic        prbs_locked;
   logic [15:0] prbs_errors;
 
@@ -147,6 +135,7 @@ module rx_logic (
     .settle_windows    (settle_windows),
     .me_margin         (me_margin),
     .me_limit          (me_limit),
+    .agree_limit       (agree_limit),
     .dlev_min          (dlev_min),
     .min_ones          (min_ones),
     .tap_shift         (tap_shift),
@@ -177,7 +166,10 @@ module rx_logic (
     .freeze_words_high (freeze_words[31:16]),
     .me_last           (me_last),
     .me_least          (me_least),
+    .me_best           (me_best),
     .ve_best           (ve_best),
+    .agree_last        (agree_last),
+    .agree_best        (agree_best),
     .prbs_locked       (prbs_locked),
     .prbs_errors       (prbs_errors)
   );
@@ -224,6 +216,7 @@ module rx_logic (
     .start            (start),
     .mode             (mode),
     .decision         (word[15:14]),
+    .first_bit        (word[0]),
     .err_e            (word_err_e),
     .err_o            (word_err_o),
     .cal_done         (cal_done),
@@ -251,6 +244,7 @@ module rx_logic (
     .settle_windows   (settle_windows),
     .me_margin        (me_margin),
     .me_limit         (me_limit),
+    .agree_limit      (agree_limit),
     .dlev_min         (dlev_min),
     .min_ones         (min_ones),
     .dither_delta     (dither_delta),
@@ -266,24 +260,27 @@ module rx_logic (
     .freeze_words     (freeze_words),
     .me_last          (me_last),
     .me_least         (me_least),
-    .ve_best          (ve_best)
+    .me_best          (me_best),
+    .ve_best          (ve_best),
+    .agree_last       (agree_last),
+    .agree_best       (agree_best)
   );
 
   // LMS step sizes, divided further while tracking
   logic [3:0] extra_shift;
   logic [4:0] tap_shift_total;
   logic [4:0] level_shift_total;
-  logic [4:0] tap_shift_used;
-  logic [4:0] level_shift_used;
+  logic [3:0] tap_shift_used;
+  logic [3:0] level_shift_used;
 
-  // A shift of 0 would let two samples of one word move a code twice
+  // A shift of 0 would let the two samples of one word move a code twice
   assign extra_shift       = tracking ? track_shift : 4'd0;
   assign tap_shift_total   = 5'(tap_shift) + 5'(extra_shift);
   assign level_shift_total = 5'(level_shift) + 5'(extra_shift);
-  assign tap_shift_used    = (tap_shift_total < 5'd1) ? 5'd1
-                           : (tap_shift_total > 5'd20) ? 5'd20 : tap_shift_total;
-  assign level_shift_used  = (level_shift_total < 5'd1) ? 5'd1
-                           : (level_shift_total > 5'd20) ? 5'd20 : level_shift_total;
+  assign tap_shift_used    = (tap_shift_total < 5'd1) ? 4'd1
+                           : (tap_shift_total > 5'd15) ? 4'd15 : tap_shift_total[3:0];
+  assign level_shift_used  = (level_shift_total < 5'd1) ? 4'd1
+                           : (level_shift_total > 5'd15) ? 4'd15 : level_shift_total[3:0];
 
   lms_engine lms (
     .clk         (clk),

@@ -4,7 +4,7 @@ module rx_regs (
   input  logic              clk,
   input  logic              rst_n,
   input  logic              reg_we,
-  input  logic [4:0]        reg_addr,
+  input  logic [5:0]        reg_addr,
   input  logic [15:0]       reg_wdata,
   output logic [15:0]       reg_rdata,
 
@@ -16,6 +16,7 @@ module rx_regs (
   output logic [7:0]        settle_windows,
   output logic [15:0]       me_margin,
   output logic [15:0]       me_limit,
+  output logic [15:0]       agree_limit,
   output logic [5:0]        dlev_min,
   output logic [15:0]       min_ones,
   output logic [3:0]        tap_shift,
@@ -47,44 +48,51 @@ module rx_regs (
   input  logic [15:0]       freeze_words_high,
   input  logic [15:0]       me_last,
   input  logic [15:0]       me_least,
+  input  logic [15:0]       me_best,
   input  logic [15:0]       ve_best,
+  input  logic [15:0]       agree_last,
+  input  logic [15:0]       agree_best,
   input  logic              prbs_locked,
   input  logic [15:0]       prbs_errors
 );
 
   // Register addresses
-  localparam logic [4:0] A_CONTROL        = 5'h00;
-  localparam logic [4:0] A_MODE           = 5'h01;
-  localparam logic [4:0] A_WINDOW_WORDS   = 5'h02;
-  localparam logic [4:0] A_WINDOW_LIMIT   = 5'h03;
-  localparam logic [4:0] A_SETTLE_WINDOWS = 5'h04;
-  localparam logic [4:0] A_ME_MARGIN      = 5'h05;
-  localparam logic [4:0] A_ME_LIMIT       = 5'h06;
-  localparam logic [4:0] A_DLEV_MIN       = 5'h07;
-  localparam logic [4:0] A_MIN_ONES       = 5'h08;
-  localparam logic [4:0] A_LMS_SHIFT      = 5'h09;
-  localparam logic [4:0] A_DITHER_DELTA   = 5'h0a;
-  localparam logic [4:0] A_DITHER_WORDS   = 5'h0b;
-  localparam logic [4:0] A_SETTLE_WORDS   = 5'h0c;
-  localparam logic [4:0] A_CAL_VOTE_WORDS = 5'h0d;
-  localparam logic [4:0] A_ME_LAST        = 5'h0e;
-  localparam logic [4:0] A_VE_BEST        = 5'h0f;
-  localparam logic [4:0] A_STATUS         = 5'h10;
-  localparam logic [4:0] A_TAP1           = 5'h11;
-  localparam logic [4:0] A_TAP2           = 5'h12;
-  localparam logic [4:0] A_TAP3           = 5'h13;
-  localparam logic [4:0] A_TAP4           = 5'h14;
-  localparam logic [4:0] A_TAP5           = 5'h15;
-  localparam logic [4:0] A_DLEV           = 5'h16;
-  localparam logic [4:0] A_TRIM_DE        = 5'h17;
-  localparam logic [4:0] A_TRIM_DO        = 5'h18;
-  localparam logic [4:0] A_TRIM_EE        = 5'h19;
-  localparam logic [4:0] A_TRIM_EO        = 5'h1a;
-  localparam logic [4:0] A_WINDOWS_RUN    = 5'h1b;
-  localparam logic [4:0] A_FREEZE_LOW     = 5'h1c;
-  localparam logic [4:0] A_FREEZE_HIGH    = 5'h1d;
-  localparam logic [4:0] A_ME_LEAST       = 5'h1e;
-  localparam logic [4:0] A_PRBS_ERRORS    = 5'h1f;
+  localparam logic [5:0] A_CONTROL        = 6'h00;
+  localparam logic [5:0] A_MODE           = 6'h01;
+  localparam logic [5:0] A_WINDOW_WORDS   = 6'h02;
+  localparam logic [5:0] A_WINDOW_LIMIT   = 6'h03;
+  localparam logic [5:0] A_SETTLE_WINDOWS = 6'h04;
+  localparam logic [5:0] A_ME_MARGIN      = 6'h05;
+  localparam logic [5:0] A_ME_LIMIT       = 6'h06;
+  localparam logic [5:0] A_DLEV_MIN       = 6'h07;
+  localparam logic [5:0] A_MIN_ONES       = 6'h08;
+  localparam logic [5:0] A_LMS_SHIFT      = 6'h09;
+  localparam logic [5:0] A_DITHER_DELTA   = 6'h0a;
+  localparam logic [5:0] A_DITHER_WORDS   = 6'h0b;
+  localparam logic [5:0] A_SETTLE_WORDS   = 6'h0c;
+  localparam logic [5:0] A_CAL_VOTE_WORDS = 6'h0d;
+  localparam logic [5:0] A_ME_LAST        = 6'h0e;
+  localparam logic [5:0] A_VE_BEST        = 6'h0f;
+  localparam logic [5:0] A_STATUS         = 6'h10;
+  localparam logic [5:0] A_TAP1           = 6'h11;
+  localparam logic [5:0] A_TAP2           = 6'h12;
+  localparam logic [5:0] A_TAP3           = 6'h13;
+  localparam logic [5:0] A_TAP4           = 6'h14;
+  localparam logic [5:0] A_TAP5           = 6'h15;
+  localparam logic [5:0] A_DLEV           = 6'h16;
+  localparam logic [5:0] A_TRIM_DE        = 6'h17;
+  localparam logic [5:0] A_TRIM_DO        = 6'h18;
+  localparam logic [5:0] A_TRIM_EE        = 6'h19;
+  localparam logic [5:0] A_TRIM_EO        = 6'h1a;
+  localparam logic [5:0] A_WINDOWS_RUN    = 6'h1b;
+  localparam logic [5:0] A_FREEZE_LOW     = 6'h1c;
+  localparam logic [5:0] A_FREEZE_HIGH    = 6'h1d;
+  localparam logic [5:0] A_ME_LEAST       = 6'h1e;
+  localparam logic [5:0] A_PRBS_ERRORS    = 6'h1f;
+  localparam logic [5:0] A_ME_BEST        = 6'h20;
+  localparam logic [5:0] A_AGREE_LAST     = 6'h21;
+  localparam logic [5:0] A_AGREE_BEST     = 6'h22;
+  localparam logic [5:0] A_AGREE_LIMIT    = 6'h23;
 
   // Write the settings
   always_ff @(posedge clk or negedge rst_n) begin
@@ -97,12 +105,13 @@ module rx_regs (
       settle_windows   <= 8'd8;
       me_margin        <= 16'd256;
       me_limit         <= 16'd2048;
+      agree_limit      <= 16'd2458;
       dlev_min         <= 6'd8;
       min_ones         <= 16'd256;
       tap_shift        <= 4'd4;
       level_shift      <= 4'd4;
       track_shift      <= 4'd2;
-      dither_delta     <= 8'd32;
+      dither_delta     <= 8'd21;
       dither_words     <= 8'd16;
       settle_words     <= 8'd4;
       cal_vote_words   <= 16'd32;
@@ -121,6 +130,7 @@ module rx_regs (
           A_SETTLE_WINDOWS: settle_windows   <= reg_wdata[7:0];
           A_ME_MARGIN:      me_margin        <= reg_wdata;
           A_ME_LIMIT:       me_limit         <= reg_wdata;
+          A_AGREE_LIMIT:    agree_limit      <= reg_wdata;
           A_DLEV_MIN:       dlev_min         <= reg_wdata[5:0];
           A_MIN_ONES:       min_ones         <= reg_wdata;
           A_LMS_SHIFT: begin
@@ -139,43 +149,57 @@ module rx_regs (
   end
 
   // Read the addressed register
+  logic [15:0] read_value;
+
   always_comb begin
     case (reg_addr)
-      A_CONTROL:        reg_rdata = '0;
-      A_MODE:           reg_rdata = {14'd0, mode};
-      A_WINDOW_WORDS:   reg_rdata = {sub_window_words, 4'd0};
-      A_WINDOW_LIMIT:   reg_rdata = window_limit;
-      A_SETTLE_WINDOWS: reg_rdata = {8'd0, settle_windows};
-      A_ME_MARGIN:      reg_rdata = me_margin;
-      A_ME_LIMIT:       reg_rdata = me_limit;
-      A_DLEV_MIN:       reg_rdata = {10'd0, dlev_min};
-      A_MIN_ONES:       reg_rdata = min_ones;
-      A_LMS_SHIFT:      reg_rdata = {4'd0, track_shift, level_shift, tap_shift};
-      A_DITHER_DELTA:   reg_rdata = {8'd0, dither_delta};
-      A_DITHER_WORDS:   reg_rdata = {8'd0, dither_words};
-      A_SETTLE_WORDS:   reg_rdata = {8'd0, settle_words};
-      A_CAL_VOTE_WORDS: reg_rdata = cal_vote_words;
-      A_ME_LAST:        reg_rdata = me_last;
-      A_VE_BEST:        reg_rdata = ve_best;
-      A_STATUS:         reg_rdata = {2'd0, dither_positive, prbs_locked, 1'b0, fail_cause,
+      A_CONTROL:        read_value = '0;
+      A_MODE:           read_value = {14'd0, mode};
+      A_WINDOW_WORDS:   read_value = {sub_window_words, 4'd0};
+      A_WINDOW_LIMIT:   read_value = window_limit;
+      A_SETTLE_WINDOWS: read_value = {8'd0, settle_windows};
+      A_ME_MARGIN:      read_value = me_margin;
+      A_ME_LIMIT:       read_value = me_limit;
+      A_DLEV_MIN:       read_value = {10'd0, dlev_min};
+      A_MIN_ONES:       read_value = min_ones;
+      A_LMS_SHIFT:      read_value = {4'd0, track_shift, level_shift, tap_shift};
+      A_DITHER_DELTA:   read_value = {8'd0, dither_delta};
+      A_DITHER_WORDS:   read_value = {8'd0, dither_words};
+      A_SETTLE_WORDS:   read_value = {8'd0, settle_words};
+      A_CAL_VOTE_WORDS: read_value = cal_vote_words;
+      A_ME_LAST:        read_value = me_last;
+      A_VE_BEST:        read_value = ve_best;
+      A_STATUS:         read_value = {2'd0, dither_positive, prbs_locked, 1'b0, fail_cause,
                                      2'd0, failed, trained, busy, state};
-      A_TAP1:           reg_rdata = {10'd0, tap1};
-      A_TAP2:           reg_rdata = 16'(tap2);
-      A_TAP3:           reg_rdata = 16'(tap3);
-      A_TAP4:           reg_rdata = 16'(tap4);
-      A_TAP5:           reg_rdata = 16'(tap5);
-      A_DLEV:           reg_rdata = {10'd0, dlev};
-      A_TRIM_DE:        reg_rdata = 16'(trim_de);
-      A_TRIM_DO:        reg_rdata = 16'(trim_do);
-      A_TRIM_EE:        reg_rdata = 16'(trim_ee);
-      A_TRIM_EO:        reg_rdata = 16'(trim_eo);
-      A_WINDOWS_RUN:    reg_rdata = windows_run;
-      A_FREEZE_LOW:     reg_rdata = freeze_words_low;
-      A_FREEZE_HIGH:    reg_rdata = freeze_words_high;
-      A_ME_LEAST:       reg_rdata = me_least;
-      A_PRBS_ERRORS:    reg_rdata = prbs_errors;
-      default:          reg_rdata = '0;
+      A_TAP1:           read_value = {10'd0, tap1};
+      A_TAP2:           read_value = 16'(tap2);
+      A_TAP3:           read_value = 16'(tap3);
+      A_TAP4:           read_value = 16'(tap4);
+      A_TAP5:           read_value = 16'(tap5);
+      A_DLEV:           read_value = {10'd0, dlev};
+      A_TRIM_DE:        read_value = 16'(trim_de);
+      A_TRIM_DO:        read_value = 16'(trim_do);
+      A_TRIM_EE:        read_value = 16'(trim_ee);
+      A_TRIM_EO:        read_value = 16'(trim_eo);
+      A_WINDOWS_RUN:    read_value = windows_run;
+      A_FREEZE_LOW:     read_value = freeze_words_low;
+      A_FREEZE_HIGH:    read_value = freeze_words_high;
+      A_ME_LEAST:       read_value = me_least;
+      A_PRBS_ERRORS:    read_value = prbs_errors;
+      A_ME_BEST:        read_value = me_best;
+      A_AGREE_LAST:     read_value = agree_last;
+      A_AGREE_BEST:     read_value = agree_best;
+      A_AGREE_LIMIT:    read_value = agree_limit;
+      default:          read_value = '0;
     endcase
+  end
+
+  // Register the read, so the port gives the register addressed in the previous cycle
+  always_ff @(posedge clk or negedge rst_n) begin
+    if (!rst_n)
+      reg_rdata <= '0;
+    else
+      reg_rdata <= read_value;
   end
 
 endmodule

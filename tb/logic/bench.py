@@ -10,8 +10,14 @@ from coast.slice_model import Codes, signed9, thermometer_code
 
 # Word clock of 750 MHz, rounded to whole picoseconds
 PERIOD_PS = 1334
+HALF_PERIOD_PS = PERIOD_PS // 2
+UI_PS = 83
 DRIVE_DELAY_PS = 100
 READ_DELAY_PS = 10
+# The deserialisers' outputs change after clk_word falls: deser E by its clock-to-q, deser O one UI
+# later by its own. Clock-to-q from benches/deser_tb.sp
+DESER_E_DELAY_PS = 30
+DESER_O_DELAY_PS = 30
 # Words between a decision in the slice and its arrival at the logic, for the deserialiser and retiming
 LATENCY = 2
 RELEASE_WORDS = 4
@@ -23,14 +29,17 @@ REGISTERS = {
     "me_last": 0x0e, "ve_best": 0x0f, "status": 0x10, "tap1": 0x11, "tap2": 0x12, "tap3": 0x13,
     "tap4": 0x14, "tap5": 0x15, "dlev": 0x16, "trim_de": 0x17, "trim_do": 0x18, "trim_ee": 0x19,
     "trim_eo": 0x1a, "windows_run": 0x1b, "freeze_low": 0x1c, "freeze_high": 0x1d, "me_least": 0x1e,
-    "prbs_errors": 0x1f,
+    "prbs_errors": 0x1f, "me_best": 0x20, "agree_last": 0x21, "agree_best": 0x22, "agree_limit": 0x23,
 }
-SIGNED_REGISTERS = {"tap2", "tap3", "tap4", "tap5", "trim_de", "trim_do", "trim_ee", "trim_eo"}
-CAUSES = {0: "none", 1: "calibration", 2: "timeout", 3: "tap1", 4: "me", 5: "dlev", 6: "ones"}
+SIGNED_REGISTERS = {"tap2", "tap3", "tap4", "tap5", "trim_de", "trim_do", "trim_ee", "trim_eo", "agree_last",
+                    "agree_best"}
+CAUSES = {0: "none", 1: "calibration", 2: "timeout", 3: "tap1", 4: "me", 5: "dlev", 6: "ones", 7: "lock"}
 STATES = {0: "idle", 1: "cal", 2: "train", 3: "run", 4: "fail"}
 MODES = {"frozen": 0, "tracking": 1, "bypass": 2}
 START = 0x1
 PRBS_CLEAR = 0x2
+EVEN_MASK = 0x5555
+ODD_MASK = 0xAAAA
 
 
 @dataclasses.dataclass
@@ -82,6 +91,7 @@ class LogicBench:
         self.last_word = None
         self.pipeline = collections.deque()
         self.clock = None
+        self.driven = 0
 
     async def reset(self, cycles=4):
         """Hold rst_n low with quiet inputs, then release it just after a rising edge."""
@@ -91,6 +101,7 @@ class LogicBench:
             self.clock.start()
         dut.rst_n.value = 0
         dut.slice_word.value = 0
+        self.driven = 0
         dut.reg_we.value = 0
         dut.reg_addr.value = 0
         dut.reg_wdata.value = 0
@@ -111,23 +122,22 @@ class LogicBench:
             raise AssertionError(f"rx_logic outputs carry X or Z: {value}") from None
 
     async def step(self, access=None):
-        """One word: read the codes, run the model under them and drive the word it returns."""
-        dut = self.dut
+        """One word, from just after a rising edge to just after the next.
 
-        # Steps stay one period apart after reset, each just after a rising edge
-        await Timer(PERIOD_PS, unit="ps")
+        The codes are read and the register port is driven first. The word that reaches the logic
+        now is driven with the slice's own timing, the even half and err_e at deser E's change and
+        the odd half and err_o at deser O's, so that the rising edge takes both halves together.
+        """
+        dut = self.dut
 
         # Run the slice under the codes of this cycle
         outputs = self.read_outputs()
         word = self.model.word(outputs.codes())
         self.pipeline.append(word)
         arrived = self.pipeline.popleft() if len(self.pipeline) > self.latency else None
-
-        # Drive the word that reaches the logic now
         data, err_e, err_o = (arrived.data, arrived.err_e, arrived.err_o) if arrived else (0, 0, 0)
         if self.corrupt is not None:
             data ^= self.corrupt(self.words) & 0xFFFF
-        dut.slice_word.value = err_o << 17 | err_e << 16 | data
 
         # Drive the register port for this cycle alone
         if access is None:
@@ -138,11 +148,22 @@ class LogicBench:
             dut.reg_we.value = value is not None
             dut.reg_wdata.value = 0 if value is None else value & 0xFFFF
 
+        # Drive each half of the word as its deserialiser changes
+        await Timer(HALF_PERIOD_PS - DRIVE_DELAY_PS + DESER_E_DELAY_PS, unit="ps")
+        self.driven = (self.driven & (ODD_MASK | 1 << 17)) | (data & EVEN_MASK) | err_e << 16
+        dut.slice_word.value = self.driven
+        await Timer(UI_PS + DESER_O_DELAY_PS - DESER_E_DELAY_PS, unit="ps")
+        self.driven = (data & (EVEN_MASK | ODD_MASK)) | err_e << 16 | err_o << 17
+        dut.slice_word.value = self.driven
+
         for watcher in self.watchers:
             watcher(self.words, outputs, word)
         self.outputs = outputs
         self.last_word = word
         self.words += 1
+
+        # Wait until just after the next rising edge
+        await Timer(PERIOD_PS + DRIVE_DELAY_PS - HALF_PERIOD_PS - UI_PS - DESER_O_DELAY_PS, unit="ps")
 
     async def run(self, words, until=None):
         """Run up to words words, or until until(outputs) holds. Returns the words run."""
@@ -183,8 +204,9 @@ class LogicBench:
                 "fail_cause": CAUSES.get(status >> 8 & 0x7, f"unknown {status >> 8 & 0x7}"),
                 "prbs_locked": status >> 12 & 1, "windows_run": await self.read("windows_run"),
                 "words_to_freeze": freeze, "me_least": await self.read("me_least"),
-                "me_last": await self.read("me_last"), "ve_best": await self.read("ve_best"),
-                "prbs_errors": await self.read("prbs_errors")}
+                "me_last": await self.read("me_last"), "me_best": await self.read("me_best"),
+                "ve_best": await self.read("ve_best"), "agree_last": await self.read("agree_last"),
+                "agree_best": await self.read("agree_best"), "prbs_errors": await self.read("prbs_errors")}
 
     async def train(self, registers=None, mode="frozen", limit=200000, trace_words=None):
         """Start calibration and training, then run until trained or failed, at most limit words.
@@ -202,8 +224,9 @@ class LogicBench:
             words += ran
             if trace_words:
                 trace.append({"word": words, **await self.codes(), "me_last": await self.read("me_last"),
+                              "agree_last": await self.read("agree_last"),
                               "windows_run": await self.read("windows_run")})
-                words += 12
+                words += 13
             if self.outputs.trained or self.outputs.failed:
                 break
         return words, trace

@@ -5,7 +5,7 @@ module logic_top (
   input  logic         rst_n,
   input  logic [17:0]  slice_word,
   input  logic         reg_we,
-  input  logic [4:0]   reg_addr,
+  input  logic [5:0]   reg_addr,
   input  logic [15:0]  reg_wdata,
   output logic [15:0]  reg_rdata,
   output logic [175:0] codes

@@ -11,7 +11,7 @@ import numpy as np
 from bench import MODES, PRBS_CLEAR, LogicBench
 from coast.eye import cursors_from_pulse, dfe_eye
 from coast.lms import CodeSteps, hardware_lms
-from coast.slice_model import SliceModel, Word
+from coast.slice_model import Codes, SliceModel, Word
 from coast.stateye import read_pulse
 from coast.tx import prbs7
 
@@ -27,6 +27,14 @@ OFFSETS = (3e-3, -2e-3, 4e-3, -3e-3)
 # A dither of 8 mV, because at the default 24 mV the residual ISI of this channel lies inside the dither and
 # taps 2 to 5 wander without a gradient, in the reference LMS as much as in the logic
 DELTA = 11
+
+# Dither of the register's reset value, 16 mV at 0.75 mV a trim code. At this dither the weak taps wander by
+# several codes in the reference LMS too (tap 2 from 11 to 15 over its settled half), and the set that the
+# logic freezes moves with the model's noise seed (tap 2 from 9 to 14 over seeds 1 to 8), so a set trained
+# at the reset values must lie within two codes of the reference's settled range and open the eye at least
+# as far as the least of the reference's settled sets
+DEFAULT_DELTA = 21
+RESET_TOLERANCE = 2
 
 # Quarter-size windows keep the bench short, and min_ones scales with them
 FAST = {"window_words": 256, "window_limit": 32, "settle_windows": 8, "min_ones": 64, "cal_vote_words": 16}
@@ -52,12 +60,29 @@ def _reference(cursors, main_index, delta, bits):
                           main_index=main_index, tap_accumulator=16, level_accumulator=16,
                           dither=delta * TRIM_STEP, dither_words=16, noise=1e-3, seed=7)
     settled = result.trace[len(result.trace) // 2:]
-    return [int(round(value)) for value in np.median(settled, axis=0)]
+    return ([int(round(value)) for value in np.median(settled, axis=0)], settled.min(axis=0).tolist(),
+            settled.max(axis=0).tolist(), settled)
 
 
 def reference(cursors, main_index, delta=DELTA, bits=48000):
     """Codes of the Python reference LMS, the median over its second half."""
-    return _reference(tuple(float(value) for value in cursors), int(main_index), delta, bits)
+    return _reference(tuple(float(value) for value in cursors), int(main_index), delta, bits)[0]
+
+
+def reference_range(cursors, main_index, delta, bits=48000):
+    """Least and greatest codes that the reference LMS visits over its second half."""
+    _, low, high, _ = _reference(tuple(float(value) for value in cursors), int(main_index), delta, bits)
+    return low, high
+
+
+def reference_least_eye(model, cursors, main_index, delta, bits=48000, every=10):
+    """Least model eye over the code sets that the reference LMS visits in its second half."""
+    settled = _reference(tuple(float(value) for value in cursors), int(main_index), delta, bits)[3]
+    pattern = prbs7(4000)
+    return min(dfe_eye(cursors, main_index, pattern,
+                       model.weights(Codes(tap1=int(row[0]), taps=tuple(int(code) for code in row[1:5]),
+                                           dlev=int(row[5])))).height
+               for row in settled[::every])
 
 
 def with_h1(cursors, main_index, h1):
@@ -106,7 +131,8 @@ async def case_good_channel(dut):
     expected = reference(cursors, main_index)
     dut._log.info(f"good channel: {status['state']} after {words} words, {status['windows_run']} windows, "
                   f"codes {code_list(codes)}, reference {expected}, trims "
-                  f"{[codes['trim_' + s] for s in ('de', 'do', 'ee', 'eo')]}")
+                  f"{[codes['trim_' + s] for s in ('de', 'do', 'ee', 'eo')]}, M_e kept {status['me_best']}, "
+                  f"agreement kept {status['agree_best']}")
 
     check(status["trained"] and not status["failed"], f"not trained: {status}", failures)
     for name, code, want in zip(("tap1", "tap2", "tap3", "tap4", "tap5", "dlev"), code_list(codes), expected):
@@ -395,25 +421,83 @@ async def case_tap1_beyond_reach(dut):
     finish(dut, "tap 1 beyond reach", failures)
 
 
-# Closed eye: h1 beyond tap 1's reach and larger than the main cursor. The freeze checks the least M_e of
-# any window, and a window with wrong decisions can show a low one, so this channel is reported as trained
-# while its data carries errors. The case stays in as a listed miss.
+# Late locks. A channel whose h1 exceeds its main cursor locks one bit late with tap 1 at 0: the data
+# slicer repeats the previous bit and the taps train to that, so the error sample carries the next
+# decision. Training must fail with the late-lock cause, whatever the window length
+
+async def late_lock(dut, name, main, h1, registers):
+    failures = []
+    cursors, main_index = pulse_cursors()
+    late = cursors.copy()
+    late[main_index] = main
+    late[main_index + 1] = h1
+    bench = LogicBench(dut, slice_model(late, main_index))
+    await bench.reset()
+    words, _ = await bench.train(registers, limit=80000)
+    status = await bench.status()
+    dut._log.info(f"{name}: {status['state']}, cause {status['fail_cause']} after {words} words, "
+                  f"{status['windows_run']} windows, codes {code_list(await bench.codes())}, M_e least "
+                  f"{status['me_least']} kept {status['me_best']}, agreement kept {status['agree_best']} last "
+                  f"{status['agree_last']}")
+    check(status["failed"] and not status["trained"], f"reported as trained: {status}", failures)
+    check(status["fail_cause"] == "lock", f"cause {status['fail_cause']}", failures)
+    finish(dut, name, failures)
+
 
 @cocotb.test()
 async def case_closed_eye(dut):
+    await late_lock(dut, "closed eye", 0.15, 0.20, FAST)
+
+
+@cocotb.test()
+async def case_closed_eye_default_windows(dut):
+    await late_lock(dut, "closed eye at default windows", 0.15, 0.20, {})
+
+
+@cocotb.test()
+async def case_late_lock(dut):
+    await late_lock(dut, "late lock within reach", 0.080, 0.135, FAST)
+
+
+@cocotb.test()
+async def case_late_lock_default_windows(dut):
+    await late_lock(dut, "late lock within reach at default windows", 0.080, 0.135, {})
+
+
+# Every register at its reset value
+
+@cocotb.test()
+async def case_reset_defaults(dut):
     failures = []
     cursors, main_index = pulse_cursors()
-    closed = cursors.copy()
-    closed[main_index] = 0.15
-    closed[main_index + 1] = 0.20
-    bench = LogicBench(dut, slice_model(closed, main_index))
+    bench = LogicBench(dut, slice_model())
     await bench.reset()
-    words, _ = await bench.train(FAST, limit=30000)
+    words, _ = await bench.train({}, limit=80000)
     status = await bench.status()
-    dut._log.info(f"closed eye: {status['state']}, cause {status['fail_cause']} after {words} words, "
-                  f"codes {code_list(await bench.codes())}, least M_e {status['me_least']}")
-    check(status["failed"] and not status["trained"], f"reported as trained: {status}", failures)
-    finish(dut, "closed eye", failures)
+    codes = await bench.codes()
+    delta = await bench.read("dither_delta")
+    expected = reference(cursors, main_index, delta=delta)
+    low, high = reference_range(cursors, main_index, delta)
+    dut._log.info(f"reset defaults: {status['state']} after {words} words, {status['windows_run']} windows, "
+                  f"codes {code_list(codes)}, reference {expected} (from {low} to {high}) at a dither of {delta} "
+                  f"codes, M_e kept {status['me_best']}, agreement kept {status['agree_best']}")
+    check(status["trained"] and not status["failed"], f"not trained: {status}", failures)
+    check(delta == DEFAULT_DELTA, f"dither reset value {delta} codes, not {DEFAULT_DELTA}", failures)
+    for name, code, least, most in zip(("tap1", "tap2", "tap3", "tap4", "tap5", "dlev"), code_list(codes), low,
+                                       high):
+        check(least - RESET_TOLERANCE <= code <= most + RESET_TOLERANCE,
+              f"{name} code {code} outside the reference's {least} to {most}", failures)
+
+    # The frozen taps open the eye at least as far as the reference's own settled sets do
+    trained_eye = dfe_eye(cursors, main_index, prbs7(4000), bench.model.weights(bench.outputs.codes())).height
+    least_eye = reference_least_eye(bench.model, cursors, main_index, delta)
+    dut._log.info(f"reset defaults: model eye {trained_eye * 1e3:.1f} mV, least over the reference's settled "
+                  f"sets {least_eye * 1e3:.1f} mV")
+    check(trained_eye >= least_eye, f"model eye {trained_eye * 1e3:.1f} mV against {least_eye * 1e3:.1f} mV",
+          failures)
+    errors, counted = await errors_over(bench, 400)
+    check(errors == 0 and counted == 0, f"{errors} model bit errors, checker counted {counted}", failures)
+    finish(dut, "reset defaults", failures)
 
 
 # Training for the model and lane benches

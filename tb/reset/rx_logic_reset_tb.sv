@@ -8,7 +8,7 @@ module rx_logic_reset_tb;
   localparam int RESET_CYCLES = 8;
   localparam int RUN_CYCLES = 1200;
   localparam int OUTPUT_BITS = 176;
-  localparam int ADDRESSES = 32;
+  localparam int ADDRESSES = 64;
 
   logic        clk = 1'b0;
   logic        rst_n;
@@ -16,7 +16,7 @@ module rx_logic_reset_tb;
   logic        err_e;
   logic        err_o;
   logic        reg_we;
-  logic [4:0]  reg_addr;
+  logic [5:0]  reg_addr;
   logic [15:0] reg_wdata;
 
   logic [62:0] tap1_t;
@@ -58,7 +58,7 @@ module rx_logic_reset_tb;
   end
 
   // Write one register in the next cycle
-  task automatic write_register(input logic [4:0] address, input logic [15:0] value);
+  task automatic write_register(input logic [5:0] address, input logic [15:0] value);
     reg_we    = 1'b1;
     reg_addr  = address;
     reg_wdata = value;
@@ -105,11 +105,11 @@ module rx_logic_reset_tb;
     #100;
 
     // Shorten calibration and windows so that training is reached
-    write_register(5'h0d, 16'd4);
-    write_register(5'h0c, 16'd2);
-    write_register(5'h02, 16'd256);
-    write_register(5'h08, 16'd0);
-    write_register(5'h00, 16'd1);
+    write_register(6'h0d, 16'd4);
+    write_register(6'h0c, 16'd2);
+    write_register(6'h02, 16'd256);
+    write_register(6'h08, 16'd0);
+    write_register(6'h00, 16'd1);
     $display("reset test: start written, running %0d cycles", RUN_CYCLES);
 
     // Run on pseudo-random words, sweeping the read address
@@ -118,7 +118,7 @@ module rx_logic_reset_tb;
       seed     = seed + 32'd1;
       err_e    = data[3];
       err_o    = data[8];
-      reg_addr = 5'(cycle);
+      reg_addr = 6'(cycle);
       @(posedge clk);
       #100;
       if (cycle % 300 == 299)

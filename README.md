@@ -222,14 +222,17 @@ with a dither of 16 mV and a tracking step of 1/16 of the training step, both re
 `rx_logic` (`rtl/`, SystemVerilog) runs on `clk_word` and sees the slice one 16-bit word at a time. After
 you write the start bit, it calibrates the four slicer trims by majority vote with `cal` asserted, trains
 taps 1 to 5 and dLev by sign-sign LMS in windows of N words, and freezes the tap set of the window with the
-least V_e among those whose M_e is within a margin of the least M_e seen. `doc/logic.md` describes the
-sequencer, its failure rules, the modes and the testbench. `make synth` gives 13238 cells from Yosys.
+least V_e among those whose M_e is within a margin of the least M_e seen. Training fails when the kept
+window's error samples agree with the next decision far from half of the time, which is how a channel that
+locks one bit late is told from a trained one. It takes every input on the rising edge of `clk_word`, and
+every path closes within one word clock. `doc/logic.md` describes the sequencer, its failure rules, the
+modes and the testbench. `make synth` gives 9672 cells from Yosys.
 
 ### Registers
 
-The register port takes one access per cycle of `clk`. A write lands on the rising edge while `reg_we` is asserted, and `reg_rdata` is a combinational read of the register at `reg_addr`. Bits not listed read 0. Signed fields are two's complement and read back sign-extended to 16 bits. Every count is in words of 16 bits (one cycle of `clk`).
+The register port (`reg_addr[5:0]`) takes one access per cycle of `clk`. A write lands on the rising edge while `reg_we` is asserted, and `reg_rdata` gives, from the next rising edge, the register that was at `reg_addr`. Bits not listed read 0. Signed fields are two's complement and read back sign-extended to 16 bits. Every count is in words of 16 bits (one cycle of `clk`).
 
-M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the largest value (every sample outside). V_e is read in units of 2^-16 of M_e squared and saturates at 0xFFFF.
+M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the largest value (every sample outside). V_e is read in units of 2^-16 of M_e squared and saturates at 0xFFFF. The agreement of a window's error samples with the next decision is read and set in units of 1/4096 of (agree - disagree) / paired, so 0 is half agreeing and +4096 every sample agreeing.
 
 | Address | Name | Bits | Reset | Access | Meaning |
 |---|---|---|---|---|---|
@@ -245,8 +248,8 @@ M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the lar
 | 0x08 | MIN_ONES | [15:0] | 256 | RW | least number of counted d = +1 error samples in a window |
 | 0x09 | LMS_SHIFT | [3:0] tap_shift | 4 | RW | tap accumulator size 2^tap_shift |
 | | | [7:4] level_shift | 4 | RW | dLev accumulator size 2^level_shift |
-| | | [11:8] track_shift | 2 | RW | extra shift of both sizes while tracking (the step divided by 2^track_shift) |
-| 0x0A | DITHER_DELTA | [7:0] | 32 | RW | dither Δ in trim codes (32 is 24 mV at 0.75 mV a code) |
+| | | [11:8] track_shift | 2 | RW | extra shift of both sizes while tracking (the step divided by 2^track_shift). Every size is held within 2^1 to 2^15 |
+| 0x0A | DITHER_DELTA | [7:0] | 21 | RW | dither Δ in trim codes (21 is 15.75 mV at 0.75 mV a code) |
 | 0x0B | DITHER_WORDS | [7:0] | 16 | RW | words for which the dither sign s is held (0 acts as 1) |
 | 0x0C | SETTLE_WORDS | [7:0] | 4 | RW | blank words after each dither change and after each calibration step |
 | 0x0D | CAL_VOTE_WORDS | [15:0] | 32 | RW | words in one calibration vote (0 acts as 1) |
@@ -271,6 +274,10 @@ M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the lar
 | 0x1D | FREEZE_WORDS_HIGH | [15:0] | 0 | status | the same, high half (saturates at 2^32 - 1) |
 | 0x1E | ME_LEAST | [15:0] | 0xFFFF | status | least M_e seen in this run |
 | 0x1F | PRBS_ERRORS | [15:0] | 0 | status | PRBS7 bit errors since lock, saturates at 0xFFFF |
+| 0x20 | ME_BEST | [15:0] | 0 | status | M_e of the kept window |
+| 0x21 | AGREE_LAST | [15:0] signed | 0 | status | agreement of the last window |
+| 0x22 | AGREE_BEST | [15:0] signed | 0 | status | agreement of the kept window |
+| 0x23 | AGREE_LIMIT | [15:0] | 2458 | RW | training fails when the agreement of the kept window or of the last window is farther from 0 than this (2458 is 0.6) |
 
 The tap and level codes read back are the LMS codes, so they move in tracking and keep the trained values in bypass. The error slicers receive `trim_ee = sat9(TRIM_EE - s*DITHER_DELTA)` and the same for O.
 
@@ -279,10 +286,13 @@ The tap and level codes read back are the LMS codes, so they move in tracking an
 | 0 | none | |
 | 1 | calibration | a trim code is at -256 or +255 and its vote still asks for a step beyond |
 | 2 | window time-out | WINDOW_LIMIT windows ran without the stopping rule being met (only when SETTLE_WINDOWS is not 0) |
-| 3 | tap 1 saturated | the tap set to be frozen has tap 1 at 63 |
-| 4 | M_e limit | the least M_e is above ME_LIMIT at the end of training |
+| 3 | tap 1 saturated | the kept set has tap 1 at 63 |
+| 4 | M_e limit | the kept window's M_e is above ME_LIMIT at the end of training |
 | 5 | level too low | 4*dLev - DITHER_DELTA < 4*DLEV_MIN for the set to be frozen, that is dLev - Δ below the limit |
 | 6 | too few ones | a window counted fewer than MIN_ONES samples with d = +1 |
+| 7 | late lock | the agreement of the kept window or of the last window with the next decision is farther from 0 than AGREE_LIMIT, as when h1 exceeds the main cursor and the slice locks one bit late |
+
+The checks of causes 3, 7, 4, 5 and 2 are made in that order on the kept set and its own window when training ends.
 
 ## Layout of the project
 

@@ -1,28 +1,46 @@
 # Adaptation logic
 
-The logic `rx_logic` (rtl/) runs on `clk_word` and sees the slice one word at a time. Even bits and `err_e` are taken on the rising edge, odd bits and `err_o` on the falling edge, and both halves are aligned into one word on the next rising edge. Every block works on that aligned word, so every count and time-out is in words. The release of `rst_n` is synchronised by two flip-flops, and after reset the sequencer is idle with `cal` low, taps and level at 0 and trims at 0.
+The logic `rx_logic` (rtl/) runs on `clk_word` and sees the slice one word at a time. Every data bit, `err_e` and `err_o` are taken on the rising edge of `clk_word`. The deserialisers change as `clk_word` falls (deser E) and one UI later (deser O), so the rising edge comes about 600 ps after either change and always takes the two halves of one word together. No input is taken on the falling edge, because a flow that repairs hold there could pair an even half with the previous word's odd half. Every block works on that captured word, so every count and time-out is in words. The release of `rst_n` is synchronised by two flip-flops, and after reset the sequencer is idle with `cal` low, taps and level at 0 and trims at 0.
 
-You write the settings first and then write 1 to the start bit of CONTROL. The sequencer then runs offset calibration, training in windows and the freeze, and stays in the trained state with the mode that MODE selects. Each step is described below, and the registers are listed in the register table.
+You write the settings first and then write 1 to the start bit of CONTROL. The sequencer then runs offset calibration, training in windows and the freeze, and stays in the trained state with the mode that MODE selects. Each step is described below, and the registers are listed in the register table of the README.
+
+Every path closes within one word clock at the slow corner. The LMS takes a word's two samples as one signed step, and the window evaluation runs as a sequence of one-word steps after each window, as described below.
 
 ## Offset calibration
 
-While calibration runs, `cal` is asserted, `dlev` is 0, the tap outputs are 0 and no dither is applied. Each of the four slicers has its own majority vote over CAL_VOTE_WORDS words. A data slicer votes with the eight bits of its own stream in each word and an error slicer with its one bit. When most decisions are 1 the code steps down by one, and when most are 0 it steps up by one. After each vote, SETTLE_WORDS words are skipped so that the new code has settled before the next vote starts. A slicer has converged when its vote changes sign or is a tie, and its code is then held. Calibration fails when a code is at -256 or +255 and the vote still asks for a step beyond it. Training starts when all four slicers have converged.
+While calibration runs, `cal` is asserted, `dlev` is 0, the tap outputs are 0 and no dither is applied. Each of the four slicers has its own majority vote over CAL_VOTE_WORDS words. A data slicer votes with the eight bits of its own stream in each word and an error slicer with its one bit. Each word's votes are registered before they are summed, and one more word is then taken to decide from the sums alone. When most decisions were 1 the code steps down by one, and when most were 0 it steps up by one. After each decision, SETTLE_WORDS words and one more for the vote register are skipped so that the new code has settled before the next vote starts. A slicer has converged when its vote changes sign or is a tie, and its code is then held. Calibration fails when a code is at -256 or +255 and the vote still asks for a step beyond it. Training starts when all four slicers have converged.
 
 ## Training
 
-The LMS engine runs sign-sign LMS on the two error samples of each word. Only samples with d(k) = +1 update. For `err_e` (bit 14) the regressors are d(k-1) = data[13] to d(k-5) = data[9], and for `err_o` (bit 15) they are data[14] to data[10]. Each tap has an up/down accumulator of size 2^tap_shift that adds e(k)·d(k-j) and moves the code by one when it reaches the size, after which it restarts at 0. dLev has its own accumulator of size 2^level_shift that adds e(k). The two samples of a word are applied in time order (bit 14, then bit 15), which is the convention of `hardware_lms` in coast/lms.py, so the RTL matches that reference sample by sample when SETTLE_WORDS is 0. Codes stop at their ends (0 to 63 for tap 1 and dLev, -15 to +15 for taps 2 to 5). The smallest accumulator used is 2, so that a code moves at most once a word and each thermometer output changes by at most one bit a word. The freeze load is the only exception.
+The LMS engine runs sign-sign LMS on the two error samples of each word. Only samples with d(k) = +1 update. For `err_e` (bit 14) the regressors are d(k-1) = data[13] to d(k-5) = data[9], and for `err_o` (bit 15) they are data[14] to data[10]. For each tap, the word's two samples give one signed step from -2 to +2, which is registered and added to an accumulator of size 2^tap_shift in the next word. When the sum reaches the size, the code moves by one in the word after, and the accumulator restarts at 0, or at ±1 when a step of two passed the size by one, so that no count is lost against taking the samples one at a time. dLev has its own accumulator of size 2^level_shift that adds e(k). The sizes are limited to 2^1 to 2^15, tracking included, so that a code moves at most once a word and each thermometer output changes by at most one bit a word. The freeze load is the only exception. Codes stop at their ends (0 to 63 for tap 1 and dLev, -15 to +15 for taps 2 to 5). The codes thus move two words later than in `hardware_lms` of coast/lms.py, which applies each sample at once.
 
-The error slicers' trims carry the dither. The sign s starts at +1 and alternates every DITHER_WORDS words. In the first SETTLE_WORDS words after each change, no LMS update is made and no sample is counted for M_e.
+The error slicers' trims carry the dither. The sign s starts at +1 and alternates every DITHER_WORDS words. In the first SETTLE_WORDS words after each change, no LMS update is made and no sample is counted.
 
-Training runs in windows of N words, each divided into 16 sub-windows of N/16 words. A counted sample is outside when e = +1 with s = +1, or e = -1 with s = -1. M_e is twice the count of outside samples divided by the count of samples. It is computed by a serial divider for each sub-window and for the whole window, in units of 1/4096. V_e is the variance of the 16 sub-window values of M_e, taken at 1/256 resolution. A sub-window without counted samples gives M_e = 0.
+Training runs in windows of N words, each divided into 16 sub-windows of N/16 words. A counted sample is outside when e = +1 with s = +1, or e = -1 with s = -1. M_e is twice the count of outside samples divided by the count of samples, in units of 1/4096. V_e is the variance of the 16 sub-window values of M_e, taken at 1/256 resolution. A sub-window without counted samples gives M_e = 0.
 
-The tap set and dLev are taken at the end of each window. A window's set is kept when its M_e is within ME_MARGIN of the least M_e seen so far and its V_e is no greater than that of the kept set. The kept set is replaced in any case once its own M_e is no longer within the margin of the least M_e. The set that is frozen is the kept set, not the last one, so the early windows in which tap 1 is still far from its value (M_e near 1) are never frozen.
+Each window also counts how many of its error samples agree with the next decision, e(k) = d(k+1). The sample of `err_e` is paired with bit 15 of the same word and the sample of `err_o` with bit 0 of the next word. The agreement is (agree - disagree) / paired, in units of 1/4096, so a good channel, whose error does not depend on the next bit, reads near 0. A channel that locks one bit late (h1 above the main cursor, so that the data slicer repeats the previous bit and the taps train to that) reads far from 0, because its error sample carries the next bit. A window without paired samples reads -4096.
 
-Training ends early when the least M_e has not dropped by more than ME_MARGIN for SETTLE_WINDOWS windows in a row. It ends in any case after WINDOW_LIMIT windows, which is a time-out failure unless SETTLE_WINDOWS is 0. The evaluation of a window takes about 16 words after the window, and the LMS keeps running meanwhile.
+## Window evaluation
+
+Each sub-window's M_e comes from a serial divider (10 words) and its square from a serial shift and add (10 words), both well inside the shortest sub-window of 16 words. At the end of each window its counts are held, and so are its tap set and dLev as the rounded mean of their values at the window's 16 sub-window ends, so that the kept set is the one that the window's figures describe rather than the last step of the weak taps' wander. Then a sequence of one-word steps follows: the window's M_e and its agreement by a second serial divider, the square of the summed M_e by shift and add, V_e, the least M_e and the margin bound, the choice of the kept set, and the freeze checks. The sequence takes about 50 words, so it ends long before the next window, and the LMS keeps running meanwhile.
+
+A window's set is kept when its M_e is within ME_MARGIN of the least M_e seen so far and its V_e is no greater than that of the kept set. The kept set is replaced in any case once its own M_e is no longer within the margin of the least M_e. The set that is frozen is the kept set, not the last one, so the early windows in which tap 1 is still far from its value (M_e near 1) are never frozen.
+
+Training ends early when the least M_e has not dropped by more than ME_MARGIN for SETTLE_WINDOWS windows in a row. It ends in any case after WINDOW_LIMIT windows, which is a time-out failure unless SETTLE_WINDOWS is 0.
 
 ## Freeze and modes
 
-At the end of training, the kept set is loaded into the LMS codes, and the checks below are made on it in this order: tap 1 at 63, least M_e above ME_LIMIT, dLev - Δ below DLEV_MIN (compared as 4·dLev - DITHER_DELTA against 4·DLEV_MIN, because a trim code is a quarter of a level code), then the time-out. The first that applies sets `failed` and its cause, otherwise `trained` is asserted. A window with fewer than MIN_ONES counted samples stops training at once with cause 6. After a training failure the kept set stays loaded, so you can read it back.
+At the end of training, the kept set is loaded into the LMS codes, and the checks below are made on the kept set and its own window, in this order. The first that applies sets `failed` and its cause, otherwise `trained` is asserted.
+
+| Order | Check | Cause |
+|---|---|---|
+| 1 | tap 1 of the kept set at 63 | 3 |
+| 2 | agreement of the kept window or of the last window farther from 0 than AGREE_LIMIT | 7 |
+| 3 | M_e of the kept window above ME_LIMIT | 4 |
+| 4 | 4·dLev - DITHER_DELTA below 4·DLEV_MIN, because a trim code is a quarter of a level code | 5 |
+| 5 | the stopping rule not met | 2 |
+
+A window with fewer than MIN_ONES counted samples stops training at once with cause 6. After a training failure the kept set stays loaded, so you can read it back.
 
 | MODE | Trained state |
 |---|---|
@@ -31,6 +49,14 @@ At the end of training, the kept set is loaded into the LMS codes, and the check
 | 2 bypass | all tap outputs 0, codes kept and read back, LMS off |
 
 MODE is applied at once and can be changed at any time. Bypass does not act during training, so a run started in bypass still trains its codes.
+
+## Figures of a good channel
+
+The model bench (`make sim BENCH=model CORNER=...`) trains the logic at every corner on the model of that corner's block simulations, with a 16 mV dither. The table gives the M_e and the agreement of the kept window at the freeze, which the logic reads back in ME_BEST and AGREE_BEST.
+
+MODEL_FIGURES
+
+The agreement of a good channel moves from window to window as the weak taps wander, from -0.18 to +0.36 over the windows traced in one model run at tt_25c and in the logic bench's good channel. A likely cause is that PRBS7 makes the next bit the exclusive or of the bits six and seven before it, so that residual ISI on those bits correlates with it. A late lock reads +0.64 to +0.69 in its kept window at short windows in the logic bench, because its least M_e falls on the window in which dLev first settles on one cluster of ones, and about +1.0 in every window after that. The freeze therefore judges the last window's agreement as well as the kept window's, and AGREE_LIMIT resets to 0.6 (2458). M_e alone cannot separate the two, because a good channel's M_e reaches 0.26 at ff_0c at this dither (DR28), while a short window of a late lock can read below 0.5.
 
 ## PRBS7
 
@@ -42,7 +68,7 @@ MODE is applied at once and can be changed at any time. Bypass does not act duri
 
 ## Logic testbench
 
-The logic bench closes the loops of `rx_logic` around a word-level model of the slice (`coast/slice_model.py`). The model carries its own PRBS7 transmitter, the cursors at the summer output, the DAC steps, the four slicer offsets and 1 mV rms of noise from a fixed seed, and it hands the logic each word two words late, standing in for the deserialisers and the retiming. Each cocotb case in `tb/logic/` checks itself and counts in words. `build/venv/bin/python -m coast.logic_sim` runs every case, the synthesis check of `make synth` and the Icarus reset test, and prints `failures` (failed cases plus any that did not run) and `reset_unknowns`. It exits non-zero when something could not run.
+The logic bench closes the loops of `rx_logic` around a word-level model of the slice (`coast/slice_model.py`). The model carries its own PRBS7 transmitter, the cursors at the summer output, the DAC steps, the four slicer offsets and 1 mV rms of noise from a fixed seed, and it hands the logic each word two words late, standing in for the deserialisers and the retiming. The bench drives each word with the slice's own timing: the even half and `err_e` change as `clk_word` falls, the odd half and `err_o` one UI (83 ps) later, each shifted by its deserialiser's clock-to-q. With the falling-edge capture of the earlier logic, the good channel and the PRBS7 checker cases fail on this timing. Each cocotb case in `tb/logic/` checks itself and counts in words. `build/venv/bin/python -m coast.logic_sim` runs every case, the synthesis check of `make synth` and the Icarus reset test, and prints `failures` (failed cases plus any that did not run) and `reset_unknowns`. It exits non-zero when something could not run.
 
 | Case | What must happen |
 |---|---|
@@ -55,9 +81,11 @@ The logic bench closes the loops of `rx_logic` around a word-level model of the 
 | modes | frozen holds, bypass drives 0 and keeps the codes, tracking follows a changed channel |
 | one bit per update | no update outside the freeze changes more than one thermometer bit of a tap (DR5) |
 | PRBS7 checker | 0 errors on the generator's stream, every injected error counted |
-| tap 1 beyond reach | fails with cause M_e |
-| closed eye (listed miss) | a channel whose h1 exceeds its main cursor fails; today it ends trained |
+| tap 1 beyond reach | fails with cause tap 1 or M_e |
+| closed eye, at short and default windows | h0 0.15 V and h1 0.20 V lock one bit late, and training fails with cause 7 (DR21) |
+| late lock, at short and default windows | h0 80 mV and h1 135 mV, within tap 1's reach, lock one bit late, and training fails with cause 7 (DR21) |
+| reset defaults | trains a good channel with every register at its reset value, and every frozen code lies within two codes of the range that the reference LMS visits over its settled second half, with a model eye no smaller than the least of those sets (DR24) |
 
-The bench trains with a dither of 8 mV and quarter-length windows to stay short. A closed-eye channel whose h1 exceeds its main cursor (main 0.15 V, h1 0.20 V) ends in the trained state while its data carries errors, because the freeze checks the least M_e of any window and a window with wrong decisions can show a low M_e. It stays in the bench as the listed miss `case_closed_eye`, which the bench runs and reports but does not count in `failures`, and `signoff/pending` lists it.
+Most cases train with quarter-length windows to stay short, and the good channel and its neighbours with a dither of 8 mV. At the reset dither of 16 mV the weak taps wander by several codes in the reference LMS too (tap 2 of the test channel from 11 to 15 and tap 5 from -1 to +6 over its settled half), and the set that the logic freezes moves with the model's noise seed (tap 2 from 9 to 14 over seeds 1 to 8, each frozen set opening the model eye at least as far as the reference's worst settled set). The reset-defaults case therefore judges each code against the reference's own settled range, widened by two codes, rather than its median. The good-channel case keeps its comparison within two codes of the reference's median at an 8 mV dither, which is sensitive to the same wander: over seeds 1 to 8 the earlier logic froze tap 2 at 9 to 14 against the median 13.
 
 The model and lane benches train the same RTL through `coast.logic_sim.train(parameters, folder)`, each with the offsets that its own block simulations give (the corner's systematic ones, never seeded ones).
