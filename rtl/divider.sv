@@ -19,6 +19,10 @@ module divider #(
   logic [16:0] divisor;
   logic [$clog2(BITS)-1:0] step;
   logic                    busy;
+  logic [18:0]             difference;
+
+  // One subtraction gives both the compare, from its borrow, and the new remainder
+  assign difference = {1'b0, remainder} - {2'b00, divisor};
 
   always_ff @(posedge clk or negedge rst_n) begin
     if (!rst_n) begin
@@ -40,8 +44,8 @@ module divider #(
         step      <= ($clog2(BITS))'(BITS - 1);
         busy      <= 1'b1;
       end else if (busy) begin
-        if (divisor != '0 && remainder >= 18'(divisor)) begin
-          remainder      <= (remainder - 18'(divisor)) << 1;
+        if (divisor != '0 && !difference[18]) begin
+          remainder      <= difference[17:0] << 1;
           quotient[step] <= 1'b1;
         end else begin
           remainder <= remainder << 1;

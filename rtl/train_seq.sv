@@ -409,7 +409,7 @@ module train_seq (
   localparam logic [3:0] EV_AGREE   = 4'd3;
   localparam logic [3:0] EV_TOTALS  = 4'd4;
   localparam logic [3:0] EV_SQUARE  = 4'd5;
-  localparam logic [3:0] EV_VE      = 4'd6;
+  localparam logic [3:0] EV_NEXT      = 4'd6;
   localparam logic [3:0] EV_LEAST   = 4'd7;
   localparam logic [3:0] EV_BOUND   = 4'd8;
   localparam logic [3:0] EV_TAKE    = 4'd9;
@@ -443,8 +443,6 @@ module train_seq (
   logic [15:0]        window_me;
   logic signed [15:0] window_agree_level;
   logic [15:0]        agree_magnitude;
-  logic [21:0]        eval_square_sum;
-  logic [27:0]        sum_squared;
   logic [13:0]        multiply_bits;
   logic [27:0]        multiply_addend;
   logic [3:0]         multiply_step;
@@ -513,8 +511,6 @@ module train_seq (
       window_me            <= '0;
       window_agree_level   <= '0;
       agree_magnitude      <= '0;
-      eval_square_sum      <= '0;
-      sum_squared          <= '0;
       multiply_bits        <= '0;
       multiply_addend      <= '0;
       multiply_step        <= '0;
@@ -635,8 +631,7 @@ module train_seq (
             agree_magnitude <= window_agree_level[15] ? 16'(-window_agree_level) : window_agree_level;
             if (totals_ready || totals_seen) begin
               totals_seen     <= 1'b0;
-              eval_square_sum <= total_me_square;
-              sum_squared     <= '0;
+              window_ve       <= 28'(total_me_square) << 4;
               multiply_bits   <= total_me;
               multiply_addend <= 28'(total_me);
               multiply_step   <= '0;
@@ -644,18 +639,18 @@ module train_seq (
             end
           end
 
+          // V_e = 16 sum(M_e^2) - sum(M_e)^2, taking off the square one partial product a word
           EV_SQUARE: begin
             if (multiply_bits[0])
-              sum_squared <= sum_squared + multiply_addend;
+              window_ve <= window_ve - multiply_addend;
             multiply_bits   <= multiply_bits >> 1;
             multiply_addend <= multiply_addend << 1;
             multiply_step   <= multiply_step + 4'd1;
             if (multiply_step == 4'd13)
-              eval_state <= EV_VE;
+              eval_state <= EV_NEXT;
           end
 
-          EV_VE: begin
-            window_ve     <= (28'(eval_square_sum) << 4) - sum_squared;
+          EV_NEXT: begin
             least_next    <= (window_me < me_least) ? window_me : me_least;
             windows_next  <= (windows_run == 16'hffff) ? windows_run : windows_run + 16'd1;
             plateau_bound <= 17'(window_me) + 17'(me_margin);
