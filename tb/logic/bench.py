@@ -14,10 +14,11 @@ HALF_PERIOD_PS = PERIOD_PS // 2
 UI_PS = 83
 DRIVE_DELAY_PS = 100
 READ_DELAY_PS = 10
-# The deserialisers' outputs change after clk_word falls: deser E by its clock-to-q, deser O one UI
-# later by its own. Clock-to-q from benches/deser_tb.sp
-DESER_E_DELAY_PS = 30
-DESER_O_DELAY_PS = 30
+# Deser E's outputs change just before clk_word falls, because clk_word leaves the divider through two
+# more inverters, and deser O's one UI later. The latest change over the corners of benches/deser_tb.sp,
+# at ff_0c (flow/deser_clock_to_q.py), is taken for both
+DESER_E_DELAY_PS = -8
+DESER_O_DELAY_PS = -8
 # Words between a decision in the slice and its arrival at the logic, for the deserialiser and retiming
 LATENCY = 2
 RELEASE_WORDS = 4

@@ -68,7 +68,7 @@ The agreement of a good channel moves from window to window as the weak taps wan
 
 ## Logic testbench
 
-The logic bench closes the loops of `rx_logic` around a word-level model of the slice (`coast/slice_model.py`). The model carries its own PRBS7 transmitter, the cursors at the summer output, the DAC steps, the four slicer offsets and 1 mV rms of noise from a fixed seed, and it hands the logic each word two words late, standing in for the deserialisers and the retiming. The bench drives each word with the slice's own timing: the even half and `err_e` change as `clk_word` falls, the odd half and `err_o` one UI (83 ps) later, each shifted by its deserialiser's clock-to-q. With the falling-edge capture of the earlier logic, the good channel and the PRBS7 checker cases fail on this timing. Each cocotb case in `tb/logic/` checks itself and counts in words. `build/venv/bin/python -m coast.logic_sim` runs every case, the synthesis check of `make synth` and the Icarus reset test, and prints `failures` (failed cases plus any that did not run) and `reset_unknowns`. It exits non-zero when something could not run.
+The logic bench closes the loops of `rx_logic` around a word-level model of the slice (`coast/slice_model.py`). The model carries its own PRBS7 transmitter, the cursors at the summer output, the DAC steps, the four slicer offsets and 1 mV rms of noise from a fixed seed, and it hands the logic each word two words late, standing in for the deserialisers and the retiming. The bench drives each word with the slice's own timing: the even half and `err_e` change 8 ps before `clk_word` falls and the odd half and `err_o` one UI (83 ps) later, the latest change over the corners of `benches/deser_tb.sp`. With the falling-edge capture of the earlier logic, the good channel and the PRBS7 checker cases fail on this timing. Each cocotb case in `tb/logic/` checks itself and counts in words. `build/venv/bin/python -m coast.logic_sim` runs every case, the synthesis check of `make synth` and the Icarus reset test, and prints `failures` (failed cases plus any that did not run) and `reset_unknowns`. It exits non-zero when something could not run.
 
 | Case | What must happen |
 |---|---|
