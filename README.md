@@ -175,7 +175,7 @@ then calibrates and trains `rx_logic` in Icarus on the word-level model of that 
 (`coast/corner_model.py`, `coast/slice_model.py`, `coast/logic_sim.py`), with the slicers' own offsets as
 the model's offsets. The clock is placed at the statistical eye's best phase with the trained taps less the
 clock path. The bench runs 288 bits of PRBS7 through the whole transistor slice with the trained tap, level
-and trim codes, reads `data[15:0]` at each rising edge of `clk_word`, aligns the words with the bits sent
+and trim codes, reads `data[15:0]` at each rising edge of `clk_word`, as `rx_logic` takes them, aligns the words with the bits sent
 and prints:
 
 | Figure | Meaning |
