@@ -30,9 +30,9 @@ DELTA = 11
 
 # Dither of the register's reset value, 16 mV at 0.75 mV a trim code. At this dither the weak taps wander by
 # several codes in the reference LMS too (tap 2 from 11 to 15 over its settled half), and the set that the
-# logic freezes moves with the model's noise seed (tap 2 from 9 to 14 over seeds 1 to 8), so a set trained
-# at the reset values must lie within two codes of the reference's settled range and open the eye at least
-# as far as the least of the reference's settled sets
+# logic freezes moves by a few codes with the model's noise seed, so a set trained at the reset values must
+# lie within two codes of the reference's settled range and open the eye at least as far as the least of the
+# reference's settled sets
 DEFAULT_DELTA = 21
 RESET_TOLERANCE = 2
 

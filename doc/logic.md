@@ -52,11 +52,19 @@ MODE is applied at once and can be changed at any time. Bypass does not act duri
 
 ## Figures of a good channel
 
-The model bench (`make sim BENCH=model CORNER=...`) trains the logic at every corner on the model of that corner's block simulations, with a 16 mV dither. The table gives the M_e and the agreement of the kept window at the freeze, which the logic reads back in ME_BEST and AGREE_BEST.
+The model bench (`make sim BENCH=model CORNER=...`) trains the logic at every corner on the model of that corner's block simulations, with a 16 mV dither. The table gives the M_e and the agreement at the freeze, which the logic reads back in ME_BEST, ME_LEAST, AGREE_BEST and AGREE_LAST.
 
-MODEL_FIGURES
+| Corner | M_e of the kept window | least M_e | agreement of the kept window | agreement of the last window | windows |
+|---|---|---|---|---|---|
+| tt_25c | 0.243 | 0.203 | +0.364 | +0.139 | 11 |
+| ss_105c | 0.214 | 0.173 | +0.108 | +0.108 | 11 |
+| ss_0c | 0.196 | 0.157 | +0.302 | -0.013 | 10 |
+| ff_0c | 0.310 | 0.276 | +0.198 | +0.198 | 11 |
+| ff_105c | 0.129 | 0.129 | +0.022 | +0.033 | 11 |
 
-The agreement of a good channel moves from window to window as the weak taps wander, from -0.18 to +0.36 over the windows traced in one model run at tt_25c and in the logic bench's good channel. A likely cause is that PRBS7 makes the next bit the exclusive or of the bits six and seven before it, so that residual ISI on those bits correlates with it. A late lock reads +0.64 to +0.69 in its kept window at short windows in the logic bench, because its least M_e falls on the window in which dLev first settles on one cluster of ones, and about +1.0 in every window after that. The freeze therefore judges the last window's agreement as well as the kept window's, and AGREE_LIMIT resets to 0.6 (2458). M_e alone cannot separate the two, because a good channel's M_e reaches 0.26 at ff_0c at this dither (DR28), while a short window of a late lock can read below 0.5.
+The figures come from `signoff sim signoff/coast.toml model --corner tt_25c,ss_105c,ss_0c,ff_0c,ff_105c --at wscale=1` on commit 8bbbeef, read from each run's `train/result.json`. They are figures of the statistical model's word-level slice with 1 mV rms noise, not of transistors.
+
+The agreement of a good channel moves from window to window as the weak taps wander, and its kept window reads up to +0.36 in the table above and +0.30 in the logic bench's good channel. A likely cause is that PRBS7 makes the next bit the exclusive or of the bits six and seven before it, so that residual ISI on those bits correlates with it. In the logic bench the two late locks read +0.38 and +0.42 in their kept windows at short windows, because their least M_e falls on the window in which dLev first settles on one cluster of ones, and +0.99 and +1.0 in their last windows. At the default windows both windows read +1.0. The freeze therefore judges the last window's agreement as well as the kept window's, and AGREE_LIMIT resets to 0.6 (2458). M_e alone cannot separate the two, because a good channel's M_e reaches 0.26 at ff_0c at this dither (DR28), while a short window of a late lock can read below 0.5.
 
 ## PRBS7
 
@@ -86,6 +94,6 @@ The logic bench closes the loops of `rx_logic` around a word-level model of the 
 | late lock, at short and default windows | h0 80 mV and h1 135 mV, within tap 1's reach, lock one bit late, and training fails with cause 7 (DR21) |
 | reset defaults | trains a good channel with every register at its reset value, and every frozen code lies within two codes of the range that the reference LMS visits over its settled second half, with a model eye no smaller than the least of those sets (DR24) |
 
-Most cases train with quarter-length windows to stay short, and the good channel and its neighbours with a dither of 8 mV. At the reset dither of 16 mV the weak taps wander by several codes in the reference LMS too (tap 2 of the test channel from 11 to 15 and tap 5 from -1 to +6 over its settled half), and the set that the logic freezes moves with the model's noise seed (tap 2 from 9 to 14 over seeds 1 to 8, each frozen set opening the model eye at least as far as the reference's worst settled set). The reset-defaults case therefore judges each code against the reference's own settled range, widened by two codes, rather than its median. The good-channel case keeps its comparison within two codes of the reference's median at an 8 mV dither, which is sensitive to the same wander: over seeds 1 to 8 the earlier logic froze tap 2 at 9 to 14 against the median 13.
+Most cases train with quarter-length windows to stay short, and the good channel and its neighbours with a dither of 8 mV. At the reset dither of 16 mV the weak taps wander by several codes in the reference LMS too (tap 2 of the test channel from 11 to 15 and tap 5 from -1 to +6 over its settled half), and the set that the logic freezes moves by a few codes with the model's noise seed and with any change of the logic's timing. The reset-defaults case therefore judges each code against the reference's own settled range, widened by two codes, and the model eye of the frozen set against the least eye of the reference's settled sets. The good-channel case keeps its comparison within two codes of the reference's median at an 8 mV dither, which is sensitive to the same wander.
 
 The model and lane benches train the same RTL through `coast.logic_sim.train(parameters, folder)`, each with the offsets that its own block simulations give (the corner's systematic ones, never seeded ones).
