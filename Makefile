@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test wire-report
+.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test wire-report flow layout-plot
 
 all: netlists
 
@@ -128,6 +128,17 @@ reset-test:
 	iverilog -g2012 -Wall -Wno-timescale -o build/reset/rx_logic_reset_tb.vvp -s rx_logic_reset_tb $(RTL_SOURCES) tb/reset/rx_logic_reset_tb.sv
 	vvp -n build/reset/rx_logic_reset_tb.vvp | tee build/reset/reset_test.log
 	@grep -q '^reset_unknowns = [0-9]' build/reset/reset_test.log
+
+# Logic through the OpenROAD flow in build/flow, as the flow bench runs it
+flow: venv
+	$(PYTHON) -m coast.flow_bench
+
+# Routed layout of a flow run, LAYOUT_RUN naming the command that made it
+FLOW_RUN ?= build/flow
+LAYOUT_RUN ?= make flow
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
+layout-plot:
+	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN) doc/plots/logic_layout.png --run "$(LAYOUT_RUN)"
 
 # Whole sign-off run, every corner
 signoff: venv check-netlists

@@ -1,0 +1,269 @@
+"""OpenROAD flow of the logic"""
+
+import json
+import math
+import os
+import re
+import signal
+import subprocess
+import sys
+import threading
+from pathlib import Path
+
+from coast.ngspice import cpu_seconds
+
+ROOT = Path(__file__).resolve().parent.parent
+RUN_SCRIPT = ROOT / "flow" / "run.sh"
+PLATFORM = "asap7"
+DESIGN = "rx_logic"
+SLOW = "slow"
+FAST = "fast"
+# Pin access and detailed routing take about 90 CPU minutes, so the flow runs on every core of the
+# machine up to eight to keep the sign-off's wall time, most of all when its layout fault reruns it alone
+CORES = min(8, os.cpu_count() or 1)
+# Bound on wall time that only catches a hung tool, inside the bench's own time-out
+FLOW_TIMEOUT = 5100
+# Two decimals in the reports, so the stock worst and the corners' worst agree to a rounding
+AGREEMENT_PS = 0.011
+
+
+class FlowError(RuntimeError):
+    pass
+
+
+def stage_folders(work):
+    """Reports and logs folders of one run."""
+    tail = Path(PLATFORM) / DESIGN / "base"
+    return Path(work) / "reports" / tail, Path(work) / "logs" / tail
+
+
+def _text(path):
+    try:
+        return Path(path).read_text()
+    except (OSError, UnicodeDecodeError) as error:
+        raise FlowError(f"{path}: {error}") from error
+
+
+def read_corner_slacks(path):
+    """Worst slack of each corner and delay from 6_finish_corners.rpt, as {(corner, 'max' or 'min'): ps}.
+
+    Each section starts with 'corner NAME max|min' and holds report_checks -format end,
+    one endpoint for each path group; the worst of the groups is the section's slack.
+    """
+    slacks = {}
+    section = None
+    for line in _text(path).splitlines():
+        header = re.fullmatch(r"corner (\S+) (max|min)", line.strip())
+        if header:
+            section = (header.group(1), header.group(2))
+            if section in slacks:
+                raise FlowError(f"{path}: section {section} appears twice")
+            slacks[section] = []
+            continue
+        if section is None or not line.strip():
+            continue
+        slack = re.search(r"(\S+) \((MET|VIOLATED)\)\s*$", line)
+        if slack:
+            try:
+                value = float(slack.group(1))
+            except ValueError as error:
+                raise FlowError(f"{path}: unreadable slack in '{line.strip()}'") from error
+            if not math.isfinite(value) or (value < 0) != (slack.group(2) == "VIOLATED"):
+                raise FlowError(f"{path}: slack and verdict disagree in '{line.strip()}'")
+            slacks[section].append(value)
+    for section, values in slacks.items():
+        if not values:
+            raise FlowError(f"{path}: no slack under 'corner {section[0]} {section[1]}'")
+    return {section: min(values) for section, values in slacks.items()}
+
+
+def _sections(text):
+    """Sections of an ORFS report, {title: [lines]}, each under a row of '=' and above a row of '-'."""
+    sections = {}
+    lines = text.splitlines()
+    for index, line in enumerate(lines[:-2]):
+        if line.startswith("=====") and lines[index + 2].startswith("-----"):
+            body = []
+            for following in lines[index + 3:]:
+                if following.startswith("====="):
+                    break
+                body.append(following)
+            sections.setdefault(lines[index + 1].strip(), []).append(body)
+    return sections
+
+
+def read_stock_worst(path, stage="finish"):
+    """Worst slack over every corner from the stock final report, as {'max': ps, 'min': ps}.
+
+    The max figure is report_worst_slack's, which must agree with the worst path that
+    report_checks lists; the min figure is the worst path of report_checks -path_delay min.
+    """
+    sections = _sections(_text(path))
+    worst = {}
+    for delay in ("max", "min"):
+        bodies = sections.get(f"{stage} report_checks -path_delay {delay}", [])
+        if len(bodies) != 1:
+            raise FlowError(f"{path}: {len(bodies)} sections '{stage} report_checks -path_delay {delay}'")
+        paths = []
+        for line in bodies[0]:
+            found = re.fullmatch(r"\s*(\S+)\s+slack \((MET|VIOLATED)\)\s*", line)
+            if found:
+                try:
+                    value = float(found.group(1))
+                except ValueError as error:
+                    raise FlowError(f"{path}: unreadable slack in '{line.strip()}'") from error
+                if not math.isfinite(value) or (value < 0) != (found.group(2) == "VIOLATED"):
+                    raise FlowError(f"{path}: slack and verdict disagree in '{line.strip()}'")
+                paths.append(value)
+        if not paths:
+            raise FlowError(f"{path}: no path under '{stage} report_checks -path_delay {delay}'")
+        worst[delay] = min(paths)
+    bodies = sections.get(f"{stage} report_worst_slack", [])
+    found = re.findall(r"^worst slack max (\S+)\s*$", "\n".join(bodies[0]) if len(bodies) == 1 else "", re.MULTILINE)
+    if len(found) != 1:
+        raise FlowError(f"{path}: no single 'worst slack max' under '{stage} report_worst_slack'")
+    try:
+        stated = float(found[0])
+    except ValueError as error:
+        raise FlowError(f"{path}: unreadable worst slack '{found[0]}'") from error
+    if not abs(stated - worst["max"]) <= AGREEMENT_PS:
+        raise FlowError(f"{path}: worst slack max {stated} ps differs from the worst path's {worst['max']} ps")
+    return worst
+
+
+def slacks(reports):
+    """Setup slack at the slow corner and hold slack at the fast corner, in ps.
+
+    The corners' report must agree with the stock report's worst of both corners.
+    """
+    corners = read_corner_slacks(Path(reports) / "6_finish_corners.rpt")
+    stock = read_stock_worst(Path(reports) / "6_finish.rpt")
+    for delay in ("max", "min"):
+        found = [corners.get((corner, delay)) for corner in (SLOW, FAST)]
+        if None in found:
+            raise FlowError(f"{reports}: corner report lacks {delay} at {SLOW} or {FAST}")
+        if abs(min(found) - stock[delay]) > AGREEMENT_PS:
+            raise FlowError(f"{reports}: worst {delay} slack of the corners {min(found)} ps differs from "
+                            f"the stock report's {stock[delay]} ps")
+    return corners[(SLOW, "max")], corners[(FAST, "min")], corners
+
+
+def read_route_violations(path):
+    """Count of violations in the detailed router's final report (5_route_drc.rpt)."""
+    text = _text(path)
+    count = len(re.findall(r"^\s*violation type:", text, re.MULTILINE))
+    stray = [line for line in text.splitlines() if line.strip() and not re.match(
+        r"^\s*(violation type:|srcs:|bbox|congestion information|comment:)", line)]
+    if stray:
+        raise FlowError(f"{path}: unparsed line '{stray[0].strip()}'")
+    return count
+
+
+def read_route_metrics(path):
+    """Router and antenna counts from the detailed routing stage's metrics (5_2_route.json)."""
+    try:
+        metrics = json.loads(_text(path))
+    except json.JSONDecodeError as error:
+        raise FlowError(f"{path}: {error}") from error
+    counts = {}
+    for name, key in (("routing", "detailedroute__route__drc_errors"),
+                      ("antenna", "detailedroute__antenna__violating__nets")):
+        value = metrics.get(key) if isinstance(metrics, dict) else None
+        if isinstance(value, bool) or not isinstance(value, int) or value < 0:
+            raise FlowError(f"{path}: {key} is {value!r}, not a count")
+        counts[name] = value
+    return counts
+
+
+def violations(reports, logs):
+    """Routing and antenna violations of the routed layout, as {source: count}.
+
+    The router's own report must agree with its metrics; it may be missing only when
+    the metrics count no violation.
+    """
+    reports = Path(reports)
+    metrics = read_route_metrics(Path(logs) / "5_2_route.json")
+    report = reports / "5_route_drc.rpt"
+    if report.exists():
+        listed = read_route_violations(report)
+        if listed != metrics["routing"]:
+            raise FlowError(f"{report} lists {listed} violations, the router's metrics {metrics['routing']}")
+    elif metrics["routing"]:
+        raise FlowError(f"{report} is missing, and the router's metrics count {metrics['routing']} violations")
+    return {
+        "detailed routing": metrics["routing"],
+        "antenna": metrics["antenna"],
+    }
+
+
+def run_flow(work, cores):
+    """Run flow/run.sh into work, echoing its progress lines.
+
+    The script runs in a session of its own, so that a hung tool can be stopped with
+    everything it started.
+    """
+    log = Path(work) / "flow.log"
+    Path(work).mkdir(parents=True, exist_ok=True)
+    with open(log, "w") as output:
+        process = subprocess.Popen([str(RUN_SCRIPT), str(work), str(cores)], cwd=ROOT, stdout=subprocess.PIPE,
+                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
+
+        def echo():
+            for line in process.stdout:
+                output.write(line)
+                output.flush()
+                if line.startswith("flow: "):
+                    print(line, end="", flush=True)
+
+        reader = threading.Thread(target=echo, daemon=True)
+        reader.start()
+        try:
+            process.wait(timeout=FLOW_TIMEOUT)
+        except subprocess.TimeoutExpired:
+            os.killpg(process.pid, signal.SIGKILL)
+            process.wait()
+            raise FlowError(f"flow did not finish within {FLOW_TIMEOUT} s, see {log}")
+        finally:
+            reader.join()
+    if process.returncode != 0:
+        raise FlowError(f"flow exited with {process.returncode}, see {log}")
+
+
+def main():
+    work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    print(f"flow: running {DESIGN} through the OpenROAD flow in {work} on {CORES} cores", flush=True)
+    broken = []
+    figures = {}
+    try:
+        run_flow(work, CORES)
+    except (FlowError, OSError) as error:
+        broken.append(str(error))
+
+    reports, logs = stage_folders(work)
+    if not broken:
+        try:
+            setup, hold, corners = slacks(reports)
+            for (corner, delay), value in sorted(corners.items()):
+                print(f"flow: worst {'setup' if delay == 'max' else 'hold'} slack at {corner} {value:.2f} ps", flush=True)
+            figures["setup_slack_ps"] = setup
+            figures["hold_slack_ps"] = hold
+        except FlowError as error:
+            broken.append(str(error))
+        try:
+            counts = violations(reports, logs)
+            for source, count in counts.items():
+                print(f"flow: {source} violations {count}", flush=True)
+            figures["violations"] = sum(counts.values())
+        except FlowError as error:
+            broken.append(str(error))
+
+    print(f"flow: {cpu_seconds()[0]:.1f} CPU seconds in all", flush=True)
+    for name, value in figures.items():
+        print(f"{name} = {value:g}" if name == "violations" else f"{name} = {value:.2f}")
+    for problem in broken:
+        print(f"flow: could not run: {problem}", file=sys.stderr)
+    return 1 if broken else 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

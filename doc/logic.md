@@ -97,3 +97,34 @@ The logic bench closes the loops of `rx_logic` around a word-level model of the 
 Most cases train with quarter-length windows to stay short, and the good channel and its neighbours with a dither of 8 mV. At the reset dither of 16 mV the weak taps wander by several codes in the reference LMS too (tap 2 of the test channel from 11 to 15 and tap 5 from -1 to +6 over its settled half), and the set that the logic freezes moves by a few codes with the model's noise seed and with any change of the logic's timing. The reset-defaults case therefore judges each code against the reference's own settled range, widened by two codes, and the model eye of the frozen set against the least eye of the reference's settled sets. The good-channel case keeps its comparison within two codes of the reference's median at an 8 mV dither, which is sensitive to the same wander.
 
 The model and lane benches train the same RTL through `coast.logic_sim.train(parameters, folder)`, each with the offsets that its own block simulations give (the corner's systematic ones, never seeded ones).
+
+## Layout
+
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/rx_logic.sdc`, `flow/run.sh`). Yosys reads the RTL of `rtl/` with read_slang and maps it on the slow library. The floorplan holds the cells at 45% utilisation with a placement density of 0.60, and the flow then builds the clock tree, routes globally and in detail and extracts the wires with OpenRCX. Timing is repaired and reported at two corners in one session, slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), with a hold margin of 20 ps and the SDC's 5% derate. The flow bench (`coast/flow_bench.py`, bench `flow`) runs it in its own folder and prints the worst setup slack at the slow corner, the worst hold slack at the fast corner and the count of violations after detailed routing. It reads each figure from the flow's final reports and exits non-zero when one is missing or disagrees with another. `make flow` runs the bench by hand in `build/flow`, and `make layout-plot` draws `doc/plots/logic_layout.png` from that run.
+
+| Constraint | Ports | Value | Source |
+|---|---|---|---|
+| clock | `clk` | 1333 ps | the 750 MHz word clock |
+| input delay after `clk` falls, even half | `data[14,12..0]`, `err_e` | −29.3 ps (min) to −8.0 ps (max) | `benches/deser_tb.sp` at ss_105c, ss_0c, ff_0c and ff_105c (`flow/deser_clock_to_q.py`) |
+| input delay after `clk` falls, odd half | `data[15,13..1]`, `err_o` | 54.0 ps to 75.3 ps | the even half plus one UI (83.3 ps) |
+| input delay after `clk` rises | `reg_we`, `reg_addr`, `reg_wdata` | 0 to 400 ps | 30% of the period for the register bus |
+| output delay | `reg_rdata`, `busy`, `trained`, `failed`, `fail_cause` | 0 to 400 ps | 30% of the period for the register bus |
+| maximum delay from the clock | `tap1_t` to `tap5_t`, `dlev`, `trim_*`, `cal` | 1333 ps | static DAC codes, one word |
+| false path | `rst_n` | | clears only the release synchroniser |
+| derate | every cell and net | 0.95 early, 1.05 late | specification |
+| drive and load | every input, every output | BUFx2, 2 fF | |
+
+The deserialisers' outputs change just before `clk_word` falls, because `clk_word` leaves the divider through two more inverters. The slow corners give the earliest change and the fast ones the latest, so both bounds are the envelope of the four corners.
+
+| Figure | Value | Limit |
+|---|---|---|
+| setup slack, slow corner | 49.07 ps | ≥ 0 |
+| hold slack, fast corner | 24.91 ps | ≥ 0 |
+| violations after detailed routing (router and antenna) | 0 | 0 |
+| setup slack at the fast corner, hold slack at the slow corner | 621.86 ps, 59.69 ps | |
+| cells after synthesis, die | 11558, 63.4 µm square | |
+| run time | 5597 CPU seconds on four threads | |
+
+These figures come from `signoff sim signoff/coast.toml flow` on commit d3da51a with the RTL of that commit, read from the run's `6_finish_corners.rpt`, `6_finish.rpt` and `5_route_drc.rpt`. Detailed routing took 64 CPU minutes of the run and its pin access 9, far over the plan's 600 CPU seconds, and `signoff/pending` lists it. The bench now runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The kit's KLayout DRC (`make drc`) ran for over 58 CPU minutes in rule GATE.ACTIVE.S.4 on this layout without finishing, so the bench does not run it, and the flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
+
+The layout fault `flow_hold_margin_sign` gives the flow's hold margin the wrong sign (−20 ps). The repair then stops 20 ps short of a clean hold, and the row flow_hold must fail.
