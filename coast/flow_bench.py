@@ -20,7 +20,7 @@ SLOW = "slow"
 FAST = "fast"
 # Pin access and detailed routing take about 90 CPU minutes, so the flow runs on every core of the
 # machine up to eight to keep the sign-off's wall time, most of all when its layout fault reruns it alone
-CORES = min(8, os.cpu_count() or 1)
+CORES = int(os.environ.get("COAST_FLOW_CORES") or min(8, os.cpu_count() or 1))
 # Bound on wall time that only catches a hung tool, inside the bench's own time-out
 FLOW_TIMEOUT = 5100
 # Two decimals in the reports, so the stock worst and the corners' worst agree to a rounding

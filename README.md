@@ -55,7 +55,7 @@ at a BER of 1e-12.
 | offset_trimmed | ≤ 10 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench, worst residual at trained and full tap codes over 40 seeds; open, see `signoff/pending` |
 | offset_trimmed_stretch | ≤ 6 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench (stretch) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate, from `signoff sim signoff/coast.toml flow` on commit d3da51a (`doc/logic.md`, Layout) |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate, read from the reports of a `signoff sim signoff/coast.toml flow` run on commit d3da51a (`doc/logic.md`, Layout) |
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
 starts with `uic` from the operating point of its front end (see below, and `doc/design_notes.rst`,
@@ -78,7 +78,7 @@ level and trim steps and offsets, and the front end's compression from block sim
 temperature sweep, with tracking and with the codes held from 0 °C. `doc/plots/pulse_tt_25c.png` shows the
 clock-stopped pulse response with the lane's cursors and taps, `doc/plots/lane_eye_tt_25c.png` the summer
 outputs of the tt_25c lane folded at each slicer clock edge, and `doc/plots/channel_loss.png` the channel's
-loss at every corner. `make plots` and `make model-plots` redraw them from the last runs.
+loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic` (`make layout-plot`). `make plots` and `make model-plots` redraw them from the last runs.
 
 Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and every deck of
 `benches/`:
