@@ -55,7 +55,7 @@ at a BER of 1e-12.
 | offset_trimmed | ≤ 10 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench, worst residual at trained and full tap codes over 40 seeds; open, see `signoff/pending` |
 | offset_trimmed_stretch | ≤ 6 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench (stretch) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate, read from the reports of a `signoff sim signoff/coast.toml flow` run on commit d3da51a (`doc/logic.md`, Layout) |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate, from the CI run of 699a30c (`doc/logic.md`, Layout) |
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
 starts with `uic` from the operating point of its front end (see below, and `doc/design_notes.rst`,
@@ -119,7 +119,7 @@ with eight runs at a time, so a run alone is faster.
 | tap1 | 110 to 130 s (from runs of the bench alone) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
 | slicer | 1152 to 1469 s (40 seeds) | 5 |
 | logic | 55 s (cocotb cases, synthesis check and reset test; about 80 s with the cases of the present logic, run alone) | 1, and 1 for its fault |
-| flow | 5597 s (from `signoff sim` on commit d3da51a, four threads) | 1, and 1 for its fault |
+| flow | 5600 s (CI run of 699a30c, eight threads) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
 (`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60 (`signoff/pending`,
