@@ -125,7 +125,7 @@ The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which the
 (`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60 (`signoff/pending`,
 ci_run_time). signoff runs one
 bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
-The lane's time-out is 60 minutes. `.ci/run` prints each command bench's CPU line at the end.
+The lane's time-out is 90 minutes, because the flow bench's threads share the cores with the lanes. `.ci/run` prints each command bench's CPU line at the end.
 
 ## Running it
 
