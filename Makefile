@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test wire-report flow layout-plot
+.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test wire-report flow flow-trial layout-plot
 
 all: netlists
 
@@ -132,6 +132,11 @@ reset-test:
 # Logic through the OpenROAD flow in build/flow, as the flow bench runs it
 flow: venv
 	$(PYTHON) -m coast.flow_bench
+
+# Flow with trial settings in build/flow-trial, SETTINGS holding make variables of the flow and CORES its threads
+flow-trial: venv
+	COAST_FLOW_SETTINGS='$(SETTINGS)' COAST_FLOW_CORES=$(CORES) SIGNOFF_DIR=$(CURDIR)/build/flow-trial \
+		$(PYTHON) -m coast.flow_bench
 
 # Routed layout of a flow run, LAYOUT_RUN naming the command that made it
 FLOW_RUN ?= build/flow

@@ -4,6 +4,7 @@ import json
 import math
 import os
 import re
+import shlex
 import signal
 import subprocess
 import sys
@@ -196,7 +197,39 @@ def violations(reports, logs):
     }
 
 
-def run_flow(work, cores):
+def step_cpu(logs):
+    """CPU seconds of each step of a run, {log name: user + sys}, from the flow's own timing line in each log."""
+    logs = Path(logs)
+    found = {}
+    for path in sorted(logs.glob("*.log")):
+        lines = re.findall(r"^Elapsed time: \S+ CPU time: user (\S+) sys (\S+) ", _text(path), re.MULTILINE)
+        if not lines:
+            raise FlowError(f"{path}: no timing line")
+        try:
+            user, system = (float(value) for value in lines[-1])
+        except ValueError as error:
+            raise FlowError(f"{path}: unreadable timing line") from error
+        if not (math.isfinite(user) and math.isfinite(system)) or min(user, system) < 0:
+            raise FlowError(f"{path}: timing line gives {user} and {system} s")
+        found[path.stem] = user + system
+    if not found:
+        raise FlowError(f"{logs}: no step logs")
+    return found
+
+
+def trial_settings(text):
+    """Make variables of a trial run, from 'NAME=value ...' with shell quoting."""
+    try:
+        words = shlex.split(text or "")
+    except ValueError as error:
+        raise FlowError(f"flow settings '{text}': {error}") from error
+    for word in words:
+        if not re.fullmatch(r"[A-Z][A-Z0-9_]*=.*", word, re.DOTALL):
+            raise FlowError(f"flow setting '{word}' is not NAME=value")
+    return words
+
+
+def run_flow(work, cores, settings=()):
     """Run flow/run.sh into work, echoing its progress lines.
 
     The script runs in a session of its own, so that a hung tool can be stopped with
@@ -205,7 +238,7 @@ def run_flow(work, cores):
     log = Path(work) / "flow.log"
     Path(work).mkdir(parents=True, exist_ok=True)
     with open(log, "w") as output:
-        process = subprocess.Popen([str(RUN_SCRIPT), str(work), str(cores)], cwd=ROOT, stdout=subprocess.PIPE,
+        process = subprocess.Popen([str(RUN_SCRIPT), str(work), str(cores), *settings], cwd=ROOT, stdout=subprocess.PIPE,
                                    stderr=subprocess.STDOUT, text=True, start_new_session=True)
 
         def echo():
@@ -231,11 +264,13 @@ def run_flow(work, cores):
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
-    print(f"flow: running {DESIGN} through the OpenROAD flow in {work} on {CORES} cores", flush=True)
     broken = []
     figures = {}
     try:
-        run_flow(work, CORES)
+        settings = trial_settings(os.environ.get("COAST_FLOW_SETTINGS"))
+        print(f"flow: running {DESIGN} through the OpenROAD flow in {work} on {CORES} cores"
+              + (f" with {' '.join(settings)}" if settings else ""), flush=True)
+        run_flow(work, CORES, settings)
     except (FlowError, OSError) as error:
         broken.append(str(error))
 
@@ -257,6 +292,13 @@ def main():
         except FlowError as error:
             broken.append(str(error))
 
+    if not broken:
+        try:
+            steps = step_cpu(logs)
+            print("flow: CPU seconds by step: " + ", ".join(f"{name} {value:.0f}" for name, value in steps.items())
+                  + f"; {sum(steps.values()):.0f} in all", flush=True)
+        except FlowError as error:
+            broken.append(str(error))
     print(f"flow: {cpu_seconds()[0]:.1f} CPU seconds in all", flush=True)
     for name, value in figures.items():
         print(f"{name} = {value:g}" if name == "violations" else f"{name} = {value:.2f}")

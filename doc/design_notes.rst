@@ -12,6 +12,47 @@ same name exists, and the corners define a parameter ``vdd``. The summer (131 po
 ports) listed ``vdd`` last, so both lost their supply. The supplies now come first in the port lists of
 ``rx_summer`` and ``rx_slice``. A 140-port test subcircuit with ``vdd`` first was read correctly.
 
+Flow run time
+-------------
+The flow bench costs about ten times the plan's 600 CPU seconds a run. In a run of ``flow/run.sh`` on six
+threads with the RTL of commit 66416d1, the steps took, from each step's own timing line in the flow's
+logs:
+
+==========================  ===========  ============================================================
+Step                        CPU seconds  Main cost
+==========================  ===========  ============================================================
+synthesis                   57           Yosys with read_slang and abc
+floorplan                   62           timing repair with wire loads, 28 s
+placement                   195          global placement, 116 s
+clock tree                  69
+global routing              716          pin access, 584 s
+detailed routing            5061         pin access again 568 s, iterations 0 and 1 about 1820 s each,
+                                         iteration 2 637 s
+finish and reports          121          OpenRCX and the reports at two corners, 96 s
+==========================  ===========  ============================================================
+
+Every OpenROAD step first reads the Liberty files of both corners, about 7 CPU seconds, and the steps
+before routing already take 380 CPU seconds. The three rip-up passes of the detailed router over the
+whole die cost about 4300 CPU seconds on rx_logic's 11558 cells, 1780 of them flip-flops with
+asynchronous set and reset (DFFASRHQNx1, 42% of the cell area).
+
+These were tried, each a run of the flow script with the make variables given, which ``make flow-trial
+SETTINGS='...' CORES=2`` repeats:
+
+- Two threads instead of six. Pin access took 565 CPU seconds and iteration 0 took 1791, against 584 and
+  1813 on six threads, so the threads buy wall time only.
+- A sparser floorplan, ``CORE_UTILIZATION=30 PLACE_DENSITY=0.45`` instead of 45% and 0.60. Pin access fell
+  to 418 CPU seconds, but iteration 0 rose to 1933 CPU seconds with 2370 violations, because the wires are
+  longer. The run was stopped after iteration 0, as it could no longer come out cheaper.
+- Pin access once, with ``DETAILED_ROUTE_ARGS`` holding ``-no_pin_access`` beside the flow's own arguments,
+  so the detailed router takes the access points that global routing stored. The run took 5787 CPU
+  seconds on two threads, 4532 of them in detailed routing, with the same routing after iteration 0
+  (2750 violations), 0 violations at the end and the same slacks, 49.07 ps of setup at the slow corner and
+  24.91 ps of hold at the fast one. ``flow/config.mk`` keeps this setting.
+
+The budget would need a logic about a tenth the size, since the steps before routing alone take two thirds
+of it. ``signoff/pending`` keeps flow_run_time open with these figures.
+
 Lane run time
 -------------
 A 100 ps piece of the first lane took 510 s, 367 s of it in the sparse solver's reordering and about

@@ -24,3 +24,8 @@ export PLACE_DENSITY = 0.60
 
 # Slack of each corner on its own, beside the stock report's worst of both
 export POST_FINAL_REPORT_TCL = $(COAST_FLOW)/corner_slack.tcl
+
+# Global routing has already found every pin's access points and stored them in the database, so the
+# detailed router takes those instead of repeating pin access (about 570 CPU seconds); the rest are the
+# flow's own arguments
+export DETAILED_ROUTE_ARGS = -no_pin_access -droute_end_iter 64 -drc_report_iter_step 5 -verbose 1

@@ -5,6 +5,8 @@ set -euo pipefail
 
 work=$(mkdir -p "$1" && cd "$1" && pwd)
 cores=${2:-4}
+# Make variables after the core count override flow/config.mk, for trials
+settings=("${@:3}")
 flow=$(cd "$(dirname "$0")" && pwd)
 root=$(dirname "$flow")
 flow_home=${FLOW_HOME:-/opt/orfs/flow}
@@ -24,7 +26,7 @@ cp "$root"/rtl/*.sv "$work/rtl/"
 
 run_make() {
     make --no-print-directory -C "$flow_home" DESIGN_CONFIG="$flow/config.mk" WORK_HOME="$work" \
-        COAST_RTL="$work/rtl" NUM_CORES="$cores" "$@"
+        COAST_RTL="$work/rtl" NUM_CORES="$cores" ${settings[@]+"${settings[@]}"} "$@"
 }
 
 # Synthesise, place, build the clock tree, route and finish

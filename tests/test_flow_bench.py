@@ -155,3 +155,55 @@ def test_missing_router_metrics_fail(tmp_path):
     (logs / "5_2_route.json").unlink()
     with pytest.raises(bench.FlowError):
         bench.violations(reports, logs)
+
+
+# CPU time of each step
+
+def step_log(folder, name, tail):
+    (folder / f"{name}.log").write_text(f"OpenROAD 26Q2\nread_db x.odb\n{tail}\n")
+
+
+def test_step_cpu_adds_user_and_system_of_each_log(tmp_path):
+    step_log(tmp_path, "5_2_route", "Elapsed time: 14:31.20[h:]min:sec. CPU time: user 4982.50 sys 78.60 (581%). "
+             "Peak memory: 5443296KB.")
+    step_log(tmp_path, "1_synth", "Elapsed time: 0:08.36[h:]min:sec. CPU time: user 8.04 sys 0.30 (99%). "
+             "Peak memory: 316608KB.")
+    (tmp_path / "5_2_route.json").write_text("{}")
+    found = bench.step_cpu(tmp_path)
+    assert list(found) == ["1_synth", "5_2_route"]
+    assert found["1_synth"] == pytest.approx(8.34)
+    assert found["5_2_route"] == pytest.approx(5061.1)
+
+
+def test_step_cpu_takes_the_last_timing_line(tmp_path):
+    step_log(tmp_path, "6_report", "Elapsed time: 0:01.00[h:]min:sec. CPU time: user 1.00 sys 0.00 (99%). x\n"
+             "Elapsed time: 0:50.00[h:]min:sec. CPU time: user 90.00 sys 6.00 (190%). x")
+    assert bench.step_cpu(tmp_path) == {"6_report": pytest.approx(96.0)}
+
+
+@pytest.mark.parametrize("tail", ["", "Elapsed time: 0:08.36[h:]min:sec. CPU time: user eight sys 0.30 (99%). x",
+                                  "Elapsed time: 0:08.36[h:]min:sec. CPU time: user -8.04 sys 0.30 (99%). x"])
+def test_step_log_without_a_readable_timing_line_fails(tmp_path, tail):
+    step_log(tmp_path, "1_synth", "Elapsed time: 0:08.36[h:]min:sec. CPU time: user 8.04 sys 0.30 (99%). x")
+    step_log(tmp_path, "2_1_floorplan", tail)
+    with pytest.raises(bench.FlowError):
+        bench.step_cpu(tmp_path)
+
+
+def test_step_cpu_of_an_empty_folder_fails(tmp_path):
+    with pytest.raises(bench.FlowError):
+        bench.step_cpu(tmp_path)
+
+
+# Trial settings
+
+def test_trial_settings_keep_quoted_values_whole():
+    assert bench.trial_settings("CORE_UTILIZATION=30 'DETAILED_ROUTE_ARGS=-no_pin_access -verbose 1'") == [
+        "CORE_UTILIZATION=30", "DETAILED_ROUTE_ARGS=-no_pin_access -verbose 1"]
+    assert bench.trial_settings(None) == []
+
+
+@pytest.mark.parametrize("text", ["synth", "CORE_UTILIZATION=30 -j8", "'PLACE_DENSITY=0.5"])
+def test_trial_settings_that_are_not_make_variables_fail(text):
+    with pytest.raises(bench.FlowError):
+        bench.trial_settings(text)

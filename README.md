@@ -119,7 +119,7 @@ with eight runs at a time, so a run alone is faster.
 | tap1 | 110 to 130 s (from runs of the bench alone) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
 | slicer | 1152 to 1469 s (40 seeds) | 5 |
 | logic | 55 s (cocotb cases, synthesis check and reset test; about 80 s with the cases of the present logic, run alone) | 1, and 1 for its fault |
-| flow | 5600 s (CI run of 699a30c, eight threads) | 1, and 1 for its fault |
+| flow | 5600 s (CI run of 699a30c, eight threads); 5787 s with pin access once, from a run on two threads (design notes, Flow run time) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
 (`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60 (`signoff/pending`,
@@ -156,6 +156,7 @@ Other targets:
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
 | `make plots`, `make model-plots` | plots of the last lane and model runs at `CORNER`, and the channel's loss plot |
 | `make wire-report RUN="..."` | `doc/wire_loads.rst` from the values of the last whole sign-off run |
+| `make flow`, `make flow-trial SETTINGS="..." CORES=N` | the flow bench in `build/flow`, or with make variables of the flow changed in `build/flow-trial`, printing the CPU seconds of each step |
 
 `python -m coast.stateye PULSE.txt [--taps T1,T2,T3,T4,T5] [--dj 5] [--rj 0.4] [--noise 1] [--ber 1e-12]
 [--plot FILE.png]` gives the statistical eye of any pulse file (two columns, time in s and volts at the node
