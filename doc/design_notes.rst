@@ -244,36 +244,27 @@ Trim DAC monotonicity
 With 100 kΩ ladders and 2-fin drivers, code 0 sat 1.6 mV below codes ±1, because the drop across the
 inverters driving the ladder legs depended on the code. The ladders now use 500 kΩ, 3 and 4-fin drivers
 and an always-on switch in each termination, and the smallest step is 1.08 mV at the DAC output.
-The ladders have since been cut to 10 kΩ for the dither's settling (see Trim DAC settling), with the
-drivers fifty times wider, and the steps at the DAC output are unchanged at tt_25c.
 
 Trim DAC settling
 -----------------
 The error slicers' dither rides on their trim DACs. Training moves an error slicer's trim by 32 codes every
 DITHER_WORDS words (16) and counts no sample for SETTLE_WORDS words (4) after each change. With 500 kΩ
-rungs and 1 MΩ legs the ladder's output was about 336 kΩ against the 50 fF filter, a time constant of
-about 17 ns, so by calculation about three quarters of the step was still to go when counting resumed, and the
-dither that training judged was far smaller than its setting. Neither the model, which applied each step at
-once, nor the lane, which runs with fixed codes, could show it.
+rungs and 1 MΩ legs the ladder's output is about 336 kΩ against the 50 fF filter, a time constant of
+about 17 ns, so by calculation about three quarters of the step is still to go when counting resumes, and
+the dither that training judges is far smaller than its setting. The model applies each step at once and
+the lane runs with fixed codes, so neither shows it. This is still open.
 
-The ladder is now fifty times lower, 10 kΩ rungs and 20 kΩ legs, with the attenuators divided by fifty so
-that the reach, the common mode and the zero at code 0 stay where they were. Each code buffer and
-termination switch is fifty of the former devices in parallel (``m=50``), so that its resistance stays
-under 0.2% of a leg and every step stays monotonic. The 50 fF filter stays, because the ripple of each
-kickback event is the same and the lower source resistance only shrinks its mean. The reset values of
-SETTLE_WORDS and DITHER_WORDS stay at 4 and 16. In the RTL the trim changes one word after the dither's
-sign, and the first counted error sample is taken about 0.8 ns before its word's capture edge, so the DAC
-has about 2.4 words to settle.
-
-``benches/trim_settle_tb.sp`` toggles the trim code by 32 about 0 and about +200 at the dither's rate and
-prints the residual of each step when counting resumes, and it steps the level DAC by 32 codes. The model
-bench runs it at its corner, prints ``trim_settle_pct`` and trains the logic with each trim and level step
-settling at the single-pole time constant that reaches 2% when the DAC does. In
-``signoff sim signoff/coast.toml model --corner ss_105c``, the slow RC corner, 0.001% of the dither step
-remained when counting resumed, the trim's time constant was 0.50 ns and the level DAC's 6.7 ns, and the
-model rows stayed met (eye 91.1 mV, tracking eye 72.5 mV with wires at their estimate). The slicer bench
-at ss_105c gave a largest trim step of 1.17 mV and a reach of 135.0 mV. The four trim DACs draw about
-0.5 mA at tt_25c, about 0.03 pJ/bit.
+Commit 529094d made the ladder fifty times lower (10 kΩ rungs, 20 kΩ legs, the attenuators divided by
+fifty, each code buffer and termination switch fifty of the former devices in parallel), added
+``benches/trim_settle_tb.sp``, which the model bench ran at its corner, and trained the model with the
+measured settling of the trim and level DACs. On that commit's content, ``signoff sim`` of the model at
+ss_105c left 0.001% of the dither step when counting resumed, with time constants of 0.50 ns for the trim
+and 6.7 ns for the level DAC, and kept the model rows met. The slicer bench gave a largest trim step of
+1.17 mV at ss_105c and 1.56 mV at ff_0c with a reach of 135.0 and 148.6 mV, and the lane at tt_25c had 0
+errors over 278 bits at 0.339 pJ/bit. In the sign-off run of CI on 529094d, however, the slicer bench's DC
+deck of the four trim DACs with seed 5's mismatch found no operating point at ss_0c (timestep too small
+at the output of the first code buffer of ``xtrim_de``), and the next commit took the change back out. A
+lower ladder must converge at every seed and corner of the slicer bench before it returns.
 
 History flip-flop speed
 -----------------------
