@@ -119,11 +119,11 @@ with eight runs at a time, so a run alone is faster.
 | tap1 | 110 to 130 s (from runs of the bench alone) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
 | slicer | 1152 to 1469 s (40 seeds) | 5 |
 | logic | 55 s (cocotb cases, synthesis check and reset test; about 80 s with the cases of the present logic, run alone) | 1, and 1 for its fault |
-| flow | 5600 s (CI run of 699a30c, eight threads); 5787 s with pin access once, from a run on two threads (design notes, Flow run time) | 1, and 1 for its fault |
+| flow | 5882 s (CI run of 94b9807, eight threads, pin access once; 4244 s of it in detailed routing) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
-(`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60 (`signoff/pending`,
-ci_run_time). signoff runs one
+(`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60, and the CI run of 94b9807, with the flow
+bench and its layout fault, took 98 minutes (`signoff/pending`, ci_run_time). signoff runs one
 bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
 The lane's time-out is 90 minutes, because the flow bench's threads share the cores with the lanes. `.ci/run` prints each command bench's CPU line at the end.
 
