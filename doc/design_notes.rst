@@ -14,9 +14,10 @@ ports) listed ``vdd`` last, so both lost their supply. The supplies now come fir
 
 Flow run time
 -------------
-The flow bench costs about ten times the plan's 600 CPU seconds a run. In a run of ``flow/run.sh`` on six
-threads with the RTL of commit 66416d1, the steps took, from each step's own timing line in the flow's
-logs:
+The flow bench costs about ten times the plan's 600 CPU seconds a run. In a run of the flow script on six
+threads with the RTL and settings of commit 66416d1, which ``make flow-trial CORES=6
+SETTINGS='"DETAILED_ROUTE_ARGS=-droute_end_iter 64 -drc_report_iter_step 5 -verbose 1"'`` repeats on a later
+commit, the steps took, from each step's own timing line in the flow's logs:
 
 ==========================  ===========  ============================================================
 Step                        CPU seconds  Main cost
@@ -36,8 +37,10 @@ before routing already take 380 CPU seconds. The three rip-up passes of the deta
 whole die cost about 4300 CPU seconds on rx_logic's 11558 cells, 1780 of them flip-flops with
 asynchronous set and reset (DFFASRHQNx1, 42% of the cell area).
 
-These were tried, each a run of the flow script with the make variables given, which ``make flow-trial
-SETTINGS='...' CORES=2`` repeats:
+These were tried on two threads, each a run of the flow script with the make variables given. The first
+two ran with the detailed router's stock arguments, as above, and ``make flow-trial CORES=2`` with those
+variables and that ``DETAILED_ROUTE_ARGS`` repeats them. The third is ``make flow-trial CORES=2`` as the
+flow now stands, except that its run gave the router no ``-droute_end_iter 64``:
 
 - Two threads instead of six. Pin access took 565 CPU seconds and iteration 0 took 1791, against 584 and
   1813 on six threads, so the threads buy wall time only.

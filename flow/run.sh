@@ -31,8 +31,7 @@ run_make() {
 
 # Synthesise, place, build the clock tree, route and finish
 # Only the final stage writes the timing reports, because each one costs about 15 CPU seconds. The kit's
-# KLayout DRC (`make drc`) ran for over 20 CPU minutes in rule GATE.ACTIVE.S.4 on this layout without
-# finishing, and `make lvs` fails as installed, so neither is run and nothing counts them.
+# KLayout DRC (`make drc`) is not run and `make lvs` fails as installed, so nothing counts either.
 for stage in synth floorplan place cts route finish; do
     echo "flow: stage $stage"
     skip_metrics=1
