@@ -36,6 +36,18 @@ FOUND_BACK = 0.1e-3
 FOUND_TRIALS = 5
 PROBE_LIMIT = 20
 
+# The decision point of a state is where the input cancels the taps and the summer outputs balance. It is
+# found on the front end without mismatch by sweeping the transmitter's open-circuit differential level
+# from 0 up to DECISION_SWEEP; the full codes need about 0.7 V at tt_25c and more at the ss corners.
+DECISION_SWEEP = 1.6
+DECISION_STEP = 5e-3
+DECISION_GROUPS = ("trained", "full")
+
+# At a decision point's common mode the found code's threshold is bisected over +-20 mV of the
+# calibration offset to 0.08 mV
+COMMON_BRACKET = 20e-3
+COMMON_TRIALS = 9
+
 # Trials start the clock 5 ps after the input step and stop 100 ps later, where a decision 0.03 mV from
 # the threshold has resolved at tt_25c; a trial still closer than RESOLVED at the stop is run to LONG_STOP.
 # A maximum step of 1 ps moves thresholds by under 0.1 mV against 0.5 ps; 2.4 ps moves them by 5 mV.
@@ -169,6 +181,25 @@ def worst(values):
     if not finite(values):
         raise SlicerError(f"a value is not finite: {values}")
     return max(abs(value) for value in values)
+
+
+def crossing(levels, values):
+    """Level of the first sign change of values along rising levels, interpolated linearly."""
+    levels, values = np.asarray(levels, dtype=float), np.asarray(values, dtype=float)
+    if levels.ndim != 1 or levels.shape != values.shape or len(levels) < 2:
+        raise SlicerError(f"a sweep of {levels.shape} levels and {values.shape} values")
+    if not (np.all(np.isfinite(levels)) and np.all(np.isfinite(values))):
+        raise SlicerError("the sweep holds a value that is not finite")
+    if np.any(np.diff(levels) <= 0):
+        raise SlicerError("the sweep's levels do not rise")
+    changed = np.nonzero(np.sign(values[:-1]) * np.sign(values[1:]) <= 0)[0]
+    if not len(changed):
+        raise SlicerError(f"no sign change between {levels[0]:.4g} and {levels[-1]:.4g}")
+    index = changed[0]
+    low, high = values[index], values[index + 1]
+    if low == high:
+        return float(levels[index])
+    return float(levels[index] + low * (levels[index + 1] - levels[index]) / (low - high))
 
 
 def reach(low_end, zero, high_end):
@@ -330,15 +361,63 @@ def front_lines(corner):
 
 
 # Each run holds the states that one .nodeset serves: the two pad levels differ only ahead of the open cal
-# switches, while a change of codes or decision needs its own
-FRONT_RUNS = {"cal": (("pad_high", None, 1, 1.0), ("pad_low", None, 1, -1.0)),
-              "trained_p": (("trained_p", "trained", 1, 0.0),), "trained_n": (("trained_n", "trained", -1, 0.0),),
-              "full_p": (("full_p", "full", 1, 0.0),), "full_n": (("full_n", "full", -1, 0.0),)}
+# switches, while a change of codes or decision needs its own. A state is (name, codes, decision, level, cal).
+FRONT_RUNS = {"cal": (("pad_high", None, 1, 1.0, True), ("pad_low", None, 1, -1.0, True)),
+              "trained_p": (("trained_p", "trained", 1, 0.0, True),),
+              "trained_n": (("trained_n", "trained", -1, 0.0, True),),
+              "full_p": (("full_p", "full", 1, 0.0, True),), "full_n": (("full_n", "full", -1, 0.0, True),)}
 
 
-def state_control(corner, group, decision, level):
-    vdd, vcm = corner.vdd, tx.receiver_vcm(corner.vdd)
+def front_runs(points):
+    """FRONT_RUNS and a run for each decision at each decision point, cal released, points in open-circuit volts."""
+    runs = dict(FRONT_RUNS)
+    for group in DECISION_GROUPS:
+        level = points[group] / (tx.SWING_OPEN / 2)
+        for side, sign in (("p", 1), ("n", -1)):
+            runs[f"{group}_dp_{side}"] = ((f"{group}_dp_{side}", group, sign, sign * level, False),)
+    return runs
+
+
+def decision_points(corner):
+    """Open-circuit differential level at which each code group balances the summer outputs for decision +1.
+
+    The front end carries no mismatch here. A controlled source in series with each transmitter source adds
+    half of one swept source, so a single DC sweep walks the level.
+    """
+    folder = corner.folder / "decision"
+    folder.mkdir(exist_ok=True)
+    lines = []
+    for line in front_lines(corner):
+        words = line.split()
+        if words[0].lower() in ("vtx_p", "vtx_n"):
+            side = words[0][-1]
+            lines += [" ".join([words[0], f"tx_rest_{side}", *words[2:]]),
+                      f"etx_{side} {words[1]} tx_rest_{side} diff 0 {0.5 if side == 'p' else -0.5}"]
+        else:
+            lines.append(line)
+    if len(lines) != len(front_lines(corner)) + 2:
+        raise SlicerError("the front end's transmitter sources were not found")
+    lines.append("vdiff diff 0 0")
+    deck = [f'.include "{lane.ROOT}/channel/channel.sp"', *lines, COLD_OPTIONS]
     control = []
+    for group in DECISION_GROUPS:
+        control += state_control(corner, group, 1, 0.0, cal=False)
+        control += [f"dc vdiff 0 {DECISION_SWEEP:g} {DECISION_STEP:g}",
+                    f"wrdata {folder}/sweep_{group}.txt v(ye_p)-v(ye_n)", "destroy all"]
+    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), "decision", deck, control)
+    ngspice.run(path, quiet=True)
+    points = {}
+    for group in DECISION_GROUPS:
+        sweep = np.loadtxt(folder / f"sweep_{group}.txt", ndmin=2)
+        if sweep.shape[1] != 2:
+            raise SlicerError(f"sweep_{group}.txt holds {sweep.shape[1]} columns, not 2")
+        points[group] = crossing(sweep[:, 0], sweep[:, 1])
+    return points
+
+
+def state_control(corner, group, decision, level, cal=True):
+    vdd, vcm = corner.vdd, tx.receiver_vcm(corner.vdd)
+    control = [f"alter vcal dc = {vdd if cal else 0}"]
     for side, sign in (("p", 1), ("n", -1)):
         value = vcm + sign * tx.SWING_OPEN / 4 * level
         control.append(f"alter vtx_{side} pwl = [ 0 {value:.5f} 1 {value:.5f} ]")
@@ -349,8 +428,8 @@ def state_control(corner, group, decision, level):
                       f"alter vsel_dn dc = {vdd if decision > 0 else 0}"]
 
 
-def front_offsets(corner, seed, folder, guesses):
-    """Summer output with cal asserted at each state of FRONT_RUNS, its common mode in cal, and the nodes.
+def front_offsets(corner, seed, folder, guesses, runs):
+    """Summer output at each state of runs, its common mode in cal and at each decision point, and the nodes.
 
     Cal holds the buffer input at vcm and the decisions are static, so operating points stand in for the
     calibration transient: a vote over a PRBS settles between the outputs at the transmitter's two levels.
@@ -361,17 +440,18 @@ def front_offsets(corner, seed, folder, guesses):
     shared = folder / "front_body.sp"
     shared.write_text("\n".join(body) + "\n")
     values, nodes = {}, {}
-    for run, states in FRONT_RUNS.items():
+    for run, states in runs.items():
         control, names = [], []
-        for index, (name, group, decision, level) in enumerate(states):
-            control += state_control(corner, group, decision, level)
+        for index, (name, group, decision, level, cal) in enumerate(states):
+            control += state_control(corner, group, decision, level, cal)
             control += ["op", f"let y_{name} = v(ye_p) - v(ye_n)", f"print y_{name}"]
             names.append(f"y_{name}")
             if index == 0:
                 control += [f"print all > nodes_{run}.txt"]
-            if name == "pad_high":
-                control += ["let common = (v(ye_p) + v(ye_n))/2", "print common"]
-                names.append("common")
+            if name == "pad_high" or not cal:
+                label = "common" if cal else f"common_{name}"
+                control += [f"let {label} = (v(ye_p) + v(ye_n))/2", f"print {label}"]
+                names.append(label)
         deck = [f'.include "{shared}"', *cold_or_guessed(guesses.get(run))]
         path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), f"front_{run}", deck, control)
         values |= blocks.printed(ngspice.run(path, quiet=True), names)
@@ -445,17 +525,18 @@ class SlicerSeed:
 def slicer_run(corner, folder, setup, name, codes, steps):
     """Thresholds of both slicers at one code each, from a list of bisections.
 
-    A step is (dict of slicer to (low, high), trials); low and high may name earlier thresholds of the same
-    run as t{index}_{slicer}. Returns every threshold with its bracket by name, and the nodes at the run's
-    operating point when the run starts cold.
+    A step is (dict of slicer to (low, high), trials) or the same with the inputs' common mode after it;
+    low and high may name earlier thresholds of the same run as t{index}_{slicer}. Returns every threshold
+    with its bracket by name, and the nodes at the run's operating point when the run starts cold.
     """
     guess = code_guess(corner, setup.guess, codes) if setup.guess else None
     deck = [f'.include "{setup.body}"', *(line for slicer in SLICERS for line in code_lines(slicer, codes[slicer])),
             *cold_or_guessed(guess)]
     control = ["op", f"print all > nodes_{name}.txt", "destroy all", *regenerated_stops(corner.vdd)]
     names = []
-    for index, (step, trials) in enumerate(steps):
-        probes = {f"t{index}_{slicer}": blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", setup.common_mode, low, high,
+    for index, (step, trials, *common) in enumerate(steps):
+        common_mode = common[0] if common else setup.common_mode
+        probes = {f"t{index}_{slicer}": blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", common_mode, low, high,
                                                      f"v(o{slicer}_p)", f"v(o{slicer}_n)")
                   for slicer, (low, high) in step.items()}
         control += blocks.bisection_lines(probes, trials, TRIAL_STOP, RESOLVED, LONG_STOP)
@@ -550,12 +631,15 @@ class Phases:
         self.last = now
 
 
-def run_seed(corner, seed, guesses, phases=None):
-    """One seed's calibration chain. guesses maps each run to a solution to start from; it is filled when empty."""
+def run_seed(corner, seed, guesses, points, phases=None):
+    """One seed's calibration chain. guesses maps each run to a solution to start from; it is filled when empty.
+
+    points holds the decision point of each code group, in open-circuit volts.
+    """
     phases = phases or Phases()
     folder = corner.folder / f"seed{seed}"
     folder.mkdir(exist_ok=True)
-    front, nodes = front_offsets(corner, seed, folder, guesses)
+    front, nodes = front_offsets(corner, seed, folder, guesses, front_runs(points))
     calibration = float(f"{0.5 * (front['y_pad_high'] + front['y_pad_low']):.10e}")
     spread = abs(front["y_pad_high"] - front["y_pad_low"]) / 2
     phases.mark("front end")
@@ -619,17 +703,26 @@ def run_seed(corner, seed, guesses, phases=None):
         else:
             brackets[slicer] = (calibration - FOUND_BACK, calibration + FOUND_REACH)
         brackets[slicer] = tuple(float(f"{value:.7g}") for value in brackets[slicer])
-    values, _ = slicer_run(corner, folder, setup, "slicer_found", codes,
-                           [({slicer: tuple(f"{value:.7g}" for value in brackets[slicer]) for slicer in SLICERS},
-                             FOUND_TRIALS)])
+    # Thresholds at the found code with the inputs at each decision point's common mode, too
+    commons = {group: 0.5 * (front[f"common_{group}_dp_p"] + front[f"common_{group}_dp_n"]) for group in DECISION_GROUPS}
+    around = tuple(float(f"{calibration + sign * COMMON_BRACKET:.7g}") for sign in (-1, 1))
+    steps = [({slicer: tuple(f"{value:.7g}" for value in brackets[slicer]) for slicer in SLICERS}, FOUND_TRIALS)]
+    steps += [({slicer: tuple(f"{value:.7g}" for value in around) for slicer in SLICERS}, COMMON_TRIALS, commons[group])
+              for group in DECISION_GROUPS]
+    values, _ = slicer_run(corner, folder, setup, "slicer_found", codes, steps)
     found = {slicer: bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], *brackets[slicer],
                               FOUND_TRIALS) for slicer in SLICERS}
+    at_common = {(slicer, group): bisected(values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"], *around,
+                                           COMMON_TRIALS)
+                 for index, group in enumerate(DECISION_GROUPS, start=1) for slicer in SLICERS}
     phases.mark("found code")
 
     residuals, reaches, steps_found = {}, {}, {}
     for slicer in SLICERS:
         for label in ("trained", "full"):
             residuals[(slicer, label)] = residual(found[slicer], front[f"y_{label}_p"], front[f"y_{label}_n"])
+            residuals[(slicer, f"{label}_dp")] = residual(at_common[(slicer, label)], front[f"y_{label}_dp_p"],
+                                                          front[f"y_{label}_dp_n"])
         residuals[(slicer, "cal")] = found[slicer] - calibration
         ends = measured[slicer]
         reaches[slicer] = reach(ends[TRIM_LOW], ends[0], ends[TRIM_HIGH])
@@ -641,15 +734,23 @@ def run_seed(corner, seed, guesses, phases=None):
     return SeedResult(seed, codes, residuals, reaches, steps_found, spread)
 
 
+RESIDUAL_LABELS = ("trained", "full", "trained_dp", "full_dp")
+
+
 def main():
     corner = lane.Corner.from_environment()
     print(f"slicer: corner {corner.name}, {len(SEEDS)} seeds in {WORKERS} workers", flush=True)
     results, failures, guesses = [], [], {}
 
+    # Find the decision points on the front end without mismatch
+    points = decision_points(corner)
+    print("slicer: decision points at " + ", ".join(f"{group} codes {value * 1e3:.1f} mV" for group, value in points.items()) +
+          " open-circuit differential", flush=True)
+
     # Run the first seed alone and cold, so its solutions can start every other seed's operating points
     def one(seed, phases=None):
         try:
-            results.append(run_seed(corner, seed, guesses, phases))
+            results.append(run_seed(corner, seed, guesses, points, phases))
         except CalibrationError as error:
             print(f"slicer: seed {seed} failed calibration: {error}", flush=True)
             failures.append(seed)
@@ -673,7 +774,7 @@ def main():
         return 1
 
     offsets = {}
-    for label in ("trained", "full"):
+    for label in RESIDUAL_LABELS:
         offsets[label] = worst(value for result in results for (_, kind), value in result.residuals.items()
                                if kind == label)
     trim_range = min(min(result.reaches.values()) for result in results)
@@ -686,6 +787,8 @@ def main():
     print(f"offset_mv = {max(offsets.values()) * 1e3:.3f}")
     print(f"offset_trained_mv = {offsets['trained'] * 1e3:.3f}")
     print(f"offset_full_mv = {offsets['full'] * 1e3:.3f}")
+    print(f"offset_trained_dp_mv = {offsets['trained_dp'] * 1e3:.3f}")
+    print(f"offset_full_dp_mv = {offsets['full_dp'] * 1e3:.3f}")
     print(f"trim_range_mv = {trim_range * 1e3:.2f}")
     print(f"trim_step_mv = {trim_step * 1e3:.3f}")
     print(f"largest_code = {largest}")

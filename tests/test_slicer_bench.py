@@ -236,3 +236,38 @@ def test_every_transient_is_rerun_when_a_pending_stop_ended_it():
     assert [lines[index] for index in starts] == ["tran 1p 1e-10"] * 2 + ["tran 1p 2.5e-10"] * 2
     for first in starts[::2]:
         assert lines[first + 1:first + 5] == ["if length(time) < 2", "destroy all", lines[first], "end"]
+
+
+def test_crossing_interpolates_the_first_sign_change():
+    levels = np.linspace(0.0, 1.0, 11)
+    assert bench.crossing(levels, 0.3 - levels) == pytest.approx(0.3)
+    assert bench.crossing(levels, 2 * levels - 1.4) == pytest.approx(0.7)
+
+
+def test_crossing_takes_the_lower_of_two_changes():
+    levels = np.linspace(0.0, 1.0, 101)
+    values = (levels - 0.25) * (levels - 0.75)
+    assert bench.crossing(levels, values) == pytest.approx(0.25, abs=1e-3)
+    assert bench.crossing(levels, -values) == pytest.approx(0.25, abs=1e-3)
+
+
+@pytest.mark.parametrize("levels, values", [
+    ([0.0, 0.5, 1.0], [1.0, 0.5, 0.2]),
+    ([0.0, 0.5, 1.0], [1.0, math.nan, -1.0]),
+    ([0.0, 1.0, 0.5], [1.0, 0.5, -1.0]),
+    ([0.0, 0.5], [1.0, 0.5, -1.0]),
+    ([0.0], [1.0]),
+])
+def test_crossing_garbled_or_missing_fails(levels, values):
+    with pytest.raises(bench.SlicerError):
+        bench.crossing(levels, values)
+
+
+def test_front_runs_put_each_decision_at_its_own_side():
+    runs = bench.front_runs({"trained": 0.16, "full": 0.64})
+    assert set(bench.FRONT_RUNS) < set(runs)
+    (name, group, decision, level, cal), = runs["full_dp_n"]
+    assert (group, decision, cal) == ("full", -1, False)
+    assert level == pytest.approx(-0.64 / (bench.tx.SWING_OPEN / 2))
+    (_, _, decision, level, _), = runs["trained_dp_p"]
+    assert decision == 1 and level == pytest.approx(0.2)
