@@ -43,10 +43,10 @@ DECISION_SWEEP = 1.6
 DECISION_STEP = 5e-3
 DECISION_GROUPS = ("trained", "full")
 
-# At a decision point's common mode the found code's threshold is bisected over +-20 mV of the
-# calibration offset to 0.08 mV
-COMMON_BRACKET = 20e-3
-COMMON_TRIALS = 9
+# At a decision point's common mode the found code's threshold is bisected over +-60 mV of the
+# calibration offset to 0.12 mV. A shift of 49 mV in common mode moved one tt_25c seed's threshold by 19.5 mV.
+COMMON_BRACKET = 60e-3
+COMMON_TRIALS = 10
 
 # Trials start the clock 5 ps after the input step and stop 100 ps later, where a decision 0.03 mV from
 # the threshold has resolved at tt_25c; a trial still closer than RESOLVED at the stop is run to LONG_STOP.
@@ -617,6 +617,7 @@ class SeedResult:
     reaches: dict
     steps: dict
     spread: float
+    shifts: dict
 
 
 class Phases:
@@ -723,6 +724,8 @@ def run_seed(corner, seed, guesses, points, phases=None):
             residuals[(slicer, label)] = residual(found[slicer], front[f"y_{label}_p"], front[f"y_{label}_n"])
             residuals[(slicer, f"{label}_dp")] = residual(at_common[(slicer, label)], front[f"y_{label}_dp_p"],
                                                           front[f"y_{label}_dp_n"])
+            residuals[(slicer, f"{label}_dp_cal_cm")] = residual(found[slicer], front[f"y_{label}_dp_p"],
+                                                                 front[f"y_{label}_dp_n"])
         residuals[(slicer, "cal")] = found[slicer] - calibration
         ends = measured[slicer]
         reaches[slicer] = reach(ends[TRIM_LOW], ends[0], ends[TRIM_HIGH])
@@ -731,7 +734,8 @@ def run_seed(corner, seed, guesses, points, phases=None):
     print(f"slicer: seed {seed} codes {codes}, residuals " +
           ", ".join(f"{slicer} {label} {value * 1e3:.2f}" for (slicer, label), value in residuals.items()) +
           f" mV, reach {min(reaches.values()) * 1e3:.1f} mV", flush=True)
-    return SeedResult(seed, codes, residuals, reaches, steps_found, spread)
+    shifts = {group: commons[group] - front["common"] for group in DECISION_GROUPS}
+    return SeedResult(seed, codes, residuals, reaches, steps_found, spread, shifts)
 
 
 RESIDUAL_LABELS = ("trained", "full", "trained_dp", "full_dp")
@@ -784,6 +788,13 @@ def main():
     calibration = worst(value for result in results for (_, label), value in result.residuals.items() if label == "cal")
     print(f"slicer: largest pad-level spread of the calibration offset {spread * 1e3:.3f} mV", flush=True)
     print(f"slicer: largest offset left at the calibration input {calibration * 1e3:.3f} mV", flush=True)
+    # Split the decision points' residual into the front end's share and the common mode's
+    for group in DECISION_GROUPS:
+        shift = worst(result.shifts[group] for result in results)
+        front_share = worst(value for result in results for (_, label), value in result.residuals.items()
+                            if label == f"{group}_dp_cal_cm")
+        print(f"slicer: {group} codes' decision point, largest common-mode shift from calibration {shift * 1e3:.1f} mV, "
+              f"worst residual with the slicers at the calibration's common mode {front_share * 1e3:.2f} mV", flush=True)
     print(f"offset_mv = {max(offsets.values()) * 1e3:.3f}")
     print(f"offset_trained_mv = {offsets['trained'] * 1e3:.3f}")
     print(f"offset_full_mv = {offsets['full'] * 1e3:.3f}")
