@@ -447,14 +447,39 @@ Offset at full tap codes
 ------------------------
 Calibration shorts the input and trims each slicer with every tap at 0, so the trim cancels the offset of
 the buffer, the summer's main pair and the slicer together. The slicer bench then measures the residual
-with the taps at trained codes and at full codes, averaged over both decision polarities. In the sign-off
-run of CI the worst residual over 40 seeds at trained codes is at most 4.6 mV at every corner, but at full
-codes it is 16.0 mV at tt_25c, 12.8 mV at ss_105c, 12.7 mV at ss_0c, 21.8 mV at ff_0c and 15.2 mV at
-ff_105c, against the specification's 10 mV. With every tap at full code the taps put about ±290 mV on
-the summer outputs, the main pair's lower drain nears triode and the pair compresses, so the part of the
-offset that comes from ahead of the summer reaches the slicer with less gain than at calibration and the trim
-over-cancels it. Before the front end's devices were split, the residual was 28.6 mV at tt_25c in the CI run of commit
-f0c4b11, and it grew with the trim code a seed needed.
+in two more kinds of state, each at trained codes (tap 1 at 16, taps 2 to 5 at 7, 5, 2, 0) and at full
+codes, over both decision polarities:
+
+- with the input at 0, where the taps hold the summer outputs apart;
+- at the decision point, where the input cancels the taps and the outputs balance, with the slicers'
+  inputs at that point's common mode. The bench finds the point once a corner on the front end without
+  mismatch, by a DC sweep of the transmitter's open-circuit differential level, and holds each seed at
+  plus and minus that level with the matching decision.
+
+``signoff sim signoff/coast.toml slicer --corner tt_25c`` (transistors, 40 seeds) on commit ee63db6 gives
+these worst residuals:
+
+================================  ===========  ==========
+State                             Trained      Full
+================================  ===========  ==========
+input at 0                        3.43 mV      16.04 mV
+decision point                    9.16 mV      42.08 mV
+decision point, slicers at the    3.55 mV      22.13 mV
+calibration's common mode
+================================  ===========  ==========
+
+The decision points lie at 142.6 mV (trained) and 712.7 mV (full) of open-circuit differential level. At
+full codes that is close to the transmitter's whole swing of 800 mV, and the front end is far into
+compression there. In DC decks of the front end run by hand, which no target repeats, the buffer's
+low-side tail leaves saturation at that point and the buffer and the main pair both lose much of their
+gain, so much of the front end's offset returns. Two effects add to the residual:
+
+- The summer's output common mode at the full-code decision point differs from the one in calibration by
+  up to 63.5 mV (15.1 mV at trained codes). The bleeders that follow the code and the tails that lose
+  current both move it.
+- The trimmed threshold follows the common mode, because the trim pair's gates sit at the trim DAC's own
+  common mode while the main pair's follow the input. The shift grows with the trim code: the worst seed
+  (34, error slicer at code −109) moved by 27.7 mV for a 49 mV shift in common mode.
 
 These were tried:
 
@@ -463,12 +488,25 @@ These were tried:
   codes moved by at most 6.6 mV, less than the residual the bench finds.
 - The buffer's and the main pair's input devices and tails split into instances (see Chain offset and the
   trim's reach), which shrinks the offset the trim must cancel. In the slicer bench at ff_0c the worst
-  full-code residual was still 21.8 mV, and its worst seed needed a trim code of only −25, so the residual
-  does not follow the trimmed offset alone.
+  full-code residual at input 0 was still 21.8 mV, and its worst seed needed a trim code of only −25, so
+  the residual does not follow the trimmed offset alone.
+- A front end whose gain at the full-code decision point stays within 5% of its gain at calibration. Three
+  sizings were run as DC decks by hand at the five corners, which no target repeats: PMOS current
+  sources that carry part of the buffer's and the main pair's current, so that the tails can grow without
+  lowering the output common mode; the same with the termination's common mode raised to 0.5 V; and
+  resistor tails. None came within 5% at any corner. The current sources' output resistance across the
+  340 Ω loads also cut the tap reach, and the resistor tails compressed more than today's front end.
 
-A fix needs either an offset trim ahead of the summer's main pair, so that compression acts on no
-residual, or enough headroom that the main pair stays linear with every tap at full code (DR10), which
-also closes ``summer_compression``. Neither is built, and row offset_trimmed stays open.
+The last trial fails for a reason that sizing cannot remove. A stage whose loads carry its whole current
+steers the fraction x = v / (2·V_R) of its tail to swing its output differentially by v, where V_R is the
+drop across one load at rest. The output common mode holds V_R at about 0.22 V in the buffer (430 Ω at
+0.5 mA) and 0.25 V in the summer (340 Ω at 0.72 mA). With every tap at full code both stages must swing
+close to 300 mV at the decision point, so x is 0.6 to 0.7 whatever the current. Only current that bypasses the loads lowers x, and at 0.7 V a current source
+beside a 340 Ω load has too little headroom to keep its output resistance high.
+
+What is left is an offset DAC ahead of the compressing stages, trimmed after the slicers (DR30), together
+with a slicer whose trimmed threshold does not follow the input's common mode and bleeders whose common
+mode stays within 20 mV over the codes. None of these is built, and row offset_trimmed stays open.
 
 Chain offset and the trim's reach
 ---------------------------------

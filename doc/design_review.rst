@@ -183,6 +183,17 @@ and the test or run that covers it. Where that test is open, the row says so and
      - The lane compares about 280 bits, with smooth clocks and no blanket shunt, and the lanes start
        first.
      - The CPU times of the benches in the README.
+   * - DR19
+     - Calibration trims with every tap at 0. With every tap at full code the slicer decides where the
+       input cancels the taps, the front end is compressed there, and part of the front end's offset
+       returns. Bleeders that follow the code add mismatch that calibration never sees.
+     - high
+     - Not built. The slicer bench now also measures each seed at the decision points of the trained and
+       the full codes, with the slicers at that point's common mode, and offset_mv is the worst of every
+       state. Three trials of a front end linear at the full-code decision point failed
+       (``doc/design_notes.rst``, Offset at full tap codes).
+     - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner, open in
+       ``signoff/pending``.
    * - DR21
      - A channel whose h1 exceeds its main cursor locks one bit late, and a short window that catches dLev
        on one cluster of ones shows an M_e of 0.44. The freeze judged the least M_e of any window and
