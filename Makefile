@@ -49,7 +49,7 @@ sim: venv
 	signoff sim $(CONFIG) $(BENCH) --corner $(CORNER)
 
 # Block design benches at tt_25c, one log each in build/blocks
-BLOCK_BENCHES := clk_buf_tb deser_tb hist_dff_tb level_dac_tb rx_bias_tb rx_front_tb rx_summer_tb sa_slicer_tb trim_dac_tb
+BLOCK_BENCHES := clk_buf_tb deser_tb hist_dff_tb level_dac_tb rx_bias_tb rx_front_tb rx_summer_tb sa_slicer_tb trim_dac_tb trim_settle_tb
 blocks: venv
 	mkdir -p build/blocks
 	$(PYTHON) channel/choose_tx_taps.py > build/blocks/choose_tx_taps.log

@@ -12,21 +12,21 @@ vsup vdd 0 {vdd}
 vgnd vss 0 0
 
 * code lines from logic inverters
-vcode ucode vss 256
+* One source a bit: operating points through floor() code lines failed at some codes once the ladder was 10k.
+vc0 cn0 vss 0
+vc1 cn1 vss 0
+vc2 cn2 vss 0
+vc3 cn3 vss 0
+vc4 cn4 vss 0
+vc5 cn5 vss 0
+vc6 cn6 vss 0
+vc7 cn7 vss 0
+vc8 cn8 vss 0
+.csparam vdd={vdd}
 .subckt trim_tb_driver a y vdd vss
 np y a vdd vdd pmos_lvt l=20n nfin=2
 nn y a vss vss nmos_lvt l=20n nfin=2
 .ends trim_tb_driver
-.func bitn(u, w) {vdd*(1 - floor((u+0.5)/w) + 2*floor((u+0.5)/(2*w)))}
-bc0 cn0 vss v = bitn(v(ucode), 1)
-bc1 cn1 vss v = bitn(v(ucode), 2)
-bc2 cn2 vss v = bitn(v(ucode), 4)
-bc3 cn3 vss v = bitn(v(ucode), 8)
-bc4 cn4 vss v = bitn(v(ucode), 16)
-bc5 cn5 vss v = bitn(v(ucode), 32)
-bc6 cn6 vss v = bitn(v(ucode), 64)
-bc7 cn7 vss v = bitn(v(ucode), 128)
-bc8 cn8 vss v = bitn(v(ucode), 256)
 xd0 cn0 b0 vdd vss trim_tb_driver
 xd1 cn1 b1 vdd vss trim_tb_driver
 xd2 cn2 b2 vdd vss trim_tb_driver
@@ -61,7 +61,13 @@ while u < 512
   if u > 255
     let raw = u - 256
   end
-  alter vcode dc = $&raw
+  let bit = 0
+  while bit < 9
+    let weight = 2^bit
+    let level = vdd*(1 - floor(raw/weight) + 2*floor(raw/(2*weight)))
+    alter vc$&bit dc = $&level
+    let bit = bit + 1
+  end
   op
   let tdiff[u] = v(tp) - v(tn)
   let cmv[u] = 0.5*(v(tp) + v(tn))

@@ -1,6 +1,7 @@
 """Block simulations for the model"""
 
 import dataclasses
+import math
 import re
 
 import numpy as np
@@ -605,3 +606,71 @@ def slicer_effects(corner, tap1_code, common_mode=None):
     return SlicerEffects(kickback=kickback, offset=offset, tap1_settled=settled, stopped=tuple(stopped),
                          clocked=tuple(clocked), settled_one=by_decision[1], settled_zero=by_decision[0],
                          tap1_step=step, common_mode=common_mode)
+
+
+# Trim and level DAC settling
+
+TRIM_SETTLE_DECK = lane.ROOT / "benches" / "trim_settle_tb.sp"
+# The bench's own tt_25c lines give way to the corner's header and netlist
+TRIM_SETTLE_LINES = ((r"^\.include\s+\S*/7nm_\w+\.pm\s*$", '.include "{header}"'),
+                     (r"^\.param\s+vdd=.*$", ""),
+                     (r"^\.temp\s.*$", ""),
+                     (r"^\.include\s+\S*trim_dac\.sp\s*$", '.include "{netlist}"'),
+                     (r"^\.include\s+\S*level_dac\.sp\s*$", ""))
+SETTLE_WORD = 16 / lane.BIT_RATE
+
+
+@dataclasses.dataclass(frozen=True)
+class DacSettling:
+    """Settling of the DACs that training steps: the dither step's residual when counting resumes, as a
+    fraction of the step, and the single-pole time constants that reach 2% when each DAC does."""
+    residual: float
+    trim_tau: float
+    level_tau: float
+
+
+def printed_figure(log_text, name):
+    """The one non-negative number that a log prints as 'name = number'."""
+    found = re.findall(rf"^{name}\s*=\s*(\S+)\s*$", log_text, flags=re.M)
+    if len(found) != 1:
+        raise BlockError(f"the log prints {name} {len(found)} times")
+    try:
+        value = float(found[0])
+    except ValueError:
+        raise BlockError(f"{name} {found[0]!r} is not a number") from None
+    if not np.isfinite(value) or value < 0:
+        raise BlockError(f"{name} {value} is not a non-negative figure")
+    return value
+
+
+def trim_settle_residual(log_text):
+    """Worst residual of the dither steps in a trim_settle_tb log, as a fraction of the step."""
+    return printed_figure(log_text, "trim_settle_pct") / 100
+
+
+def dac_settling(log_text, word=SETTLE_WORD):
+    """Settling of the trim and level DACs from a trim_settle_tb log."""
+    two_percent = math.log(50)
+    return DacSettling(residual=trim_settle_residual(log_text),
+                       trim_tau=printed_figure(log_text, "trim_settle_2pct_words") * word / two_percent,
+                       level_tau=printed_figure(log_text, "level_settle_2pct_words") * word / two_percent)
+
+
+def trim_settling(corner):
+    """Settling of the trim DAC under the error slicers' dither, and of the level DAC, at one corner.
+
+    The deck toggles the trim code by 32 about 0 and about +200 every DITHER_WORDS words and reads the
+    output SETTLE_WORDS words after each change, both at their reset values, and steps the level DAC by 32
+    codes.
+    """
+    text = TRIM_SETTLE_DECK.read_text()
+    for pattern, line in TRIM_SETTLE_LINES:
+        text, count = re.subn(pattern, line.format(header=corner.header, netlist=corner.netlist), text, flags=re.M)
+        if count != 1:
+            raise BlockError(f"{TRIM_SETTLE_DECK.name} holds {count} lines matching {pattern}, not one")
+    path = corner.folder / "trim_settle.sp"
+    path.write_text(text)
+    settling = dac_settling(ngspice.run(path))
+    print(f"blocks: trim dither step {settling.residual * 100:.3g}% from settled when counting resumes, time "
+          f"constants trim {settling.trim_tau * 1e9:.3f} ns and level {settling.level_tau * 1e9:.2f} ns", flush=True)
+    return settling

@@ -43,6 +43,7 @@ class CornerModel:
     levels: blocks.SlicerLevels
     compression: tuple
     slicer: blocks.SlicerEffects = None
+    settling: blocks.DacSettling = None
 
     @classmethod
     def measure(cls, corner, pulse=None):
@@ -58,6 +59,7 @@ class CornerModel:
         cursors, main = model.cursors(model.ideal_phase())
         tap1_code = int(np.clip(np.searchsorted(np.cumsum(model.tap1_steps()), cursors[main + 1]), 1, 63))
         model.slicer = blocks.slicer_effects(corner, tap1_code, common_mode)
+        model.settling = blocks.trim_settling(corner)
         print(f"model: tap 1 weight {tap1[-1] * 1e3:.1f} mV at 63, taps 2 to 5 {taps[0] * 1e3:.1f} and "
               f"{taps[1] * 1e3:.1f} mV at +15 and -15", flush=True)
         print(f"model: level step {levels.level_step * 1e3:.3f} mV, trim step {levels.trim_step * 1e3:.3f} mV, "
@@ -114,6 +116,8 @@ class CornerModel:
                       "tap_step": self.tap_step(), "level_step": self.levels.level_step,
                       "trim_step": self.levels.trim_step, "offsets": self.offsets(), "noise": NOISE, "seed": SEED,
                       "registers": self.registers(), "limit": 200000, "trace_words": 1024}
+        if self.settling is not None:
+            parameters |= {"trim_tau": self.settling.trim_tau, "level_tau": self.settling.level_tau}
         if schedule:
             parameters["schedule"] = schedule
         return parameters

@@ -70,7 +70,9 @@ def main():
                                                          "tap1", "tap2", "tap3", "tap4", "tap5", "dlev", "trim_de",
                                                          "trim_do", "trim_ee", "trim_eo")},
                "trace": result["trace"], "sweep": sweep,
-               "level_step_mv": model.levels.level_step * 1e3, "trim_step_mv": model.levels.trim_step * 1e3}
+               "level_step_mv": model.levels.level_step * 1e3, "trim_step_mv": model.levels.trim_step * 1e3,
+               "trim_settle_pct": model.settling.residual * 100, "trim_tau_ns": model.settling.trim_tau * 1e9,
+               "level_tau_ns": model.settling.level_tau * 1e9}
     (corner.folder / "model.json").write_text(json.dumps(summary, indent=1))
     stateye.plot(eye, corner.folder / "bathtub.png", corner_model.BER)
     plot_model.training_plot(summary, corner.folder / "training.png")
@@ -80,6 +82,7 @@ def main():
     print(f"margin_ui = {eye.margin:.4f}")
     print(f"tracking_eye_mv = {tracking_eye:.2f}")
     print(f"train_us = {train_us:.2f}")
+    print(f"trim_settle_pct = {model.settling.residual * 100:.3g}")
     return 0
 
 

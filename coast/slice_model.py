@@ -21,6 +21,9 @@ SLICERS = ("de", "do", "ee", "eo")
 PRBS_PERIOD = 127
 DEFAULT_NOISE = 1e-3
 DEFAULT_SEED = 1
+UI = 1 / 12e9
+# A DAC output this close to its code's level is taken as settled
+SETTLED = 1e-9
 
 
 @dataclasses.dataclass
@@ -113,11 +116,15 @@ class SliceModel:
         y(k) + offset + trim_step trim - level_step dlev > 0
 
     where the level term belongs to the error slicers only. Error slicer E
-    samples bit 14 of every word, error slicer O bit 15.
+    samples bit 14 of every word, error slicer O bit 15. Codes change at the
+    start of a word, and each trim and the level then move to their new value
+    with the single-pole time constant trim_tau or level_tau (0 for at once),
+    reaching bit p of the word (p + 1) UI after the change.
     """
 
     def __init__(self, cursors, main_index, tap1_step, tap_step, level_step, trim_step,
-                 offsets=(0.0, 0.0, 0.0, 0.0), noise=DEFAULT_NOISE, seed=DEFAULT_SEED):
+                 offsets=(0.0, 0.0, 0.0, 0.0), noise=DEFAULT_NOISE, seed=DEFAULT_SEED, trim_tau=0.0,
+                 level_tau=0.0):
         self.tap1_units = self._tap1_units(tap1_step)
         self.tap_step = _positive("tap step", tap_step)
         self.level_step = _positive("level step", level_step)
@@ -130,6 +137,9 @@ class SliceModel:
         if not math.isfinite(noise) or noise < 0:
             raise ValueError(f"noise must be a non-negative rms voltage, not {noise!r}")
         self.noise = noise
+        self.decay = {"trim": self._decay("trim time constant", trim_tau),
+                      "level": self._decay("level time constant", level_tau)}
+        self.dac_outputs = {}
         self.generator = np.random.default_rng(seed)
         self.pattern = np.array(prbs7(PRBS_PERIOD))
         self.pattern_list = self.pattern.tolist()
@@ -139,6 +149,26 @@ class SliceModel:
         self.bit_index = 0
         self.history = [self.symbol(-j) for j in range(1, TAPS + 1)]
         self.words = 0
+
+    @staticmethod
+    def _decay(name, tau):
+        """Fraction of a step still to go at each bit of the word after a code change, None for at once."""
+        tau = float(tau)
+        if not math.isfinite(tau) or tau < 0:
+            raise ValueError(f"{name} must be a non-negative time, not {tau!r}")
+        if tau == 0:
+            return None
+        return [math.exp(-(position + 1) * UI / tau) for position in range(WORD)]
+
+    def _dac(self, name, target, decay):
+        """Output of one DAC at each bit of this word, or None when it sits at its target throughout."""
+        start = self.dac_outputs.get(name, target)
+        gap = start - target
+        if decay is None or abs(gap) < SETTLED:
+            self.dac_outputs[name] = target
+            return None
+        self.dac_outputs[name] = target + gap * decay[-1]
+        return [target + gap * factor for factor in decay]
 
     @staticmethod
     def _tap1_units(step):
@@ -180,9 +210,22 @@ class SliceModel:
         w1, w2, w3, w4, w5 = self.weights(codes).tolist()
         noise = (self.generator.standard_normal(WORD) * self.noise).tolist() if self.noise else [0.0] * WORD
         level = self.level_step * codes.dlev
-        trims = {slicer: self.offsets[slicer] + self.trim_step * codes.trim(slicer) for slicer in SLICERS}
+        targets = {slicer: self.trim_step * codes.trim(slicer) for slicer in SLICERS}
+        paths = {slicer: self._dac(slicer, target, self.decay["trim"]) for slicer, target in targets.items()}
+        paths["level"] = self._dac("level", level, self.decay["level"])
+
+        def output(name, target, position):
+            return target if paths[name] is None else paths[name][position]
+
+        trims = {slicer: self.offsets[slicer] + target for slicer, target in targets.items()}
         data_trims = (trims["de"], trims["do"])
-        error_trims = {ERROR_BITS["e"]: trims["ee"] - level, ERROR_BITS["o"]: trims["eo"] - level}
+        moving = None
+        if paths["de"] is not None or paths["do"] is not None:
+            moving = [self.offsets[slicer] + output(slicer, targets[slicer], position)
+                      for position, slicer in zip(range(WORD), ("de", "do") * (WORD // 2))]
+        error_trims = {position: self.offsets[slicer] + output(slicer, targets[slicer], position)
+                       - output("level", level, position)
+                       for position, slicer in ((ERROR_BITS["e"], "ee"), (ERROR_BITS["o"], "eo"))}
         channel = self.channel_list
         d1, d2, d3, d4, d5 = self.history
 
@@ -193,7 +236,7 @@ class SliceModel:
                 + noise[position]
 
             # Decide the data bit and feed it back
-            bit = int(y + data_trims[position % 2] > 0)
+            bit = int(y + (data_trims[position % 2] if moving is None else moving[position]) > 0)
             d1, d2, d3, d4, d5 = 2 * bit - 1, d1, d2, d3, d4
             bits.append(bit)
             sent.append(self.pattern_list[k])
@@ -221,4 +264,5 @@ class SliceModel:
         return cls(parameters["cursors"], parameters["main_index"], parameters["tap1_step"],
                    parameters["tap_step"], parameters["level_step"], parameters["trim_step"],
                    offsets=parameters.get("offsets", (0.0, 0.0, 0.0, 0.0)),
-                   noise=parameters.get("noise", DEFAULT_NOISE), seed=parameters.get("seed", DEFAULT_SEED))
+                   noise=parameters.get("noise", DEFAULT_NOISE), seed=parameters.get("seed", DEFAULT_SEED),
+                   trim_tau=parameters.get("trim_tau", 0.0), level_tau=parameters.get("level_tau", 0.0))

@@ -247,6 +247,36 @@ Trim DAC monotonicity
 With 100 kΩ ladders and 2-fin drivers, code 0 sat 1.6 mV below codes ±1, because the drop across the
 inverters driving the ladder legs depended on the code. The ladders now use 500 kΩ, 3 and 4-fin drivers
 and an always-on switch in each termination, and the smallest step is 1.08 mV at the DAC output.
+The ladders have since been cut to 10 kΩ for the dither's settling (see Trim DAC settling), with the
+drivers fifty times wider, and the steps at the DAC output are unchanged at tt_25c.
+
+Trim DAC settling
+-----------------
+The error slicers' dither rides on their trim DACs. Training moves an error slicer's trim by 32 codes every
+DITHER_WORDS words (16) and counts no sample for SETTLE_WORDS words (4) after each change. With 500 kΩ
+rungs and 1 MΩ legs the ladder's output was about 336 kΩ against the 50 fF filter, a time constant of
+about 17 ns, so by calculation about three quarters of the step was still to go when counting resumed, and the
+dither that training judged was far smaller than its setting. Neither the model, which applied each step at
+once, nor the lane, which runs with fixed codes, could show it.
+
+The ladder is now fifty times lower, 10 kΩ rungs and 20 kΩ legs, with the attenuators divided by fifty so
+that the reach, the common mode and the zero at code 0 stay where they were. Each code buffer and
+termination switch is fifty of the former devices in parallel (``m=50``), so that its resistance stays
+under 0.2% of a leg and every step stays monotonic. The 50 fF filter stays, because the ripple of each
+kickback event is the same and the lower source resistance only shrinks its mean. The reset values of
+SETTLE_WORDS and DITHER_WORDS stay at 4 and 16. In the RTL the trim changes one word after the dither's
+sign, and the first counted error sample is taken about 0.8 ns before its word's capture edge, so the DAC
+has about 2.4 words to settle.
+
+``benches/trim_settle_tb.sp`` toggles the trim code by 32 about 0 and about +200 at the dither's rate and
+prints the residual of each step when counting resumes, and it steps the level DAC by 32 codes. The model
+bench runs it at its corner, prints ``trim_settle_pct`` and trains the logic with each trim and level step
+settling at the single-pole time constant that reaches 2% when the DAC does. In
+``signoff sim signoff/coast.toml model --corner ss_105c``, the slow RC corner, 0.001% of the dither step
+remained when counting resumed, the trim's time constant was 0.50 ns and the level DAC's 6.7 ns, and the
+model rows stayed met (eye 91.1 mV, tracking eye 72.5 mV with wires at their estimate). The slicer bench
+at ss_105c gave a largest trim step of 1.17 mV and a reach of 135.0 mV. The four trim DACs draw about
+0.5 mA at tt_25c, about 0.03 pJ/bit.
 
 Trim DAC settling
 -----------------

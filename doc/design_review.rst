@@ -194,6 +194,15 @@ and the test or run that covers it. Where that test is open, the row says so and
        (``doc/design_notes.rst``, Offset at full tap codes).
      - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner, open in
        ``signoff/pending``.
+   * - DR20
+     - The trim DAC's ladder, about 336 kΩ against 50 fF, settles in about 17 ns, and the error slicers'
+       dither resumed counting 4 words (5.3 ns) after each change with most of its step still to go.
+     - high
+     - Ladders of 10 kΩ and 20 kΩ with fifty-fold code buffers, a time constant of about 0.5 ns at the slow
+       RC corner; SETTLE_WORDS stays at 4.
+     - ``benches/trim_settle_tb.sp``, which the model bench runs at every corner and whose residual it prints
+       (``trim_settle_pct``); the model trains with the measured settling of the trim and level DACs. The
+       slicer bench's trim_step and trim_range rows at every corner.
    * - DR21
      - A channel whose h1 exceeds its main cursor locks one bit late, and a short window that catches dLev
        on one cluster of ones shows an M_e of 0.44. The freeze judged the least M_e of any window and

@@ -1,5 +1,7 @@
 """Slicer kickback and tap-1 settling tests."""
 
+import math
+
 import numpy as np
 import pytest
 
@@ -212,3 +214,63 @@ def test_initial_conditions_refuse_a_print_without_the_supply(monkeypatch, tmp_p
     corner = fake_front(monkeypatch, tmp_path, text)
     with pytest.raises(blocks.BlockError):
         blocks.slice_initial_conditions(corner, lane.Codes(), "xdut")
+
+
+# Trim DAC settling
+
+def test_trim_settle_residual_reads_the_printed_percent():
+    print("checking that trim_settle_pct = 0.8 gives a residual of 0.008")
+    log = "change 0: step 58.4 mV\ntrim_settle_pct = 0.8\ntrim_settle_zero_pct = 0.5\n"
+    assert blocks.trim_settle_residual(log) == pytest.approx(0.008)
+
+
+def test_trim_settle_residual_reads_an_exponent():
+    print("checking that trim_settle_pct = 9.65623E-05 is read")
+    assert blocks.trim_settle_residual("trim_settle_pct = 9.65623E-05\n") == pytest.approx(9.65623e-7)
+
+
+@pytest.mark.parametrize("log", ["", "trim_settle_zero_pct = 0.5\n", "trim_settle_pct = 0.8\ntrim_settle_pct = 0.9\n"])
+def test_trim_settle_residual_refuses_a_missing_line(log):
+    print(f"checking that the log {log!r} raises")
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_settle_residual(log)
+
+
+@pytest.mark.parametrize("value", ["0.8.1", "abc", "nan", "-0.2", "inf"])
+def test_trim_settle_residual_refuses_a_garbled_value(value):
+    print(f"checking that trim_settle_pct = {value} raises")
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_settle_residual(f"trim_settle_pct = {value}\n")
+
+
+def test_trim_settling_refuses_a_deck_without_its_corner_lines(tmp_path, monkeypatch):
+    print("checking that a bench without its model include raises before any run")
+    deck = tmp_path / "trim_settle_tb.sp"
+    deck.write_text("* trim_dac dither settling testbench\n.include ../circuits/trim_dac.sp\n.end\n")
+    monkeypatch.setattr(blocks, "TRIM_SETTLE_DECK", deck)
+    corner = lane.Corner("tt_25c", 0.7, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    with pytest.raises(blocks.BlockError):
+        blocks.trim_settling(corner)
+
+
+SETTLE_LOG = ("trim_settle_pct = 4.79337E-05\ntrim_settle_2pct_words = 1.09337\n"
+              "level_settle_step_mv = -139.787\nlevel_settle_2pct_words = 14.7934\n")
+
+
+def test_dac_settling_turns_two_percent_times_into_time_constants():
+    print("checking that 2% after 1.09 and 14.8 words gives 0.373 and 5.04 ns")
+    settling = blocks.dac_settling(SETTLE_LOG)
+    assert settling.residual == pytest.approx(4.79337e-7)
+    assert settling.trim_tau == pytest.approx(1.09337 * 16 / 12e9 / math.log(50))
+    assert settling.level_tau == pytest.approx(14.7934 * 16 / 12e9 / math.log(50))
+    assert settling.level_tau == pytest.approx(5.042e-9, rel=1e-3)
+
+
+@pytest.mark.parametrize("name", ["trim_settle_2pct_words", "level_settle_2pct_words"])
+def test_dac_settling_refuses_a_log_without_a_settling_time(name):
+    print(f"checking that a log without {name} raises")
+    log = "".join(line + "\n" for line in SETTLE_LOG.splitlines() if not line.startswith(name))
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_settling(log)
+    with pytest.raises(blocks.BlockError):
+        blocks.dac_settling(SETTLE_LOG.replace(f"{name} = ", f"{name} = x"))

@@ -197,3 +197,42 @@ def test_missing_or_garbled_input_raises(tmp_path):
     for path in (tmp_path / "none.txt", tmp_path / "one.txt", tmp_path / "text.txt"):
         with pytest.raises(WaveformError):
             read_pulse(path)
+
+
+# DAC settling
+
+def settling_model(**settling):
+    return SliceModel([0.1], 0, TAP1_STEP, TAP_STEP, LEVEL_STEP, TRIM_STEP, noise=0.0, **settling)
+
+
+@pytest.mark.parametrize("tau_ui, first, second", [(0, [0] * 16, [1] * 16), (2, [1] + [0] * 15, [0] + [1] * 15),
+                                                   (4, [1, 1] + [0] * 14, [0, 0] + [1] * 14)])
+def test_trim_step_reaches_each_bit_after_its_time_constant(tau_ui, first, second):
+    # From +10.5 to -10.5 mV, the trim at bit p is -10.5 + 21 exp(-(p + 1) UI / tau) mV
+    print(f"checking the data bits after a trim step with a time constant of {tau_ui} UI")
+    down = settling_model(trim_tau=tau_ui * UI)
+    down.word(Codes(cal=True, trim_de=14, trim_do=14))
+    assert down.word(Codes(cal=True, trim_de=-14, trim_do=-14)).bits == first
+    up = settling_model(trim_tau=tau_ui * UI)
+    up.word(Codes(cal=True, trim_de=-14, trim_do=-14))
+    assert up.word(Codes(cal=True, trim_de=14, trim_do=14)).bits == second
+
+
+def test_level_step_carries_over_into_the_next_word():
+    # A 28.5 mV trim against a level stepped from 0 to 30 mV: at bit 14 the level is 30 (1 - exp(-15 UI / tau)),
+    # below 28.5 mV for tau of 10 UI and above it for 2.5 UI; one word later the 10 UI level is above as well
+    print("checking the error bits while the level settles, and one word later")
+    slow = settling_model(level_tau=10 * UI)
+    fast = settling_model(level_tau=2.5 * UI)
+    for dac in (slow, fast):
+        dac.word(Codes(cal=True, trim_ee=38, trim_eo=38, dlev=0))
+    stepped = Codes(cal=True, trim_ee=38, trim_eo=38, dlev=10)
+    assert slow.word(stepped).err_e == 1 and fast.word(stepped).err_e == 0
+    assert slow.word(stepped).err_e == 0
+    assert slow.word(stepped).bits == [0] * 16
+
+
+@pytest.mark.parametrize("settling", [{"trim_tau": -1e-12}, {"level_tau": float("nan")}, {"trim_tau": "fast"}])
+def test_bad_time_constant_is_refused(settling):
+    with pytest.raises(ValueError):
+        settling_model(**settling)
