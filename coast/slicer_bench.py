@@ -268,12 +268,9 @@ def predicted_flip(points, levels, calibration):
     return int(below[0]) if len(below) else TRIM_HIGH
 
 
-def guessed_ladder(netlist_text, code, vdd, rscale):
-    """Node voltages of a trim_dac at a code, its buffers taken as ideal rails, for a .nodeset only."""
-    ports, body = merge.subcircuits(netlist_text)["trim_dac"]
-    fixed = {"vdd": vdd, "vss": 0.0, "tsp": 0.0, "tsn": 0.0}
-    for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
-        fixed |= {f"bn{bit}": vdd * (1 - value), f"bb{bit}": vdd * value}
+def trim_resistors(netlist_text, rscale):
+    """Every resistor of the trim_dac cell as (node, node, ohms)."""
+    _, body = merge.subcircuits(netlist_text)["trim_dac"]
     resistors = []
     for line in body:
         words = line.split()
@@ -282,6 +279,15 @@ def guessed_ladder(netlist_text, code, vdd, rscale):
             if not match:
                 raise SlicerError(f"trim_dac resistor value {words[3]} is not in the expected form")
             resistors.append((words[1], words[2], float(match[1]) * 1e3 * rscale))
+    return resistors
+
+
+def guessed_ladder(netlist_text, code, vdd, rscale):
+    """Node voltages of a trim_dac at a code, its buffers taken as ideal rails, for a .nodeset only."""
+    fixed = {"vdd": vdd, "vss": 0.0, "tsp": 0.0, "tsn": 0.0}
+    for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+        fixed |= {f"bn{bit}": vdd * (1 - value), f"bb{bit}": vdd * value}
+    resistors = trim_resistors(netlist_text, rscale)
     nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - set(fixed))
     index = {node: row for row, node in enumerate(nodes)}
     matrix, current = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
@@ -305,6 +311,36 @@ def solved_nodes(text):
     if not found:
         raise SlicerError("the listing holds no node voltages")
     return {name: float(value) for name, value in found}
+
+
+def physical(text, vdd, supply_limit, needed, unloaded=()):
+    """Check a 'print all' listing of an operating point for a solution that a circuit can have.
+
+    Every node, internal device nodes included, must lie within 0.1 V of the rails, and the bench supplies
+    together must draw no more than supply_limit. Nodes in unloaded are left out of the check.
+    """
+    found = dict(re.findall(r"^(\S+)\s*=\s*(\S+)\s*$", text, flags=re.M))
+    values = {}
+    for name, value in found.items():
+        try:
+            values[name] = float(value)
+        except ValueError:
+            raise SlicerError(f"{name} = {value} is not a number") from None
+    missing = [name for name in (*needed, "vsup#branch", "vbench#branch") if name not in values]
+    if missing:
+        raise SlicerError(f"the listing holds no value for {', '.join(missing)}")
+    strange = {name: value for name, value in values.items() if not math.isfinite(value)}
+    if strange:
+        raise SlicerError(f"values that are not finite: {strange}")
+    outside = {name: value for name, value in values.items() if not name.endswith("#branch") and
+               name not in unloaded and not -0.1 <= value <= vdd + 0.1}
+    if outside:
+        worst_node = max(outside, key=lambda name: abs(outside[name]))
+        raise SlicerError(f"{len(outside)} nodes lie outside the rails, {worst_node} at {outside[worst_node]:.4g} V")
+    supply = abs(values["vsup#branch"]) + abs(values["vbench#branch"])
+    if supply > supply_limit:
+        raise SlicerError(f"the bench supplies draw {supply:.4g} A, more than {supply_limit:.4g} A")
+    return values
 
 
 def nodeset_lines(nodes):
@@ -582,30 +618,45 @@ def vote_of(values, probe, level):
 
 
 def dac_levels(corner, seed, folder):
-    """Differential output of both trim DACs at code 0 and at each bit alone, from operating points."""
+    """Differential output of both trim DACs at code 0 and at each bit alone, from operating points.
+
+    Each code is its own deck with a .nodeset from the ladder's calculated nodes. Started cold, the
+    large code buffers swung nodes to kilovolts and some seeds stopped or settled on a false solution
+    without an error, so every listing must also pass the check in physical().
+    """
+    netlist_text, rscale = corner.netlist.read_text(), rscale_of(corner)
     lines = ["xcode_high 0 code_high vddb 0 lane_code_driver", "xcode_low vddb code_low vddb 0 lane_code_driver"]
     for slicer in SLICERS:
         lines.append(f"xtrim_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in range(TRIM_BITS)) +
                      f" tr{slicer}_p tr{slicer}_n vdd 0 trim_dac")
-        lines += code_lines(slicer, 0)
         lines += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in (f"tr{slicer}_p", f"tr{slicer}_n")]
-    # A .nodeset from seed 1 made this deck two to three times slower, so it starts cold
-    body = seeded(corner.netlist.read_text(), lines, seed) + [COLD_OPTIONS]
-    control, names = [], []
+    body = seeded(netlist_text, lines, seed)
+    outputs = [f"tr{slicer}_{side}" for slicer in SLICERS for side in "pn"]
+    # Bound the supply by every DAC resistor with the full supply across it
+    supply_limit = len(SLICERS) * sum(corner.vdd / ohms for *_, ohms in trim_resistors(netlist_text, rscale))
+    rails = {"code_high": corner.vdd, "code_low": 0.0}
+
+    # Solve each code from its own start
+    levels = {slicer: {} for slicer in SLICERS}
     for bit in (None, *range(TRIM_BITS)):
-        code = 0 if bit is None else -256 if bit == 8 else 1 << bit
+        code = 0 if bit is None else TRIM_LOW if bit == TRIM_BITS - 1 else 1 << bit
+        label = "zero" if bit is None else str(bit)
+        codes = {slicer: code for slicer in SLICERS}
+        deck = [*body, *(line for slicer in SLICERS for line in code_lines(slicer, code)),
+                *cold_or_guessed(code_guess(corner, rails, codes))]
+        control = ["op", f"print all > nodes_trim_{label}.txt"]
+        path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), f"trim_dac_{label}", deck, control)
+        ngspice.run(path, quiet=True)
+
+        # Check the solution, iref aside because its source drives nothing but rshunt in this deck
+        try:
+            values = physical((folder / f"nodes_trim_{label}.txt").read_text(), corner.vdd, supply_limit, outputs,
+                              unloaded=("iref",))
+        except SlicerError as error:
+            raise SlicerError(f"seed {seed}, trim DAC code {code}: {error}") from None
         for slicer in SLICERS:
-            for index, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
-                control += [f"alter rh_{slicer}{index} = {'1' if value else '1g'}",
-                            f"alter rl_{slicer}{index} = {'1g' if value else '1'}"]
-        control.append("op")
-        for slicer in SLICERS:
-            label = f"{slicer}_{'zero' if bit is None else bit}"
-            control += [f"let v_{label} = v(tr{slicer}_p) - v(tr{slicer}_n)", f"print v_{label}"]
-            names.append(f"v_{label}")
-    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), "trim_dac", body, control)
-    values = blocks.printed(ngspice.run(path, quiet=True), names)
-    return {slicer: trim_levels(values[f"v_{slicer}_zero"], [values[f"v_{slicer}_{bit}"] for bit in range(TRIM_BITS)])
+            levels[slicer][label] = values[f"tr{slicer}_p"] - values[f"tr{slicer}_n"]
+    return {slicer: trim_levels(levels[slicer]["zero"], [levels[slicer][str(bit)] for bit in range(TRIM_BITS)])
             for slicer in SLICERS}
 
 

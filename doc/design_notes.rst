@@ -253,51 +253,67 @@ drivers fifty times wider, and the steps at the DAC output are unchanged at tt_2
 Trim DAC settling
 -----------------
 The error slicers' dither rides on their trim DACs. Training moves an error slicer's trim by 32 codes every
-DITHER_WORDS words (16) and counts no sample for SETTLE_WORDS words (4) after each change. With 500 kΩ
-rungs and 1 MΩ legs the ladder's output was about 336 kΩ against the 50 fF filter, a time constant of
-about 17 ns, so by calculation about three quarters of the step was still to go when counting resumed, and the
-dither that training judged was far smaller than its setting. Neither the model, which applied each step at
-once, nor the lane, which runs with fixed codes, could show it.
+DITHER_WORDS words (16) and counts no sample for SETTLE_WORDS words (4) after each change. With the former
+500 kΩ rungs and 1 MΩ legs the ladder's output was about 336 kΩ against the 50 fF filter, a time constant
+of about 17 ns, so by calculation about three quarters of the step was still to go when counting resumed,
+and the dither that training judged was far smaller than its setting. The model applied each step at once
+and the lane runs with fixed codes, so neither could show it.
 
-The ladder is now fifty times lower, 10 kΩ rungs and 20 kΩ legs, with the attenuators divided by fifty so
-that the reach, the common mode and the zero at code 0 stay where they were. Each code buffer and
-termination switch is fifty of the former devices in parallel (``m=50``), so that its resistance stays
-under 0.2% of a leg and every step stays monotonic. The 50 fF filter stays, because the ripple of each
-kickback event is the same and the lower source resistance only shrinks its mean. The reset values of
-SETTLE_WORDS and DITHER_WORDS stay at 4 and 16. In the RTL the trim changes one word after the dither's
-sign, and the first counted error sample is taken about 0.8 ns before its word's capture edge, so the DAC
-has about 2.4 words to settle.
+The ladder is now fifty times lower, with 10 kΩ rungs and 20 kΩ legs, and the attenuators are divided by
+fifty so that the reach, the common mode and the zero at code 0 stay where they were. Each code buffer
+and termination switch is fifty of the former devices in parallel (``m=50`` on each device line), which
+keeps its resistance under 0.2% of a leg and every step monotonic. The 50 fF filter stays, because the
+ripple of each kickback event is unchanged and the lower source resistance only shrinks its mean.
+SETTLE_WORDS and DITHER_WORDS keep their reset values of 4 and 16. In the RTL the trim changes one word
+after the dither's sign, and the first counted error sample is taken about 0.8 ns before its word's
+capture edge, so the DAC has about 2.4 words to settle.
 
-``benches/trim_settle_tb.sp`` toggles the trim code by 32 about 0 and about +200 at the dither's rate and
-prints the residual of each step when counting resumes, and it steps the level DAC by 32 codes. The model
+``benches/trim_settle_tb.sp`` toggles the trim code by 32 about 0 and about +200 at the dither's rate,
+prints the residual of each step when counting resumes, and steps the level DAC by 32 codes. The model
 bench runs it at its corner, prints ``trim_settle_pct`` and trains the logic with each trim and level step
 settling at the single-pole time constant that reaches 2% when the DAC does. In
-``signoff sim signoff/coast.toml model --corner ss_105c``, the slow RC corner, 0.001% of the dither step
-remained when counting resumed, the trim's time constant was 0.50 ns and the level DAC's 6.7 ns, and the
-model rows stayed met (eye 91.1 mV, tracking eye 72.5 mV with wires at their estimate). The slicer bench
-at ss_105c gave a largest trim step of 1.17 mV and a reach of 135.0 mV. The four trim DACs draw about
-0.5 mA at tt_25c, about 0.03 pJ/bit.
+``signoff sim signoff/coast.toml model --corner ss_105c`` (the slow RC corner, transistors for the
+settling and the model for training) on this ladder, 0.001% of the dither step remained when counting
+resumed, the time constants were 0.50 ns for the trim and 6.7 ns for the level DAC, and the model rows
+stayed met.
 
-Trim DAC settling
------------------
-The error slicers' dither rides on their trim DACs. Training moves an error slicer's trim by 32 codes every
-DITHER_WORDS words (16) and counts no sample for SETTLE_WORDS words (4) after each change. With 500 kΩ
-rungs and 1 MΩ legs the ladder's output is about 336 kΩ against the 50 fF filter, a time constant of
-about 17 ns, so by calculation about three quarters of the step is still to go when counting resumes, and
-the dither that training judges is far smaller than its setting. The model applies each step at once and
-the lane runs with fixed codes, so neither shows it. This is still open.
+Operating points of the trim DAC deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The slicer bench reads each trim DAC's levels from operating points at code 0 and at each bit alone.
+With the fifty-fold buffers this deck, when started from zero, failed at some seeds. The OSDI models have
+no voltage limiting, and Newton swung nodes to megavolts on its way. A run then either stopped with
+"timestep too small" at the first code buffer of ``xtrim_de`` (as in CI at ss_0c with seed 5) or, worse,
+settled without any error on a false solution in which an internal node of the bench's code-line driver
+sat at about −5 kV. In that solution a bit read the level of code 0 and the largest step came out above
+100 mV. Which seed failed moved with the smallest change to the deck, and smaller buffers only hid the
+problem at the cost of a far smaller step at ss_0c.
 
-Commit 529094d made the ladder fifty times lower (10 kΩ rungs, 20 kΩ legs, the attenuators divided by
-fifty, each code buffer and termination switch fifty of the former devices in parallel), added
-``benches/trim_settle_tb.sp``, which the model bench ran at its corner, and trained the model with the
-measured settling of the trim and level DACs. On that commit's content, ``signoff sim`` of the model at
-ss_105c left 0.001% of the dither step when counting resumed, with time constants of 0.50 ns for the trim
-and 6.7 ns for the level DAC, and kept the model rows met. The slicer bench gave a largest trim step of
-1.17 mV at ss_105c and 1.56 mV at ff_0c with a reach of 135.0 and 148.6 mV, and the lane at tt_25c had 0
-errors over 278 bits at 0.339 pJ/bit. In the sign-off run of CI on 529094d, however, the slicer bench's DC
-deck of the four trim DACs with seed 5's mismatch found no operating point at ss_0c (timestep too small
-at the output of the first code buffer of ``xtrim_de``), and the next commit took the change back out. A
-lower ladder must converge at every seed and corner of the slicer bench before it returns.
+Every code now has its own deck, which starts from a ``.nodeset`` of the ladder's node voltages calculated
+with the buffers taken as ideal rails (``guessed_ladder``, which also moves the slicer runs' start to their
+codes). ``physical()`` in ``coast/slicer_bench.py`` then checks each listing, and the bench raises
+SlicerError when any node, internal device nodes included, lies more than 0.1 V outside the rails, when a
+value is missing or not finite, or when the bench supplies draw more than the DACs' resistors could pass
+with the full supply across each of them. Over the 40 seeds at all five corners every code then converged to
+a solution that passed the check, the levels were monotonic, and the dither step settled far inside 2% when
+counting resumed. The deck also became much cheaper, because each operating point now takes a few Newton
+iterations in place of gmin stepping, and it costs about 0.5 CPU seconds a seed in the run below. When the
+check refuses a listing, the bench stops and names the seed, the code and the value that failed.
+
+``signoff sim signoff/coast.toml slicer --corner ss_0c`` (transistors, 40 seeds, 1858 CPU seconds) gave
+these rows, with no failed calibration and a largest trim code of 149:
+
+======================  =========  =========  ======
+Row                     Result     Limit      Status
+======================  =========  =========  ======
+trim_step               1.146 mV   2 mV max   met
+trim_range              125.2 mV   80 mV min  met
+offset_trimmed          25.2 mV    10 mV max  missed
+offset_trimmed_stretch  25.2 mV    6 mV max   missed
+======================  =========  =========  ======
+
+The offset rows stay open for the reason given in Offset at full tap codes. In the same run the worst
+residual was 3.1 mV at trained codes and 12.7 mV at full codes, and 6.7 mV and 25.2 mV at the trained and
+full codes' decision points.
 
 History flip-flop speed
 -----------------------
@@ -553,9 +569,9 @@ Slicer bench run time
 The slicer bench runs 40 seeds of the whole calibration chain, every transistor with its own draw. A
 transient of the whole chain costs about 45 CPU seconds a simulated nanosecond, so the bench splits the
 chain: the front end and summer are static during calibration and come from operating points (started
-from the first seed's solution, about 3 s a seed), the trim DACs from a DC deck, and each slicer's search
-from a small deck of clock buffer, slicers, DACs and latches fed behind the summer's output resistance,
-with the same device paths and draws. The split leaves out kickback between the slicers and into the
+from the first seed's solution, about 3 s a seed), the trim DACs from one operating point a code, and
+each slicer's search from a small deck of clock buffer, slicers, DACs and latches fed behind the summer's
+output resistance, with the same device paths and draws. The split leaves out kickback between the slicers and into the
 summer. Trials stop once both slicers have resolved, and code 0 and the ends take 8 trials each. A seed
 still costs about 30 CPU seconds, mostly in the 24 trials at code 0 and at the two ends, so a corner takes
 about 20 CPU minutes against the plan's 6 (``signoff/pending``, slicer_run_time).

@@ -214,6 +214,39 @@ def test_guessed_ladder_gives_the_r2r_level():
     assert bench.guessed_ladder(netlist, -256, 0.7, 1.0)["tp"] < zero["tp"]
 
 
+GOOD_LISTING = """code_high = 6.6495958563e-01
+code_low = 3.1729539700e-05
+iref = 5.0000000000e+07
+n.xcode_high.n1#di = 4.0843877653e-15
+n.xcode_high.n2#t = 6.6495958565e-01
+trde_n = 4.2741225684e-01
+trde_p = 4.2704979247e-01
+vdd = 6.6500000000e-01
+vbench#branch = -1.199818023e-08
+vsup#branch = -1.587843107e-04
+"""
+
+
+def test_physical_passes_a_good_listing():
+    print("check of a converged trim DAC listing")
+    values = bench.physical(GOOD_LISTING, 0.665, 4e-3, ["trde_p", "trde_n"], unloaded=("iref",))
+    assert values["trde_p"] == pytest.approx(0.42705, abs=1e-5)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("n.xcode_high.n1#di = 4.0843877653e-15", "n.xcode_high.n1#di = -4.7e+03"),
+    ("trde_p = 4.2704979247e-01", "trde_p = -nan"),
+    ("trde_p = 4.2704979247e-01\n", ""),
+    ("vbench#branch = -1.199818023e-08", "vbench#branch = -2.1e+06"),
+    ("vsup#branch = -1.587843107e-04\n", ""),
+])
+def test_physical_refuses_a_false_or_incomplete_solution(old, new):
+    print(f"check of a listing with {new or 'a line left out'}")
+    assert old in GOOD_LISTING
+    with pytest.raises(bench.SlicerError):
+        bench.physical(GOOD_LISTING.replace(old, new), 0.665, 4e-3, ["trde_p", "trde_n"], unloaded=("iref",))
+
+
 def test_regenerated_stops_cover_every_pair_of_decisions():
     print("stop conditions of a trial")
     lines = bench.regenerated_stops(0.7)
