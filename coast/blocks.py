@@ -77,7 +77,7 @@ def pulses(corner, temperatures=TEMPERATURES):
 
 # DC decks of the front end and one summer
 
-def dc_deck(corner, name, body, control):
+def dc_deck(corner, name, body, control, options=""):
     lines = [f"* COAST {name} at {corner.name}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
@@ -88,7 +88,7 @@ def dc_deck(corner, name, body, control):
              "ciref iref 0 {1p*cscale}",
              *body,
              # A shunt of 1 pS lets gmin stepping start without moving any bias measurably
-             ".options klu abstol=1e-10 vntol=1e-5 rshunt=1e12",
+             f".options klu abstol=1e-10 vntol=1e-5 rshunt=1e12 {options}".rstrip(),
              ".control",
              *control,
              ".endc",
@@ -119,7 +119,7 @@ def merged_summers(netlist_text, settings):
     """One merged summer cell for each entry of settings (name to Codes), with the tap units defined once."""
     units, cells = {}, []
     for name, codes in settings.items():
-        text, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(codes), name=f"summer_{name}")
+        text, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(codes), name=f"summer_{name}", parallel=True)
         for subcircuit, (ports, body) in merge.subcircuits(text).items():
             block = "\n".join([f".subckt {subcircuit} {' '.join(ports)}", *body, f".ends {subcircuit}"])
             if subcircuit.startswith("summer_"):
@@ -176,7 +176,15 @@ def tap_weights(corner):
                         f"let common_{instance} = (v({instance}_p) + v({instance}_n))/2", f"print common_{instance}"]
             names += [f"w_{instance}", f"common_{instance}"]
         path = dc_deck(corner, f"tap_weights_{name}", body, control)
-        values |= printed(ngspice.run(path, quiet=True), names)
+        try:
+            log = ngspice.run(path, quiet=True)
+        except ngspice.SimulationError:
+            # A cold operating point of these decks can fail every stepping method after a small change of the
+            # cells (tap 2 at -15 at ss_0c), and finer gmin steps passed every deck tried, so retry with them
+            print(f"blocks: {path.name} found no operating point, so it runs again with finer gmin steps", flush=True)
+            path = dc_deck(corner, f"tap_weights_{name}_fine", body, control, options="gminfactor=3")
+            log = ngspice.run(path, quiet=True)
+        values |= printed(log, names)
 
     def weight(name):
         return (values[f"w_{name}n"] - values[f"w_{name}p"]) / 2

@@ -6,6 +6,7 @@ from pathlib import Path
 TAP1_UNITS = 63
 TAP_UNITS = 15
 LATE_TAPS = (2, 3, 4, 5)
+REFERENCE_UNITS = 48
 WIRE = "{0.15f*wscale*cscale}"
 
 MAIN = """\
@@ -52,17 +53,30 @@ Cw_srcn srcn vss {0.15f*wscale*cscale}
 * loads
 Rloadp vdd outp {340*rscale} $ 7.3 uA tap unit gives about 2.4 mV, 1.44 mA main current gives 0.49 V of full swing
 Rloadn vdd outn {340*rscale} $ matches Rloadp
-
-* bleeder reference, shared by every tap unit of this summer
-Nref_a ref_a vbn ref_s vss nmos_lvt l=20n nfin=12 $ four unit sinks in one stack at vbn
-Nref_b ref_s vbn vss vss nmos_lvt l=20n nfin=4 $ lower half of the four sinks
-Nref_pt ref_m ref_a vdd vdd pmos_lvt l=20n nfin=24 $ stacked diode of eight bleeder halves, so each 3-fin half carries half a unit
-Nref_p ref_a ref_a ref_m vdd pmos_lvt l=20n nfin=24 $ lower device of the diode stack
-Cref_a ref_a vdd {0.5p*cscale} $ holds vbleed against the gate kicks of 123 units
-Cw_ref_a ref_a vss {0.15f*wscale*cscale}
-Cw_ref_m ref_m vss {0.15f*wscale*cscale}
-Cw_ref_s ref_s vss {0.15f*wscale*cscale}
 """
+
+
+def bleed_reference(lines):
+    lines.append("* bleeder reference, shared by every tap unit of this summer")
+    lines.append(f"* {REFERENCE_UNITS} unit sinks into {REFERENCE_UNITS} diode stacks of two bleeder halves each. "
+                 "An error of vbleed scales every")
+    lines.append("* bleeder that is on, so it moves the output common mode with the code where calibration at code 0 "
+                 "never sees it.")
+    lines.append("* Each device has its own draw, and the error averages over all of them as in the bias replica.")
+    devices = (
+        ("Nref_a", "ref_a vbn ref_s vss nmos_lvt l=20n nfin=3", "upper sink device of one unit, matches Nsink_a"),
+        ("Nref_b", "ref_s vbn vss vss nmos_lvt l=20n nfin=1", "lower sink device of the same unit, matches Nsink_b"),
+        ("Nref_pt", "ref_m ref_a vdd vdd pmos_lvt l=20n nfin=2", "upper devices of two bleeder halves in one"),
+        ("Nref_p", "ref_a ref_a ref_m vdd pmos_lvt l=20n nfin=6", "lower devices of the same two halves"),
+    )
+    for stack in (devices[:2], devices[2:]):
+        for k in range(REFERENCE_UNITS):
+            for name, rest, reason in stack:
+                lines.append(f"{name}{k} {rest} $ " + (reason if k == 0 else f"matches {name}0"))
+    lines.append("Cref_a ref_a vdd {0.5p*cscale} $ holds vbleed against the gate kicks of 123 units")
+    for net in ("ref_a", "ref_m", "ref_s"):
+        lines.append(f"Cw_{net} {net} vss {WIRE}")
+    lines.append("")
 
 
 def header(lines):
@@ -138,6 +152,7 @@ def netlist():
     lines = []
     header(lines)
     lines.append(MAIN)
+    bleed_reference(lines)
     tap_one(lines)
     for tap in LATE_TAPS:
         tap_late(lines, tap)

@@ -110,7 +110,7 @@ def enable_levels(codes):
 
 def lane_cells(netlist_text, codes):
     """The merged summer for the codes and the slice above it, renamed so that the cells stay as supplied."""
-    summer, units, groups = merge.merged_summer(netlist_text, enable_levels(codes), name="lane_summer")
+    summer, units, groups = merge.merged_summer(netlist_text, enable_levels(codes), name="lane_summer", parallel=True)
     text = (ROOT / "circuits" / "rx_slice.sp").read_text()
     text = re.sub(r"\brx_summer\s*$", "lane_summer", text, flags=re.M)
     text = re.sub(r"^(\.(subckt|ends))\s+rx_slice\b", r"\1 lane_slice", text, flags=re.M)
@@ -205,7 +205,7 @@ def front_body(corner, clock_edge, clock_cycles=PULSE_CLOCK_CYCLES, codes=None):
     """
     codes = Codes() if codes is None else codes
     netlist_text = corner.netlist.read_text()
-    summer, _, _ = merge.merged_summer(netlist_text, enable_levels(codes), name="lane_summer")
+    summer, _, _ = merge.merged_summer(netlist_text, enable_levels(codes), name="lane_summer", parallel=True)
     levels = dict(codes.levels())
     levels |= {f"d{tap}{side}": int(side == "p") for tap in range(1, 6) for side in "pn"}
     lines = [summer, *clock_sources(clock_edge, corner.vdd, clock_cycles), *code_lines(levels),

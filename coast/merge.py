@@ -95,15 +95,31 @@ def merged_name(members):
     return f"{members[0][0]}_x{len(members)}"
 
 
-def merged_summer(netlist_text, enable_levels, name="lane_summer", levels=(0, 1)):
+def folded(lines):
+    """Element lines with each set of identical transistors on the same nodes folded into its first, with m=."""
+    counts, order = {}, []
+    for line in lines:
+        words = line.split()
+        key = tuple(words[1:]) if words[0][0].lower() == "n" and not M_PARAMETER.search(line) else line
+        if key not in counts:
+            order.append((key, line))
+        counts[key] = counts.get(key, 0) + 1
+    return [line if counts[key] == 1 else f"{line} m={counts[key]}" for key, line in order]
+
+
+def merged_summer(netlist_text, enable_levels, name="lane_summer", levels=(0, 1), parallel=False):
     """The summer with its tap units merged into one instance for each tap tail and enable level.
 
     enable_levels maps each enable port of the summer to 0 or 1. Units on the same tail whose enables sit at
     the same level carry equal currents, so without mismatch the merged summer is exact. Groups at an enable
-    level outside levels keep their own instances.
+    level outside levels keep their own instances. With parallel, identical transistors of the summer on the same
+    nodes (the main pair's instances, the bleeder reference) fold into one each, which is exact without mismatch
+    too.
     """
     cells = subcircuits(netlist_text)
     kept, groups = unit_groups(cells, enable_levels)
+    if parallel:
+        kept = folded(kept)
     unit_ports, unit_body = cells[UNIT]
     ports = cells[SUMMER][0]
 

@@ -1,5 +1,6 @@
 """Seeded threshold mismatch"""
 
+import functools
 import re
 import zlib
 
@@ -16,6 +17,7 @@ class MismatchError(ValueError):
     pass
 
 
+@functools.cache
 def draw(seed, path):
     """Threshold draw of one device, fixed by the seed and the device's path alone."""
     if not isinstance(seed, int) or seed < 0:

@@ -23,6 +23,7 @@ COMPRESSION_POINTS = 20
 
 # Codes that training on the model reaches at tt_25c, held fixed so that every corner sees the same taps
 TRAINED = lane.Codes(tap1=16, taps=(7, 5, 2, 0), level=0)
+FULL = lane.Codes(tap1=gen_slice.TAP1_UNITS, taps=(HISTORY_CODE,) * len(HISTORY_TAPS), level=0)
 
 WIRE = "{0.15f*wscale*cscale}"
 
@@ -156,6 +157,43 @@ def compression_db(source, output, level):
     return 20 * math.log10(actual / (gain * level))
 
 
+def level_figures(found):
+    """Output common mode and offset at code 0, the trained codes and full codes, and their changes from code 0.
+
+    found maps code0, trained and full to the differential output y and the common mode cm at both decision
+    levels. The offset is the mean of y over the two levels, where the taps' weights cancel, so its change from
+    code 0 is what the bleeders that are on add and calibration at code 0 does not see.
+    """
+    figures = {}
+    for name in ("code0", *LEVEL_SETTINGS):
+        columns = found.get(name)
+        if columns is None:
+            raise SummerError(f"no operating points of {name}")
+        values = {}
+        for key in ("y", "cm"):
+            value = np.asarray(columns.get(key, ()), dtype=float)
+            if value.shape != (len(LEVELS),) or not np.all(np.isfinite(value)):
+                raise SummerError(f"{name}: {key} must be {len(LEVELS)} finite values, one per decision level")
+            values[key] = float(np.mean(value))
+        figures[f"cm_{name}"] = values["cm"]
+        figures[f"offset_{name}"] = values["y"]
+    if figures["cm_code0"] <= 0:
+        raise SummerError(f"common mode of {figures['cm_code0']:g} V at code 0")
+    shifts = {name: figures[f"cm_{name}"] - figures["cm_code0"] for name in LEVEL_SETTINGS}
+    offsets = {name: figures[f"offset_{name}"] - figures["offset_code0"] for name in LEVEL_SETTINGS}
+    figures |= {f"cm_shift_{name}": value for name, value in shifts.items()}
+    figures |= {f"bleed_offset_{name}": value for name, value in offsets.items()}
+    figures["cm_shift"] = max(shifts.values(), key=abs)
+    figures["cm_least"] = min(figures[f"cm_{name}"] for name in ("code0", *LEVEL_SETTINGS))
+    return figures
+
+
+def largest(values):
+    """The value of largest magnitude over seeds, with its seed."""
+    _, seed = worst({seed: abs(value) for seed, value in values.items()}, max)
+    return values[seed], seed
+
+
 # Decks
 
 @dataclasses.dataclass(frozen=True)
@@ -172,6 +210,11 @@ class Setting:
 HELD_DECISIONS = {1: 1, 2: 1, 3: 1, 4: -1, 5: -1}
 LEVELS = (0, 1)
 
+# In the level settings tap 1 takes the decision and taps 2 to 5 its opposite, so the outputs sit within about
+# 20 mV of balance, where the slicers decide, and the bleeders of the high output stay out of triode
+BALANCED = 0
+LEVEL_SETTINGS = ("trained", "full")
+
 
 def tap1_setting(code, name="code"):
     return Setting(f"{name}{code}", lane.Codes(tap1=code), 1)
@@ -186,6 +229,11 @@ def settings(anchors=ANCHORS):
     return tuple(tap1 + history)
 
 
+def level_settings():
+    """The trained codes and full codes, each with the outputs near balance."""
+    return (Setting("trained", TRAINED, BALANCED), Setting("full", FULL, BALANCED))
+
+
 def static_expressions(codes):
     """Enable and sign lines of the summer for the codes."""
     levels = lane.enable_levels(codes)
@@ -194,11 +242,20 @@ def static_expressions(codes):
 
 
 def decision_expressions(tap):
-    """Decision lines: tap at +1 for v(sweep_decision) = 0 and -1 for 1, every other tap at its held decision."""
+    """Decision lines: tap at +1 for v(sweep_decision) = 0 and -1 for 1, every other tap at its held decision.
+
+    With tap BALANCED, tap 1 follows the source and every other tap the opposite decision.
+    """
+    plus, minus = "{vdd}*(1-v(sweep_decision))", "{vdd}*v(sweep_decision)"
+    if tap == BALANCED:
+        expressions = {"d1p": plus, "d1n": minus}
+        for number in HISTORY_TAPS:
+            expressions |= {f"d{number}p": minus, f"d{number}n": plus}
+        return expressions
     expressions = {}
     for number, held in HELD_DECISIONS.items():
         if number == tap:
-            expressions |= {f"d{number}p": "{vdd}*(1-v(sweep_decision))", f"d{number}n": "{vdd}*v(sweep_decision)"}
+            expressions |= {f"d{number}p": plus, f"d{number}n": minus}
         else:
             expressions |= {f"d{number}p": "{vdd}" if held > 0 else "0", f"d{number}n": "0" if held > 0 else "{vdd}"}
     return expressions
@@ -300,7 +357,8 @@ def nominal_deck(corner, setting, level, nodes=None):
     nodes as nodesets, because an op that follows an alter in the same run starts from scratch again.
     """
     netlist_text = corner.netlist.read_text()
-    summer, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(setting.codes), name="bench_summer")
+    enables = lane.enable_levels(setting.codes)
+    summer, _, _ = merge.merged_summer(netlist_text, enables, name="bench_summer", parallel=True)
     elements = [summer, *circuit_lines("bench_summer"), *setting_elements(corner, setting, level),
                 *nodeset_lines(nodes or {})]
     name = f"nominal_{setting.name}_{level}"
@@ -396,11 +454,11 @@ def seed_deck(corner, folder, setting, level, flat, nodes, currents):
     A code change that Newton cannot reach in a few steps falls back to gmin stepping at about 400 iterations.
     """
     elements = [*flat, *setting_elements(corner, setting, level), *nodeset_lines(nodes)]
-    control = ["op", "let y = v(y_p) - v(y_n)", "print y",
+    control = ["op", "let y = v(y_p) - v(y_n)", "print y", "let cm = (v(y_p) + v(y_n)) / 2", "print cm",
                *(f"let i_{number} = {name}" for number, name in enumerate(currents)),
                *(f"print i_{number}" for number in range(len(currents))),
                "rusage totiter"]
-    names = ["y", *(f"i_{number}" for number in range(len(currents)))]
+    names = ["y", "cm", *(f"i_{number}" for number in range(len(currents)))]
     return deck(corner, folder, f"{setting.name}_{level}", elements, control), names
 
 
@@ -441,7 +499,7 @@ def seed_figures(found, devices, anchors):
 def run_setting(corner, folder, setting, seed, nominal, currents=(), merged=True):
     """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations."""
     flat = seed_circuit(corner.netlist.read_text(), setting.codes, seed, merged)
-    outputs, read, spent, counts = [], {name: [] for name in currents}, 0.0, []
+    outputs, modes, read, spent, counts = [], [], {name: [] for name in currents}, 0.0, []
     for level in LEVELS:
         path, names = seed_deck(corner, folder, setting, level, flat, nominal[setting.name, level], currents)
         before = ngspice.cpu_seconds()[1]
@@ -452,10 +510,12 @@ def run_setting(corner, folder, setting, seed, nominal, currents=(), merged=True
         except blocks.BlockError as error:
             raise SummerError(f"{path}: {error}") from None
         outputs.append(values["y"])
+        modes.append(values["cm"])
         for number, name in enumerate(currents):
             read[name].append(values[f"i_{number}"])
         counts.append(iterations(log))
-    return {"y": np.array(outputs), **{name: np.array(value) for name, value in read.items()}}, spent, counts
+    columns = {"y": np.array(outputs), "cm": np.array(modes), **{name: np.array(value) for name, value in read.items()}}
+    return columns, spent, counts
 
 
 def direct_weights(corner, folder, seed, nominal):
@@ -473,11 +533,14 @@ def run_seed(corner, seed, nominal, devices, anchors, direct=False):
     folder = corner.folder / f"seed_{seed:02d}"
     folder.mkdir(exist_ok=True)
     found, spent, counts = {}, {}, {}
-    for setting in settings(anchors):
+    for setting in settings(anchors) + level_settings():
         currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
         found[setting.name], spent[setting.name], counts[setting.name] = run_setting(
             corner, folder, setting, seed, nominal, currents)
-    figures, estimate = seed_figures(found, devices, anchors)
+    levels = level_figures(found)
+    figures, estimate = seed_figures({name: found[name] for name in found if name not in LEVEL_SETTINGS},
+                                     devices, anchors)
+    figures |= levels
     figures["iterations"] = counts
     if direct:
         weights, spent["direct"] = direct_weights(corner, folder, seed, nominal)
@@ -491,6 +554,10 @@ def run_seed(corner, seed, nominal, devices, anchors, direct=False):
     print(f"summer: seed {seed:2d} tap-1 span {figures['span'] * 1e3:.2f} mV, steps {figures['least_step'] * 1e3:.3f} "
           f"to {figures['step'] * 1e3:.3f} mV, history spans "
           + " ".join(f"{figures[f'tap{tap}_span'] * 1e3:.2f}" for tap in HISTORY_TAPS) + " mV", flush=True)
+    print(f"summer: seed {seed:2d} common mode {levels['cm_code0']:.4f} V at code 0, "
+          + ", ".join(f"{levels[f'cm_shift_{name}'] * 1e3:+.2f} mV" for name in LEVEL_SETTINGS)
+          + " at trained and full codes; bleeder offset "
+          + ", ".join(f"{levels[f'bleed_offset_{name}'] * 1e3:+.2f}" for name in LEVEL_SETTINGS) + " mV", flush=True)
     return figures, spent
 
 
@@ -508,7 +575,8 @@ def compression_deck(corner, name, codes, level):
     """
     vcm = tx.receiver_vcm(corner.vdd)
     step = level / COMPRESSION_POINTS
-    summer, _, _ = merge.merged_summer(corner.netlist.read_text(), lane.enable_levels(codes), name="bench_summer")
+    summer, _, _ = merge.merged_summer(corner.netlist.read_text(), lane.enable_levels(codes), name="bench_summer",
+                                       parallel=True)
     expressions = {port: "{vdd}" if level else "0" for port, level in line_levels(codes, 1).items()}
     elements = [summer, *circuit_lines("bench_summer"), *bench_lines(), *code_sources(expressions),
                 f'.include "{lane.ROOT}/channel/channel.sp"',
@@ -564,7 +632,7 @@ def main(argv=None):
     phases = {}
 
     # Find the nominal operating point of every setting and level, the starting guess of every seed
-    merged = settings(anchors)
+    merged = settings(anchors) + level_settings()
     whole = tuple(tap1_setting(code, "direct") for code in TAP1_CODES) if args.direct else ()
 
     def solve(setting):
@@ -616,10 +684,17 @@ def main(argv=None):
     worst_found = {}
     for name, key, pick in rows:
         worst_found[name] = worst({seed: figures[key] for seed, figures in results.items()}, pick)
+    cm_shift, cm_shift_seed = largest({seed: figures["cm_shift"] for seed, figures in results.items()})
+    cm_least, cm_least_seed = worst({seed: figures["cm_least"] for seed, figures in results.items()}, min)
+    bleed_offset, bleed_seed = largest({seed: figures["bleed_offset_full"] for seed, figures in results.items()})
+    trained_offset, trained_seed = largest({seed: figures["bleed_offset_trained"] for seed, figures in results.items()})
     least_step, least_seed = worst({seed: figures[f"{prefix}least_step"] for seed, figures in results.items()}, min)
     mean_step = float(np.mean([figures[f"{prefix}mean_step"] for figures in results.values()]))
     for name, (value, seed) in worst_found.items():
         print(f"summer: {name} worst at seed {seed}", flush=True)
+    print(f"summer: cm_shift_mv worst at seed {cm_shift_seed} ({cm_shift * 1e3:+.3f} mV), cm_least_v at seed "
+          f"{cm_least_seed}, bleed_offset_mv at seed {bleed_seed} ({bleed_offset * 1e3:+.3f} mV); bleeder offset at "
+          f"trained codes {trained_offset * 1e3:+.3f} mV at seed {trained_seed}", flush=True)
     print(f"summer: least tap-1 step {least_step * 1e3:.3f} mV at seed {least_seed}, mean step "
           f"{mean_step * 1e3:.3f} mV over {len(results)} seeds", flush=True)
     if args.direct:
@@ -633,6 +708,9 @@ def main(argv=None):
     for name, (value, _) in worst_found.items():
         print(f"{name} = {value * 1e3:.3f}")
     print(f"ones_run_mv = {compression['ones_run'] * 1e3:.3f}")
+    print(f"cm_shift_mv = {abs(cm_shift) * 1e3:.3f}")
+    print(f"cm_least_v = {cm_least:.4f}")
+    print(f"bleed_offset_mv = {abs(bleed_offset) * 1e3:.3f}")
     print(f"compression_db = {compression['compression_db']:.3f}")
     return 0
 

@@ -334,10 +334,10 @@ Tap units
 The first unit stacked 6 NMOS and 11 PMOS devices per bleeder half, 33 devices in all, and the next one 15.
 With 246 units in the two summers they held about 70% of the slice's devices and set the lane's run time.
 The unit now has 9 devices. An enable switch sits over a sink of two stacked devices (3 fins over 1 fin)
-whose gates are tied to ``vbn``, and two bleeder halves of two stacked 3-fin PMOS devices each have their
-gate switched between the summer's bleeder bias and vdd by two devices driven straight from the code line,
-so no inverter is needed. The bleeder bias comes from four unit sinks in one stack into a stacked PMOS
-diode of eight bleeder halves, so the bleeders track the sinks. All five taps use the same unit of about
+whose gates are tied to ``vbn``, and each of two bleeder halves is a 1-fin PMOS on the summer's bleeder
+bias over a 3-fin PMOS whose gate two devices, driven straight from the code line, switch between that bias
+and vdd, so no inverter is needed. The bleeder bias comes from a reference of unit sinks and bleeder
+halves (see Bleeder reference), so the bleeders track the sinks. All five taps use the same unit of about
 7.3 µA (2.4 mV at tt_25c).
 
 The taps 2 to 5 unit is larger than the 1.8 mV of the first plan. The channel's second post-cursor is about
@@ -359,6 +359,76 @@ the chain, and the replica (32 instances of one fin) and the bias loop's pair an
 of one fin on each side) are split, so that their mean offsets average over many draws. The summer bench
 over 20 seeds gives the figures in the README. Gating the sinks from ``vbn`` also made the step track
 the corners more closely, because each sink now sees the same gate voltage as the replica.
+
+Bleeder reference
+-----------------
+The bleeder halves of each unit that is on supply the common-mode current of its sink, so the loads carry
+only the main pair's current and the taps' differential current. The halves switch with their unit. Their
+bias ``vbleed`` (node ``ref_a``) comes from a reference in ``rx_summer`` of 48 unit sinks (3 fins over 1 fin
+at ``vbn``) into 48 diode stacks, each of them two bleeder halves in one (2 fins over 6 fins). Every device
+is an instance with its own draw, as in the bias replica, and ``REFERENCE_UNITS`` in ``coast/gen_summer.py``
+sets their number. The reference draws about 350 µA in each summer.
+
+An error of ``vbleed`` scales every bleeder that is on, so the output common mode moves with the code.
+Calibration at code 0 sees neither that nor the bleeders' own offset, so the summer bench also runs the
+trained codes and the full codes with the outputs near balance. It prints, worst over its 20 seeds, the
+common-mode change from code 0 (``cm_shift_mv``), the least common mode (``cm_least_v``) and the change of
+the offset from code 0 at full codes (``bleed_offset_mv``). The common mode must move less than 20 mV and
+stay at 0.40 V or more at the ss corners. The upper device of each half has 1 fin, which runs it at a higher
+density than 3 fins and lowers the error of a draw from about 16% to 12% of half a unit. It lowers
+``vbleed`` at ss_105c from 0.376 to 0.310 V, which takes as much headroom from the bleeders, and the tap-1
+span there falls from 124.9 to 123.2 mV.
+
+These figures come from ``signoff sim signoff/coast.toml summer --corner C`` on transistors, 20 seeds:
+
+=======  ===========  ==========  ===============  ============  ============  ==============  ===========
+Corner   cm_shift_mv  cm_least_v  bleed_offset_mv  tap1_span_mv  tap1_step_mv  Least tap 2-5   CPU seconds
+=======  ===========  ==========  ===============  ============  ============  ==============  ===========
+tt_25c   11.55        0.439       5.93             137.29        3.364         63.85           104
+ss_105c  11.57        0.429       4.95             123.19        2.980         59.18           102
+ss_0c    11.50        0.435       5.93             127.96        3.026         61.46           101
+ff_0c    12.86        0.444       6.73             143.30        3.726         64.33           112
+ff_105c  10.86        0.464       5.10             140.27        3.319         66.27           95
+=======  ===========  ==========  ===============  ============  ============  ==============  ===========
+
+With the first reference, four unit sinks in one stack, the same bench gave a ``cm_shift_mv`` of 37.6 mV at
+tt_25c and 30.5 mV at ss_105c. A reference of 16 units left 23.3 mV at ff_0c. In one-off runs of the
+bench's code 0, trained and full settings at ff_0c (transistors, 20 seeds), 32 units gave 16.8 mV and 48
+units 12.9 mV.
+
+The 16-unit reference also stopped two other benches:
+
+- Each half had both gates parked at vdd while its unit was off, so the node between the two devices
+  floated on leakage, and a 1-fin upper device leaks a third as much as one of 3 fins. Started from the
+  first seed's nodeset, the slicer bench's front-end operating points at ff_0c fell back to gmin stepping,
+  source stepping and the transient operating point, 249 s for the second seed against 4.9 s before, in a
+  one-off run of that step. The upper devices now stay on ``vbleed``, which holds the node at vdd.
+- The lane's tap-weight deck ``tap_weights_t2cm`` at ss_105c failed every stepping method, and the
+  transient operating point diverged ("timestep too small", node ``iref``). The reference's 64 instances
+  each bring their own internal nodes to the cold operating point. The decks without mismatch (lane, tap
+  weights, the summer bench's nominal and compression decks) now fold identical transistors on the same
+  nodes into one with ``m`` (``parallel`` of ``merge.merged_summer``), which is exact without mismatch. The
+  reference is then four devices in those decks and the main pair four instead of 32, and every tap-weight
+  deck at ss_105c converges by dynamic gmin stepping. Note that these cold operating points stay sensitive
+  to small changes: with the 16 instances unfolded, the same deck converged with 3 fins on the upper
+  devices and failed with 1, and with the present cells the same deck fails at ss_0c. ``blocks.tap_weights``
+  therefore runs a failed deck again with finer gmin steps (``gminfactor=3``), with which all eleven decks
+  converged at every corner in a one-off check.
+
+With these cells the lane at ss_105c (``signoff sim signoff/coast.toml lane --corner ss_105c``, transistors)
+compared 278 bits with 0 errors, with an eye of 126.9 mV, 0.270 pJ/bit and a model error of 3.2%, in 2581
+CPU seconds. The slicer bench at ff_0c (``signoff sim signoff/coast.toml slicer --corner ff_0c``,
+transistors, 40 seeds) spent 7.0 CPU seconds on the front end of the second seed, against 89.1 s for the
+first, which starts cold, and 4.6 to 9.0 s of wall time on each later seed. It cost 1475 CPU seconds in all,
+no calibration failed, and the worst residuals at full codes were 17.7 mV at the slicers' common mode and
+32.7 mV at the decision point, so offset_trimmed stays open.
+
+The summer bench cost 148 CPU seconds with the 16-unit reference and 71 to 85 s before the trained and full
+settings. It now costs 95 to 112 s, above the 90 s it was meant to keep. The reference adds 188 transistors
+to every seed deck, and the trained and full settings add four decks a seed, one of them the full-code deck
+of 1517 transistors. The seeds cost 73 to 77 s of it, about 6 Newton iterations a deck. In a one-off run
+at tt_25c without the reference's draws in the tap settings the bench cost 95 s, but a seed's tap-1 span
+moved by up to 3.9 mV, so the draws stay. Each seed now draws every device once for all its settings.
 
 Tap step uniformity
 -------------------

@@ -274,3 +274,27 @@ def test_dac_settling_refuses_a_log_without_a_settling_time(name):
         blocks.dac_settling(log)
     with pytest.raises(blocks.BlockError):
         blocks.dac_settling(SETTLE_LOG.replace(f"{name} = ", f"{name} = x"))
+
+
+# Tap weights
+
+def test_tap_weights_retry_a_failed_deck_with_finer_gmin_steps(monkeypatch, tmp_path):
+    print("failing the deck of tap 2 at -15 once and checking that it runs again with gminfactor=3")
+    corner = lane.Corner("ss_0c", 0.665, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    corner.netlist.write_text("")
+    monkeypatch.setattr(blocks, "merged_summers", lambda text, settings: "")
+    runs = []
+
+    def run(path, quiet=False):
+        runs.append((path.name, "gminfactor=3" in path.read_text()))
+        if path.name == "tap_weights_t2cm.sp":
+            raise blocks.ngspice.SimulationError("no operating point")
+        name = path.stem.removeprefix("tap_weights_").removesuffix("_fine")
+        return "".join(f"w_{name}{side} = {sign * 0.01:.4e}\ncommon_{name}{side} = 4.5e-01\n"
+                       for side, sign in (("p", -1), ("n", 1)))
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    tap1, taps, common = blocks.tap_weights(corner)
+    assert ("tap_weights_t2cm_fine.sp", True) in runs
+    assert not any(fine for name, fine in runs if name != "tap_weights_t2cm_fine.sp")
+    assert np.allclose(tap1, 0.01) and np.allclose(taps, 0.01) and common == pytest.approx(0.45)

@@ -136,8 +136,8 @@ def summer_op(folder, name, cells, cell, nodes):
 def test_merged_summer_matches_at_dc(run_folder, codes, groups):
     circuits = ROOT / "circuits"
     text = (circuits / "rx_summer.sp").read_text() + (circuits / "tap_dac.sp").read_text()
-    summer, units, found = merge.merged_summer(text, lane.enable_levels(codes))
-    print(f"tap1 {codes.tap1}, taps {codes.taps}: {units} units merged into {found} instances")
+    summer, units, found = merge.merged_summer(text, lane.enable_levels(codes), parallel=True)
+    print(f"tap1 {codes.tap1}, taps {codes.taps}: {units} units merged into {found} instances, parallel devices folded")
     assert (units, found) == (123, groups)
 
     ports, _ = merge.subcircuits(text)["rx_summer"]
@@ -217,6 +217,28 @@ def test_merged_toy_summer_keeps_units_that_are_on():
     assert set(found) == {"X1_0", "X1_1", "X1_2", "X1_3_x2", "X2_0_x2"}
     assert all(found[name] == plain[name] for name in ("X1_0", "X1_1", "X1_2"))
     assert found["X1_3_x2"] == (plain["X1_3"][0], "tap_dac_m2")
+
+
+def test_parallel_transistors_fold():
+    print("folding two identical transistors on the same nodes, and keeping one on other nodes and one with m")
+    lines = ["Na0 d g s vss nmos_lvt l=20n nfin=3", "Rx d s 1k", "Na1 d g s vss nmos_lvt l=20n nfin=3",
+             "Nb0 d g s vss nmos_lvt l=20n nfin=1", "Nc0 d g s vss nmos_lvt l=20n nfin=3 m=2",
+             "Nc1 d g s vss nmos_lvt l=20n nfin=3 m=2", "Na2 d g x vss nmos_lvt l=20n nfin=3"]
+    assert merge.folded(lines) == ["Na0 d g s vss nmos_lvt l=20n nfin=3 m=2", "Rx d s 1k",
+                                   "Nb0 d g s vss nmos_lvt l=20n nfin=1", "Nc0 d g s vss nmos_lvt l=20n nfin=3 m=2",
+                                   "Nc1 d g s vss nmos_lvt l=20n nfin=3 m=2", "Na2 d g x vss nmos_lvt l=20n nfin=3"]
+
+
+def test_merged_summer_folds_parallel_transistors_only_when_asked():
+    print("folding the toy summer's two parallel load transistors")
+    text = edit(TOY, "Rloadn vdd outn 340", "Rloadn vdd outn 340\nNtail0 srcp vbn vss vss nmos_lvt l=20n nfin=9\n"
+                                              "Ntail1 srcp vbn vss vss nmos_lvt l=20n nfin=9")
+    levels = {port: 0 for port in ("e0", "e1", "e2", "e3", "e4", "f0", "f1")}
+    plain = merge.subcircuits(merge.merged_summer(text, levels)[0])["lane_summer"][1]
+    folded = merge.subcircuits(merge.merged_summer(text, levels, parallel=True)[0])["lane_summer"][1]
+    assert [line for line in plain if line.startswith("Ntail")] == ["Ntail0 srcp vbn vss vss nmos_lvt l=20n nfin=9",
+                                                                   "Ntail1 srcp vbn vss vss nmos_lvt l=20n nfin=9"]
+    assert [line for line in folded if line.startswith("Ntail")] == ["Ntail0 srcp vbn vss vss nmos_lvt l=20n nfin=9 m=2"]
 
 
 # Garbled or missing input

@@ -230,3 +230,79 @@ def test_compression_bad_input_fails():
     output[3] = math.nan
     with pytest.raises(summer_bench.SummerError):
         summer_bench.compression_db(source, output, 0.3)
+
+
+def level_points(cm=(0.465, 0.460, 0.452), offset=(2e-3, 2.5e-3, -1e-3), weight=20e-3):
+    """Outputs at code 0, trained and full codes, each at both decision levels around its offset."""
+    found = {}
+    for name, mode, centre in zip(("code0", "trained", "full"), cm, offset):
+        swing = 0.0 if name == "code0" else weight
+        found[name] = {"y": np.array([centre - swing, centre + swing]), "cm": np.array([mode + 1e-4, mode - 1e-4])}
+    return found
+
+
+def test_level_figures_known_answer():
+    print("checking common modes of 465, 460 and 452 mV and offsets of 2, 2.5 and -1 mV")
+    figures = summer_bench.level_figures(level_points())
+    assert figures["cm_code0"] == pytest.approx(0.465, abs=1e-12)
+    assert figures["cm_shift_trained"] == pytest.approx(-5e-3, abs=1e-12)
+    assert figures["cm_shift_full"] == pytest.approx(-13e-3, abs=1e-12)
+    assert figures["cm_shift"] == pytest.approx(-13e-3, abs=1e-12)
+    assert figures["cm_least"] == pytest.approx(0.452, abs=1e-12)
+    assert figures["bleed_offset_trained"] == pytest.approx(0.5e-3, abs=1e-12)
+    assert figures["bleed_offset_full"] == pytest.approx(-3e-3, abs=1e-12)
+
+
+@pytest.mark.parametrize("cm, expected", [((0.465, 0.474, 0.458), 9e-3), ((0.465, 0.458, 0.474), 9e-3),
+                                          ((0.465, 0.456, 0.472), -9e-3), ((0.465, 0.472, 0.456), -9e-3)])
+def test_level_figures_largest_shift_in_both_orders(cm, expected):
+    print(f"checking that the larger of two shifts of unequal size and sign is picked from {cm}")
+    assert summer_bench.level_figures(level_points(cm=cm))["cm_shift"] == pytest.approx(expected, abs=1e-12)
+
+
+def test_level_figures_least_common_mode_at_code0():
+    figures = summer_bench.level_figures(level_points(cm=(0.450, 0.455, 0.460)))
+    assert figures["cm_least"] == pytest.approx(0.450, abs=1e-12)
+
+
+def test_level_figures_bad_input_fails():
+    found = level_points()
+    del found["full"]
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.level_figures(found)
+    found = level_points()
+    found["trained"] = {"y": found["trained"]["y"]}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.level_figures(found)
+    found = level_points()
+    found["code0"]["cm"] = np.array([0.465])
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.level_figures(found)
+    found = level_points()
+    found["full"]["y"] = np.array([0.0, math.nan])
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.level_figures(found)
+
+
+@pytest.mark.parametrize("values, expected", [({1: -4.0, 2: 3.0, 3: 1.0}, (-4.0, 1)),
+                                              ({1: 1.0, 2: 3.0, 3: -4.0}, (-4.0, 3)),
+                                              ({1: 4.0, 2: -3.0}, (4.0, 1)), ({1: -3.0, 2: 4.0}, (4.0, 2))])
+def test_largest_keeps_sign(values, expected):
+    print(f"checking the value of largest magnitude in {values}")
+    assert summer_bench.largest(values) == expected
+
+
+def test_largest_nan_or_empty_fails():
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.largest({1: 2.0, 2: math.nan})
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.largest({})
+
+
+def test_balanced_decision_lines():
+    print("checking that tap 1 follows the decision source and taps 2 to 5 take the opposite")
+    lines = summer_bench.decision_expressions(summer_bench.BALANCED)
+    assert lines["d1p"] == "{vdd}*(1-v(sweep_decision))"
+    assert lines["d1n"] == "{vdd}*v(sweep_decision)"
+    for tap in (2, 3, 4, 5):
+        assert (lines[f"d{tap}p"], lines[f"d{tap}n"]) == ("{vdd}*v(sweep_decision)", "{vdd}*(1-v(sweep_decision))")

@@ -190,8 +190,9 @@ and prints:
 
 The codes are static during a run, so the bench writes a summer in which every group of tap units that
 share a tail and an enable level is one unit with `m` on each device, taken from the `tap_dac` cell that
-signoff supplies. Without mismatch this is exact, and it turns each summer's 123 units into 10 instances or
-fewer. The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of
+signoff supplies. Identical transistors on the same nodes, such as the main pair's eight instances and the
+bleeder reference, fold into one the same way. Without mismatch this is exact, and it turns each summer's
+123 units into 10 instances or fewer. The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of
 the flip-flops, which float while the clocks are stopped for the operating point, carry a 10 nS shunt.
 Where the whole slice's operating point does not converge by gmin or source stepping (at ss_105c), the
 run starts with `uic` from the operating point of the front end, summers, slicers and DACs, because
