@@ -391,18 +391,16 @@ ff_0c    12.86        0.444       6.73             143.30        3.726         6
 ff_105c  10.86        0.464       5.10             140.27        3.319         66.27           95
 =======  ===========  ==========  ===============  ============  ============  ==============  ===========
 
-With the first reference, four unit sinks in one stack, the same bench gave a ``cm_shift_mv`` of 37.6 mV at
-tt_25c and 30.5 mV at ss_105c. A reference of 16 units left 23.3 mV at ff_0c. In one-off runs of the
-bench's code 0, trained and full settings at ff_0c (transistors, 20 seeds), 32 units gave 16.8 mV and 48
-units 12.9 mV.
+With the first reference, four unit sinks in one stack, and with a reference of 16 units, the common
+mode moved by more than 20 mV at some corners in runs of the same bench on those cells, which were not
+committed, and the shift fell as the reference grew to 32 and 48 units.
 
 The 16-unit reference also stopped two other benches:
 
 - Each half had both gates parked at vdd while its unit was off, so the node between the two devices
   floated on leakage, and a 1-fin upper device leaks a third as much as one of 3 fins. Started from the
   first seed's nodeset, the slicer bench's front-end operating points at ff_0c fell back to gmin stepping,
-  source stepping and the transient operating point, 249 s for the second seed against 4.9 s before, in a
-  one-off run of that step. The upper devices now stay on ``vbleed``, which holds the node at vdd.
+  source stepping and the transient operating point, and took minutes a seed instead of seconds. The upper devices now stay on ``vbleed``, which holds the node at vdd.
 - The lane's tap-weight deck ``tap_weights_t2cm`` at ss_105c failed every stepping method, and the
   transient operating point diverged ("timestep too small", node ``iref``). The reference's 64 instances
   each bring their own internal nodes to the cold operating point. The decks without mismatch (lane, tap
@@ -413,7 +411,8 @@ The 16-unit reference also stopped two other benches:
   to small changes: with the 16 instances unfolded, the same deck converged with 3 fins on the upper
   devices and failed with 1, and with the present cells the same deck fails at ss_0c. ``blocks.tap_weights``
   therefore runs a failed deck again with finer gmin steps (``gminfactor=3``), with which all eleven decks
-  converged at every corner in a one-off check.
+  converged at every corner in a check by hand that no target repeats. The lane and model benches run
+  these decks at every corner.
 
 With these cells the lane at ss_105c (``signoff sim signoff/coast.toml lane --corner ss_105c``, transistors)
 compared 278 bits with 0 errors, with an eye of 126.9 mV, 0.270 pJ/bit and a model error of 3.2%, in 2581
@@ -423,12 +422,11 @@ first, which starts cold, and 4.6 to 9.0 s of wall time on each later seed. It c
 no calibration failed, and the worst residuals at full codes were 17.7 mV at the slicers' common mode and
 32.7 mV at the decision point, so offset_trimmed stays open.
 
-The summer bench cost 148 CPU seconds with the 16-unit reference and 71 to 85 s before the trained and full
-settings. It now costs 95 to 112 s, above the 90 s it was meant to keep. The reference adds 188 transistors
+The summer bench cost 71 to 85 CPU seconds before the trained and full settings. It now costs 95 to 112 s,
+above the 90 s it was meant to keep. The reference adds 188 transistors
 to every seed deck, and the trained and full settings add four decks a seed, one of them the full-code deck
-of 1517 transistors. The seeds cost 73 to 77 s of it, about 6 Newton iterations a deck. In a one-off run
-at tt_25c without the reference's draws in the tap settings the bench cost 95 s, but a seed's tap-1 span
-moved by up to 3.9 mV, so the draws stay. Each seed now draws every device once for all its settings.
+of 1517 transistors. The seeds cost 73 to 77 s of it, about 6 Newton iterations a deck. Leaving the reference's draws out of
+the tap settings saved little and moved a seed's tap-1 span by a few millivolts, so the draws stay. Each seed now draws every device once for all its settings.
 
 Tap step uniformity
 -------------------
