@@ -570,30 +570,36 @@ codes, over both decision polarities:
   mismatch, by a DC sweep of the transmitter's open-circuit differential level, and holds each seed at
   plus and minus that level with the matching decision.
 
-``signoff sim signoff/coast.toml slicer --corner tt_25c`` (transistors, 40 seeds) on commit ee63db6 gives
-these worst residuals:
+The sign-off run of CI at commit 667b5fd (transistors, 40 seeds a corner) gives these worst residuals,
+with the 48-unit bleeder reference (see Bleeder reference):
 
-================================  ===========  ==========
-State                             Trained      Full
-================================  ===========  ==========
-input at 0                        3.43 mV      16.04 mV
-decision point                    9.16 mV      42.08 mV
-decision point, slicers at the    3.55 mV      22.13 mV
+==========================================  =======  =======  =======  =======  =======
+Worst residual over 40 seeds (mV)           tt_25c   ss_105c  ss_0c    ff_0c    ff_105c
+==========================================  =======  =======  =======  =======  =======
+trained codes, input at 0                   2.65     2.14     2.37     3.45     2.60
+trained codes, decision point               3.66     3.32     3.59     4.66     3.20
+full codes, input at 0                      14.87    12.48    12.43    17.75    13.60
+full codes, decision point                  18.92    19.93    19.60    32.73    21.47
+full codes, decision point, slicers at the  18.46    19.47    19.12    32.41    20.99
 calibration's common mode
-================================  ===========  ==========
+==========================================  =======  =======  =======  =======  =======
 
-The decision points lie at 142.6 mV (trained) and 712.7 mV (full) of open-circuit differential level. At
-full codes that is close to the transmitter's whole swing of 800 mV, and the front end is far into
-compression there. In DC decks of the front end run by hand, which no target repeats, the buffer's
-low-side tail leaves saturation at that point and the buffer and the main pair both lose much of their
-gain, so much of the front end's offset returns. Two effects add to the residual:
+At the trained codes every corner is within the specification's 10 mV and the 6 mV stretch, at the
+decision point too. At full codes the residual is two to three times the limit. The full codes' decision
+point lies at 713 mV of open-circuit differential level at tt_25c and 549 mV at ff_0c, but at 896, 1068 and
+1079 mV at ss_105c, ss_0c and ff_105c, past the transmitter's whole swing of 800 mV, so no signal the
+transmitter sends reaches it there. The front end is far into compression at that point. In DC decks of
+the front end run by hand, which no target repeats, the buffer's low-side tail leaves saturation and the
+buffer and the main pair both lose much of their gain, so much of the front end's offset returns.
 
-- The summer's output common mode at the full-code decision point differs from the one in calibration by
-  up to 63.5 mV (15.1 mV at trained codes). The bleeders that follow the code and the tails that lose
-  current both move it.
-- The trimmed threshold follows the common mode, because the trim pair's gates sit at the trim DAC's own
-  common mode while the main pair's follow the input. The shift grows with the trim code: the worst seed
-  (34, error slicer at code −109) moved by 27.7 mV for a 49 mV shift in common mode.
+The summer's output common mode at the full codes' decision point is within 9.6 to 15.6 mV of the one in
+calibration, and holding the slicers at the calibration's common mode changes the worst residual by less
+than 0.5 mV, so nearly all of it is the front end's. The trimmed threshold does follow the common mode,
+because the trim pair's gates sit at the trim DAC's own common mode while the main pair's follow the
+input, and the shift grows with the trim code. With the former reference of four unit sinks the common
+mode moved by up to 63.5 mV, and one tt_25c seed (34, error slicer at code −109) moved by 27.7 mV for a
+49 mV shift (``signoff sim signoff/coast.toml slicer --corner tt_25c`` on commit ee63db6, worst residual
+42.1 mV).
 
 These were tried:
 
@@ -610,17 +616,22 @@ These were tried:
   lowering the output common mode; the same with the termination's common mode raised to 0.5 V; and
   resistor tails. None came within 5% at any corner. The current sources' output resistance across the
   340 Ω loads also cut the tap reach, and the resistor tails compressed more than today's front end.
+- The bleeder reference split into 48 unit instances (see Bleeder reference). It brought the common-mode
+  shift at the full codes' decision point from 63.5 mV to 11.6 mV at tt_25c and the worst residual there
+  from 42.1 mV to 18.9 mV, and it put the trained codes within the stretch at every corner, but it leaves
+  the front end's share, 18.5 to 32.4 mV.
 
-The last trial fails for a reason that sizing cannot remove. A stage whose loads carry its whole current
-steers the fraction x = v / (2·V_R) of its tail to swing its output differentially by v, where V_R is the
+The linear front end fails for a reason that sizing cannot remove. A stage whose loads carry its whole
+current steers the fraction x = v / (2·V_R) of its tail to swing its output differentially by v, where V_R is the
 drop across one load at rest. The output common mode holds V_R at about 0.22 V in the buffer (430 Ω at
 0.5 mA) and 0.25 V in the summer (340 Ω at 0.72 mA). With every tap at full code both stages must swing
-close to 300 mV at the decision point, so x is 0.6 to 0.7 whatever the current. Only current that bypasses the loads lowers x, and at 0.7 V a current source
-beside a 340 Ω load has too little headroom to keep its output resistance high.
+close to 300 mV at the decision point, so x is 0.6 to 0.7 whatever the current. Only current that
+bypasses the loads lowers x, and at 0.7 V a current source beside a 340 Ω load has too little headroom to
+keep its output resistance high.
 
-What is left is an offset DAC ahead of the compressing stages, trimmed after the slicers (DR30), together
-with a slicer whose trimmed threshold does not follow the input's common mode and bleeders whose common
-mode stays within 20 mV over the codes. None of these is built, and row offset_trimmed stays open.
+What is left is an offset DAC ahead of the compressing stages, trimmed after the slicers (DR30). It must
+sit ahead of the buffer, because the buffer compresses as much as the main pair, and the two summers'
+main pairs need their own. It is not built, and row offset_trimmed stays open.
 
 Chain offset and the trim's reach
 ---------------------------------

@@ -94,9 +94,10 @@ and the test or run that covers it. Where that test is open, the row says so and
      - medium
      - The bleeders are split into per-unit devices in ``tap_dac``. The slicer bench trims with taps at 0,
        then measures the offset at trained and full tap codes, averaged over both decision polarities.
-     - Slicer bench over 40 seeds: worst residual 4.6 mV at trained codes, but up to 21.8 mV at full codes,
-       where the main pair compresses (``doc/design_notes.rst``, Offset at full tap codes). Row
-       offset_trimmed is open in ``signoff/pending``.
+     - Slicer bench over 40 seeds in the CI run of 667b5fd: worst residual 4.7 mV at trained codes, at the
+       input at 0 and at the decision point, but up to 32.7 mV at the full codes' decision point, where the
+       front end compresses (``doc/design_notes.rst``, Offset at full tap codes). Row offset_trimmed is
+       open in ``signoff/pending``.
    * - DR7
      - One unit instance carries one 15 mV draw, so the worst tap-1 step over 20 seeds reaches about 4.9 mV
        against 4 mV.

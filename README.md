@@ -21,7 +21,7 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 
 ## Results
 
-Every figure below comes from the sign-off run of CI at commit 72ba994 (`signoff run signoff/coast.toml`),
+Every figure below comes from the sign-off run of CI at commit 667b5fd (`signoff run signoff/coast.toml`),
 which `make sim BENCH=... CORNER=...` repeats for one bench at one corner. The summer, tap1 and slicer
 figures are transistor runs, the first and last with a fixed threshold draw of 15 mV σ on every transistor
 (20 and 40 seeds). Lane figures are transistor runs
@@ -34,28 +34,28 @@ at a BER of 1e-12.
 | channel_loss | ≥ 16 dB | 16.77 |  |  | 16.26 (least) |  | channel bench, ngspice .ac on the passive channel and pads |
 | prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors (prbs_typical and prbs_corners) |
 | prbs_bits | ≥ 254 bits | 278 | 278 | 278 | 278 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 155.9 | 140.3 | 110.7 | 193.4 | 116.2 | lane bench, transistors, summer output |
-| energy | ≤ 1.0 pJ/bit | 0.310 |  |  |  |  | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 7.3 | 0.1 | 10.2 | 4.6 | 7.9 | lane bench: model eye 167.2, 140.2, 122.0, 202.3, 125.4 mV at tt_25c, ss_105c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
-| model_eye | ≥ 50 mVppd | 112.8 | 99.9 | 88.0 | 153.5 | 91.9 | model bench, statistical eye |
-| timing_margin | ≥ 0.2 UI | 0.618 | 0.618 | 0.629 | 0.644 | 0.628 | model bench, bathtub at 0 V |
-| tracking_eye | ≥ 50 mVppd | 76.8 | 59.0 | 56.4 | 102.7 | 68.4 | model bench, least eye over 0 to 105 °C with tracking on |
-| eye_height_wires2 | ≥ 50 mVppd | 117.1 | 101.6 | 77.9 | 156.6 | 91.8 | model bench with every wire load doubled |
-| training_time | ≤ 100 µs | 15.1 | 15.1 | 13.8 | 15.1 | 13.8 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
-| tap1_settling | ≥ 5 ps | 43.9 | 33.3 | 38.5 | 45.6 | 46.0 | tap1 bench, transistors, least over both trim extremes and both decisions |
-| tap1_settling_wires2 | ≥ 5 ps | 38.6 | 25.3 | 31.4 | 42.3 | 43.3 | tap1 bench with every wire load doubled |
-| tap1_span | ≥ 120 mV | 137.1 | 124.9 | 129.3 | 141.7 | 140.6 | summer bench, transistors, least over 20 mismatch seeds |
-| tap1_step | ≤ 4 mV | 3.36 | 2.99 | 3.03 | 3.71 | 3.32 | summer bench, largest over 20 seeds and 63 steps |
-| tap2_span | ≥ 40 mV | 65.3 | 60.6 | 62.5 | 66.5 | 67.8 | summer bench, least over 20 seeds (taps 3 to 5 in the rows below) |
-| tap3_span | ≥ 40 mV | 63.8 | 59.4 | 61.5 | 64.1 | 66.2 | summer bench |
-| tap4_span | ≥ 40 mV | 68.3 | 63.3 | 65.1 | 69.0 | 70.4 | summer bench |
-| tap5_span | ≥ 40 mV | 64.7 | 60.2 | 62.0 | 65.8 | 67.3 | summer bench |
+| eye_height | ≥ 50 mVppd | 158.4 | 139.5 | 108.6 | 197.0 | 111.6 | lane bench, transistors, summer output |
+| energy | ≤ 1.0 pJ/bit | 0.372 |  |  |  |  | lane bench, transistors, clock buffers included |
+| model_agreement | ≤ 20% | 3.5 | 0.9 | 4.5 | 2.4 | 1.0 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.7 mV at tt_25c, ss_105c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
+| model_eye | ≥ 50 mVppd | 122.5 | 99.6 | 82.4 | 152.6 | 84.2 | model bench, statistical eye |
+| timing_margin | ≥ 0.2 UI | 0.647 | 0.618 | 0.595 | 0.643 | 0.604 | model bench, bathtub at 0 V |
+| tracking_eye | ≥ 50 mVppd | 76.5 | 72.4 | 65.7 | 109.9 | 82.0 | model bench, least eye over 0 to 105 °C with tracking on |
+| eye_height_wires2 | ≥ 50 mVppd | 113.9 | 99.4 | 83.6 | 152.4 | 92.8 | model bench with every wire load doubled |
+| training_time | ≤ 100 µs | 13.8 | 13.9 | 15.2 | 15.2 | 13.9 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
+| tap1_settling | ≥ 5 ps | 43.7 | 32.2 | 38.4 | 45.5 | 46.4 | tap1 bench, transistors, least over both trim extremes and both decisions |
+| tap1_settling_wires2 | ≥ 5 ps | 37.4 | 23.8 | 30.6 | 41.9 | 42.8 | tap1 bench with every wire load doubled |
+| tap1_span | ≥ 120 mV | 137.3 | 123.2 | 128.0 | 143.3 | 140.3 | summer bench, transistors, least over 20 mismatch seeds |
+| tap1_step | ≤ 4 mV | 3.36 | 2.98 | 3.03 | 3.73 | 3.32 | summer bench, largest over 20 seeds and 63 steps |
+| tap2_span | ≥ 40 mV | 65.3 | 60.4 | 62.4 | 66.7 | 67.8 | summer bench, least over 20 seeds (taps 3 to 5 in the rows below) |
+| tap3_span | ≥ 40 mV | 63.8 | 59.2 | 61.5 | 64.3 | 66.3 | summer bench |
+| tap4_span | ≥ 40 mV | 68.3 | 62.9 | 65.0 | 69.2 | 70.3 | summer bench |
+| tap5_span | ≥ 40 mV | 64.8 | 60.0 | 61.9 | 66.0 | 67.4 | summer bench |
 | trim_range | ≥ 80 mV | 140.8 | 135.0 | 125.2 | 148.6 | 154.5 | slicer bench, transistors, least reach over 40 mismatch seeds of the whole calibration chain |
-| trim_step | ≤ 2 mV | 1.32 | 1.17 | 1.15 | 1.55 | 1.42 | slicer bench, largest step |
-| offset_trimmed | ≤ 10 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench, worst residual at trained and full tap codes over 40 seeds; open, see `signoff/pending` |
-| offset_trimmed_stretch | ≤ 6 mV | 16.0 | 12.8 | 12.7 | 21.8 | 15.2 | slicer bench (stretch) |
+| trim_step | ≤ 2 mV | 1.32 | 1.17 | 1.15 | 1.56 | 1.42 | slicer bench, largest step |
+| offset_trimmed | ≤ 10 mV | 18.9 | 19.9 | 19.6 | 32.7 | 21.5 | slicer bench, worst residual over 40 seeds of every state: the input at 0 and the decision point, at trained and full tap codes (at most 4.7 mV at trained codes); open, see `signoff/pending` |
+| offset_trimmed_stretch | ≤ 6 mV | 18.9 | 19.9 | 19.6 | 32.7 | 21.5 | slicer bench (stretch) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate, from the CI run of 699a30c (`doc/logic.md`, Layout) |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
 starts with `uic` from the operating point of its front end (see below, and `doc/design_notes.rst`,
@@ -68,9 +68,9 @@ level and trim steps and offsets, and the front end's compression from block sim
 
 | Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
 |---|---|---|---|---|---|
-| codes tap 1; taps 2 to 5; level | 19; 8, 7, 3, 1; 38 | 18; 8, 6, 3, 1; 39 | 18; 6, 5, 4, 3; 35 | 23; 10, 8, 5, 2; 40 | 17; 6, 5, 4, 3; 28 |
-| trims de, do, ee, eo | 1, 1, 1, 1 | -1, -1, 1, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 |
-| small-signal pulse peak at the summer output (mV) | 113.0 | 97.3 | 85.3 | 138.7 | 89.1 |
+| codes tap 1; taps 2 to 5; level | 19; 8, 7, 4, 2; 38 | 18; 8, 6, 3, 1; 35 | 17; 9, 5, 3, 5; 35 | 23; 10, 7, 4, 2; 41 | 17; 8, 5, 4, 4; 28 |
+| trims de, do, ee, eo | 1, 1, 1, 1 | -2, -2, 0, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 | -1, -1, -3, -3 |
+| small-signal pulse peak at the summer output (mV) | 113.0 | 97.3 | 85.3 | 138.7 | 89.2 |
 | clock path (ps) | 23.7 | 29.7 | 28.7 | 19.7 | 20.9 |
 
 `doc/plots/bathtub_tt_25c.png` shows the model's BER contours and bathtub at tt_25c, and
@@ -101,7 +101,7 @@ buffer misses its 0 dB gain or its 1 dB linearity at four of them, and the trim 
 at one code at one crossing. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
-and the model's eye height, from the same sign-off run.
+and the model's eye height, from the sign-off run of CI at commit 72ba994.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
@@ -113,18 +113,17 @@ with eight runs at a time, so a run alone is faster.
 | Bench | CPU time a run | Runs in a sign-off |
 |---|---|---|
 | channel | under 1 s | 5 |
-| lane | 2208 to 2366 s (about 170 to 190 s of block simulations, the rest for 288 bits at a largest step of 1 ps) | 5 |
-| model | 340 to 390 s | 10 (every corner, wires at 1 and 2) |
-| summer | 71 to 85 s (20 seeds) | 5, and 5 for its fault |
+| lane | 1766 to 1968 s (block simulations, operating-point checks and training, the rest for 288 bits at a largest step of 1 ps) | 5 |
+| model | 278 to 398 s | 10 (every corner, wires at 1 and 2) |
+| summer | 90 to 101 s (20 seeds) | 5, and 5 for its fault |
 | tap1 | 110 to 130 s (from runs of the bench alone) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
-| slicer | 1152 to 1469 s (40 seeds) | 5 |
-| logic | 55 s (cocotb cases, synthesis check and reset test; about 80 s with the cases of the present logic, run alone) | 1, and 1 for its fault |
-| flow | 5882 s (CI run of 94b9807, eight threads, pin access once; 4244 s of it in detailed routing) | 1, and 1 for its fault |
+| slicer | 1395 to 1802 s (40 seeds) | 5 |
+| logic | 72 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
+| flow | 5428 s (eight threads, pin access once; 3890 s of it in detailed routing) | 1, and 1 for its fault |
 
 The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
-(`signoff/pending`). The whole CI run of 72ba994 took 66 minutes on 8 cores, over its 60, and the CI run of 94b9807, with the flow
-bench and its layout fault, took 98 minutes (`signoff/pending`, ci_run_time). signoff runs one
-bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
+(`signoff/pending`). The whole CI run of 667b5fd, with the flow bench and its
+layout fault, took 89 minutes on 8 cores (`signoff/pending`, ci_run_time). signoff runs one bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
 The lane's time-out is 90 minutes, because the flow bench's threads share the cores with the lanes. `.ci/run` prints each command bench's CPU line at the end.
 
 ## Running it
