@@ -239,6 +239,16 @@ and the test or run that covers it. Where that test is open, the row says so and
      - DITHER_DELTA resets to 21 codes (15.75 mV at 0.75 mV a code).
      - Logic bench case ``case_reset_defaults``, which trains with every register at its reset value and
        checks each frozen code against the reference LMS of ``coast/lms.py``.
+   * - DR27
+     - An off unit whose sink drew from vdd while its bleeders kept feeding the outputs would lift the
+       summer's output common mode by about 150 mV at code 0. The bleeder reference was one stack of four
+       unit sinks, so its draws scaled every bleeder that is on.
+     - high
+     - The bleeder halves switch with their unit, and no off unit's current keeps running. The reference is
+       48 unit instances, each with its own draw, and the upper bleeder devices stay on vbleed so that no
+       node of an off unit floats.
+     - The summer bench prints the output common mode's largest change over code 0, trained and full codes
+       with mismatch (``cm_shift_mv``), 10.9 to 12.9 mV over the five corners in the CI run of 667b5fd.
    * - DR28
      - A tighter M_e limit would fail a good channel at ff_0c, whose least M_e at a 16 mV dither is about
        0.26.
