@@ -100,7 +100,7 @@ The model and lane benches train the same RTL through `coast.logic_sim.train(par
 
 ## Layout
 
-The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/rx_logic.sdc`, `flow/run.sh`). Yosys reads the RTL of `rtl/` with read_slang and maps it on the slow library. The floorplan holds the cells at 45% utilisation with a placement density of 0.60, and the flow then builds the clock tree, routes globally and in detail and extracts the wires with OpenRCX. Timing is repaired and reported at two corners in one session, slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), with a hold margin of 20 ps and the SDC's 5% derate. The flow bench (`coast/flow_bench.py`, bench `flow`) runs it in its own folder and prints the worst setup slack at the slow corner, the worst hold slack at the fast corner and the count of violations after detailed routing. It reads each figure from the flow's final reports and exits non-zero when one is missing or disagrees with another. `make flow` runs the bench by hand in `build/flow`, and `make layout-plot` draws `doc/plots/logic_layout.png` from that run.
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/rx_logic.sdc`, `flow/run.sh`). Yosys reads the RTL of `rtl/` with read_slang and maps it on the slow library. The floorplan holds the cells at 45% utilisation with a placement density of 0.60, and the flow then builds the clock tree, routes globally and in detail and extracts the wires with OpenRCX. Timing is repaired and reported at two corners in one session, slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), with a hold margin of 20 ps and the SDC's 5% derate. The flow bench (`coast/flow_bench.py`, bench `flow`) runs it in its own folder and prints the worst setup slack at the slow corner, the worst hold slack at the fast corner and the count of violations after detailed routing. It reads each figure from the flow's final reports and exits non-zero when one is missing or disagrees with another. `make flow` runs the same bench outside the sign-off in `build/flow`, and `make layout-plot` draws `doc/plots/logic_layout.png` from that run.
 
 | Constraint | Ports | Value | Source |
 |---|---|---|---|
@@ -123,8 +123,8 @@ The deserialisers' outputs change just before `clk_word` falls, because `clk_wor
 | violations after detailed routing (router and antenna) | 0 | 0 |
 | setup slack at the fast corner, hold slack at the slow corner | 621.86 ps, 59.69 ps | |
 | cells after synthesis, die | 11558, 63.4 µm square | |
-| run time | 5882 CPU seconds on eight threads | 600 CPU seconds (plan) |
+| run time | 5428 CPU seconds on eight threads | 600 CPU seconds (plan) |
 
-These figures were printed by the flow bench in the sign-off run of `.ci/run` on a clean clone of commit 94b9807, from the run's `6_finish_corners.rpt`, `6_finish.rpt` and `5_route_drc.rpt`, and the CI run of commit 699a30c gave the same slacks and counts. An earlier run of `signoff sim signoff/coast.toml flow` on commit d3da51a, with the same RTL on four threads, gave the same slacks and counts from its reports, and `doc/plots/logic_layout.png` shows the metals M1 to M7 of that run's routed layout. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 4244 CPU seconds of the run, far over the plan's 600 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench now runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
+These figures were printed by the flow bench in the sign-off run of `.ci/run` on a clean clone of commit 667b5fd, from the run's `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`, and the CI runs of commits 94b9807 and 699a30c gave the same slacks and counts. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of an earlier run of the same bench (`signoff sim signoff/coast.toml flow`) on commit d3da51a, which has the same RTL and gave the same slacks and counts; it was not redrawn from the run of 667b5fd. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3890 CPU seconds of the run, far over the plan's 600 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
 
 The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. The fault is judged by the sign-off's own fault run, and no figure of it is given here. A first choice, a hold margin of the wrong sign, was not kept, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
