@@ -271,11 +271,10 @@ capture edge, so the DAC has about 2.4 words to settle.
 ``benches/trim_settle_tb.sp`` toggles the trim code by 32 about 0 and about +200 at the dither's rate,
 prints the residual of each step when counting resumes, and steps the level DAC by 32 codes. The model
 bench runs it at its corner, prints ``trim_settle_pct`` and trains the logic with each trim and level step
-settling at the single-pole time constant that reaches 2% when the DAC does. In
-``signoff sim signoff/coast.toml model --corner ss_105c`` (the slow RC corner, transistors for the
-settling and the model for training) on this ladder, 0.001% of the dither step remained when counting
-resumed, the time constants were 0.50 ns for the trim and 6.7 ns for the level DAC, and the model rows
-stayed met.
+settling at the single-pole time constant that reaches 2% when the DAC does. In the sign-off run of CI at
+commit 667b5fd (model bench, transistors for the settling and the model for training), at most 0.001% of
+the dither step remained when counting resumed, at ss_105c, the slow RC corner, and 0.00002% to 0.00006%
+at the other corners, and the model rows stayed met at every corner.
 
 Operating points of the trim DAC deck
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -299,21 +298,21 @@ counting resumed. The deck also became much cheaper, because each operating poin
 iterations in place of gmin stepping, and it costs about 0.5 CPU seconds a seed in the run below. When the
 check refuses a listing, the bench stops and names the seed, the code and the value that failed.
 
-``signoff sim signoff/coast.toml slicer --corner ss_0c`` (transistors, 40 seeds, 1858 CPU seconds) gave
-these rows, with no failed calibration and a largest trim code of 149:
+At ss_0c, in the sign-off run of CI at commit 667b5fd (slicer bench, transistors, 40 seeds, 1682 CPU
+seconds), no calibration failed and the largest trim code was 149:
 
 ======================  =========  =========  ======
 Row                     Result     Limit      Status
 ======================  =========  =========  ======
 trim_step               1.146 mV   2 mV max   met
 trim_range              125.2 mV   80 mV min  met
-offset_trimmed          25.2 mV    10 mV max  missed
-offset_trimmed_stretch  25.2 mV    6 mV max   missed
+offset_trimmed          19.6 mV    10 mV max  missed
+offset_trimmed_stretch  19.6 mV    6 mV max   missed
 ======================  =========  =========  ======
 
 The offset rows stay open for the reason given in Offset at full tap codes. In the same run the worst
-residual was 3.1 mV at trained codes and 12.7 mV at full codes, and 6.7 mV and 25.2 mV at the trained and
-full codes' decision points.
+residual was 2.4 mV at trained codes and 12.4 mV at full codes with the input at 0, and 3.6 mV and 19.6 mV
+at the trained and full codes' decision points.
 
 History flip-flop speed
 -----------------------
