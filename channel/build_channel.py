@@ -342,30 +342,42 @@ def write_spice(elements, path=SPICE_FILE):
     path.write_text("\n".join(lines))
 
 
-def plot_loss(path=PLOT_FILE):
+def plot_loss(path=PLOT_FILE, title=None, printed=None):
+    """Loss at every corner, each curve's 6 GHz point marked, with the loss that a channel run printed at
+    each corner (printed, in dB by corner) where given. Returns the marked points in dB by corner."""
     import matplotlib
     matplotlib.use("Agg")
     import matplotlib.pyplot as plt
 
     frequency = np.linspace(10e6, 20e9, 801)
-    figure, axes = plt.subplots(figsize=(5.0, 3.2), dpi=100)
-    for corner, style in (("ss_0c", ":"), ("tt_25c", "-"), ("ff_0c", "--")):
-        rscale, cscale = CORNERS[corner]
-        axes.plot(frequency / 1e9, loss_db(frequency, cscale, rscale), style, label=corner)
-    point = loss_db(LOSS_FREQUENCY)
-    axes.plot([LOSS_FREQUENCY / 1e9], [point], "o", color="black")
-    axes.annotate(f"{point:.1f} dB at 6 GHz", (LOSS_FREQUENCY / 1e9, point),
-                  textcoords="offset points", xytext=(8, -14))
+    figure, axes = plt.subplots(figsize=(6.0, 4.0), dpi=100)
+    points = {}
+    for corner, (rscale, cscale) in CORNERS.items():
+        line, = axes.plot(frequency / 1e9, loss_db(frequency, cscale, rscale), linewidth=1.0,
+                          label=f"{corner} (rscale {rscale}, cscale {cscale})")
+        points[corner] = loss_db(LOSS_FREQUENCY, cscale, rscale)
+        axes.plot([LOSS_FREQUENCY / 1e9], [points[corner]], "o", color=line.get_color(), markersize=4)
+        if printed:
+            axes.plot([LOSS_FREQUENCY / 1e9], [printed[corner]], "x", color="black", markersize=7)
+    if printed:
+        axes.plot([], [], "x", color="black", label="the run's loss_db at 6 GHz")
+    axes.annotate(f"{points['tt_25c']:.2f} dB at 6 GHz, tt_25c", (LOSS_FREQUENCY / 1e9, points["tt_25c"]),
+                  textcoords="offset points", xytext=(8, -14), fontsize=8)
     axes.set_xlabel("frequency (GHz)")
     axes.set_ylabel("differential insertion loss (dB)")
     axes.set_xlim(0, 20)
     axes.set_ylim(0, 60)
     axes.grid(True, alpha=0.4)
-    axes.legend(loc="upper left", fontsize=8)
+    axes.legend(loc="upper left", fontsize=7)
+    if title:
+        axes.set_title(title, fontsize=8)
     figure.tight_layout()
+    path = pathlib.Path(path)
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path)
-    print(f"wrote {path.relative_to(ROOT)}")
+    plt.close(figure)
+    print(f"wrote {path}")
+    return points
 
 
 CORNERS = {

@@ -6,7 +6,7 @@ import re
 
 import numpy as np
 
-from coast import gen_slice, lane, merge, ngspice, tx, waveform
+from coast import gen_slice, lane, merge, ngspice, trim_ladder, tx, waveform
 
 TEMPERATURES = (0, 35, 70, 105)
 # Clock-stopped pulse runs hold no decision, so a coarser step is safe there
@@ -371,7 +371,6 @@ def slicer_levels(corner, common_mode):
             *step_sources("vip", "vin", "srcp", "srcn", common_mode),
             "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}", TRIAL_OPTIONS]
     body += [f"vl{bit} l{bit} 0 0" for bit in range(6)]
-    body += [f"vte{bit} te{bit} 0 0" for bit in range(9)] + [f"vtd{bit} td{bit} 0 0" for bit in range(9)]
     body += ["xlevel " + " ".join(f"l{bit}" for bit in range(6)) + " lp ln vdd 0 level_dac",
              "xtrim_e " + " ".join(f"te{bit}" for bit in range(9)) + " tep ten vdd 0 trim_dac",
              "xtrim_d " + " ".join(f"td{bit}" for bit in range(9)) + " tdp tdn vdd 0 trim_dac",
@@ -382,22 +381,34 @@ def slicer_levels(corner, common_mode):
     body += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in
              ("ck", "cks", "inp", "inn", "lp", "ln", "tep", "ten", "tdp", "tdn", "oep", "oen", "odp", "odn",
               "qe", "qbe", "qd", "qbd")]
+    # Start both latches holding a 1, because the state a latch holds moves its slicer's threshold
+    body += [f".nodeset v(qe)={vdd:g} v(qbe)=0 v(qd)={vdd:g} v(qbd)=0"]
 
-    control, names = ["op", "destroy all"], []
-    for index, (kind, level, trim) in enumerate(SLICER_POINTS):
-        control += [f"alter vl{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(level, 6))]
-        control += [f"alter vt{kind}{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(trim, 9))]
-        control += bisection_lines({f"threshold_{index}": Probe("vip", "vin", common_mode, -0.4, 0.4,
-                                                                f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS,
-                                   LEVEL_STOP, LEVEL_RESOLVED, LEVEL_LONG_STOP)
-        names.append(f"threshold_{index}")
-    path = dc_deck(corner, "slicer_levels", body, control)
-    log_text = ngspice.run(path)
-    values = printed(log_text, names)
-    unresolved = [float(value) for value in
-                  re.findall(r"^unresolved\s*=\s*([-+0-9.eE]+)\s*$", log_text, flags=re.M)]
-    if len(unresolved) != len(SLICER_POINTS) or any(unresolved):
-        raise BlockError(f"slicer decisions undecided {LEVEL_LONG_STOP * 1e12:.0f} ps after the start: {unresolved}")
+    # Run each trim code in its own deck, started from that code's ladder nodes, because a start taken
+    # at one code led the ladder at another to a false operating point
+    values = {}
+    for trim in sorted({point[2] for point in SLICER_POINTS}):
+        points = [(index, point) for index, point in enumerate(SLICER_POINTS) if point[2] == trim]
+        codes = {"e": trim if any(kind == "e" for _, (kind, _, _) in points) else 0,
+                 "d": trim if any(kind == "d" for _, (kind, _, _) in points) else 0}
+        deck = [*body, *(f"vt{kind}{bit} t{kind}{bit} 0 {vdd * value:g}" for kind in "ed"
+                         for bit, value in enumerate(code_bits(codes[kind], 9)))]
+        deck += trim_ladder.deck_nodesets(corner.netlist.read_text(), deck,
+                                          {"xtrim_e": codes["e"], "xtrim_d": codes["d"]}, vdd)
+        control = ["op", "destroy all"]
+        for index, (kind, level, _) in points:
+            control += [f"alter vl{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(level, 6))]
+            control += bisection_lines({f"threshold_{index}": Probe("vip", "vin", common_mode, -0.4, 0.4,
+                                                                    f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS,
+                                       LEVEL_STOP, LEVEL_RESOLVED, LEVEL_LONG_STOP)
+        path = dc_deck(corner, "slicer_levels" if trim == 0 else f"slicer_levels_trim{trim}", deck, control)
+        log_text = ngspice.run(path)
+        values |= printed(log_text, [f"threshold_{index}" for index, _ in points])
+        unresolved = [float(value) for value in
+                      re.findall(r"^unresolved\s*=\s*([-+0-9.eE]+)\s*$", log_text, flags=re.M)]
+        if len(unresolved) != len(points) or any(unresolved):
+            raise BlockError(f"slicer decisions undecided {LEVEL_LONG_STOP * 1e12:.0f} ps after the start: "
+                             f"{unresolved}")
     found = {point: values[f"threshold_{index}"] for index, point in enumerate(SLICER_POINTS)}
     for point, value in found.items():
         if abs(value) > 0.399:
@@ -527,6 +538,7 @@ def kickback_run(corner, tap1_code):
     codes = lane.Codes(tap1=tap1_code)
     body = [merged_summers(corner.netlist.read_text(), {"kick": codes}), *front_end(cal=False),
             *summer_instance("y", "kick", codes, 1), *slicer_pair("y_p", "y_n", "cks"), *clock_lines(corner.vdd)]
+    # Start the trim ladders cold, because with their nodeset the transient operating point failed at ss_0c
     body += ["vdiff diff 0 0",
              f"bp src_p 0 v = {vcm:.5f} + v(diff)/2",
              f"bn src_n 0 v = {vcm:.5f} - v(diff)/2",
@@ -587,6 +599,7 @@ def settling_run(corner, tap1_code, common_mode):
              ".options method=gear itl4=40"]
     body += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in
              ("inp", "inn", "tr_p", "tr_n", "o_p", "o_n", "ys_d1p", "ys_d1n", "i_p", "i_n")]
+    # Start the trim ladder cold, as in the kickback deck
     stop = FIRST_EDGE + SETTLE_CYCLES * lane.CLOCK_PERIOD + 40e-12
     saved = ["v(ys_p)", "v(ys_n)", "v(cks)", "v(ys_d1p)", "v(ys_d1n)"]
     control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6e} 0 1p",
@@ -630,8 +643,8 @@ SETTLE_WORD = 16 / lane.BIT_RATE
 
 @dataclasses.dataclass(frozen=True)
 class DacSettling:
-    """Settling of the DACs that training steps: the dither step's residual when counting resumes, as a
-    fraction of the step, and the single-pole time constants that reach 2% when each DAC does."""
+    """Settling of the DACs that training steps: the dither step's residual at the first counted error
+    sample, as a fraction of the step, and the single-pole time constants that reach 2% when each DAC does."""
     residual: float
     trim_tau: float
     level_tau: float
@@ -668,8 +681,8 @@ def trim_settling(corner):
     """Settling of the trim DAC under the error slicers' dither, and of the level DAC, at one corner.
 
     The deck toggles the trim code by 32 about 0 and about +200 every DITHER_WORDS words and reads the
-    output SETTLE_WORDS words after each change, both at their reset values, and steps the level DAC by 32
-    codes.
+    output at the first error sample that training counts after each change, 2.25 words later at the reset
+    values of DITHER_WORDS and SETTLE_WORDS, and steps the level DAC by 32 codes.
     """
     text = TRIM_SETTLE_DECK.read_text()
     for pattern, line in TRIM_SETTLE_LINES:
@@ -679,6 +692,6 @@ def trim_settling(corner):
     path = corner.folder / "trim_settle.sp"
     path.write_text(text)
     settling = dac_settling(ngspice.run(path))
-    print(f"blocks: trim dither step {settling.residual * 100:.3g}% from settled when counting resumes, time "
+    print(f"blocks: trim dither step {settling.residual * 100:.3g}% from settled at the first counted sample, time "
           f"constants trim {settling.trim_tau * 1e9:.3f} ns and level {settling.level_tau * 1e9:.2f} ns", flush=True)
     return settling

@@ -74,6 +74,13 @@ class CornerModel:
     def tap_step(self):
         return float(self.tap_weights[0] - self.tap_weights[1]) / 2 / 15
 
+    def tap_level(self, codes):
+        """Tap level of a code set: each tap's code magnitude times its step, summed, in volts."""
+        steps = self.tap1_steps()
+        if not 0 <= codes.tap1 <= len(steps) or len(codes.taps) != 4 or any(abs(code) > 15 for code in codes.taps):
+            raise ModelError(f"tap codes {codes.tap1}; {codes.taps} lie outside the DACs")
+        return float(steps[:codes.tap1].sum() + sum(abs(code) for code in codes.taps) * self.tap_step())
+
     def weights(self, tap1, taps):
         """Tap weights in volts for tap codes, tap 1 first."""
         return np.array([self.tap1_steps()[:tap1].sum(), *(code * self.tap_step() for code in taps)])

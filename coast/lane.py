@@ -8,7 +8,7 @@ from pathlib import Path
 
 import numpy as np
 
-from coast import gen_slice, merge, ngspice, tx, waveform
+from coast import gen_slice, merge, ngspice, trim_ladder, tx, waveform
 
 ROOT = Path(__file__).resolve().parent.parent
 BIT_RATE = 12e9
@@ -193,7 +193,18 @@ def slice_body(corner, codes, clock_edge, reset_release):
     ports = ["0" if port == "vss" else port for port in gen_slice.slice_ports()]
     lines.append(gen_slice.wrap(["xdut", *ports, "lane_slice"]))
     lines += dynamic_shunts(netlist_text + lines[0], "lane_slice", "xdut")
-    return lines
+    return lines + slice_trim_start(netlist_text, lines[0], codes, corner.vdd)
+
+
+def slice_trim_start(netlist_text, cells_text, codes, vdd):
+    """.nodeset lines of the slice's four trim DACs at their static codes, named under xdut."""
+    cells = merge.subcircuits(cells_text)
+    if "lane_slice" not in cells:
+        raise merge.NetlistError("the lane cells hold no lane_slice")
+    ports, body = cells["lane_slice"]
+    outer = {port: "0" if port == "vss" else port for port in ports}
+    trims = {f"xtrim_{slicer}": code for slicer, code in codes.trims.items()}
+    return trim_ladder.deck_nodesets(netlist_text, body, trims, vdd, prefix="xdut.", outer=outer)
 
 
 def front_body(corner, clock_edge, clock_cycles=PULSE_CLOCK_CYCLES, codes=None):
@@ -230,7 +241,8 @@ def front_body(corner, clock_edge, clock_cycles=PULSE_CLOCK_CYCLES, codes=None):
     nets = ["bin_p", "bin_n", "vcm", "vbn", "vbp", "buf_p", "buf_n", "ye_p", "ye_n", "yo_p", "yo_n", "lev_p", "lev_n",
             "ckp_s", "ckn_s"]
     lines += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in nets]
-    return lines
+    trims = {f"xtrim_{slicer}": code for slicer, code in codes.trims.items()}
+    return lines + trim_ladder.deck_nodesets(netlist_text, lines, trims, corner.vdd)
 
 
 SUMMER = ["v(xdut.ye_p)", "v(xdut.ye_n)", "v(xdut.yo_p)", "v(xdut.yo_n)"]

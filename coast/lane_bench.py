@@ -6,7 +6,7 @@ import time
 
 import numpy as np
 
-from coast import blocks, corner_model, eye, lane, ngspice, waveform
+from coast import blocks, corner_model, eye, lane, ngspice, slicer_bench, waveform
 
 
 def main():
@@ -29,6 +29,11 @@ def main():
     phase = model.statistical_eye(weights, margin=False).phase
     print(f"lane: codes tap1 {codes.tap1}, taps 2-5 {codes.taps}, level {codes.level}, trims {codes.trims}, "
           f"phase {phase * 1e12:.1f} ps", flush=True)
+
+    # Trained tap level against the reach set at which the slicer bench judges the offset
+    level, reach = model.tap_level(codes), model.tap_level(slicer_bench.REACH)
+    print(f"lane: tap level {level * 1e3:.1f} mV, reach set ({slicer_bench.REACH.tap1}; "
+          f"{', '.join(str(code) for code in slicer_bench.REACH.taps)}) {reach * 1e3:.1f} mV", flush=True)
 
     # Whole slice on transistors
     # Start from the front end's own operating point where the whole slice's fails to converge
@@ -66,7 +71,8 @@ def main():
                "model_eye_mv": model_mv, "energy_pj": energy, "phase_ps": phase * 1e12,
                "clock_delay_ps": clock_delay * 1e12, "tap1": codes.tap1, "taps": list(codes.taps), "level": codes.level,
                "trims": codes.trims, "weights_mv": (weights * 1e3).tolist(), "words_to_freeze": result["words_to_freeze"],
-               "window_start": window_start, "window_stop": window_stop}
+               "window_start": window_start, "window_stop": window_stop, "tap_level_mv": level * 1e3,
+               "reach_level_mv": reach * 1e3}
     (corner.folder / "lane.json").write_text(json.dumps(summary, indent=1))
 
     total, simulators = ngspice.cpu_seconds()
@@ -76,6 +82,7 @@ def main():
     print(f"eye_mv = {eye_mv:.2f}")
     print(f"energy_pj = {energy:.4f}")
     print(f"model_error_pct = {model_error:.2f}")
+    print(f"reach_excess_mv = {(level - reach) * 1e3:.2f}")
     return 0
 
 

@@ -1,6 +1,7 @@
 """Seeded threshold mismatch"""
 
 import functools
+import math
 import re
 import zlib
 
@@ -11,6 +12,7 @@ from coast import merge
 SIGMA = 15e-3
 GLOBAL_NODES = {"0", "gnd"}
 DRAW = re.compile(r"\bdelvtrand\s*=", re.I)
+PARALLEL = re.compile(r"(?:^|\s)m\s*=\s*(\S*)", re.I)
 
 
 class MismatchError(ValueError):
@@ -26,11 +28,24 @@ def draw(seed, path):
     return float(generator.normal(0.0, SIGMA))
 
 
+def parallel_count(line):
+    """Number of parallel devices that a device line's m gives, 1 without one."""
+    found = PARALLEL.findall(" ".join(line.split()[5:]))
+    if not found:
+        return 1
+    if len(found) > 1:
+        raise MismatchError(f"{line.split()[0]} gives m {len(found)} times")
+    if not re.fullmatch(r"\d+", found[0]) or int(found[0]) < 1:
+        raise MismatchError(f"{line.split()[0]} has m={found[0]}, not a whole number of devices")
+    return int(found[0])
+
+
 def flatten(netlist_text, lines, seed):
     """The instance lines with every subcircuit expanded, each transistor carrying its own delvtrand draw.
 
     Devices and inner nodes are named as ngspice names them (n.xsum.x1_0.nsink, xsum.x1_0.sink), so a
-    device keeps its draw in every bench that holds it under the same instance path.
+    device keeps its draw in every bench that holds it under the same instance path. A line with m parallel
+    devices draws sigma/sqrt(m), because their currents add.
     """
     cells = merge.subcircuits(netlist_text)
     flat = []
@@ -62,7 +77,7 @@ def flatten(netlist_text, lines, seed):
         elif kind == "n":
             if DRAW.search(line):
                 raise MismatchError(f"{words[0]} already carries a delvtrand")
-            value = draw(seed, name)
+            value = draw(seed, name) / math.sqrt(parallel_count(line))
             flat.append(" ".join([name, *(nodes(node) for node in words[1:5]), *words[5:], f"delvtrand={value:.6e}"]))
         elif kind in "rc":
             flat.append(" ".join([name, nodes(words[1]), nodes(words[2]), *words[3:]]))

@@ -10,7 +10,7 @@ import sys
 import numpy as np
 from scipy import interpolate
 
-from coast import blocks, gen_slice, lane, merge, mismatch, ngspice, tx
+from coast import blocks, gen_slice, lane, merge, mismatch, ngspice, trim_ladder, tx
 
 SEEDS = tuple(range(1, 41))
 # One seed at a time, because signoff already runs the five corners and the other benches side by side
@@ -18,8 +18,21 @@ WORKERS = 1
 TRIM_LOW = -256
 TRIM_HIGH = 255
 TRIM_BITS = 9
-TRAINED = lane.Codes(tap1=16, taps=(7, 5, 2, 0))
-FULL = lane.Codes(tap1=63, taps=(15, 15, 15, 15))
+
+# Trained codes of each corner, "training" of model.json from the model bench run of commit d34eb59:
+# signoff sim signoff/coast.toml model --corner tt_25c,ss_105c,ss_0c,ff_0c,ff_105c -j 5 --out build/model_codes
+TRAINED = {
+    "tt_25c": lane.Codes(tap1=19, taps=(8, 7, 4, 2)),
+    "ss_105c": lane.Codes(tap1=18, taps=(8, 6, 3, 1)),
+    "ss_0c": lane.Codes(tap1=17, taps=(9, 5, 3, 5)),
+    "ff_0c": lane.Codes(tap1=23, taps=(10, 7, 4, 2)),
+    "ff_105c": lane.Codes(tap1=17, taps=(8, 5, 4, 4)),
+}
+
+# Every tap 25% above its largest trained code over the corners. The lane bench compares its own tap level
+# with this set's, so a lane trained beyond it fails rather than going unjudged.
+REACH = lane.Codes(tap1=29, taps=(13, 9, 5, 7))
+SETS = ("trained", "reach")
 
 # Code 0 is bisected over +-200 mV to 1.6 mV, and each end 50 to 550 mV from it to 2.0 mV, so a reach is
 # known within 1.8 mV against its limit of 80 mV. One tt_25c seed reached past 350 mV on its low side.
@@ -38,15 +51,16 @@ PROBE_LIMIT = 20
 
 # The decision point of a state is where the input cancels the taps and the summer outputs balance. It is
 # found on the front end without mismatch by sweeping the transmitter's open-circuit differential level
-# from 0 up to DECISION_SWEEP; the full codes need about 0.7 V at tt_25c and more at the ss corners.
-DECISION_SWEEP = 1.6
+# from 0 up to DECISION_SWEEP. The reach set needs 252 to 410 mV over the corners, and the transmitter
+# sends no more than 528 mV, so a set that does not balance by 0.6 V stops the bench.
+DECISION_SWEEP = 0.6
 DECISION_STEP = 5e-3
-DECISION_GROUPS = ("trained", "full")
 
-# At a decision point's common mode the found code's threshold is bisected over +-60 mV of the
-# calibration offset to 0.12 mV. A shift of 49 mV in common mode moved one tt_25c seed's threshold by 19.5 mV.
-COMMON_BRACKET = 60e-3
-COMMON_TRIALS = 10
+# At a decision point's common mode the found code's threshold is bisected over +-15 mV of the
+# calibration offset to 0.12 mV. Common-mode shifts of up to 7.1 mV moved it by about 1 mV at ff_0c. A
+# threshold at an end of that bracket is bisected again over +-60 mV to the same resolution, because a
+# 49 mV shift at the full codes once moved a tt_25c seed's threshold by 19.5 mV.
+COMMON_BRACKETS = ((15e-3, 8), (60e-3, 10))
 
 # Trials start the clock 5 ps after the input step and stop 100 ps later, where a decision 0.03 mV from
 # the threshold has resolved at tt_25c; a trial still closer than RESOLVED at the stop is run to LONG_STOP.
@@ -268,41 +282,6 @@ def predicted_flip(points, levels, calibration):
     return int(below[0]) if len(below) else TRIM_HIGH
 
 
-def trim_resistors(netlist_text, rscale):
-    """Every resistor of the trim_dac cell as (node, node, ohms)."""
-    _, body = merge.subcircuits(netlist_text)["trim_dac"]
-    resistors = []
-    for line in body:
-        words = line.split()
-        if words[0][0].lower() == "r":
-            match = re.fullmatch(r"\{([\d.]+)k\*rscale\}", words[3])
-            if not match:
-                raise SlicerError(f"trim_dac resistor value {words[3]} is not in the expected form")
-            resistors.append((words[1], words[2], float(match[1]) * 1e3 * rscale))
-    return resistors
-
-
-def guessed_ladder(netlist_text, code, vdd, rscale):
-    """Node voltages of a trim_dac at a code, its buffers taken as ideal rails, for a .nodeset only."""
-    fixed = {"vdd": vdd, "vss": 0.0, "tsp": 0.0, "tsn": 0.0}
-    for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
-        fixed |= {f"bn{bit}": vdd * (1 - value), f"bb{bit}": vdd * value}
-    resistors = trim_resistors(netlist_text, rscale)
-    nodes = sorted({node for a, b, _ in resistors for node in (a, b)} - set(fixed))
-    index = {node: row for row, node in enumerate(nodes)}
-    matrix, current = np.zeros((len(nodes), len(nodes))), np.zeros(len(nodes))
-    for a, b, value in resistors:
-        for near, far in ((a, b), (b, a)):
-            if near in index:
-                matrix[index[near], index[near]] += 1 / value
-                if far in index:
-                    matrix[index[near], index[far]] -= 1 / value
-                else:
-                    current[index[near]] += fixed[far] / value
-    solved = dict(zip(nodes, np.linalg.solve(matrix, current)))
-    return solved | {node: value for node, value in fixed.items() if node not in ("vdd", "vss")}
-
-
 # Operating points
 
 def solved_nodes(text):
@@ -368,111 +347,270 @@ def seeded(netlist_text, lines, seed):
     return mismatch.flatten(netlist_text, design, seed) + bench
 
 
-def code_groups():
-    """Driver of every tap code port: on at the trained and full codes, at the full codes only, or off."""
-    trained, full = TRAINED.levels(), FULL.levels()
+def trained_codes(corner_name):
+    """The corner's own trained codes; a corner the table does not hold stops the bench."""
+    if corner_name not in TRAINED:
+        raise SlicerError(f"no trained codes for corner {corner_name!r}, only for {', '.join(TRAINED)}")
+    return TRAINED[corner_name]
+
+
+def code_sets(corner_name):
+    return {"trained": trained_codes(corner_name), "reach": REACH}
+
+
+def code_groups(sets):
+    """Driver of every tap code port: 'both' when it is on in both code sets, a set's name when it is on
+    in that set alone, and 'low' when it is off in both.
+
+    Taps 2 to 5 are signed, so a sign port can be on in one set and off in the other, and so can the
+    units of a tap whose trained code lies beyond the reach set's.
+    """
+    if tuple(sets) != SETS:
+        raise SlicerError(f"code sets {tuple(sets)} are not {SETS}")
+    levels = {name: codes.levels() for name, codes in sets.items()}
     groups = {}
     for port in gen_slice.code_ports():
-        if trained[port] and not full[port]:
-            raise SlicerError(f"{port} is on at the trained codes but off at the full codes")
-        groups[port] = "trained" if trained[port] else "full" if full[port] else "low"
+        on = [name for name in SETS if levels[name][port]]
+        groups[port] = "both" if len(on) == len(SETS) else on[0] if on else "low"
     return groups
 
 
-def front_lines(corner):
+CODE_DRIVERS = ("both", *SETS)
+
+
+def driver_inputs(code_set, vdd):
+    """Input of each code driver that puts the given set, or every tap at 0 for None, on the code ports.
+
+    The drivers invert, so an input at 0 drives its ports high.
+    """
+    if code_set is not None and code_set not in SETS:
+        raise SlicerError(f"no code set {code_set!r}")
+    return {driver: 0 if code_set is not None and driver in ("both", code_set) else vdd for driver in CODE_DRIVERS}
+
+
+def front_lines(corner, sets):
     """Termination, bias, buffer and one summer, the pads driven by the transmitter through the channel."""
     vcm = tx.receiver_vcm(corner.vdd)
     lines = [line for line in blocks.front_end(cal=True)]
     ports = ["vdd", "0", "buf_p", "buf_n", "ye_p", "ye_n", *(f"d{side}" for tap in range(1, 6) for side in "pn"),
              *gen_slice.code_ports(), "vbn", "rx_summer"]
     lines.append(gen_slice.wrap(["xsum_e", *ports]))
-    for group in ("trained", "full", "dp", "dn"):
-        lines += [f"vsel_{group} sel_{group} 0 {{vdd}}", f"xcode_{group} sel_{group} code_{group} vddb 0 lane_code_driver"]
-    lines += [f"r_{port} code_{group} {port} 1" for port, group in code_groups().items()]
+    drivers = (*CODE_DRIVERS, "dp", "dn")
+    for driver in drivers:
+        lines += [f"vsel_{driver} sel_{driver} 0 {{vdd}}",
+                  f"xcode_{driver} sel_{driver} code_{driver} vddb 0 lane_code_driver"]
+    lines += [f"r_{port} code_{group} {port} 1" for port, group in code_groups(sets).items()]
     lines += ["r_dp code_dp dp 1", "r_dn code_dn dn 1"]
     lines += tx.spice_lines([1.0], start=100e-12, vcm=vcm, pad_p="ch_p", pad_n="ch_n")
     lines += ["xchannel ch_p ch_n pad_p pad_n channel", "cpad_p pad_p 0 {200f*cscale}", "cpad_n pad_n 0 {200f*cscale}"]
-    nets = ["ye_p", "ye_n", "dp", "dn", *(f"code_{group}" for group in ("trained", "full", "dp", "dn"))]
+    nets = ["ye_p", "ye_n", "dp", "dn", *(f"code_{driver}" for driver in drivers)]
     return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in nets]
 
 
 # Each run holds the states that one .nodeset serves: the two pad levels differ only ahead of the open cal
 # switches, while a change of codes or decision needs its own. A state is (name, codes, decision, level, cal).
-FRONT_RUNS = {"cal": (("pad_high", None, 1, 1.0, True), ("pad_low", None, 1, -1.0, True)),
-              "trained_p": (("trained_p", "trained", 1, 0.0, True),),
-              "trained_n": (("trained_n", "trained", -1, 0.0, True),),
-              "full_p": (("full_p", "full", 1, 0.0, True),), "full_n": (("full_n", "full", -1, 0.0, True),)}
+FRONT_RUNS = {"cal": (("pad_high", None, 1, 1.0, True), ("pad_low", None, 1, -1.0, True))}
+FRONT_RUNS |= {f"{name}_{side}": ((f"{name}_{side}", name, sign, 0.0, True),)
+               for name in SETS for side, sign in (("p", 1), ("n", -1))}
 
 
 def front_runs(points):
     """FRONT_RUNS and a run for each decision at each decision point, cal released, points in open-circuit volts."""
     runs = dict(FRONT_RUNS)
-    for group in DECISION_GROUPS:
-        level = points[group] / (tx.SWING_OPEN / 2)
+    for name in SETS:
+        level = points[name] / (tx.SWING_OPEN / 2)
         for side, sign in (("p", 1), ("n", -1)):
-            runs[f"{group}_dp_{side}"] = ((f"{group}_dp_{side}", group, sign, sign * level, False),)
+            runs[f"{name}_dp_{side}"] = ((f"{name}_dp_{side}", name, sign, sign * level, False),)
     return runs
 
 
-def decision_points(corner):
-    """Open-circuit differential level at which each code group balances the summer outputs for decision +1.
+def largest_tx_level(taps=tx.TX_TAPS, swing_open=tx.SWING_OPEN):
+    """Open-circuit differential level of a long run of equal bits, the largest DC level the transmitter sends."""
+    try:
+        pre, main, post = tx.check_taps(taps)
+    except ValueError as error:
+        raise SlicerError(f"transmitter taps: {error}") from None
+    if not (isinstance(swing_open, (int, float)) and math.isfinite(swing_open) and swing_open > 0):
+        raise SlicerError(f"transmitter swing {swing_open!r} is not a positive number")
+    return abs(pre + main + post) * swing_open / 2
 
-    The front end carries no mismatch here. A controlled source in series with each transmitter source adds
-    half of one swept source, so a single DC sweep walks the level.
+
+# The decision deck walks one DC sweep through every state that the first seed's front-end runs start
+# from, so only its first point is solved cold. A step between states takes PATH_POINTS sweep points, and
+# each level segment takes one point for each DECISION_STEP of open-circuit level.
+PATH_POINTS = 20
+
+
+def path_states():
+    """Waypoints of the decision deck's sweep as (point, label, state), a state being (codes, decision,
+    level, cal) as in FRONT_RUNS. Labelled waypoints are the front runs' first states, and a label
+    'sweep_<set>_<side>' ends a level segment that runs from 0 to DECISION_SWEEP with cal released.
     """
-    folder = corner.folder / "decision"
-    folder.mkdir(exist_ok=True)
-    lines = []
-    for line in front_lines(corner):
+    top = DECISION_SWEEP / (tx.SWING_OPEN / 2)
+    segment = round(DECISION_SWEEP / DECISION_STEP)
+    waypoints = [(0, "cal", FRONT_RUNS["cal"][0][1:])]
+    for name in SETS:
+        for side, sign in (("p", 1), ("n", -1)):
+            position = waypoints[-1][0]
+            waypoints += [(position + PATH_POINTS, f"{name}_{side}", (name, sign, 0.0, True)),
+                          (position + 2 * PATH_POINTS, None, (name, sign, 0.0, False)),
+                          (position + 2 * PATH_POINTS + segment, f"sweep_{name}_{side}", (name, sign, sign * top, False))]
+    return waypoints
+
+
+def path_lines(corner, lines, waypoints):
+    """The front end's state sources replaced by behavioural sources that follow v(path) through the waypoints."""
+    vdd, vcm = corner.vdd, tx.receiver_vcm(corner.vdd)
+    values = {}
+    for _, _, (code_set, decision, level, cal) in waypoints:
+        state = {"vcal": vdd if cal else 0.0,
+                 "vtx_p": vcm + tx.SWING_OPEN / 4 * level, "vtx_n": vcm - tx.SWING_OPEN / 4 * level,
+                 "vsel_dp": 0.0 if decision > 0 else vdd, "vsel_dn": vdd if decision > 0 else 0.0}
+        state |= {f"vsel_{driver}": value for driver, value in driver_inputs(code_set, vdd).items()}
+        for source, value in state.items():
+            values.setdefault(source, []).append(value)
+    replaced, found = ["vpath path 0 0"], set()
+    for line in lines:
         words = line.split()
-        if words[0].lower() in ("vtx_p", "vtx_n"):
-            side = words[0][-1]
-            lines += [" ".join([words[0], f"tx_rest_{side}", *words[2:]]),
-                      f"etx_{side} {words[1]} tx_rest_{side} diff 0 {0.5 if side == 'p' else -0.5}"]
+        source = words[0].lower()
+        if source in values:
+            curve = ", ".join(f"{position:g}, {value:.6f}"
+                              for position, value in knots(source, [place for place, *_ in waypoints], values[source], vdd))
+            replaced.append(f"b{source[1:]} {words[1]} {words[2]} v = pwl(v(path), {curve})")
+            found.add(source)
         else:
-            lines.append(line)
-    if len(lines) != len(front_lines(corner)) + 2:
-        raise SlicerError("the front end's transmitter sources were not found")
-    lines.append("vdiff diff 0 0")
-    deck = [f'.include "{lane.ROOT}/channel/channel.sp"', *lines, COLD_OPTIONS]
-    control = []
-    for group in DECISION_GROUPS:
-        control += state_control(corner, group, 1, 0.0, cal=False)
-        control += [f"dc vdiff 0 {DECISION_SWEEP:g} {DECISION_STEP:g}",
-                    f"wrdata {folder}/sweep_{group}.txt v(ye_p)-v(ye_n)", "destroy all"]
-    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), "decision", deck, control)
-    ngspice.run(path, quiet=True)
-    points = {}
-    for group in DECISION_GROUPS:
-        sweep = np.loadtxt(folder / f"sweep_{group}.txt", ndmin=2)
-        if sweep.shape[1] != 2:
-            raise SlicerError(f"sweep_{group}.txt holds {sweep.shape[1]} columns, not 2")
-        points[group] = crossing(sweep[:, 0], sweep[:, 1])
+            replaced.append(line)
+    if found != set(values):
+        raise SlicerError(f"the front end lacks the sources {sorted(set(values) - found)}")
+    return replaced
+
+
+# A code driver's input crosses the middle of the supply within all but the first and last two points of a
+# step, because the inverter and the tap switches behind it flip over about 0.1 V of input, and a step
+# across that range sent the sweep back to gmin stepping.
+DRIVER_EDGE = 2
+DRIVER_SPAN = 0.08
+
+
+def knots(source, places, values, vdd):
+    """Points of a source's curve along the sweep, with the code drivers slowed through their threshold."""
+    points = [(places[0], values[0])]
+    for start, end, low, high in zip(places, places[1:], values, values[1:]):
+        if source.startswith("vsel_") and low != high and end - start > 2 * DRIVER_EDGE:
+            rising = 1 if high > low else -1
+            points += [(start + DRIVER_EDGE, vdd / 2 - rising * DRIVER_SPAN),
+                       (end - DRIVER_EDGE, vdd / 2 + rising * DRIVER_SPAN)]
+        points.append((end, high))
     return points
 
 
-def state_control(corner, group, decision, level, cal=True):
+def raw_vectors(path):
+    """Real vectors of a binary ngspice raw file, by lower-case name."""
+    data = path.read_bytes()
+    head, marker, body = data.partition(b"Binary:\n")
+    if not marker:
+        raise SlicerError(f"{path.name} is not a binary raw file")
+    lines = head.decode(errors="replace").splitlines()
+    fields = dict(line.split(":", 1) for line in lines if ":" in line and not line.startswith("\t"))
+    try:
+        count, length = int(fields["No. Variables"]), int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise SlicerError(f"{path.name} does not give its numbers of variables and points") from None
+    if "complex" in fields.get("Flags", ""):
+        raise SlicerError(f"{path.name} holds complex vectors")
+    start = lines.index("Variables:") + 1 if "Variables:" in lines else None
+    names = [line.split()[1].lower() for line in lines[start:start + count]] if start else []
+    if len(names) != count or count < 1 or length < 1:
+        raise SlicerError(f"{path.name} lists {len(names)} of {count} variables over {length} points")
+    if len(body) != 8 * count * length:
+        raise SlicerError(f"{path.name} holds {len(body)} bytes of values, not {8 * count * length}")
+    values = np.frombuffer(body, dtype="<f8").reshape(length, count)
+    if not np.all(np.isfinite(values)):
+        raise SlicerError(f"{path.name} holds a value that is not finite")
+    return {name: values[:, index] for index, name in enumerate(names)}
+
+
+def node_vectors(vectors):
+    """Node voltages among raw vectors, by node name, device nodes, branches and the sweep left out."""
+    nodes = {}
+    for name, values in vectors.items():
+        match = re.fullmatch(r"v\(([a-z_][\w.]*)\)|([a-z_][\w.]*)", name)
+        node = match and (match[1] or match[2])
+        if node and node != "path":
+            nodes[node] = values
+    return nodes
+
+
+def listing_at(nodes, place):
+    """Node voltages at a sweep point, or between two neighbouring points by linear interpolation."""
+    count = min((len(values) for values in nodes.values()), default=0)
+    if count < 2 or any(len(values) != count for values in nodes.values()):
+        raise SlicerError("the sweep's vectors are missing, shorter than two points or of unequal length")
+    if not (math.isfinite(place) and 0 <= place <= count - 1):
+        raise SlicerError(f"point {place} lies outside the sweep's {count} points")
+    low = min(int(place), count - 2)
+    weight = place - low
+    return {node: float((1 - weight) * values[low] + weight * values[low + 1]) for node, values in nodes.items()}
+
+
+def decision_points(corner, sets):
+    """Open-circuit differential level at which each code set balances the summer outputs for decision +1,
+    and a node listing to start each front-end run of the first seed from.
+
+    The front end carries no mismatch here. The listings of the decision points are interpolated between
+    the two sweep points around them.
+    """
+    folder = corner.folder / "decision"
+    folder.mkdir(exist_ok=True)
+    waypoints = path_states()
+    end = waypoints[-1][0]
+    deck = [f'.include "{lane.ROOT}/channel/channel.sp"', *path_lines(corner, front_lines(corner, sets), waypoints),
+            COLD_OPTIONS]
+    control = ["set filetype=binary", f"dc vpath 0 {end} 1", f"write {folder}/path.raw"]
+    path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), "decision", deck, control)
+    ngspice.run(path, quiet=True)
+    vectors = raw_vectors(folder / "path.raw")
+    nodes = node_vectors(vectors)
+    if "ye_p" not in nodes or "ye_n" not in nodes or len(nodes["ye_p"]) != end + 1:
+        raise SlicerError(f"the decision sweep holds {len(nodes.get('ye_p', ()))} points of ye_p and ye_n, "
+                          f"not {end + 1}")
+    index_of = {label: place for place, label, _ in waypoints if label}
+
+    # Take the crossing of each set's rising segment, and the listings at both decisions
+    guesses = {label: listing_at(nodes, index) for label, index in index_of.items() if not label.startswith("sweep")}
+    points = {}
+    for name in SETS:
+        for side, sign in (("p", 1), ("n", -1)):
+            last = index_of[f"sweep_{name}_{side}"]
+            first = last - round(DECISION_SWEEP / DECISION_STEP)
+            levels = np.linspace(0.0, DECISION_SWEEP, last - first + 1)
+            if side == "p":
+                balance = nodes["ye_p"][first:last + 1] - nodes["ye_n"][first:last + 1]
+                points[name] = crossing(levels, balance)
+            guesses[f"{name}_dp_{side}"] = listing_at(nodes, first + points[name] / DECISION_SWEEP * (last - first))
+    return points, guesses
+
+
+def state_control(corner, code_set, decision, level, cal=True):
     vdd, vcm = corner.vdd, tx.receiver_vcm(corner.vdd)
     control = [f"alter vcal dc = {vdd if cal else 0}"]
     for side, sign in (("p", 1), ("n", -1)):
         value = vcm + sign * tx.SWING_OPEN / 4 * level
         control.append(f"alter vtx_{side} pwl = [ 0 {value:.5f} 1 {value:.5f} ]")
-    for other in ("trained", "full"):
-        on = group == other or (group == "full" and other == "trained")
-        control.append(f"alter vsel_{other} dc = {0 if on else vdd}")
+    control += [f"alter vsel_{driver} dc = {value}" for driver, value in driver_inputs(code_set, vdd).items()]
     return control + [f"alter vsel_dp dc = {0 if decision > 0 else vdd}",
                       f"alter vsel_dn dc = {vdd if decision > 0 else 0}"]
 
 
-def front_offsets(corner, seed, folder, guesses, runs):
+def front_offsets(corner, sets, seed, folder, guesses, runs):
     """Summer output at each state of runs, its common mode in cal and at each decision point, and the nodes.
 
     Cal holds the buffer input at vcm and the decisions are static, so operating points stand in for the
     calibration transient: a vote over a PRBS settles between the outputs at the transmitter's two levels.
-    guesses holds a solution of each run to start from, or is empty; the nodes of every run are returned.
+    guesses holds a solution of each run to start from; the nodes of every run are returned.
     """
     netlist_text = corner.netlist.read_text()
-    body = [f'.include "{lane.ROOT}/channel/channel.sp"', *seeded(netlist_text, front_lines(corner), seed)]
+    body = [f'.include "{lane.ROOT}/channel/channel.sp"', *seeded(netlist_text, front_lines(corner, sets), seed)]
     shared = folder / "front_body.sp"
     shared.write_text("\n".join(body) + "\n")
     values, nodes = {}, {}
@@ -543,7 +681,7 @@ def code_guess(corner, guess, codes):
     moved = dict(guess)
     for slicer, code in codes.items():
         high, low = guess["code_high"], guess["code_low"]
-        for node, value in guessed_ladder(netlist_text, code, corner.vdd, rscale).items():
+        for node, value in trim_ladder.guessed_ladder(netlist_text, code, corner.vdd, rscale).items():
             name = {"tp": f"tr{slicer}_p", "tn": f"tr{slicer}_n"}.get(node, f"xtrim_{slicer}.{node}")
             moved[name] = value
         for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
@@ -633,7 +771,7 @@ def dac_levels(corner, seed, folder):
     body = seeded(netlist_text, lines, seed)
     outputs = [f"tr{slicer}_{side}" for slicer in SLICERS for side in "pn"]
     # Bound the supply by every DAC resistor with the full supply across it
-    supply_limit = len(SLICERS) * sum(corner.vdd / ohms for *_, ohms in trim_resistors(netlist_text, rscale))
+    supply_limit = len(SLICERS) * sum(corner.vdd / ohms for *_, ohms in trim_ladder.trim_resistors(netlist_text, rscale))
     rails = {"code_high": corner.vdd, "code_low": 0.0}
 
     # Solve each code from its own start
@@ -660,6 +798,41 @@ def dac_levels(corner, seed, folder):
             for slicer in SLICERS}
 
 
+def common_bracket(calibration, half):
+    return tuple(float(f"{calibration + sign * half:.7g}") for sign in (-1, 1))
+
+
+def common_steps(calibration, bracket, commons):
+    """Bisection steps of the found code's threshold at each code set's decision-point common mode."""
+    half, trials = bracket
+    around = common_bracket(calibration, half)
+    return [({slicer: tuple(f"{value:.7g}" for value in around) for slicer in SLICERS}, trials, commons[name])
+            for name in SETS]
+
+
+def common_thresholds(values, calibration, bracket, first, last=False):
+    """Thresholds of common_steps from a run's values, its steps numbered from first, or None when one lies
+    at an end of the bracket and a wider one is left to try.
+    """
+    half, trials = bracket
+    around = common_bracket(calibration, half)
+    thresholds = {}
+    for index, name in enumerate(SETS, start=first):
+        for slicer in SLICERS:
+            low, high = values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"]
+            if not last and reached_end(low, high, *around):
+                return None
+            thresholds[(slicer, name)] = bisected(low, high, *around, trials)
+    return thresholds
+
+
+def reached_end(low, high, start_low, start_high):
+    """True when the last bracket of a bisection still touches an end of its start."""
+    if not finite((low, high, start_low, start_high)):
+        raise SlicerError(f"bisection bracket {low, high} or start {start_low, start_high} is not finite")
+    return low <= start_low or high >= start_high
+
+
 @dataclasses.dataclass
 class SeedResult:
     seed: int
@@ -683,15 +856,17 @@ class Phases:
         self.last = now
 
 
-def run_seed(corner, seed, guesses, points, phases=None):
-    """One seed's calibration chain. guesses maps each run to a solution to start from; it is filled when empty.
+def run_seed(corner, sets, seed, guesses, points, phases=None):
+    """One seed's calibration chain. guesses maps each run to a solution to start from. The first seed starts
+    its front end from the decision deck's listings and its slicers cold, and its own solutions then take
+    their place.
 
-    points holds the decision point of each code group, in open-circuit volts.
+    points holds the decision point of each code set, in open-circuit volts.
     """
     phases = phases or Phases()
     folder = corner.folder / f"seed{seed}"
     folder.mkdir(exist_ok=True)
-    front, nodes = front_offsets(corner, seed, folder, guesses, front_runs(points))
+    front, nodes = front_offsets(corner, sets, seed, folder, guesses, front_runs(points))
     calibration = float(f"{0.5 * (front['y_pad_high'] + front['y_pad_low']):.10e}")
     spread = abs(front["y_pad_high"] - front["y_pad_low"]) / 2
     phases.mark("front end")
@@ -709,7 +884,7 @@ def run_seed(corner, seed, guesses, points, phases=None):
     values, slicer_nodes = slicer_run(corner, folder, setup, "slicer_zero", {slicer: 0 for slicer in SLICERS},
                                       [({slicer: (-ZERO_BRACKET, ZERO_BRACKET) for slicer in SLICERS}, ZERO_TRIALS),
                                        ({slicer: cal for slicer in SLICERS}, 1)])
-    if not guesses:
+    if "slicer" not in guesses:
         setup.guess = slicer_nodes
         guesses |= nodes | {"slicer": slicer_nodes}
     measured, votes = {slicer: {} for slicer in SLICERS}, {slicer: {} for slicer in SLICERS}
@@ -756,22 +931,25 @@ def run_seed(corner, seed, guesses, points, phases=None):
             brackets[slicer] = (calibration - FOUND_BACK, calibration + FOUND_REACH)
         brackets[slicer] = tuple(float(f"{value:.7g}") for value in brackets[slicer])
     # Thresholds at the found code with the inputs at each decision point's common mode, too
-    commons = {group: 0.5 * (front[f"common_{group}_dp_p"] + front[f"common_{group}_dp_n"]) for group in DECISION_GROUPS}
-    around = tuple(float(f"{calibration + sign * COMMON_BRACKET:.7g}") for sign in (-1, 1))
+    commons = {name: 0.5 * (front[f"common_{name}_dp_p"] + front[f"common_{name}_dp_n"]) for name in SETS}
     steps = [({slicer: tuple(f"{value:.7g}" for value in brackets[slicer]) for slicer in SLICERS}, FOUND_TRIALS)]
-    steps += [({slicer: tuple(f"{value:.7g}" for value in around) for slicer in SLICERS}, COMMON_TRIALS, commons[group])
-              for group in DECISION_GROUPS]
-    values, _ = slicer_run(corner, folder, setup, "slicer_found", codes, steps)
+    values, _ = slicer_run(corner, folder, setup, "slicer_found", codes,
+                           steps + common_steps(calibration, COMMON_BRACKETS[0], commons))
     found = {slicer: bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], *brackets[slicer],
                               FOUND_TRIALS) for slicer in SLICERS}
-    at_common = {(slicer, group): bisected(values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"], *around,
-                                           COMMON_TRIALS)
-                 for index, group in enumerate(DECISION_GROUPS, start=1) for slicer in SLICERS}
+    at_common = common_thresholds(values, calibration, COMMON_BRACKETS[0], 1)
+    if at_common is None:
+        print(f"slicer: seed {seed} threshold at a decision point's common mode reached the end of "
+              f"+-{COMMON_BRACKETS[0][0] * 1e3:.0f} mV, bisecting over +-{COMMON_BRACKETS[1][0] * 1e3:.0f} mV",
+              flush=True)
+        values, _ = slicer_run(corner, folder, setup, "slicer_common", codes,
+                               common_steps(calibration, COMMON_BRACKETS[1], commons))
+        at_common = common_thresholds(values, calibration, COMMON_BRACKETS[1], 0, last=True)
     phases.mark("found code")
 
     residuals, reaches, steps_found = {}, {}, {}
     for slicer in SLICERS:
-        for label in ("trained", "full"):
+        for label in SETS:
             residuals[(slicer, label)] = residual(found[slicer], front[f"y_{label}_p"], front[f"y_{label}_n"])
             residuals[(slicer, f"{label}_dp")] = residual(at_common[(slicer, label)], front[f"y_{label}_dp_p"],
                                                           front[f"y_{label}_dp_n"])
@@ -785,38 +963,43 @@ def run_seed(corner, seed, guesses, points, phases=None):
     print(f"slicer: seed {seed} codes {codes}, residuals " +
           ", ".join(f"{slicer} {label} {value * 1e3:.2f}" for (slicer, label), value in residuals.items()) +
           f" mV, reach {min(reaches.values()) * 1e3:.1f} mV", flush=True)
-    shifts = {group: commons[group] - front["common"] for group in DECISION_GROUPS}
+    shifts = {name: commons[name] - front["common"] for name in SETS}
     return SeedResult(seed, codes, residuals, reaches, steps_found, spread, shifts)
 
 
-RESIDUAL_LABELS = ("trained", "full", "trained_dp", "full_dp")
+RESIDUAL_LABELS = ("cal", *(f"{name}{suffix}" for name in SETS for suffix in ("", "_dp")))
 
 
 def main():
     corner = lane.Corner.from_environment()
     print(f"slicer: corner {corner.name}, {len(SEEDS)} seeds in {WORKERS} workers", flush=True)
-    results, failures, guesses = [], [], {}
+    sets = code_sets(corner.name)
+    print("slicer: code sets " + ", ".join(f"{name} ({codes.tap1}; {', '.join(map(str, codes.taps))})"
+                                           for name, codes in sets.items()), flush=True)
+    results, failures = [], []
 
-    # Find the decision points on the front end without mismatch
-    points = decision_points(corner)
-    print("slicer: decision points at " + ", ".join(f"{group} codes {value * 1e3:.1f} mV" for group, value in points.items()) +
-          " open-circuit differential", flush=True)
+    # Find the decision points and the first seed's starting listings on the front end without mismatch
+    points, guesses = decision_points(corner, sets)
+    largest_level = largest_tx_level()
+    print(f"slicer: decision deck {ngspice.cpu_seconds()[0]:.1f} CPU seconds", flush=True)
+    for name, value in points.items():
+        print(f"slicer: {name} codes' decision point at {value * 1e3:.1f} mV open-circuit differential, "
+              f"the transmitter's largest DC level {largest_level * 1e3:.1f} mV", flush=True)
 
-    # Run the first seed alone and cold, so its solutions can start every other seed's operating points
     def one(seed, phases=None):
         try:
-            results.append(run_seed(corner, seed, guesses, points, phases))
+            results.append(run_seed(corner, sets, seed, guesses, points, phases))
         except CalibrationError as error:
             print(f"slicer: seed {seed} failed calibration: {error}", flush=True)
             failures.append(seed)
 
-    # Time the second seed alone too, as one started from the first seed's solutions
+    # Run the first two seeds alone and timed; the first one's solutions start every later seed
     for seed in SEEDS[:2]:
         phases = Phases()
         one(seed, phases)
         print(f"slicer: CPU seconds of seed {seed}: " +
               ", ".join(f"{name} {value:.1f}" for name, value in phases.spent.items()), flush=True)
-        if not guesses:
+        if "slicer" not in guesses:
             print(f"slicer: seed {seed} gave no operating points to start from", flush=True)
             return 1
     with concurrent.futures.ThreadPoolExecutor(WORKERS) as pool:
@@ -836,21 +1019,23 @@ def main():
     trim_step = max(max(result.steps.values()) for result in results)
     largest = max(abs(code) for result in results for code in result.codes.values())
     spread = max(result.spread for result in results)
-    calibration = worst(value for result in results for (_, label), value in result.residuals.items() if label == "cal")
     print(f"slicer: largest pad-level spread of the calibration offset {spread * 1e3:.3f} mV", flush=True)
-    print(f"slicer: largest offset left at the calibration input {calibration * 1e3:.3f} mV", flush=True)
+    print(f"slicer: largest offset left at the calibration input {offsets['cal'] * 1e3:.3f} mV", flush=True)
+
     # Split the decision points' residual into the front end's share and the common mode's
-    for group in DECISION_GROUPS:
-        shift = worst(result.shifts[group] for result in results)
+    for name in SETS:
+        shift = worst(result.shifts[name] for result in results)
         front_share = worst(value for result in results for (_, label), value in result.residuals.items()
-                            if label == f"{group}_dp_cal_cm")
-        print(f"slicer: {group} codes' decision point, largest common-mode shift from calibration {shift * 1e3:.1f} mV, "
+                            if label == f"{name}_dp_cal_cm")
+        print(f"slicer: {name} codes' decision point, largest common-mode shift from calibration {shift * 1e3:.1f} mV, "
               f"worst residual with the slicers at the calibration's common mode {front_share * 1e3:.2f} mV", flush=True)
     print(f"offset_mv = {max(offsets.values()) * 1e3:.3f}")
-    print(f"offset_trained_mv = {offsets['trained'] * 1e3:.3f}")
-    print(f"offset_full_mv = {offsets['full'] * 1e3:.3f}")
-    print(f"offset_trained_dp_mv = {offsets['trained_dp'] * 1e3:.3f}")
-    print(f"offset_full_dp_mv = {offsets['full_dp'] * 1e3:.3f}")
+    for name in SETS:
+        print(f"offset_{name}_mv = {offsets[name] * 1e3:.3f}")
+        print(f"offset_{name}_dp_mv = {offsets[f'{name}_dp'] * 1e3:.3f}")
+    for name in SETS:
+        print(f"{name}_dp_level_mv = {points[name] * 1e3:.1f}")
+    print(f"tx_largest_level_mv = {largest_level * 1e3:.1f}")
     print(f"trim_range_mv = {trim_range * 1e3:.2f}")
     print(f"trim_step_mv = {trim_step * 1e3:.3f}")
     print(f"largest_code = {largest}")

@@ -41,6 +41,28 @@ def test_weights_sum_the_tap1_steps_and_scale_taps_with_sign():
     assert corner.weights(0, (0, 0, 0, 0)) == pytest.approx(np.zeros(5))
 
 
+def test_tap_level_sums_code_magnitudes_times_steps():
+    corner = model(taps=(0.036, -0.024))
+    level = corner.tap_level(lane.Codes(tap1=10, taps=(3, -2, 0, 1)))
+    print("level", level)
+    assert level == pytest.approx(10 * 2e-3 + 6 * 2e-3)
+    assert corner.tap_level(lane.Codes(tap1=10, taps=(-3, 2, 0, -1))) == pytest.approx(level)
+
+
+def test_tap_level_orders_two_sets_either_way():
+    corner = model()
+    small, large = lane.Codes(tap1=17, taps=(8, 5, 4, 4)), lane.Codes(tap1=29, taps=(13, 9, 5, 7))
+    assert corner.tap_level(small) < corner.tap_level(large)
+    assert corner.tap_level(large) - corner.tap_level(small) == pytest.approx(12 * 2e-3 + 13 * 2e-3)
+
+
+def test_tap_level_refuses_codes_beyond_the_dacs():
+    for codes in (lane.Codes(tap1=64), lane.Codes(tap1=-1), lane.Codes(taps=(16, 0, 0, 0)),
+                  lane.Codes(taps=(0, 0, 0))):
+        with pytest.raises(corner_model.ModelError):
+            model().tap_level(codes)
+
+
 def test_tap_step_is_half_the_swing_between_signs():
     assert model(taps=(0.036, -0.024)).tap_step() == pytest.approx(0.002)
 

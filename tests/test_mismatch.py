@@ -71,3 +71,56 @@ def test_second_draw_fails():
 def test_bad_seed_fails():
     with pytest.raises(mismatch.MismatchError):
         mismatch.draw(-1, "n.x.n1")
+
+
+PARALLEL_CELLS = """
+.subckt unit a vss
+Nwide a a vss vss nmos_lvt l=20n nfin=3 m=50
+Nsingle a a vss vss nmos_lvt l=20n nfin=3 m=1
+Nplain a a vss vss nmos_lvt l=20n nfin=3
+.ends unit
+"""
+
+
+def sample_sigmas(cells, count=3000):
+    lines = [f"x{index} a{index} 0 unit" for index in range(count)]
+    found = draws(mismatch.flatten(cells, lines, seed=11))
+    groups = {}
+    for name, value in found.items():
+        groups.setdefault(name.split(".")[-1].lower(), []).append(value)
+    return {device: float(np.std(values)) for device, values in groups.items()}
+
+
+def test_parallel_devices_draw_sigma_over_root_m():
+    print("sampling 3000 units of m=50, m=1 and plain lines")
+    sigmas = sample_sigmas(PARALLEL_CELLS)
+    assert abs(sigmas["nwide"] / (15e-3 / np.sqrt(50)) - 1) < 0.06
+    assert abs(sigmas["nsingle"] / 15e-3 - 1) < 0.06
+    assert abs(sigmas["nplain"] / 15e-3 - 1) < 0.06
+
+
+def test_parallel_draw_keeps_its_seed_and_path():
+    flat = draws(mismatch.flatten(PARALLEL_CELLS, ["xu a 0 unit"], seed=4))
+    assert flat["N.xu.Nwide"] == pytest.approx(mismatch.draw(4, "N.xu.Nwide") / np.sqrt(50), rel=1e-5)
+    assert flat["N.xu.Nplain"] == pytest.approx(mismatch.draw(4, "N.xu.Nplain"), rel=1e-5)
+
+
+@pytest.mark.parametrize("form", ["m=50", "M=50", "m = 50", "m= 50", "M =50"])
+def test_parallel_count_forms(form):
+    print(f"reading {form}")
+    assert mismatch.parallel_count(f"N1 d g s b nmos_lvt l=20n {form} nfin=3") == 50
+    cells = PARALLEL_CELLS.replace("m=50", form)
+    flat = draws(mismatch.flatten(cells, ["xu a 0 unit"], seed=4))
+    assert flat["N.xu.Nwide"] == pytest.approx(mismatch.draw(4, "N.xu.Nwide") / np.sqrt(50), rel=1e-5)
+
+
+def test_model_name_and_fins_are_not_m():
+    assert mismatch.parallel_count("Nm d g s b nmos_lvt l=20n nfin=3") == 1
+
+
+@pytest.mark.parametrize("form", ["m=0", "m=-3", "m=abc", "m=", "m=2.5", "m={50}", "m=50 m=2"])
+def test_garbled_parallel_count_fails(form):
+    print(f"rejecting {form}")
+    cells = PARALLEL_CELLS.replace("m=50", form)
+    with pytest.raises(mismatch.MismatchError):
+        mismatch.flatten(cells, ["xu a 0 unit"], seed=4)

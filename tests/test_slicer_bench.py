@@ -4,6 +4,7 @@ import numpy as np
 import pytest
 
 from coast import slicer_bench as bench
+from coast import trim_ladder
 
 
 def linear_slicer(offset, step=0.75e-3):
@@ -208,10 +209,10 @@ def test_predicted_flip_on_a_linear_dac():
 
 def test_guessed_ladder_gives_the_r2r_level():
     netlist = open(bench.lane.ROOT / "circuits" / "trim_dac.sp").read()
-    zero = bench.guessed_ladder(netlist, 0, 0.7, 1.0)
-    top = bench.guessed_ladder(netlist, 128, 0.7, 1.0)
+    zero = trim_ladder.guessed_ladder(netlist, 0, 0.7, 1.0)
+    top = trim_ladder.guessed_ladder(netlist, 128, 0.7, 1.0)
     assert top["tp"] - top["tn"] > zero["tp"] - zero["tn"] + 0.1
-    assert bench.guessed_ladder(netlist, -256, 0.7, 1.0)["tp"] < zero["tp"]
+    assert trim_ladder.guessed_ladder(netlist, -256, 0.7, 1.0)["tp"] < zero["tp"]
 
 
 GOOD_LISTING = """code_high = 6.6495958563e-01
@@ -297,10 +298,260 @@ def test_crossing_garbled_or_missing_fails(levels, values):
 
 
 def test_front_runs_put_each_decision_at_its_own_side():
-    runs = bench.front_runs({"trained": 0.16, "full": 0.64})
+    print("front-end runs at the decision points")
+    runs = bench.front_runs({"trained": 0.16, "reach": 0.32})
     assert set(bench.FRONT_RUNS) < set(runs)
-    (name, group, decision, level, cal), = runs["full_dp_n"]
-    assert (group, decision, cal) == ("full", -1, False)
-    assert level == pytest.approx(-0.64 / (bench.tx.SWING_OPEN / 2))
-    (_, _, decision, level, _), = runs["trained_dp_p"]
-    assert decision == 1 and level == pytest.approx(0.2)
+    assert {"trained_p", "trained_n", "reach_p", "reach_n"} < set(bench.FRONT_RUNS)
+    (name, code_set, decision, level, cal), = runs["reach_dp_n"]
+    assert (code_set, decision, cal) == ("reach", -1, False)
+    assert level == pytest.approx(-0.32 / (bench.tx.SWING_OPEN / 2))
+    (_, code_set, decision, level, _), = runs["trained_dp_p"]
+    assert code_set == "trained" and decision == 1 and level == pytest.approx(0.2)
+
+
+def test_front_runs_need_both_points():
+    with pytest.raises(KeyError):
+        bench.front_runs({"trained": 0.16})
+
+
+# Code sets
+
+def test_trained_codes_of_a_corner():
+    print("trained code table")
+    codes = bench.trained_codes("ff_0c")
+    assert (codes.tap1, codes.taps) == (23, (10, 7, 4, 2))
+    sets = bench.code_sets("ss_0c")
+    assert list(sets) == list(bench.SETS)
+    assert (sets["trained"].tap1, sets["trained"].taps) == (17, (9, 5, 3, 5))
+    assert sets["reach"] is bench.REACH
+
+
+@pytest.mark.parametrize("name", ["tt_27c", "", "ff_0c_wscale_2", "FF_0C"])
+def test_trained_codes_of_an_unknown_corner_fail(name):
+    with pytest.raises(bench.SlicerError):
+        bench.trained_codes(name)
+
+
+def test_reach_set_lies_a_quarter_above_every_trained_code():
+    print("reach set against the trained table")
+    assert set(bench.TRAINED) == {"tt_25c", "ss_105c", "ss_0c", "ff_0c", "ff_105c"}
+    largest = [max(abs(code) for code in column)
+               for column in zip(*((codes.tap1, *codes.taps) for codes in bench.TRAINED.values()))]
+    reach = (bench.REACH.tap1, *bench.REACH.taps)
+    assert largest == [23, 10, 7, 4, 5]
+    assert list(reach) == [math.ceil(1.25 * code) for code in largest]
+
+
+SIGNED = bench.lane.Codes(tap1=20, taps=(-3, 11, 0, -2))
+
+
+def test_code_groups_of_signed_trained_codes_against_the_reach_set():
+    print("code drivers for signed trained codes")
+    groups = bench.code_groups({"trained": SIGNED, "reach": bench.REACH})
+    expected = {"tap1_t0": "both", "tap1_t19": "both", "tap1_t20": "reach", "tap1_t28": "reach", "tap1_t29": "low",
+                "tap2_s": "trained", "tap2_t2": "both", "tap2_t3": "reach", "tap2_t12": "reach", "tap2_t13": "low",
+                "tap3_s": "low", "tap3_t8": "both", "tap3_t9": "trained", "tap3_t10": "trained", "tap3_t11": "low",
+                "tap4_s": "low", "tap4_t0": "reach", "tap4_t4": "reach", "tap4_t5": "low",
+                "tap5_s": "trained", "tap5_t1": "both", "tap5_t2": "reach", "tap5_t6": "reach", "tap5_t7": "low"}
+    assert {port: groups[port] for port in expected} == expected
+    assert set(groups) == set(bench.gen_slice.code_ports())
+
+
+@pytest.mark.parametrize("trained, reach", [(SIGNED, bench.REACH), (bench.REACH, SIGNED)])
+def test_drivers_put_each_set_on_the_ports(trained, reach):
+    print("port levels driven for each set")
+    sets = {"trained": trained, "reach": reach}
+    groups = bench.code_groups(sets)
+    for name, codes in [*sets.items(), (None, bench.lane.Codes())]:
+        inputs = bench.driver_inputs(name, 0.7)
+        driven = {port: int(group != "low" and inputs[group] == 0) for port, group in groups.items()}
+        levels = codes.levels()
+        assert driven == {port: levels[port] for port in groups}
+
+
+def test_code_groups_refuse_other_sets():
+    with pytest.raises(bench.SlicerError):
+        bench.code_groups({"reach": bench.REACH, "trained": SIGNED})
+    with pytest.raises(bench.SlicerError):
+        bench.code_groups({"trained": SIGNED, "full": bench.REACH})
+    with pytest.raises(bench.SlicerError):
+        bench.driver_inputs("full", 0.7)
+
+
+# Transmitter level
+
+def test_largest_tx_level_of_the_fixed_taps():
+    print("transmitter's largest DC level")
+    assert bench.largest_tx_level() == pytest.approx(0.528)
+    assert bench.largest_tx_level((-0.05, 0.80, -0.15), 1.6) == pytest.approx(0.48)
+    assert bench.largest_tx_level((-0.05, 0.80, -0.15), 0.8) == pytest.approx(0.24)
+    assert bench.largest_tx_level((0.05, 0.80, 0.15), 1.6) == pytest.approx(0.8)
+
+
+@pytest.mark.parametrize("taps, swing", [((-0.07, 0.83), 1.6), ((-0.1, 0.83, -0.1), 1.6),
+                                         ((-0.07, math.nan, -0.1), 1.6), ((-0.07, 0.83, -0.10), -1.6),
+                                         ((-0.07, 0.83, -0.10), math.inf), ((-0.07, 0.83, -0.10), None)])
+def test_largest_tx_level_garbled_fails(taps, swing):
+    with pytest.raises(bench.SlicerError):
+        bench.largest_tx_level(taps, swing)
+
+
+# Decision deck
+
+def test_path_states_visit_every_first_state():
+    print("waypoints of the decision sweep")
+    waypoints = bench.path_states()
+    places = [place for place, _, _ in waypoints]
+    assert places[0] == 0 and all(later > earlier for earlier, later in zip(places, places[1:]))
+    assert all(isinstance(place, int) for place in places)
+    labelled = {label: state for _, label, state in waypoints if label}
+    for run, states in bench.FRONT_RUNS.items():
+        assert labelled[run] == states[0][1:]
+    top = bench.DECISION_SWEEP / (bench.tx.SWING_OPEN / 2)
+    segment = round(bench.DECISION_SWEEP / bench.DECISION_STEP)
+    for index, (place, label, state) in enumerate(waypoints):
+        if label and label.startswith("sweep_"):
+            _, name, side = label.split("_")
+            sign = 1 if side == "p" else -1
+            assert state == (name, sign, sign * top, False)
+            assert place - waypoints[index - 1][0] == segment
+            assert waypoints[index - 1][2] == (name, sign, 0.0, False)
+    assert sum(label.startswith("sweep_") for label in labelled) == 2 * len(bench.SETS)
+
+
+def test_path_lines_follow_the_waypoints():
+    print("behavioural sources of the decision sweep")
+    corner = bench.lane.Corner("tt_25c", 0.7, None, None, None)
+    waypoints = [(0, "a", (None, 1, 1.0, True)), (20, "b", ("reach", -1, -0.5, False))]
+    lines = ["vcal cal 0 {vdd}", "Vtx_p tx_src_p 0 pwl(0 0.85 1 0.85)", "Vtx_n tx_src_n 0 pwl(0 0.05 1 0.05)",
+             "r1 a b 1", *(f"vsel_{driver} sel_{driver} 0 {{vdd}}" for driver in (*bench.CODE_DRIVERS, "dp", "dn"))]
+    replaced = bench.path_lines(corner, lines, waypoints)
+    assert replaced[0] == "vpath path 0 0" and "r1 a b 1" in replaced
+    found = {line.split()[0]: line for line in replaced}
+    vcm = bench.tx.receiver_vcm(0.7)
+    assert found["bcal"] == "bcal cal 0 v = pwl(v(path), 0, 0.700000, 20, 0.000000)"
+    assert found["btx_p"] == f"btx_p tx_src_p 0 v = pwl(v(path), 0, {vcm + 0.4:.6f}, 20, {vcm - 0.2:.6f})"
+    assert found["btx_n"] == f"btx_n tx_src_n 0 v = pwl(v(path), 0, {vcm - 0.4:.6f}, 20, {vcm + 0.2:.6f})"
+    assert found["bsel_reach"].endswith("pwl(v(path), 0, 0.700000, 2, 0.430000, 18, 0.270000, 20, 0.000000)")
+    assert found["bsel_trained"].endswith("pwl(v(path), 0, 0.700000, 20, 0.700000)")
+    assert found["bsel_dp"].endswith("pwl(v(path), 0, 0.000000, 2, 0.270000, 18, 0.430000, 20, 0.700000)")
+    assert found["bsel_dn"].endswith("pwl(v(path), 0, 0.700000, 2, 0.430000, 18, 0.270000, 20, 0.000000)")
+    with pytest.raises(bench.SlicerError):
+        bench.path_lines(corner, lines[1:], waypoints)
+
+
+def write_raw(path, names, rows, points=None, cut=0):
+    header = ["Title: test", "Date: today", "Plotname: DC transfer characteristic", "Flags: real",
+              f"No. Variables: {len(names)}", f"No. Points: {len(rows) if points is None else points}", "Variables:"]
+    header += [f"\t{index}\t{name}\tvoltage" for index, name in enumerate(names)]
+    body = np.asarray(rows, dtype="<f8").tobytes()
+    path.write_bytes(("\n".join(header) + "\nBinary:\n").encode() + body[:len(body) - cut])
+
+
+def test_raw_vectors_read_the_nodes(tmp_path):
+    print("binary raw file of a sweep")
+    names = ["v(v-sweep)", "v(ye_p)", "ye_n", "i(vsup)", "v(n.xsum_e.x1.nbleed#t)", "V(XSUM_E.X1.A)", "path"]
+    rows = [[0, 0.40, 0.50, -1e-3, 0.3, 0.2, 0], [1, 0.45, 0.45, -1e-3, 0.3, 0.3, 1], [2, 0.52, 0.38, -1e-3, 0.3, 0.4, 2]]
+    write_raw(tmp_path / "good.raw", names, rows)
+    nodes = bench.node_vectors(bench.raw_vectors(tmp_path / "good.raw"))
+    assert set(nodes) == {"ye_p", "ye_n", "xsum_e.x1.a"}
+    assert nodes["ye_n"].tolist() == [0.50, 0.45, 0.38]
+    assert nodes["xsum_e.x1.a"][2] == 0.4
+
+
+@pytest.mark.parametrize("points, cut, text", [(4, 0, None), (3, 8, None), (3, 0, "no marker"),
+                                               (3, 0, "nan")])
+def test_raw_vectors_garbled_fail(tmp_path, points, cut, text):
+    path = tmp_path / "bad.raw"
+    rows = [[0, 0.4], [1, 0.45], [2, math.nan if text == "nan" else 0.5]]
+    write_raw(path, ["v(v-sweep)", "v(ye_p)"], rows, points=points, cut=cut)
+    if text == "no marker":
+        path.write_bytes(path.read_bytes().replace(b"Binary:", b"Values:"))
+    with pytest.raises(bench.SlicerError):
+        bench.raw_vectors(path)
+
+
+def test_raw_vectors_missing_file_fails(tmp_path):
+    with pytest.raises(FileNotFoundError):
+        bench.raw_vectors(tmp_path / "none.raw")
+
+
+def test_listing_at_interpolates_between_points():
+    print("node listing between sweep points")
+    nodes = {"a": np.array([0.0, 0.1, 0.3]), "b": np.array([0.7, 0.6, 0.2])}
+    assert bench.listing_at(nodes, 0) == {"a": 0.0, "b": 0.7}
+    assert bench.listing_at(nodes, 2) == {"a": 0.3, "b": 0.2}
+    middle = bench.listing_at(nodes, 1.25)
+    assert middle["a"] == pytest.approx(0.15) and middle["b"] == pytest.approx(0.5)
+
+
+@pytest.mark.parametrize("nodes, place", [({"a": np.array([0.0, 0.1])}, 1.5), ({"a": np.array([0.0, 0.1])}, -0.1),
+                                          ({"a": np.array([0.0])}, 0), ({}, 0),
+                                          ({"a": np.array([0.0, 0.1]), "b": np.array([0.0, 0.1, 0.2])}, 0.5),
+                                          ({"a": np.array([0.0, 0.1])}, math.nan)])
+def test_listing_at_garbled_fails(nodes, place):
+    with pytest.raises(bench.SlicerError):
+        bench.listing_at(nodes, place)
+
+
+def test_knots_slow_the_drivers_through_their_threshold():
+    print("driver input curve of the decision sweep")
+    places, values = [0, 20, 40, 160], [0.7, 0.0, 0.0, 0.7]
+    assert bench.knots("vsel_both", places, values, 0.7) == [
+        (0, 0.7), (2, 0.35 + 0.08), (18, 0.35 - 0.08), (20, 0.0), (40, 0.0),
+        (42, 0.35 - 0.08), (158, 0.35 + 0.08), (160, 0.7)]
+    assert bench.knots("vcal", places, values, 0.7) == list(zip(places, values))
+
+
+# Bisection at the decision points' common mode
+
+def test_reached_end_on_either_side():
+    assert bench.reached_end(-0.015, -0.0149, -0.015, 0.015)
+    assert bench.reached_end(0.0149, 0.015, -0.015, 0.015)
+    assert not bench.reached_end(0.001, 0.0011, -0.015, 0.015)
+    with pytest.raises(bench.SlicerError):
+        bench.reached_end(math.nan, 0.0011, -0.015, 0.015)
+
+
+def common_values(thresholds, calibration, bracket, first):
+    """Last brackets of common_steps around given thresholds, as slicer_run returns them."""
+    half, trials = bracket
+    low, high = bench.common_bracket(calibration, half)
+    size = (high - low) / 2 ** trials
+    values = {}
+    for index, name in enumerate(bench.SETS, start=first):
+        for slicer in bench.SLICERS:
+            threshold = min(max(thresholds[(slicer, name)], low + size / 2), high - size / 2)
+            bottom = low + size * math.floor((threshold - low) / size)
+            values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"] = bottom, bottom + size
+    return values
+
+
+def test_common_thresholds_read_each_set_and_slicer():
+    print("thresholds at the decision points' common mode")
+    thresholds = {("de", "trained"): 0.0112, ("ee", "trained"): 0.0087, ("de", "reach"): 0.0129,
+                  ("ee", "reach"): 0.0061}
+    narrow = bench.COMMON_BRACKETS[0]
+    found = bench.common_thresholds(common_values(thresholds, 0.01, narrow, 1), 0.01, narrow, 1)
+    assert set(found) == set(thresholds)
+    for key, value in thresholds.items():
+        assert found[key] == pytest.approx(value, abs=0.06e-3)
+    assert found[("de", "reach")] > found[("de", "trained")] and found[("ee", "reach")] < found[("ee", "trained")]
+
+
+def test_common_thresholds_widen_only_at_an_end():
+    print("threshold past the narrow common-mode bracket")
+    thresholds = {("de", "trained"): 0.0112, ("ee", "trained"): 0.0087, ("de", "reach"): 0.0315,
+                  ("ee", "reach"): 0.0061}
+    narrow, wide = bench.COMMON_BRACKETS
+    assert bench.common_thresholds(common_values(thresholds, 0.01, narrow, 1), 0.01, narrow, 1) is None
+    found = bench.common_thresholds(common_values(thresholds, 0.01, wide, 0), 0.01, wide, 0, last=True)
+    assert found[("de", "reach")] == pytest.approx(0.0315, abs=0.06e-3)
+    thresholds[("de", "reach")] = 0.075
+    with pytest.raises(bench.SlicerError):
+        bench.common_thresholds(common_values(thresholds, 0.01, wide, 0), 0.01, wide, 0, last=True)
+
+
+def test_common_brackets_keep_their_resolution():
+    for half, trials in bench.COMMON_BRACKETS:
+        assert 2 * half / 2 ** trials <= 0.12e-3
