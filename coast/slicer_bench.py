@@ -19,19 +19,19 @@ TRIM_LOW = -256
 TRIM_HIGH = 255
 TRIM_BITS = 9
 
-# Trained codes of each corner, "training" of model.json from the model bench run of commit d34eb59:
-# signoff sim signoff/coast.toml model --corner tt_25c,ss_105c,ss_0c,ff_0c,ff_105c -j 5 --out build/model_codes
+# Trained codes of each corner, "training" of model.json from the model bench run of commit 54a568b:
+# signoff sim signoff/coast.toml model --corner tt_25c,ss_105c,ss_0c,ff_0c,ff_105c
 TRAINED = {
     "tt_25c": lane.Codes(tap1=19, taps=(8, 7, 4, 2)),
-    "ss_105c": lane.Codes(tap1=18, taps=(8, 6, 3, 1)),
+    "ss_105c": lane.Codes(tap1=18, taps=(11, 6, 4, 2)),
     "ss_0c": lane.Codes(tap1=17, taps=(9, 5, 3, 5)),
     "ff_0c": lane.Codes(tap1=23, taps=(10, 7, 4, 2)),
-    "ff_105c": lane.Codes(tap1=17, taps=(8, 5, 4, 4)),
+    "ff_105c": lane.Codes(tap1=15, taps=(5, 5, 3, 2)),
 }
 
 # Every tap 25% above its largest trained code over the corners. The lane bench compares its own tap level
 # with this set's, so a lane trained beyond it fails rather than going unjudged.
-REACH = lane.Codes(tap1=29, taps=(13, 9, 5, 7))
+REACH = lane.Codes(tap1=29, taps=(14, 9, 5, 7))
 SETS = ("trained", "reach")
 
 # Code 0 is bisected over +-200 mV to 1.6 mV, and each end 50 to 550 mV from it to 2.0 mV, so a reach is
@@ -51,7 +51,7 @@ PROBE_LIMIT = 20
 
 # The decision point of a state is where the input cancels the taps and the summer outputs balance. It is
 # found on the front end without mismatch by sweeping the transmitter's open-circuit differential level
-# from 0 up to DECISION_SWEEP. The reach set needs 252 to 410 mV over the corners, and the transmitter
+# from 0 up to DECISION_SWEEP. The reach set needs about 250 to 420 mV over the corners, and the transmitter
 # sends no more than 528 mV, so a set that does not balance by 0.6 V stops the bench.
 DECISION_SWEEP = 0.6
 DECISION_STEP = 5e-3
