@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim plots model-plots model-trial crossed blocks captures signoff lock pending clean synth reset-test wire-report flow flow-trial layout-plot
+.PHONY: all venv netlists check-netlists test lane channel sim plots model-trial crossed crossed-slicer blocks captures signoff lock pending clean synth reset-test wire-report flow flow-trial layout-plot datasheet
 
 all: netlists
 
@@ -81,9 +81,19 @@ captures: venv
 			|| { echo "captures: margin under 5 ps or missing in $$log"; failed=1; }; \
 	done; done; exit $$failed
 
-# Block decks at the crossed corners, logs in build/crossed
+# Block decks at the crossed corners, logs in CROSSED_RUN, WORKERS crossings at a time
+CROSSED_RUN ?= build/crossed
+WORKERS ?= 1
 crossed: venv
-	benches/crossed.sh build/crossed
+	benches/crossed.sh $(CROSSED_RUN) $(WORKERS)
+
+# Slicer bench at a crossing: a locked corner's process and trained codes, with the crossing's supply,
+# temperature and passives. The defaults are the crossing where the front end compresses most.
+CROSSED_SLICER_RUN ?= build/crossed-slicer
+CROSSED_CORNER ?= ss_0c
+CROSSED_AT ?= vdd=0.665 temp=0 rscale=1.15 cscale=1.15
+crossed-slicer: venv
+	signoff sim $(CONFIG) slicer --corner $(CROSSED_CORNER) $(addprefix --at ,$(CROSSED_AT)) --out $(CROSSED_SLICER_RUN)
 
 # Model bench with other training registers: DITHER in mV, TAP_SHIFT and TRACK_SHIFT as LMS_SHIFT holds them
 DITHER ?= 16
@@ -99,19 +109,18 @@ RUN ?= the last whole sign-off run (make signoff)
 wire-report: venv
 	$(PYTHON) -m coast.wire_report $(SIGNOFF_VALUES) --run "$(RUN)" --out doc/wire_loads.rst
 
-# Bathtub and training plots of the last model run at CORNER
-MODEL_RUN := build/signoff/coast.sim.model/spec/model/$(CORNER)
-model-plots:
-	cp $(MODEL_RUN)/bathtub.png doc/plots/bathtub_$(CORNER).png
-	cp $(MODEL_RUN)/training.png doc/plots/training_$(CORNER).png
+# Datasheet from the report of a whole sign-off run, REPORT giving its report.json and RUN naming it
+datasheet: venv
+	$(PYTHON) -m coast.datasheet $(or $(REPORT),build/signoff/coast/report.json) --run "$(RUN)" --out doc/datasheet.rst
 
-# Plots of the last lane run at CORNER and of the channel
-LANE_RUN := build/signoff/coast.sim.lane/spec/lane/$(CORNER)
+# Every plot of doc/plots from a whole sign-off run in SIGNOFF_RUN, RUN naming that run in each title.
+# PLOT_OPTIONS may name other runs for single benches (--model-run DIR) or fewer plots (--only bathtub).
+SIGNOFF_RUN ?= build/signoff/coast
+PLOTS ?= doc/plots
+PLOT_OPTIONS ?=
 plots: venv
-	$(PYTHON) -m coast.plot_lane $(LANE_RUN) --corner $(CORNER)
-	$(PYTHON) -m coast.plot_lane $(LANE_RUN) --pulse --corner $(CORNER)
-	mkdir -p build/netlists
-	$(PYTHON) channel/build_channel.py --plot --out build/netlists/channel.sp
+	$(PYTHON) -m coast.plots $(SIGNOFF_RUN) --run "$(RUN)" --corner $(CORNER) --out $(PLOTS) \
+		--klayout-python $(KLAYOUT_PYTHON) $(PLOT_OPTIONS)
 
 # Logic synthesis check of rx_logic, lint first
 RTL_SOURCES := rtl/prbs7_gen.sv rtl/prbs7_chk.sv rtl/divider.sv rtl/lms_engine.sv rtl/offset_cal.sv rtl/train_seq.sv rtl/rx_regs.sv rtl/rx_logic.sv
@@ -138,12 +147,12 @@ flow-trial: venv
 	COAST_FLOW_SETTINGS='$(SETTINGS)' COAST_FLOW_CORES=$(CORES) SIGNOFF_DIR=$(CURDIR)/build/flow-trial \
 		$(PYTHON) -m coast.flow_bench
 
-# Routed layout of a flow run, LAYOUT_RUN naming the command that made it
+# Routed layout of a flow run in its own folder, LAYOUT_RUN naming the command that made it
 FLOW_RUN ?= build/flow
 LAYOUT_RUN ?= make flow
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),/usr/bin/python3)
 layout-plot:
-	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN) doc/plots/logic_layout.png --run "$(LAYOUT_RUN)"
+	$(KLAYOUT_PYTHON) flow/plot_layout.py $(FLOW_RUN) $(FLOW_RUN)/logic_layout.png --run "$(LAYOUT_RUN)"
 
 # Whole sign-off run, every corner
 signoff: venv check-netlists

@@ -96,7 +96,7 @@ and the test or run that covers it. Where that test is open, the row says so and
        then measures the offset at trained and full tap codes, averaged over both decision polarities.
      - Slicer bench over 40 seeds in the CI run of 667b5fd: worst residual 4.7 mV at trained codes, at the
        input at 0 and at the decision point, but up to 32.7 mV at the full codes' decision point, where the
-       front end compresses (``doc/design_notes.rst``, Offset at full tap codes). Row offset_trimmed is
+       front end compresses (``doc/design_notes.rst``, Offset at the decision point). Row offset_trimmed is
        open in ``signoff/pending``.
    * - DR7
      - One unit instance carries one 15 mV draw, so the worst tap-1 step over 20 seeds reaches about 4.9 mV
@@ -192,7 +192,7 @@ and the test or run that covers it. Where that test is open, the row says so and
      - Not built. The slicer bench now also measures each seed at the decision points of the trained and
        the full codes, with the slicers at that point's common mode, and offset_mv is the worst of every
        state. Three trials of a front end linear at the full-code decision point failed
-       (``doc/design_notes.rst``, Offset at full tap codes).
+       (``doc/design_notes.rst``, Offset at the decision point).
      - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner, open in
        ``signoff/pending``.
    * - DR20
@@ -256,3 +256,42 @@ and the test or run that covers it. Where that test is open, the row says so and
      - The late lock is found by the agreement count, and ME_LIMIT stays at 0.5.
      - The model bench at every corner trains at the new defaults, and ``doc/logic.md`` gives the M_e and
        agreement that a good channel reaches at each corner.
+   * - DR32
+     - The offset row was judged at every tap's full code, whose decision point lies at 549 to 1079 mV
+       open circuit, beyond the transmitter's largest DC level of 528 mV and far beyond the channel's
+       decision points (about 197 mV). The bench's trained set (16; 7, 5, 2, 0) lay below the lane's own
+       codes at every corner, so it bounded nothing.
+     - high
+     - The slicer bench judges the calibration state and, for the corner's own trained codes and the
+       reach set (29; 13, 9, 5, 7), the input at 0 and the decision point of both polarities, with the
+       slicers at each state's common mode. It prints each set's decision point beside the transmitter's
+       largest DC level. The full codes' figures stay in ``doc/design_notes.rst`` (Offset at the decision
+       point).
+     - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner
+       (@SLICER_RUN@).
+   * - DR33
+     - An offset DAC ahead of the compressing stages would leave 6.8 to 11.5 mV at the full codes'
+       decision point, because the buffer and the main pair keep different shares of their gain there.
+     - medium
+     - None built, because DR32 judges the states that the transmitter can reach.
+     - ``doc/design_notes.rst``, Offset at the decision point, which gives the fits' figures.
+   * - DR40
+     - The trim settling deck read the residual SETTLE_WORDS words after the code change, about 2 ns
+       after the first counted error sample is taken.
+     - medium
+     - ``benches/trim_settle_tb.sp`` reads the residual at the first counted error sample.
+     - trim_settle_pct of the ``model`` bench at every corner (@MODEL_RUN@).
+   * - DR41
+     - A device line with m parallel devices carried one device's draw, and only the slicer bench started
+       the trim ladder from its calculated nodes.
+     - low
+     - A line with m devices draws σ/√m. Every deck that holds ``trim_dac`` gets the ladder's nodeset from
+       ``coast/trim_ladder.py``, and ``make crossed`` runs on today's cells.
+     - ``tests/test_mismatch.py`` and ``tests/test_trim_ladder.py``, and ``doc/crossed_corners.rst``.
+   * - DR43
+     - A gate on each tap's code would fail good designs when a small tap wanders by two codes, and a
+       signed comparison would pass a tap 5 of −9.
+     - medium
+     - The lane bench prints its trained tap level (code magnitudes times steps) less the reach set's
+       (``reach_excess_mv``), taking the reach set from the slicer bench's own constant.
+     - Row codes_within_reach of the ``lane`` bench at every corner (@LANE_RUN@).

@@ -1,24 +1,5 @@
 # COAST
 
-COAST is a 12 Gb/s NRZ receiver slice for the line card of a backplane switch, designed on the ASAP7
-predictive FinFET kit at 0.7 V. A 50 Ω termination and a flat CML buffer feed two current-summing
-summers, one per half-rate stream, each with a five-tap decision-feedback equaliser whose first tap is fed
-back directly from a NAND latch. StrongARM data and error slicers with trim DACs decide each stream on a
-6 GHz phase, and two 1:8 deserialisers deliver a 16-bit word at 750 MHz. SystemVerilog logic on the word
-clock calibrates the slicer offsets and trains the taps by sign-sign LMS. The data path is hand-written
-SPICE, one block a file in `circuits/`, and the logic is in `rtl/`.
-
-```
-pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── latch E ─┬─ captures ─ deser E ─ data[14,12..0]
- (200 fF)                │            └─ error slicer E ─ latch ───┘                   err_e
-                         └─ summer_o ─┬─ data slicer O ── latch O ─┬─ captures ─ deser O ─ data[15,13..1]
-                                      └─ error slicer O ─ latch ───┘                   err_o
- tap 1: latch O → summer_e, latch E → summer_o     tap 2: own latch through an inverter
- taps 3..5: flip-flops that capture each latch on its own clock edge, retimed on the other phase
- clk_p/clk_n 6 GHz ─ clock buffers ─ slicers, captures, deser E/O (÷8, clk_word = deser E's)
- rx_logic (clk_word): offset calibration, LMS, sequencer, PRBS7, registers ─ codes ─ DACs
-```
-
 ## Results
 
 Every figure below comes from the sign-off run of CI at commit 667b5fd (`signoff run signoff/coast.toml`),
@@ -78,7 +59,7 @@ level and trim steps and offsets, and the front end's compression from block sim
 temperature sweep, with tracking and with the codes held from 0 °C. `doc/plots/pulse_tt_25c.png` shows the
 clock-stopped pulse response with the lane's cursors and taps, `doc/plots/lane_eye_tt_25c.png` the summer
 outputs of the tt_25c lane folded at each slicer clock edge, and `doc/plots/channel_loss.png` the channel's
-loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic` (`make layout-plot`). `make plots` and `make model-plots` redraw them from the last runs.
+loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic`. `make plots SIGNOFF_RUN=build/signoff/coast RUN="..."` redraws every one of them from the folder of a whole sign-off run, and each title names that run.
 
 Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and every deck of
 `benches/`:
@@ -104,6 +85,26 @@ at one code at one crossing. These are listed in `signoff/pending`.
 and the model's eye height, from the sign-off run of CI at commit 72ba994.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
+
+## Design
+COAST is a 12 Gb/s NRZ receiver slice for the line card of a backplane switch, designed on the ASAP7
+predictive FinFET kit at 0.7 V. A 50 Ω termination and a flat CML buffer feed two current-summing
+summers, one per half-rate stream, each with a five-tap decision-feedback equaliser whose first tap is fed
+back directly from a NAND latch. StrongARM data and error slicers with trim DACs decide each stream on a
+6 GHz phase, and two 1:8 deserialisers deliver a 16-bit word at 750 MHz. SystemVerilog logic on the word
+clock calibrates the slicer offsets and trains the taps by sign-sign LMS. The data path is hand-written
+SPICE, one block a file in `circuits/`, and the logic is in `rtl/`.
+
+```
+pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── latch E ─┬─ captures ─ deser E ─ data[14,12..0]
+ (200 fF)                │            └─ error slicer E ─ latch ───┘                   err_e
+                         └─ summer_o ─┬─ data slicer O ── latch O ─┬─ captures ─ deser O ─ data[15,13..1]
+                                      └─ error slicer O ─ latch ───┘                   err_o
+ tap 1: latch O → summer_e, latch E → summer_o     tap 2: own latch through an inverter
+ taps 3..5: flip-flops that capture each latch on its own clock edge, retimed on the other phase
+ clk_p/clk_n 6 GHz ─ clock buffers ─ slicers, captures, deser E/O (÷8, clk_word = deser E's)
+ rx_logic (clk_word): offset calibration, LMS, sequencer, PRBS7, registers ─ codes ─ DACs
+```
 
 ## CPU time
 
@@ -153,7 +154,9 @@ Other targets:
 | `make blocks` | the transmitter tap choice and the block decks of `benches/` at tt_25c, logs in `build/blocks` |
 | `make crossed` | the block decks at the crossed corners, logs in `build/crossed` |
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
-| `make plots`, `make model-plots` | plots of the last lane and model runs at `CORNER`, and the channel's loss plot |
+| `make plots SIGNOFF_RUN=... RUN="..."` | every plot of `doc/plots` from the folder of a whole sign-off run, titled with the run's name |
+| `make datasheet REPORT=... RUN="..."` | `doc/datasheet.rst` from the `report.json` of a whole sign-off run |
+| `make layout-plot` | the routed layout of the last `make flow` run, in its own folder |
 | `make wire-report RUN="..."` | `doc/wire_loads.rst` from the values of the last whole sign-off run |
 | `make flow`, `make flow-trial SETTINGS="..." CORES=N` | the flow bench in `build/flow`, or with make variables of the flow changed in `build/flow-trial`, printing the CPU seconds of each step |
 

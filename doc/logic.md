@@ -100,7 +100,7 @@ The model and lane benches train the same RTL through `coast.logic_sim.train(par
 
 ## Layout
 
-The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/rx_logic.sdc`, `flow/run.sh`). Yosys reads the RTL of `rtl/` with read_slang and maps it on the slow library. The floorplan holds the cells at 45% utilisation with a placement density of 0.60, and the flow then builds the clock tree, routes globally and in detail and extracts the wires with OpenRCX. Timing is repaired and reported at two corners in one session, slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), with a hold margin of 20 ps and the SDC's 5% derate. The flow bench (`coast/flow_bench.py`, bench `flow`) runs it in its own folder and prints the worst setup slack at the slow corner, the worst hold slack at the fast corner and the count of violations after detailed routing. It reads each figure from the flow's final reports and exits non-zero when one is missing or disagrees with another. `make flow` runs the same bench outside the sign-off in `build/flow`, and `make layout-plot` draws `doc/plots/logic_layout.png` from that run.
+The logic is placed and routed by the kit's stock OpenROAD flow for asap7 (`flow/config.mk`, `flow/rx_logic.sdc`, `flow/run.sh`). Yosys reads the RTL of `rtl/` with read_slang and maps it on the slow library. The floorplan holds the cells at 45% utilisation with a placement density of 0.60, and the flow then builds the clock tree, routes globally and in detail and extracts the wires with OpenRCX. Timing is repaired and reported at two corners in one session, slow (SS, 0.63 V, 100 °C) and fast (FF, 0.77 V, 25 °C), with a hold margin of 20 ps and the SDC's 5% derate. The flow bench (`coast/flow_bench.py`, bench `flow`) runs it in its own folder and prints the worst setup slack at the slow corner, the worst hold slack at the fast corner and the count of violations after detailed routing. It reads each figure from the flow's final reports and exits non-zero when one is missing or disagrees with another. `make flow` runs the same bench outside the sign-off in `build/flow`, and `make layout-plot` draws the routed layout of that run into its folder. `doc/plots/logic_layout.png` comes from the flow bench of the sign-off run that `make plots` names.
 
 | Constraint | Ports | Value | Source |
 |---|---|---|---|
