@@ -39,10 +39,10 @@ Results
 -------
 
 The figures below come from a single run of ``make crossed WORKERS=3`` (run folder set with
-``CROSSED_RUN``) on the working tree of 21 December 2026 on commit d34eb59. The circuits and decks
-were those of d34eb59, except that ``slicer_levels_tb``, ``trim_dac_tb`` and ``trim_settle_tb`` carried
-uncommitted trim-ladder ``.nodeset`` lines and ``trim_settle_tb`` read its residual at the first counted
-error sample. Values in bold miss their limit or plan target, and "none" means the figure has neither.
+``CROSSED_RUN``). Its circuits and decks are those of commit 54a568b, with the trim ladder's
+``.nodeset`` lines and ``trim_settle_tb`` reading its residual at the first counted error sample, except
+that the copy of ``slicer_levels_tb`` also held ``.nodeset`` lines on its code sources, which were taken
+out before that commit. Values in bold miss their limit or plan target, and "none" means the figure has neither.
 
 Bias
 ~~~~
@@ -202,7 +202,29 @@ the name under which the bench keeps its trained codes, so this run uses the cod
 the crossing's supply and temperature already, and the ``--at`` values raise its resistors from 0.85 to
 1.15. ``CROSSED_CORNER`` and ``CROSSED_AT`` select another crossing.
 
-SLICER_RESULT
+The figures below come from one run of ``make crossed-slicer`` (output folder set with
+``CROSSED_SLICER_RUN``) with the slicer bench and circuits of commit b248f46. It is a transistor-level run of the schematics with the bench's own
+mismatch (40 fixed seeds, 15 mV σ a device) and took 1502 CPU seconds on one core. No calibration
+failed.
+
+=============================================================  ======  ===============
+Figure                                                         Value   Limit or target
+=============================================================  ======  ===============
+``offset_mv``, worst residual over every set (mV)              7.076   ≤ 10 (stretch 6)
+``offset_trained_mv``, trained codes (mV)                      3.402   none
+``offset_trained_dp_mv``, trained codes' decision point (mV)   4.535   none
+``offset_reach_mv``, reach set (mV)                            4.274   none
+``offset_reach_dp_mv``, reach set's decision point (mV)        7.076   none
+``trained_dp_level_mv``, trained decision point (mV)           160.3   none
+``reach_dp_level_mv``, reach decision point (mV)               268.5   none
+``tx_largest_level_mv``, transmitter's largest DC level (mV)    528.0   none
+``trim_range_mv`` (mV)                                         131.05  ≥ 80
+``trim_step_mv`` (mV)                                          1.220   ≤ 2
+``largest_code``                                               152     none
+=============================================================  ======  ===============
+
+Every row meets its limit. The worst residual (7.076 mV) misses only the 6 mV stretch goal, at the reach
+set's decision point.
 
 Failures
 --------

@@ -77,9 +77,11 @@ Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap 
 | Captures | least setup margin 25.5 ps, least hold margin 12.7 ps over every capture at ss_105c and ff_0c, wires at 1 and 2 | `make captures` |
 
 `doc/crossed_corners.rst` gives the same decks at five crossings of process, supply, temperature and
-passives that the specification allows and the locked corners do not cover (`make crossed`). The input
-buffer misses its 0 dB gain or its 1 dB linearity at four of them, and the trim DAC deck fails to converge
-at one code at one crossing. These are listed in `signoff/pending`.
+passives that the specification allows and the locked corners do not cover (`make crossed`), and the
+slicer bench at the crossing where the front end compresses most (`make crossed-slicer`, offset 7.08 mV
+against 10). The input buffer misses its 0 dB gain at the three crossings with low resistors and its 1 dB
+linearity at ±300 mV at two with high resistors, the summer's common mode moves 20.2 mV over codes at
+one, and three block decks fail at some crossings. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
 and the model's eye height, from the sign-off run of CI at commit 72ba994.
