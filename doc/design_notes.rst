@@ -276,11 +276,10 @@ fourth word edge, and that error bit left its slicer 0.75 word before the captur
 flip-flops and the deserialiser. An earlier deck read the residual SETTLE_WORDS words after the change,
 about 2 ns later than that sample. The model bench runs the deck at its corner, prints
 ``trim_settle_pct`` and trains the logic with each trim and level step settling at the single-pole time
-constant that reaches 2% when the DAC does. At ss_105c, the slow RC corner, the residual at the first
-counted sample is 0.19% (0.195% with wires doubled) against 0.001% as the earlier deck read it, with a
-time constant of 0.497 ns (``signoff sim signoff/coast.toml model --corner ss_105c`` on the working tree
-before commit 54a568b, transistors for the settling). The sign-off figures at every corner are in the
-datasheet.
+constant that reaches 2% when the DAC does. In the sign-off run of CI at commit e4a25b1 (model bench,
+transistors for the settling) the residual at the first counted sample is 0.19% at ss_105c, the slow RC
+corner (0.195% with wires doubled), against 0.001% as the earlier deck read it in the run of 667b5fd, with
+a time constant of 0.497 ns. At the other corners it is 0.0008% to 0.021%.
 
 Start of the trim ladder in the other decks
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -605,6 +604,26 @@ over temperature, and at doubled wires, are counted by no bench. The bench finds
 once a corner on the front end without mismatch, by a DC sweep of the transmitter's open-circuit
 differential level, and prints it beside the transmitter's largest DC level.
 
+The sign-off run of CI at commit e4a25b1 (transistors, 40 seeds a corner) gives these worst residuals and
+decision points:
+
+==========================================  =======  =======  =======  =======  =======
+Worst residual over 40 seeds (mV)           tt_25c   ss_105c  ss_0c    ff_0c    ff_105c
+==========================================  =======  =======  =======  =======  =======
+trained codes, input at 0                   3.56     2.84     3.04     4.80     3.34
+trained codes, decision point               4.06     3.25     4.77     5.25     3.71
+reach set, input at 0                       4.45     4.38     4.47     5.45     4.67
+reach set, decision point                   5.32     6.06     7.60     7.59     5.61
+trained codes' decision point (mV open      191.1    209.8    237.6    182.6    188.0
+circuit)
+reach set's decision point (mV open         312.1    337.2    400.3    256.5    416.7
+circuit)
+==========================================  =======  =======  =======  =======  =======
+
+Every corner is within the specification's 10 mV, and the 6 mV stretch is missed at ss_105c, ss_0c and
+ff_0c, each at the reach set's decision point. Every decision point lies inside the transmitter's largest
+DC level of 528 mV.
+
 The transmitter's largest DC level with its fixed taps (−0.07, 0.83, −0.10) is 0.66 of its 800 mV swing,
 528 mV open circuit, and the specification's channel keeps every decision point within about 197 mV open
 circuit. An earlier bench also judged every tap at full code, whose decision point lies at 713, 896, 1068,
@@ -681,6 +700,16 @@ from the first seed's solution, about 3 s a seed), the trim DACs from one operat
 each slicer's search from a small deck of clock buffer, slicers, DACs and latches fed behind the summer's
 output resistance, with the same device paths and draws. The split leaves out kickback between the slicers and into the
 summer. Trials stop once both slicers have resolved, and code 0 and the ends take 8 trials each. A seed
-still costs about 30 CPU seconds, mostly in the 24 trials at code 0 and at the two ends, so a corner takes
-about 20 CPU minutes against the plan's 6 (``signoff/pending``, slicer_run_time).
+still costs about 30 CPU seconds, mostly in the 24 trials at code 0 and at the two ends.
+
+Three cuts came with the two code sets. The decision deck is one DC sweep that walks through every state
+the first seed needs and saves a listing at each, so the first seed's front end starts from those
+solutions in about 6 CPU seconds instead of about 90 cold (a separate ``op`` after another state's
+solution took more iterations than a cold one). The code drivers' inputs in that deck pass slowly through
+their switching point, which removed its fallbacks to gmin stepping. The thresholds at the decision
+points' common mode are bisected over ±15 mV in 8 trials, the same 0.12 mV resolution as ±60 mV in 10,
+and a threshold at an end of that bracket is bisected again over ±60 mV. In the sign-off run of CI at
+commit e4a25b1 a corner took 1178 to 1534 CPU seconds, 1448 at ss_0c and 1534 at ss_105c against the
+plan's 1300 (``signoff/pending``, slicer_run_time). About 90% of the time is in the slicer trials, about
+55 a seed at 0.4 to 0.5 CPU seconds each.
 

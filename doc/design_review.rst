@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work began, by reviewers who had only the specification and the plan.
 A second review of the plan added cases R1 to R4. The first transistor lane was then reviewed with short
 block simulations (DR7 to DR13), and the plan's revision after it was reviewed once more (DR14 to DR18).
-The landed slice and its revision were reviewed again (DR19 to DR31). The rows for the logic's findings
+The landed slice and its revision were reviewed again (DR19 to DR31), and so were the logic's flow, the offset work and the sign-off's cost (DR32 to DR46). The rows for the logic's findings
 among them are below, and the others follow with the work that closes them.
 Each row gives the failing case, its severity, the fix
 and the test or run that covers it. Where that test is open, the row says so and ``signoff/pending`` lists it.
@@ -94,10 +94,10 @@ and the test or run that covers it. Where that test is open, the row says so and
      - medium
      - The bleeders are split into per-unit devices in ``tap_dac``. The slicer bench trims with taps at 0,
        then measures the offset at trained and full tap codes, averaged over both decision polarities.
-     - Slicer bench over 40 seeds in the CI run of 667b5fd: worst residual 4.7 mV at trained codes, at the
-       input at 0 and at the decision point, but up to 32.7 mV at the full codes' decision point, where the
-       front end compresses (``doc/design_notes.rst``, Offset at the decision point). Row offset_trimmed is
-       open in ``signoff/pending``.
+     - Slicer bench over 40 seeds in the sign-off run of CI at commit e4a25b1: worst residual 5.32 to
+       7.60 mV over the corners at each corner's trained codes and at the reach set, at the input at 0 and
+       at the decision point (``doc/design_notes.rst``, Offset at the decision point). Row offset_trimmed is
+       met.
    * - DR7
      - One unit instance carries one 15 mV draw, so the worst tap-1 step over 20 seeds reaches about 4.9 mV
        against 4 mV.
@@ -189,12 +189,13 @@ and the test or run that covers it. Where that test is open, the row says so and
        input cancels the taps, the front end is compressed there, and part of the front end's offset
        returns. Bleeders that follow the code add mismatch that calibration never sees.
      - high
-     - Not built. The slicer bench now also measures each seed at the decision points of the trained and
-       the full codes, with the slicers at that point's common mode, and offset_mv is the worst of every
-       state. Three trials of a front end linear at the full-code decision point failed
-       (``doc/design_notes.rst``, Offset at the decision point).
-     - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner, open in
-       ``signoff/pending``.
+     - The slicer bench measures each seed at the decision points of the corner's trained codes and of the
+       reach set, with the slicers at that point's common mode, and offset_mv is the worst of every state.
+       The full codes lie beyond the transmitter's reach and are no longer judged (DR32). Three trials of a
+       front end linear at the full-code decision point failed (``doc/design_notes.rst``, Offset at the
+       decision point).
+     - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner, met at
+       5.32 to 7.60 mV (the stretch missed at three corners) in the sign-off run of CI at commit e4a25b1.
    * - DR20
      - The trim DAC's ladder, about 336 kΩ against 50 fF, settles in about 17 ns, and the error slicers'
        dither resumed counting 4 words (5.3 ns) after each change with most of its step still to go.
@@ -268,7 +269,8 @@ and the test or run that covers it. Where that test is open, the row says so and
        largest DC level. The full codes' figures stay in ``doc/design_notes.rst`` (Offset at the decision
        point).
      - Rows offset_trimmed and offset_trimmed_stretch of the ``slicer`` bench at every corner
-       (@SLICER_RUN@).
+       (5.32 to 7.60 mV in the sign-off run of CI at commit e4a25b1, with the reach set's decision
+       points at 256 to 417 mV open circuit).
    * - DR33
      - An offset DAC ahead of the compressing stages would leave 6.8 to 11.5 mV at the full codes'
        decision point, because the buffer and the main pair keep different shares of their gain there.
@@ -280,7 +282,7 @@ and the test or run that covers it. Where that test is open, the row says so and
        after the first counted error sample is taken.
      - medium
      - ``benches/trim_settle_tb.sp`` reads the residual at the first counted error sample.
-     - trim_settle_pct of the ``model`` bench at every corner (@MODEL_RUN@).
+     - trim_settle_pct of the ``model`` bench at every corner (0.0008% to 0.19% in the sign-off run of CI at commit e4a25b1).
    * - DR41
      - A device line with m parallel devices carried one device's draw, and only the slicer bench started
        the trim ladder from its calculated nodes.
@@ -294,4 +296,4 @@ and the test or run that covers it. Where that test is open, the row says so and
      - medium
      - The lane bench prints its trained tap level (code magnitudes times steps) less the reach set's
        (``reach_excess_mv``), taking the reach set from the slicer bench's own constant.
-     - Row codes_within_reach of the ``lane`` bench at every corner (@LANE_RUN@).
+     - Row codes_within_reach of the ``lane`` bench at every corner (−84.4 to −45.2 mV in the sign-off run of CI at commit e4a25b1).

@@ -2,27 +2,29 @@
 
 ## Results
 
-Every figure below comes from the sign-off run of CI at commit 667b5fd (`signoff run signoff/coast.toml`),
-which `make sim BENCH=... CORNER=...` repeats for one bench at one corner. The summer, tap1 and slicer
-figures are transistor runs, the first and last with a fixed threshold draw of 15 mV σ on every transistor
-(20 and 40 seeds). Lane figures are transistor runs
-of the whole slice, and a count of 0 errors holds over the bits stated, not as a rate. Model figures are
-estimates from the statistical eye with 5 ps p-p DJ, 0.4 ps rms RJ and 1 mV rms noise at the summer output,
-at a BER of 1e-12.
+COAST is a 12 Gb/s NRZ receiver slice on the ASAP7 predictive FinFET kit at 0.7 V. Every figure below
+comes from the sign-off run of CI at commit e4a25b1 (`signoff run signoff/coast.toml`), which
+`make sim BENCH=... CORNER=...` repeats for one bench at one corner. The summer, tap1 and slicer figures
+are transistor runs, the first and last with a fixed threshold draw of 15 mV σ on every transistor (20 and
+40 seeds). Lane figures are transistor runs of the whole slice, and a count of 0 errors holds over the
+bits stated, not as a rate. Model figures are estimates from the statistical eye with 5 ps p-p DJ,
+0.4 ps rms RJ and 1 mV rms noise at the summer output, at a BER of 1e-12. `doc/datasheet.rst` gives the
+same rows with their sources, generated from that run's report.
 
 | Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
 |---|---|---|---|---|---|---|---|
-| channel_loss | ≥ 16 dB | 16.77 |  |  | 16.26 (least) |  | channel bench, ngspice .ac on the passive channel and pads |
-| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors (prbs_typical and prbs_corners) |
+| channel_loss | ≥ 16 dB | 16.77 | 16.34 | 17.42 | 16.26 | 17.35 | channel bench, ngspice .ac on the passive channel and pads |
+| prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
 | prbs_bits | ≥ 254 bits | 278 | 278 | 278 | 278 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 158.4 | 139.5 | 108.6 | 197.0 | 111.6 | lane bench, transistors, summer output |
+| eye_height | ≥ 50 mVppd | 158.4 | 135.5 | 108.6 | 197.0 | 124.9 | lane bench, transistors, summer output |
 | energy | ≤ 1.0 pJ/bit | 0.372 |  |  |  |  | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 3.5 | 0.9 | 4.5 | 2.4 | 1.0 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.7 mV at tt_25c, ss_105c, ss_0c, ff_0c and ff_105c over the lane's bits and codes |
-| model_eye | ≥ 50 mVppd | 122.5 | 99.6 | 82.4 | 152.6 | 84.2 | model bench, statistical eye |
-| timing_margin | ≥ 0.2 UI | 0.647 | 0.618 | 0.595 | 0.643 | 0.604 | model bench, bathtub at 0 V |
-| tracking_eye | ≥ 50 mVppd | 76.5 | 72.4 | 65.7 | 109.9 | 82.0 | model bench, least eye over 0 to 105 °C with tracking on |
-| eye_height_wires2 | ≥ 50 mVppd | 113.9 | 99.4 | 83.6 | 152.4 | 92.8 | model bench with every wire load doubled |
-| training_time | ≤ 100 µs | 13.8 | 13.9 | 15.2 | 15.2 | 13.9 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
+| model_agreement | ≤ 20% | 3.5 | 0.4 | 4.5 | 2.4 | 5.7 | lane bench: model eye 163.9, 134.9, 113.5, 201.7, 132.0 mV over the lane's bits and codes |
+| codes_within_reach | ≤ 0 mV | −58.3 | −50.7 | −57.1 | −45.2 | −84.4 | lane bench: trained tap level less the reach set's, model tap steps from transistors |
+| model_eye | ≥ 50 mVppd | 122.5 | 102.2 | 82.4 | 152.6 | 95.9 | model bench, statistical eye |
+| timing_margin | ≥ 0.2 UI | 0.647 | 0.644 | 0.595 | 0.643 | 0.626 | model bench, bathtub at 0 V |
+| tracking_eye | ≥ 50 mVppd | 76.5 | 72.8 | 65.7 | 102.1 | 69.7 | model bench, least eye over 0 to 105 °C with tracking on |
+| eye_height_wires2 | ≥ 50 mVppd | 118.8 | 101.6 | 83.6 | 152.4 | 92.8 | model bench with every wire load doubled |
+| training_time | ≤ 100 µs | 13.8 | 13.9 | 15.2 | 15.2 | 14.0 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
 | tap1_settling | ≥ 5 ps | 43.7 | 32.2 | 38.4 | 45.5 | 46.4 | tap1 bench, transistors, least over both trim extremes and both decisions |
 | tap1_settling_wires2 | ≥ 5 ps | 37.4 | 23.8 | 30.6 | 41.9 | 42.8 | tap1 bench with every wire load doubled |
 | tap1_span | ≥ 120 mV | 137.3 | 123.2 | 128.0 | 143.3 | 140.3 | summer bench, transistors, least over 20 mismatch seeds |
@@ -33,10 +35,16 @@ at a BER of 1e-12.
 | tap5_span | ≥ 40 mV | 64.8 | 60.0 | 61.9 | 66.0 | 67.4 | summer bench |
 | trim_range | ≥ 80 mV | 140.8 | 135.0 | 125.2 | 148.6 | 154.5 | slicer bench, transistors, least reach over 40 mismatch seeds of the whole calibration chain |
 | trim_step | ≤ 2 mV | 1.32 | 1.17 | 1.15 | 1.56 | 1.42 | slicer bench, largest step |
-| offset_trimmed | ≤ 10 mV | 18.9 | 19.9 | 19.6 | 32.7 | 21.5 | slicer bench, worst residual over 40 seeds of every state: the input at 0 and the decision point, at trained and full tap codes (at most 4.7 mV at trained codes); open, see `signoff/pending` |
-| offset_trimmed_stretch | ≤ 6 mV | 18.9 | 19.9 | 19.6 | 32.7 | 21.5 | slicer bench (stretch) |
+| offset_trimmed | ≤ 10 mV | 5.32 | 6.06 | 7.60 | 7.59 | 5.61 | slicer bench, worst residual over 40 seeds in calibration and at the trained codes and the reach set, input at 0 and at the decision point |
+| offset_trimmed_stretch | ≤ 6 mV | 5.32 | 6.06 | 7.60 | 7.59 | 5.61 | slicer bench (stretch, missed at three corners) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
 | flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
+
+The slicer bench judges the offset at each corner's own trained codes, typed in from the model bench, and
+at the reach set (29; 14, 9, 5, 7), every tap 25% above its largest trained code over the corners. Its
+decision point lies at 256 to 417 mV of open-circuit transmitter level, inside the transmitter's largest
+DC level of 528 mV, and the trained codes' at 183 to 238 mV. Row codes_within_reach holds every lane's
+trained tap level at or below the reach set's (`doc/design_notes.rst`, Offset at the decision point).
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
 starts with `uic` from the operating point of its front end (see below, and `doc/design_notes.rst`,
@@ -49,8 +57,8 @@ level and trim steps and offsets, and the front end's compression from block sim
 
 | Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
 |---|---|---|---|---|---|
-| codes tap 1; taps 2 to 5; level | 19; 8, 7, 4, 2; 38 | 18; 8, 6, 3, 1; 35 | 17; 9, 5, 3, 5; 35 | 23; 10, 7, 4, 2; 41 | 17; 8, 5, 4, 4; 28 |
-| trims de, do, ee, eo | 1, 1, 1, 1 | -2, -2, 0, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 | -1, -1, -3, -3 |
+| codes tap 1; taps 2 to 5; level | 19; 8, 7, 4, 2; 38 | 18; 11, 6, 4, 2; 35 | 17; 9, 5, 3, 5; 35 | 23; 10, 7, 4, 2; 41 | 15; 5, 5, 3, 2; 26 |
+| trims de, do, ee, eo | 1, 1, 1, 1 | 2, 2, 1, 2 | -1, -1, 0, 1 | -1, -1, 0, 1 | -3, -3, -4, -3 |
 | small-signal pulse peak at the summer output (mV) | 113.0 | 97.3 | 85.3 | 138.7 | 89.2 |
 | clock path (ps) | 23.7 | 29.7 | 28.7 | 19.7 | 20.9 |
 
@@ -59,7 +67,10 @@ level and trim steps and offsets, and the front end's compression from block sim
 temperature sweep, with tracking and with the codes held from 0 °C. `doc/plots/pulse_tt_25c.png` shows the
 clock-stopped pulse response with the lane's cursors and taps, `doc/plots/lane_eye_tt_25c.png` the summer
 outputs of the tt_25c lane folded at each slicer clock edge, and `doc/plots/channel_loss.png` the channel's
-loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic`. `make plots SIGNOFF_RUN=build/signoff/coast RUN="..."` redraws every one of them from the folder of a whole sign-off run, and each title names that run.
+loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic`. Every plot was
+drawn from the sign-off run of CI at commit e4a25b1, the run of the table above, and its title names that
+run. `make plots SIGNOFF_RUN=build/signoff/coast RUN="..."` redraws them all from the folder of a whole
+sign-off run.
 
 Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and every deck of
 `benches/`:
@@ -84,7 +95,7 @@ linearity at ±300 mV at two with high resistors, the summer's common mode moves
 one, and three block decks fail at some crossings. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
-and the model's eye height, from the sign-off run of CI at commit 72ba994.
+and the model's eye height, from the sign-off run of CI at commit e4a25b1.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
@@ -110,24 +121,26 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 
 ## CPU time
 
-CPU time on one core of this machine, from the runs that made the figures above. The machine was loaded
-with eight runs at a time, so a run alone is faster.
+CPU time on one core of this machine, from the command benches' own CPU lines in the sign-off run of CI at
+commit e4a25b1, which `.ci/run` prints at its end. The machine ran eight benches at a time, so a run alone
+is faster.
 
 | Bench | CPU time a run | Runs in a sign-off |
 |---|---|---|
 | channel | under 1 s | 5 |
-| lane | 1766 to 1968 s (block simulations, operating-point checks and training, the rest for 288 bits at a largest step of 1 ps) | 5 |
-| model | 278 to 398 s | 10 (every corner, wires at 1 and 2) |
-| summer | 90 to 101 s (20 seeds) | 5, and 5 for its fault |
-| tap1 | 110 to 130 s (from runs of the bench alone) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
-| slicer | 1395 to 1802 s (40 seeds) | 5 |
-| logic | 72 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
-| flow | 5428 s (eight threads, pin access once; 3890 s of it in detailed routing) | 1, and 1 for its fault |
+| lane | 1703 to 1792 s (block simulations, operating-point checks and training, the rest for 288 bits at a largest step of 1 ps) | 5 |
+| model | 268 to 391 s | 10 (every corner, wires at 1 and 2) |
+| summer | 88 to 112 s (20 seeds) | 5, and 5 for its fault |
+| tap1 | 110 to 130 s (from earlier runs of the bench alone; a deck bench prints no CPU line) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
+| slicer | 1178 to 1534 s (40 seeds; 1448 and 1534 s at ss_0c and ss_105c) | 5 |
+| logic | 67 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
+| flow | 5026 s (eight threads, pin access once) | 1, and 1 for its fault |
 
-The plan gives a lane 20 CPU minutes, a slicer run 6 and a tap1 run 1, which they exceed
-(`signoff/pending`). The whole CI run of 667b5fd, with the flow bench and its
-layout fault, took 89 minutes on 8 cores (`signoff/pending`, ci_run_time). signoff runs one bench a core and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane.
-The lane's time-out is 90 minutes, because the flow bench's threads share the cores with the lanes. `.ci/run` prints each command bench's CPU line at the end.
+The plan gives a lane 1450 CPU s, a slicer run 1300, a summer run 100, a tap1 run 60 and the flow 1800,
+which they exceed (`signoff/pending`). The whole CI run of e4a25b1, with the flow bench and its layout
+fault, took 84 minutes on 8 cores (`signoff/pending`, ci_run_time). signoff runs one bench a core
+and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane. The lane's
+time-out is 90 minutes, because the flow bench's threads share the cores with the lanes.
 
 ## Running it
 
@@ -154,7 +167,8 @@ Other targets:
 | `make reset-test` | the Icarus reset test of `rx_logic` |
 | `make captures` | the capture-timing deck at ss_105c and ff_0c, wires at 1 and 2, logs in `build/captures` |
 | `make blocks` | the transmitter tap choice and the block decks of `benches/` at tt_25c, logs in `build/blocks` |
-| `make crossed` | the block decks at the crossed corners, logs in `build/crossed` |
+| `make crossed WORKERS=N` | the block decks at the crossed corners, N crossings at a time, logs in `build/crossed` |
+| `make crossed-slicer` | the slicer bench at the crossing where the front end compresses most (ss_0c_low), in `build/crossed-slicer` |
 | `make netlists` | regenerates `circuits/rx_slice.sp`, `circuits/rx_summer.sp` and `channel/channel.sp` |
 | `make plots SIGNOFF_RUN=... RUN="..."` | every plot of `doc/plots` from the folder of a whole sign-off run, titled with the run's name |
 | `make datasheet REPORT=... RUN="..."` | `doc/datasheet.rst` from the `report.json` of a whole sign-off run |
