@@ -127,4 +127,4 @@ The deserialisers' outputs change just before `clk_word` falls, because `clk_wor
 
 These figures were printed by the flow bench in the sign-off run of CI at commit e4a25b1, from the run's `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`, and the CI runs of commits 667b5fd, 94b9807 and 699a30c gave the same slacks and counts. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3670 CPU seconds of the run, far over the plan's 1800 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
 
-The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. The fault is judged by the sign-off's own fault run, and no figure of it is given here. A first choice, a hold margin of the wrong sign, was not kept, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
+The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. The fault is judged by the sign-off's own fault run, and no figure of it is given here. A first choice, a hold margin of the wrong sign, was given up, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
