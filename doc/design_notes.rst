@@ -624,6 +624,14 @@ Every corner is within the specification's 10 mV, and the 6 mV stretch is missed
 ff_0c, each at the reach set's decision point. Every decision point lies inside the transmitter's largest
 DC level of 528 mV.
 
+At the two input-0 states the bench takes the found code's threshold at the calibration's common mode,
+not at the state's own, because those operating points are solved with cal asserted and record no common
+mode. Only the decision points are bisected again at their own common mode. The summer bench bounds the
+common-mode change over all codes at 10.8 to 12.9 mV with mismatch, and at the decision points a shift of
+up to 7.4 mV moved the worst residual by about 1 mV or less, while the input-0 figures lie 0.9 to 3.1 mV
+below the decision points' at every corner, so they do not set offset_mv. Bisecting the input-0 states at
+their own common mode is not built.
+
 The transmitter's largest DC level with its fixed taps (−0.07, 0.83, −0.10) is 0.66 of its 800 mV swing,
 528 mV open circuit, and the specification's channel keeps every decision point within about 197 mV open
 circuit. An earlier bench also judged every tap at full code, whose decision point lies at 713, 896, 1068,
