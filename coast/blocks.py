@@ -349,13 +349,6 @@ class SlicerLevels:
     error_offset: float
 
 
-def code_bits(code, width):
-    """Bits of a code, two's complement for a negative one, bit 0 first."""
-    if not -(1 << (width - 1)) <= code < (1 << width):
-        raise BlockError(f"code {code} does not fit {width} bits")
-    return [(code % (1 << width) >> bit) & 1 for bit in range(width)]
-
-
 def slicer_levels(corner, common_mode):
     """Thresholds of an error and a data slicer, each with its own trim DAC, found by bisection.
 
@@ -392,12 +385,13 @@ def slicer_levels(corner, common_mode):
         codes = {"e": trim if any(kind == "e" for _, (kind, _, _) in points) else 0,
                  "d": trim if any(kind == "d" for _, (kind, _, _) in points) else 0}
         deck = [*body, *(f"vt{kind}{bit} t{kind}{bit} 0 {vdd * value:g}" for kind in "ed"
-                         for bit, value in enumerate(code_bits(codes[kind], 9)))]
+                         for bit, value in enumerate(trim_ladder.code_bits(codes[kind], 9)))]
         deck += trim_ladder.deck_nodesets(corner.netlist.read_text(), deck,
                                           {"xtrim_e": codes["e"], "xtrim_d": codes["d"]}, vdd)
         control = ["op", "destroy all"]
         for index, (kind, level, _) in points:
-            control += [f"alter vl{bit} dc = {vdd * value:g}" for bit, value in enumerate(code_bits(level, 6))]
+            control += [f"alter vl{bit} dc = {vdd * value:g}"
+                        for bit, value in enumerate(trim_ladder.code_bits(level, 6))]
             control += bisection_lines({f"threshold_{index}": Probe("vip", "vin", common_mode, -0.4, 0.4,
                                                                     f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS,
                                        LEVEL_STOP, LEVEL_RESOLVED, LEVEL_LONG_STOP)

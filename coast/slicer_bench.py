@@ -662,7 +662,7 @@ def slicer_lines():
 
 def code_lines(slicer, code):
     lines = []
-    for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+    for bit, value in enumerate(trim_ladder.code_bits(code, TRIM_BITS)):
         lines += [f"rh_{slicer}{bit} code_high trim_{slicer}{bit} {'1' if value else '1g'}",
                   f"rl_{slicer}{bit} code_low trim_{slicer}{bit} {'1g' if value else '1'}"]
     return lines
@@ -684,7 +684,7 @@ def code_guess(corner, guess, codes):
         for node, value in trim_ladder.guessed_ladder(netlist_text, code, corner.vdd, rscale).items():
             name = {"tp": f"tr{slicer}_p", "tn": f"tr{slicer}_n"}.get(node, f"xtrim_{slicer}.{node}")
             moved[name] = value
-        for bit, value in enumerate(blocks.code_bits(code, TRIM_BITS)):
+        for bit, value in enumerate(trim_ladder.code_bits(code, TRIM_BITS)):
             moved[f"trim_{slicer}{bit}"] = high if value else low
     return moved
 

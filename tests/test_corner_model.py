@@ -93,14 +93,6 @@ def test_lane_codes_take_calibrated_trims():
     assert codes.trims == {"de": -4, "do": 7, "ee": 12, "eo": -9}
 
 
-def test_code_bits_twos_complement():
-    assert blocks.code_bits(5, 6) == [1, 0, 1, 0, 0, 0]
-    assert blocks.code_bits(-1, 9) == [1] * 9
-    assert blocks.code_bits(-256, 9) == [0] * 8 + [1]
-    with pytest.raises(blocks.BlockError):
-        blocks.code_bits(64, 6)
-
-
 def test_printed_values_need_exactly_one_line():
     log = "threshold_0 = 1.5e-03\nthreshold_1 = -2.0e-02\nthreshold_1 = 3\n"
     assert blocks.printed(log, ["threshold_0"]) == {"threshold_0": 1.5e-3}

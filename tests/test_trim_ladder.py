@@ -155,3 +155,11 @@ def test_cold_instance_gets_no_start():
     assert not any(node.startswith("xtrim_de.") for node in cold)
     assert {node for node in started if not node.startswith("xtrim_de.")} - {"trde_p", "trde_n", "trim_lo",
                                                                               "trim_hi"} <= set(cold)
+
+
+def test_code_bits_twos_complement():
+    assert trim_ladder.code_bits(5, 6) == [1, 0, 1, 0, 0, 0]
+    assert trim_ladder.code_bits(-1, 9) == [1] * 9
+    assert trim_ladder.code_bits(-256, 9) == [0] * 8 + [1]
+    with pytest.raises(trim_ladder.LadderError):
+        trim_ladder.code_bits(64, 6)

@@ -72,8 +72,8 @@ drawn from the sign-off run of CI at commit e4a25b1, the run of the table above,
 run. `make plots SIGNOFF_RUN=build/signoff/coast RUN="..."` redraws them all from the folder of a whole
 sign-off run.
 
-Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and every deck of
-`benches/`:
+Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap choice and the block decks
+of `benches/` that the Makefile lists in BLOCK_BENCHES:
 
 | Block | Figure | Bench |
 |---|---|---|
@@ -81,7 +81,7 @@ Block figures at tt_25c, on transistors. `make blocks` reruns the channel's tap 
 | Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
 | Summer | tap-1 step 2.59 to 2.18 mV, tap-1 span 148.3 mV, tap 2 alone ±36.7 mV, taps 2 to 5 with tap 1 at full code +29.3 and −34.3 mV, common mode moves 0.6 mV over all codes (no mismatch) | `benches/rx_summer_tb.sp` |
 | Slicer and latch | 39.8 ps from clock to the later latch output at 15 mV (data slicer) | `benches/sa_slicer_tb.sp` |
-| Slicer levels | level reach 188.5 mV (2.99 mV a code), trim ±192.4 mV (0.75 mV a code), referred to the summer output | `benches/slicer_levels_tb.sp` |
+| Slicer levels | level step 2.936 mV, trim step 0.836 mV, data and error offsets −0.1 mV, referred to the summer output (model bench of the sign-off run of CI at commit e4a25b1; `benches/slicer_levels_tb.sp` fails at tt_25c, see `signoff/pending`, crossed_slicer_levels) | `slicer_levels` in `coast/blocks.py` |
 | History flip-flop | clock to q 15.4 ps, setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
 | Deserialiser and divider | 0 word errors over 7 words, 29.5 µW each | `benches/deser_tb.sp` |
 | Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
