@@ -43,7 +43,7 @@ def quiet_pulse(corner, name):
     start = 100e-12
     stop = start + len(bits) * lane.UI + tx.CHANNEL_DELAY
     saved = ["v(ye_p)", "v(ye_n)"]
-    body = lane.front_body(corner, start + 0.3e-9, clock_cycles=0)
+    body = [*lane.front_body(corner, start + 0.3e-9, clock_cycles=0), ".save " + " ".join(saved)]
     transmitter = tx.spice_lines(tx.fir(bits, tx.TX_TAPS), start=start, vcm=tx.receiver_vcm(corner.vdd),
                                  pad_p="ch_p", pad_n="ch_n", swing_open=tx.SWING_OPEN / PULSE_SCALE)
     path = lane.deck(corner, name, transmitter, body, stop, saved, max_step=QUIET_STEP)
@@ -102,6 +102,7 @@ FRONT_NETS = ("bin_p", "bin_n", "vcm", "vbn", "vbp", "buf_p", "buf_n")
 SLICE_INSTANCES = ("xterm", "xbias", "xbuf", "xsum_e", "xsum_o", "xlevel", "xtrim_de", "xtrim_do", "xtrim_ee",
                    "xtrim_eo")
 TAP1_CODES = (0, 8, 16, 24, 32, 40, 48, 56, 63)
+FINE_GMIN = "gminfactor=3"
 
 
 def front_end(cal):
@@ -175,14 +176,15 @@ def tap_weights(corner):
             control += [f"let w_{instance} = v({instance}_p) - v({instance}_n)", f"print w_{instance}",
                         f"let common_{instance} = (v({instance}_p) + v({instance}_n))/2", f"print common_{instance}"]
             names += [f"w_{instance}", f"common_{instance}"]
-        path = dc_deck(corner, f"tap_weights_{name}", body, control)
+        # Use finer gmin steps first. At ss_0c the deck of tap 2 at -15 failed every stepping method at the
+        # default ones after 60 to 100 CPU s, and the finer steps passed every deck tried in about a second
+        path = dc_deck(corner, f"tap_weights_{name}", body, control, options=FINE_GMIN)
         try:
             log = ngspice.run(path, quiet=True)
         except ngspice.SimulationError:
-            # A cold operating point of these decks can fail every stepping method after a small change of the
-            # cells (tap 2 at -15 at ss_0c), and finer gmin steps passed every deck tried, so retry with them
-            print(f"blocks: {path.name} found no operating point, so it runs again with finer gmin steps", flush=True)
-            path = dc_deck(corner, f"tap_weights_{name}_fine", body, control, options="gminfactor=3")
+            print(f"blocks: {path.name} found no operating point, so it runs again with the default gmin steps",
+                  flush=True)
+            path = dc_deck(corner, f"tap_weights_{name}_default", body, control)
             log = ngspice.run(path, quiet=True)
         values |= printed(log, names)
 
@@ -243,7 +245,7 @@ def compression(corner):
              f"bp src_p 0 v = {vcm:.5f} + v(diff)/2",
              f"bn src_n 0 v = {vcm:.5f} - v(diff)/2",
              "rsp src_p pad_p 50", "rsn src_n pad_n 50"]
-    control = [f"dc vdiff {-COMPRESSION_SPAN} {COMPRESSION_SPAN} 0.005",
+    control = ["save v(c0_p) v(c0_n)", f"dc vdiff {-COMPRESSION_SPAN} {COMPRESSION_SPAN} 0.005",
                 "set wr_singlescale", "set wr_vecnames", "wrdata compression.txt v(c0_p)-v(c0_n)"]
     path = dc_deck(corner, "compression", body, control)
     ngspice.run(path)
@@ -257,11 +259,30 @@ def compression(corner):
 
 SLICER_POINTS = (("e", 0, 0), ("e", 63, 0), ("e", 0, 64), ("d", 0, 0))
 BISECTIONS = 12
-# Read 90 ps after the start, a decision near threshold was often still unresolved at the slow corners and
-# its sign came from the reset state, which moved the thresholds by several mV from run to run
-LEVEL_STOP = 100e-12
+# Each trial stops once both slicers have regenerated past REGENERATED, because nothing after the decision
+# is read. A decision near threshold can take longer than 90 ps at the slow corners, so a trial runs up to
+# LEVEL_LONG_STOP, and one whose probed slicer is still within LEVEL_RESOLVED there counts as unresolved.
+REGENERATED = 0.3
 LEVEL_RESOLVED = 0.2
 LEVEL_LONG_STOP = 250e-12
+# Go straight to source stepping at every trial's operating point. The plain Newton try fails on the
+# slicer's singular node at rest, and both gmin steppings failed at every trial of the level deck (its
+# NAND latches rest at their metastable point) at about 90% of the deck's run.
+LEVEL_OPTIONS = ".options noopiter gminsteps=0"
+
+
+def regeneration_stop(pairs, level=REGENERATED):
+    """A source on node regen that follows the least output difference of the slicers in pairs, each a
+    (positive, negative) pair of nodes, and control lines that save those nodes and end a transient once
+    every one of the slicers lies level volts apart."""
+    if not pairs:
+        raise BlockError("a regeneration stop needs one slicer or more")
+    differences = [f"abs(v({positive}) - v({negative}))" for positive, negative in pairs]
+    least = differences[0]
+    for difference in differences[1:]:
+        least = f"min({least}, {difference})"
+    saved = " ".join(f"v({node})" for pair in pairs for node in pair)
+    return f"bregen regen 0 v = {least}", [f"save {saved} v(regen)", f"stop when v(regen) > {level:g}"]
 
 
 @dataclasses.dataclass
@@ -279,9 +300,6 @@ class Probe:
 # same as the last one and converges at once; an altered DC level costs a fresh gmin stepping each trial
 INPUT_STEP = 2e-12
 TRIAL_STOP = 90e-12
-# A slicer's self-heating node is singular at rest, so the first plain Newton try of every operating point
-# fails; going straight to gmin stepping saves that try
-TRIAL_OPTIONS = ".options noopiter"
 
 
 def step_sources(source_p, source_n, node_p, node_n, common_mode):
@@ -298,7 +316,8 @@ def bisection_lines(probes, trials, stop=TRIAL_STOP, resolved=None, long_stop=No
     that each trial drops, so the control block must start with an op and destroy all.
 
     With resolved, a trial whose outputs lie closer than resolved volts at stop is run again to long_stop,
-    and the trials still closer than that are counted in the printed vector unresolved.
+    and the trials still closer than that are counted in the printed vector unresolved. Without long_stop
+    they are counted at stop, which suits a deck whose stop condition ends each trial once it has decided.
     """
     lines = []
     for name, probe in probes.items():
@@ -311,7 +330,10 @@ def bisection_lines(probes, trials, stop=TRIAL_STOP, resolved=None, long_stop=No
                   f"  alter {probe.source_p} pwl = [ 0 {probe.common_mode:.5f} {INPUT_STEP:.3g} $&side_p ]",
                   f"  alter {probe.source_n} pwl = [ 0 {probe.common_mode:.5f} {INPUT_STEP:.3g} $&side_n ]"]
     lines += decision_lines(probes, stop)
-    if resolved is not None:
+    if resolved is not None and long_stop is None:
+        for name in probes:
+            lines += [f"  if abs(decision_{name}) < {resolved:g}", "    let unresolved = unresolved + 1", "  end"]
+    elif resolved is not None:
         lines += ["  let rerun = 0"]
         for name in probes:
             lines += [f"  if abs(decision_{name}) < {resolved:g}", "    let rerun = 1", "  end"]
@@ -352,17 +374,18 @@ class SlicerLevels:
 def slicer_levels(corner, common_mode):
     """Thresholds of an error and a data slicer, each with its own trim DAC, found by bisection.
 
-    Each trial starts from reset with one clock edge and reads the sign of the slicer outputs 65 ps later,
-    or 215 ps later when they are still closer than LEVEL_RESOLVED; a trial undecided even then fails. The
+    Each trial starts from reset with one clock edge and reads the sign of the slicer outputs once both
+    slicers have regenerated, at most 215 ps after the edge; a trial undecided even then fails. The
     input comes through the summer's load resistance from a common mode of common_mode. A slicer
     decides 1 when y + offset + trim_step*trim - level_step*dlev > 0, so the threshold is
     level_step*dlev - trim_step*trim - offset.
     """
     vdd = corner.vdd
+    regeneration, stop = regeneration_stop((("oep", "oen"), ("odp", "odn")))
     body = ["vck ck_src 0 pwl(0 0 20p 0 35p {vdd})", "rck ck_src ck 50",
             "xck ck cks vdd 0 clk_buf",
             *step_sources("vip", "vin", "srcp", "srcn", common_mode),
-            "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}", TRIAL_OPTIONS]
+            "rsp srcp inp {340*rscale}", "rsn srcn inn {340*rscale}", LEVEL_OPTIONS]
     body += [f"vl{bit} l{bit} 0 0" for bit in range(6)]
     body += ["xlevel " + " ".join(f"l{bit}" for bit in range(6)) + " lp ln vdd 0 level_dac",
              "xtrim_e " + " ".join(f"te{bit}" for bit in range(9)) + " tep ten vdd 0 trim_dac",
@@ -370,7 +393,8 @@ def slicer_levels(corner, common_mode):
              "xsa_e inp inn tep ten lp ln cks oep oen vdd 0 sa_slicer",
              "xsa_d inp inn tdp tdn 0 0 cks odp odn vdd 0 sa_slicer",
              "xlat_e oep oen qe qbe vdd 0 nand_latch",
-             "xlat_d odp odn qd qbd vdd 0 nand_latch"]
+             "xlat_d odp odn qd qbd vdd 0 nand_latch",
+             regeneration]
     body += [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in
              ("ck", "cks", "inp", "inn", "lp", "ln", "tep", "ten", "tdp", "tdn", "oep", "oen", "odp", "odn",
               "qe", "qbe", "qd", "qbd")]
@@ -388,13 +412,13 @@ def slicer_levels(corner, common_mode):
                          for bit, value in enumerate(trim_ladder.code_bits(codes[kind], 9)))]
         deck += trim_ladder.deck_nodesets(corner.netlist.read_text(), deck,
                                           {"xtrim_e": codes["e"], "xtrim_d": codes["d"]}, vdd)
-        control = ["op", "destroy all"]
+        control = [*stop, "op", "destroy all"]
         for index, (kind, level, _) in points:
             control += [f"alter vl{bit} dc = {vdd * value:g}"
                         for bit, value in enumerate(trim_ladder.code_bits(level, 6))]
             control += bisection_lines({f"threshold_{index}": Probe("vip", "vin", common_mode, -0.4, 0.4,
                                                                     f"v(o{kind}p)", f"v(o{kind}n)")}, BISECTIONS,
-                                       LEVEL_STOP, LEVEL_RESOLVED, LEVEL_LONG_STOP)
+                                       LEVEL_LONG_STOP, LEVEL_RESOLVED)
         path = dc_deck(corner, "slicer_levels" if trim == 0 else f"slicer_levels_trim{trim}", deck, control)
         log_text = ngspice.run(path)
         values |= printed(log_text, [f"threshold_{index}" for index, _ in points])
@@ -542,7 +566,7 @@ def kickback_run(corner, tap1_code):
     saved = ["v(y_p)", "v(y_n)", "v(cks)"]
 
     # Find the pad levels on a DC sweep, where the sine clocks sit at 0
-    control = [f"dc vdiff {-PAD_SWEEP} {PAD_SWEEP} 0.01", "let y = v(y_p) - v(y_n)"]
+    control = ["save " + " ".join(saved), f"dc vdiff {-PAD_SWEEP} {PAD_SWEEP} 0.01", "let y = v(y_p) - v(y_n)"]
     names = []
     for index, level in enumerate(KICK_LEVELS):
         control += [f"meas dc pad_{index} when y={level:g}", f'set pad_{index} = "$&pad_{index}"']
@@ -596,9 +620,15 @@ def settling_run(corner, tap1_code, common_mode):
     # Start the trim ladder cold, as in the kickback deck
     stop = FIRST_EDGE + SETTLE_CYCLES * lane.CLOCK_PERIOD + 40e-12
     saved = ["v(ys_p)", "v(ys_n)", "v(cks)", "v(ys_d1p)", "v(ys_d1n)"]
-    control = ["set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6e} 0 1p",
+    control = ["save " + " ".join(saved), "set wr_singlescale", "set wr_vecnames", f"tran 1p {stop:.6e} 0 1p",
                "wrdata settling.txt " + " ".join(saved)]
-    ngspice.run(dc_deck(corner, "settling", body, control))
+    try:
+        ngspice.run(dc_deck(corner, "settling", body, control))
+    except ngspice.SimulationError:
+        # The cold start of this deck can fail every stepping method after a small change of the front end
+        # (at ss_105c), as the tap-weight decks do, so retry with their finer gmin steps
+        print("blocks: settling.sp found no operating point, so it runs again with finer gmin steps", flush=True)
+        ngspice.run(dc_deck(corner, "settling_fine", body, control, options=FINE_GMIN))
     time_axis, vectors = read_vectors(corner.folder / "settling.txt", saved)
     edges = sample_edges(time_axis, vectors, corner.vdd)
     return tap1_settling(time_axis, vectors["v(ys_p)"] - vectors["v(ys_n)"], edges)

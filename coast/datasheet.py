@@ -18,7 +18,7 @@ TEMPLATE = ROOT / "doc" / "datasheet.rst.in"
 README = ROOT / "README.md"
 
 # The pre-cursor paragraph of the template is written for this reset value of AGREE_LIMIT
-AGREE_LIMIT_RESET = 2458
+AGREE_LIMIT_RESET = 3482
 AGREE_SCALE = 4096
 
 # Source of each locked row

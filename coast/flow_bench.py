@@ -9,6 +9,7 @@ import signal
 import subprocess
 import sys
 import threading
+import time
 from pathlib import Path
 
 from coast.ngspice import cpu_seconds
@@ -26,6 +27,12 @@ CORES = int(os.environ.get("COAST_FLOW_CORES") or min(8, os.cpu_count() or 1))
 FLOW_TIMEOUT = 5100
 # Two decimals in the reports, so the stock worst and the corners' worst agree to a rounding
 AGREEMENT_PS = 0.011
+BEFORE_ROUTING = ("synth", "floorplan", "place", "cts")
+ROUTING = ("route", "finish")
+# Setup slack estimate after the clock tree and its repair below which the flow is not routed. On the RTL
+# of e4a25b1 the estimate was +6.41 ps, and -624.90 ps under the layout fault, against routed slacks of
+# +49.07 and -651.27 ps in CI, so the threshold sits about 200 ps from either.
+EARLY_STOP_PS = -200.0
 
 
 class FlowError(RuntimeError):
@@ -76,6 +83,47 @@ def read_corner_slacks(path):
         if not values:
             raise FlowError(f"{path}: no slack under 'corner {section[0]} {section[1]}'")
     return {section: min(values) for section, values in slacks.items()}
+
+
+def read_synth_cells(path):
+    """Cell count of the flow's own synthesis report (synth_stat.txt).
+
+    The count must be stated once and agree with the sum of the rows of cell types below it.
+    """
+    lines = _text(path).splitlines()
+    totals = [index for index, line in enumerate(lines) if re.fullmatch(r"\s*\d+(\s+\S+)?\s+cells\s*", line)]
+    if len(totals) != 1:
+        raise FlowError(f"{path}: {len(totals)} lines of cell count, not one")
+    stated = int(lines[totals[0]].split()[0])
+    listed = 0
+    for line in lines[totals[0] + 1:]:
+        if not line.strip():
+            break
+        row = re.fullmatch(r"\s*(\d+)\s+\S+\s+\w+\s*", line)
+        if not row:
+            raise FlowError(f"{path}: unparsed row of cell types '{line.strip()}'")
+        listed += int(row.group(1))
+    if stated <= 0 or listed != stated:
+        raise FlowError(f"{path}: {stated} cells stated, {listed} in the rows of cell types")
+    return stated
+
+
+def cts_estimate(reports):
+    """Setup slack estimate after the clock tree and its repair, in ps, from 4_cts_corners.rpt.
+
+    Returns the slow corner's worst and the worst of each corner; both corners must be present.
+    """
+    path = Path(reports) / "4_cts_corners.rpt"
+    corners = read_corner_slacks(path)
+    found = {corner: corners.get((corner, "max")) for corner in (SLOW, FAST)}
+    if None in found.values():
+        raise FlowError(f"{path}: lacks setup at {SLOW} or {FAST}")
+    return found[SLOW], found
+
+
+def stops_early(estimate):
+    """Whether the clock-tree stage's setup slack estimate is too far below 0 for routing to recover."""
+    return estimate < EARLY_STOP_PS
 
 
 def _sections(text):
@@ -229,17 +277,17 @@ def trial_settings(text):
     return words
 
 
-def run_flow(work, cores, settings=()):
-    """Run flow/run.sh into work, echoing its progress lines.
+def run_flow(work, cores, settings=(), stages=BEFORE_ROUTING + ROUTING, timeout=FLOW_TIMEOUT):
+    """Run stages of flow/run.sh into work, echoing its progress lines.
 
     The script runs in a session of its own, so that a hung tool can be stopped with
-    everything it started.
+    everything it started. A run from synthesis starts flow.log afresh, a later stage adds to it.
     """
     log = Path(work) / "flow.log"
     Path(work).mkdir(parents=True, exist_ok=True)
-    with open(log, "w") as output:
-        process = subprocess.Popen([str(RUN_SCRIPT), str(work), str(cores), *settings], cwd=ROOT, stdout=subprocess.PIPE,
-                                   stderr=subprocess.STDOUT, text=True, start_new_session=True)
+    with open(log, "w" if stages[0] == "synth" else "a") as output:
+        process = subprocess.Popen([str(RUN_SCRIPT), str(work), str(cores), *stages, *settings], cwd=ROOT,
+                                   stdout=subprocess.PIPE, stderr=subprocess.STDOUT, text=True, start_new_session=True)
 
         def echo():
             for line in process.stdout:
@@ -251,7 +299,7 @@ def run_flow(work, cores, settings=()):
         reader = threading.Thread(target=echo, daemon=True)
         reader.start()
         try:
-            process.wait(timeout=FLOW_TIMEOUT)
+            process.wait(timeout=max(timeout, 1))
         except subprocess.TimeoutExpired:
             os.killpg(process.pid, signal.SIGKILL)
             process.wait()
@@ -264,22 +312,56 @@ def run_flow(work, cores, settings=()):
 
 def main():
     work = Path(os.environ.get("SIGNOFF_DIR") or ROOT / "build" / "flow").resolve()
+    reports, logs = stage_folders(work)
     broken = []
     figures = {}
+    estimate = None
+    stopped = False
+    start = time.monotonic()
+
+    # Synthesise, place and build the clock tree
     try:
         settings = trial_settings(os.environ.get("COAST_FLOW_SETTINGS"))
         print(f"flow: running {DESIGN} through the OpenROAD flow in {work} on {CORES} cores"
               + (f" with {' '.join(settings)}" if settings else ""), flush=True)
-        run_flow(work, CORES, settings)
+        run_flow(work, CORES, settings, BEFORE_ROUTING)
     except (FlowError, OSError) as error:
         broken.append(str(error))
 
-    reports, logs = stage_folders(work)
+    # Read the cell count and the clock-tree stage's estimate
     if not broken:
+        try:
+            print(f"flow: {read_synth_cells(reports / 'synth_stat.txt')} cells after synthesis (synth_stat.txt)",
+                  flush=True)
+            estimate, estimates = cts_estimate(reports)
+            for corner, value in estimates.items():
+                print(f"flow: estimated setup slack at {corner} after the clock tree and its repair {value:.2f} ps "
+                      "(4_cts_corners.rpt, placement parasitics)", flush=True)
+            stopped = stops_early(estimate)
+        except FlowError as error:
+            broken.append(str(error))
+
+    # Stop on a hopeless estimate, which alone stands for setup_slack_ps
+    if not broken and stopped:
+        print(f"flow: stopped before routing, because the estimated setup slack at {SLOW} after the clock tree, "
+              f"{estimate:.2f} ps, is below {EARLY_STOP_PS:.0f} ps", flush=True)
+        print("flow: setup_slack_ps below is the estimate from the clock-tree stage, not a routed slack, and "
+              "hold_slack_ps and violations are not measured", flush=True)
+        figures["setup_slack_ps"] = estimate
+
+    # Route, finish and read the routed figures
+    if not broken and not stopped:
+        try:
+            run_flow(work, CORES, settings, ROUTING, FLOW_TIMEOUT - (time.monotonic() - start))
+        except (FlowError, OSError) as error:
+            broken.append(str(error))
+    if not broken and not stopped:
         try:
             setup, hold, corners = slacks(reports)
             for (corner, delay), value in sorted(corners.items()):
                 print(f"flow: worst {'setup' if delay == 'max' else 'hold'} slack at {corner} {value:.2f} ps", flush=True)
+            print(f"flow: setup slack at {SLOW} moved from {estimate:.2f} ps estimated after the clock tree to "
+                  f"{setup:.2f} ps routed, a shift of {setup - estimate:+.2f} ps", flush=True)
             figures["setup_slack_ps"] = setup
             figures["hold_slack_ps"] = hold
         except FlowError as error:
@@ -295,8 +377,9 @@ def main():
     if not broken:
         try:
             steps = step_cpu(logs)
+            before = sum(value for name, value in steps.items() if name[:1] in "1234")
             print("flow: CPU seconds by step: " + ", ".join(f"{name} {value:.0f}" for name, value in steps.items())
-                  + f"; {sum(steps.values()):.0f} in all", flush=True)
+                  + f"; {before:.0f} before routing, {sum(steps.values()):.0f} in all", flush=True)
         except FlowError as error:
             broken.append(str(error))
     print(f"flow: {cpu_seconds()[0]:.1f} CPU seconds in all", flush=True)

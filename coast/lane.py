@@ -15,11 +15,28 @@ BIT_RATE = 12e9
 UI = 1 / BIT_RATE
 CLOCK_PERIOD = 2 * UI
 SETTLE_BITS = 24
-LANE_BITS = 16 * 18
+COMPARED_BITS = 256
+# At the bench's reset timing every word ends on a sent bit of 6 modulo 16, the first word counted may begin at
+# bit 6, and clk_word latches a word about 10.3 UI after its last bit is sampled. 272 bits leave 256 to compare in
+# that case and 262 otherwise, and the run ends 1.7 UI after the last clk_word edge
+LANE_BITS = 272
 RESET_CYCLES = 4
 STEP_TIME_BITS = 40
 MAX_STEP = 1e-12
 PULSE_CLOCK_CYCLES = 8
+
+# Largest step of the lane run, held near HELD_STEP around every slicer clock edge. The window's rate ramps over
+# about 2 ps at each end, so the step is held from 3 ps before to 25 ps after the edge. A run that stops on a step
+# too small is repeated at MAX_STEP
+LANE_MAX_STEP = 2e-12
+HELD_STEP = 0.8e-12
+HELD_BEFORE = 5e-12
+HELD_AFTER = 27e-12
+HELD_HARMONICS = 40
+HELD_PHASES = 4
+# Step over 1/rate of the held phase. In the lane decks of the five corners the held steps averaged 0.87 ps and
+# reached 1.02 ps
+HOLD_GAIN = 0.5
 
 
 @dataclasses.dataclass
@@ -138,6 +155,52 @@ def dynamic_shunts(netlist_text, top, prefix):
     return lines
 
 
+def held_step_phase(first_edge):
+    """Phase of the step hold as an expression of time, and the rate it reaches inside the windows.
+
+    The rate is a smoothed rectangle over every UI from HELD_BEFORE before to HELD_AFTER after each slicer clock
+    edge, a Fourier series with a Gaussian taper, so the phase is a sum of sines. It is 0 until half a UI before
+    the first edge.
+    """
+    width = HELD_BEFORE + HELD_AFTER
+    centre = first_edge + (HELD_AFTER - HELD_BEFORE) / 2
+    start = first_edge - UI / 2
+    rate = HOLD_GAIN / HELD_STEP
+    base = 2 * np.pi / UI
+    terms = [(rate * width / UI, None)]
+    for harmonic in range(1, HELD_HARMONICS + 1):
+        taper = np.exp(-0.5 * (3 * harmonic / HELD_HARMONICS) ** 2)
+        weight = rate * 2 / (np.pi * harmonic) * np.sin(np.pi * harmonic * width / UI) * taper
+        terms.append((weight / (harmonic * base), harmonic * base))
+
+    def series(offset):
+        return "".join(f"{slope:+.9e}*{offset}" if frequency is None else f"{slope:+.9e}*sin({frequency:.9e}*{offset})"
+                       for slope, frequency in terms)
+
+    origin = sum(slope * (start - centre) if frequency is None else slope * np.sin(frequency * (start - centre))
+                 for slope, frequency in terms)
+    return f"u(time-{start:.9e})*({series(f'(time-{centre:.9e})')}{-origin:+.9e})", rate
+
+
+def held_step_lines(first_edge):
+    """Dummy sources whose truncation error holds the step near HELD_STEP around every slicer clock edge.
+
+    A step that spans the end of a slicer decision makes Newton diverge on the OSDI devices. Breakpoints can't
+    hold the step there, because ngspice cuts the step after each breakpoint to a tenth of the gap, which gave
+    4.4 points a ps with breakpoints 1 ps apart. Each source here drives 1 pF with 10 mV times the cosine of a
+    phase whose rate is high only near the edges, and the capacitor's truncation error then limits the step to
+    about HOLD_GAIN over the rate. The charge of 10 fC sits at ngspice's chgtol, and four phases 45 degrees apart
+    keep the step within a few percent of its mean; with 1 V, or with two phases, about one step in four
+    was rejected. The nodes connect to nothing else.
+    """
+    phase, _ = held_step_phase(first_edge)
+    lines = []
+    for index in range(HELD_PHASES):
+        lines += [f"bhold{index} hold{index} 0 v = 0.01*cos({phase}+{np.pi * index / HELD_PHASES:.6f})",
+                  f"chold{index} hold{index} 0 1p"]
+    return lines
+
+
 def code_lines(levels):
     """Static code lines, each through 1 ohm from one driver for each level."""
     lines = ["xcode_high 0 code_high vddb 0 lane_code_driver",
@@ -146,7 +209,8 @@ def code_lines(levels):
     return lines
 
 
-def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initial=False, channel="channel"):
+def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initial=False, channel="channel",
+         transient_op=True):
     lines = [f"* COAST lane {name} at {corner.name}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
@@ -166,8 +230,9 @@ def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initia
              ".options klu method=gear abstol=1e-10 vntol=1e-5 itl4=40",
              ".control",
              # Where gmin and source stepping fail, find the operating point by a transient of 1 ps steps
-             # over 10 ns; ngspice's own default steps 100 ns and fails on this slice
-             "optran 1 1 1 1p 10n 0",
+             # over 10 ns; ngspice's own default steps 100 ns and fails on this slice. A step size of 0 turns
+             # the transient operating point off, so that a failed stepping stops the run at once
+             "optran 1 1 1 1p 10n 0" if transient_op else "optran 1 1 1 0 1p 0",
              "set wr_singlescale",
              "set wr_vecnames",
              "run",
@@ -312,10 +377,15 @@ def channel_at_rest(vcm):
     return lines, initial
 
 
+class OperatingPointError(RuntimeError):
+    pass
+
+
 def run_lane(corner, codes, phase, clock_delay, initial=()):
     """PRBS7 through the whole slice with the trained codes, the clock placed at the model's best phase.
 
-    With initial (.ic lines) the run skips the operating point and starts from those node voltages.
+    With initial (.ic lines) the run skips the operating point and starts from those node voltages. Without,
+    OperatingPointError means that gmin and source stepping both failed.
     """
     bits = tx.prbs7(LANE_BITS)
     start = 100e-12
@@ -327,7 +397,8 @@ def run_lane(corner, codes, phase, clock_delay, initial=()):
     reset_release = clock_edge + RESET_CYCLES * CLOCK_PERIOD + CLOCK_PERIOD / 2
     stop = first_sample + len(bits) * UI + 2 * UI
     saved = SUMMER + CLOCKS + [f"v(data{bit})" for bit in range(16)] + ["v(clk_word)", "i(vsup)"]
-    body = slice_body(corner, codes, clock_edge, reset_release) + list(initial)
+    body = slice_body(corner, codes, clock_edge, reset_release) + held_step_lines(clock_edge + clock_delay)
+    body += [".save " + " ".join(saved), *initial]
     transmitter, channel = tx_lines(bits, start, corner.vdd), "channel"
     if initial:
         # Start the line at rest: the transmitter idles at vcm for one UI before the first bit
@@ -337,28 +408,34 @@ def run_lane(corner, codes, phase, clock_delay, initial=()):
         transmitter = tx.spice_lines([0.0, *tx.fir(bits, tx.TX_TAPS)], start=start - UI, vcm=vcm, pad_p="ch_p",
                                      pad_n="ch_n")
         channel = "lane_channel"
-    path = deck(corner, "lane", transmitter, body, stop, saved, initial=bool(initial), channel=channel)
-    started = time.time()
-    ngspice.run(path)
-    print(f"lane: transistor run took {time.time() - started:.0f} s", flush=True)
+    for max_step in (LANE_MAX_STEP, MAX_STEP):
+        path = deck(corner, "lane", transmitter, body, stop, saved, max_step=max_step, initial=bool(initial),
+                    channel=channel, transient_op=False)
+        started = time.time()
+        try:
+            ngspice.run(path)
+            break
+        except ngspice.SimulationError as error:
+            log = path.with_suffix(".log").read_text(errors="replace") if path.with_suffix(".log").is_file() else ""
+            if not initial and log and stepping_failed(log):
+                raise OperatingPointError(f"{path.name}: gmin and source stepping failed") from None
+            if max_step == MAX_STEP or not re.search(r"timestep too small", log, re.I):
+                raise
+            print(f"lane: {error}; repeating the run at a largest step of {MAX_STEP * 1e12:g} ps", flush=True)
+    print(f"lane: transistor run took {time.time() - started:.0f} s at a largest step of {max_step * 1e12:g} ps",
+          flush=True)
     time_axis, vectors = waveform.read_wrdata(corner.folder / "lane.txt", saved)
     return bits, start, time_axis, vectors
 
 
-def operating_point_converges(corner, codes):
-    """True when the whole slice's operating point converges by gmin or source stepping alone."""
-    body = slice_body(corner, codes, 1e-9, 2e-9)
-    path = deck(corner, "lane_op", tx_lines([0] * 8, 100e-12, corner.vdd), body, 1e-12, [])
-    text = re.sub(r"^\.tran .*$", ".op", path.read_text(), flags=re.M)
-    text = re.sub(r"^wrdata .*\n", "", text, flags=re.M)
-
-    # A transient operating point of 2 ps only shows in the log that the stepping failed
-    path.write_text(re.sub(r"^optran .*$", "optran 1 1 1 1p 2p 0", text, flags=re.M))
-    try:
-        log = ngspice.run(path)
-    except ngspice.SimulationError:
+def stepping_failed(log_text):
+    """True when an ngspice log shows that gmin and source stepping failed before any transient began."""
+    if "Circuit:" not in log_text:
+        raise ValueError("not an ngspice log: no circuit title")
+    if "Initial Transient Solution" in log_text or "Operating point simulation skipped" in log_text:
         return False
-    return "Transient op" not in log
+    return bool(re.search(r"gmin stepping failed", log_text, re.I)) and \
+        bool(re.search(r"source stepping failed", log_text, re.I))
 
 
 def words(time_axis, vectors, vdd):

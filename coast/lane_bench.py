@@ -36,16 +36,20 @@ def main():
           f"{', '.join(str(code) for code in slicer_bench.REACH.taps)}) {reach * 1e3:.1f} mV", flush=True)
 
     # Whole slice on transistors
-    # Start from the front end's own operating point where the whole slice's fails to converge
-    initial = ()
-    if not lane.operating_point_converges(corner, codes):
+    # Rerun from the front end's own operating point where the whole slice's fails to converge
+    try:
+        bits, start, time_axis, vectors = lane.run_lane(corner, codes, phase, clock_delay)
+    except lane.OperatingPointError as error:
         initial = blocks.slice_initial_conditions(corner, codes, "xdut")
-        print(f"lane: the slice's operating point did not converge by stepping, so the run starts from "
-              f"{len(initial)} node voltages of the front end's own", flush=True)
-    bits, start, time_axis, vectors = lane.run_lane(corner, codes, phase, clock_delay, initial)
+        print(f"lane: {error}, so the run starts from {len(initial)} node voltages of the front end's own",
+              flush=True)
+        bits, start, time_axis, vectors = lane.run_lane(corner, codes, phase, clock_delay, initial)
     received, edges = lane.words(time_axis, vectors, corner.vdd)
     shift, errors, compared = waveform.align(bits, received, max_shift=min(len(bits), len(received)) - 1)
     print(f"lane: {compared} bits compared at shift {shift}, {errors} errors", flush=True)
+    if compared < lane.COMPARED_BITS:
+        print(f"lane: only {compared} bits compared, {lane.COMPARED_BITS} needed", flush=True)
+        return 1
 
     samples = lane.summer_samples(time_axis, vectors, corner.vdd, start, phase)
     window = [index for index in samples if lane.SETTLE_BITS + 8 <= index < len(bits)]

@@ -23,7 +23,8 @@ CASES = ("case_good_channel", "case_untrained_first_windows", "case_calibration_
          "case_silent_channel", "case_attenuated_channel", "case_window_timeout", "case_modes",
          "case_one_bit_per_update", "case_prbs_checker", "case_tap1_beyond_reach", "case_closed_eye",
          "case_closed_eye_default_windows", "case_late_lock", "case_late_lock_default_windows",
-         "case_reset_defaults")
+         "case_reset_defaults", "case_precursor_12mv", "case_precursor_16mv", "case_window_words_mid_run",
+         "case_cal_vote_words_mid_run")
 # Cases that fail on the present logic and stay in as listed misses, reported but not counted
 MISSES = ()
 # Bounds on wall time that only catch a hung simulator. Every case itself is bounded by word counts

@@ -23,15 +23,15 @@ TRIM_BITS = 9
 # signoff sim signoff/coast.toml model --corner tt_25c,ss_105c,ss_0c,ff_0c,ff_105c
 TRAINED = {
     "tt_25c": lane.Codes(tap1=19, taps=(8, 7, 4, 2)),
-    "ss_105c": lane.Codes(tap1=18, taps=(11, 6, 4, 2)),
+    "ss_105c": lane.Codes(tap1=18, taps=(8, 6, 3, 1)),
     "ss_0c": lane.Codes(tap1=17, taps=(9, 5, 3, 5)),
     "ff_0c": lane.Codes(tap1=23, taps=(10, 7, 4, 2)),
-    "ff_105c": lane.Codes(tap1=15, taps=(5, 5, 3, 2)),
+    "ff_105c": lane.Codes(tap1=17, taps=(9, 5, 3, 4)),
 }
 
 # Every tap 25% above its largest trained code over the corners. The lane bench compares its own tap level
 # with this set's, so a lane trained beyond it fails rather than going unjudged.
-REACH = lane.Codes(tap1=29, taps=(14, 9, 5, 7))
+REACH = lane.Codes(tap1=29, taps=(13, 9, 5, 7))
 SETS = ("trained", "reach")
 
 # Code 0 is bisected over +-200 mV to 1.6 mV, and each end 50 to 550 mV from it to 2.0 mV, so a reach is
@@ -62,12 +62,18 @@ DECISION_STEP = 5e-3
 # 49 mV shift at the full codes once moved a tt_25c seed's threshold by 19.5 mV.
 COMMON_BRACKETS = ((15e-3, 8), (60e-3, 10))
 
-# Trials start the clock 5 ps after the input step and stop 100 ps later, where a decision 0.03 mV from
-# the threshold has resolved at tt_25c; a trial still closer than RESOLVED at the stop is run to LONG_STOP.
-# A maximum step of 1 ps moves thresholds by under 0.1 mV against 0.5 ps; 2.4 ps moves them by 5 mV.
+# Trials start the clock 5 ps after the input step. A trial is read at TRIAL_STOP once both slicers lie
+# RESOLVED apart, where a decision 0.03 mV from the threshold has resolved at tt_25c, and otherwise runs on
+# to LONG_STOP in the same transient. A maximum step of 1 ps moves thresholds by under 0.1 mV against
+# 0.5 ps; 2.4 ps moves them by 5 mV.
 TRIAL_STOP = 100e-12
 LONG_STOP = 250e-12
 RESOLVED = 0.2
+
+# The common-mode thresholds lay within 2.3 mV of the found code's own over 40 seeds at every corner, so
+# their bisections assume the decision of a middle more than COMMON_PRIOR from it. A result that leans on
+# such an assumption is bisected again in full.
+COMMON_PRIOR = 3e-3
 
 # A trial also ends as soon as each slicer has one output under 20% of vdd and the other over 80%, a state
 # that the regenerating pair never leaves. On seeds 1 to 3 at tt_25c this left every code and residual as
@@ -655,6 +661,7 @@ def slicer_lines():
                   f"xtrim_{slicer} " + " ".join(f"trim_{slicer}{bit}" for bit in range(TRIM_BITS)) + f" tr{slicer}_p tr{slicer}_n vdd 0 trim_dac",
                   f"xsa_{slicer} y{slicer}_p y{slicer}_n tr{slicer}_p tr{slicer}_n {level} cks o{slicer}_p o{slicer}_n vdd 0 sa_slicer",
                   f"xlat_{slicer} o{slicer}_p o{slicer}_n q{slicer} qb{slicer} vdd 0 nand_latch"]
+        lines.append(f"bres_{slicer} res_{slicer} 0 v = abs(v(o{slicer}_p) - v(o{slicer}_n))")
         nets += [f"{net}{slicer}_{side}" for net in ("y", "tr", "o") for side in "pn"]
         nets += [f"q{slicer}", f"qb{slicer}", *(f"trim_{slicer}{bit}" for bit in range(TRIM_BITS))]
     return lines + [f"cw_{net} {net} 0 {{0.15f*wscale*cscale}}" for net in nets]
@@ -696,30 +703,43 @@ class SlicerSeed:
     guess: dict
 
 
-def slicer_run(corner, folder, setup, name, codes, steps):
-    """Thresholds of both slicers at one code each, from a list of bisections.
+@dataclasses.dataclass
+class Step:
+    """One bisection of each slicer's threshold in a slicer run.
 
-    A step is (dict of slicer to (low, high), trials) or the same with the inputs' common mode after it;
-    low and high may name earlier thresholds of the same run as t{index}_{slicer}. Returns every threshold
-    with its bracket by name, and the nodes at the run's operating point when the run starts cold.
+    brackets maps a slicer to its start (low, high), and priors to an interval known to hold its threshold.
+    Either may name thresholds of earlier steps of the same run as low_t{index}_{slicer}.
+    """
+    brackets: dict
+    trials: int
+    common_mode: float = None
+    priors: dict = None
+
+
+def slicer_run(corner, folder, setup, name, codes, steps):
+    """Thresholds of both slicers at one code each, from a list of Steps.
+
+    Returns every threshold with its bracket by name, and the nodes of the run's operating point.
     """
     guess = code_guess(corner, setup.guess, codes) if setup.guess else None
     deck = [f'.include "{setup.body}"', *(line for slicer in SLICERS for line in code_lines(slicer, codes[slicer])),
             *cold_or_guessed(guess)]
-    control = ["op", f"print all > nodes_{name}.txt", "destroy all", *regenerated_stops(corner.vdd)]
+    control = ["op", f"print all > nodes_{name}.txt", "destroy all",
+               "save " + " ".join(f"v({node})" for node in trial_vectors()),
+               *regenerated_stops(corner.vdd), resolved_stop()]
     names = []
-    for index, (step, trials, *common) in enumerate(steps):
-        common_mode = common[0] if common else setup.common_mode
+    for index, step in enumerate(steps):
+        common_mode = setup.common_mode if step.common_mode is None else step.common_mode
         probes = {f"t{index}_{slicer}": blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", common_mode, low, high,
                                                      f"v(o{slicer}_p)", f"v(o{slicer}_n)")
-                  for slicer, (low, high) in step.items()}
-        control += blocks.bisection_lines(probes, trials, TRIAL_STOP, RESOLVED, LONG_STOP)
-        control += ["let unresolved_{} = unresolved".format(index), f"print unresolved_{index}"]
+                  for slicer, (low, high) in step.brackets.items()}
+        priors = {f"t{index}_{slicer}": prior for slicer, prior in (step.priors or {}).items()}
+        control += bisection_lines(probes, step.trials, priors)
+        control += [f"let unresolved_{index} = unresolved", f"print unresolved_{index}"]
         names.append(f"unresolved_{index}")
         for probe in probes:
             control += [f"print low_{probe} high_{probe}"]
             names += [probe, f"low_{probe}", f"high_{probe}"]
-    control = [line for line in control if line != "print unresolved"]
     path = blocks.dc_deck(dataclasses.replace(corner, folder=folder), name, deck, control)
     values = blocks.printed(ngspice.run(path, quiet=True), names)
     unresolved = sum(values[f"unresolved_{index}"] for index in range(len(steps)))
@@ -727,6 +747,10 @@ def slicer_run(corner, folder, setup, name, codes, steps):
         raise SlicerError(f"{name}: {unresolved:.0f} trials undecided {LONG_STOP * 1e12:.0f} ps after the start")
     nodes = solved_nodes((folder / f"nodes_{name}.txt").read_text())
     return values, nodes
+
+
+def trial_vectors():
+    return [f"{net}{slicer}{side}" for slicer in SLICERS for net, side in (("o", "_p"), ("o", "_n"), ("res_", ""))]
 
 
 def regenerated_stops(vdd):
@@ -737,6 +761,65 @@ def regenerated_stops(vdd):
         conditions = [f"when v(o{slicer}_{down}) < {low:.4g} when v(o{slicer}_{up}) > {high:.4g}"
                       for slicer, (down, up) in zip(SLICERS, sides)]
         lines.append("stop " + " ".join(conditions))
+    return lines
+
+
+def resolved_stop():
+    """Breakpoint that ends a transient past TRIAL_STOP once every slicer's outputs lie RESOLVED apart."""
+    return f"stop when time > {TRIAL_STOP:.3g} " + " ".join(f"when v(res_{slicer}) > {RESOLVED:g}"
+                                                          for slicer in SLICERS)
+
+
+def bisection_lines(probes, trials, priors=None):
+    """Control lines that bisect the thresholds of several slicers at once, one transient a trial.
+
+    Each transient runs to LONG_STOP and ends at the first stop that slicer_run sets. A probe's middle that
+    lies outside its prior takes the decision that the prior implies, and a trial is simulated only when a
+    middle lies inside its own prior or has none. A decision still closer than RESOLVED at the end counts
+    in the vector unresolved. Vectors made while a transient plot is current go with it, so every decision
+    crosses into the constant plot as a shell variable.
+    """
+    priors = priors or {}
+    lines = []
+    for name, probe in probes.items():
+        lines += [f"let low_{name} = {probe.low}", f"let high_{name} = {probe.high}", f'set simulated_{name} = "0"']
+        if name in priors:
+            below, above = priors[name]
+            lines += [f"let below_{name} = {below}", f"let above_{name} = {above}"]
+    lines += ["let unresolved = 0", "let trial = 0", f"while trial < {trials}", "  let simulate = 0"]
+
+    # Set each input to its middle and settle what the priors decide
+    for name, probe in probes.items():
+        lines += [f"  let middle_{name} = 0.5*(low_{name} + high_{name})",
+                  f"  let side_p = {probe.common_mode:.5f} + middle_{name}/2",
+                  f"  let side_n = {probe.common_mode:.5f} - middle_{name}/2",
+                  f"  alter {probe.source_p} pwl = [ 0 {probe.common_mode:.5f} {blocks.INPUT_STEP:.3g} $&side_p ]",
+                  f"  alter {probe.source_n} pwl = [ 0 {probe.common_mode:.5f} {blocks.INPUT_STEP:.3g} $&side_n ]",
+                  f"  let known_{name} = 0"]
+        if name in priors:
+            lines += [f"  if middle_{name} <= below_{name}", f"    let known_{name} = -1", "  end",
+                      f"  if middle_{name} >= above_{name}", f"    let known_{name} = 1", "  end"]
+        lines += [f"  if abs(known_{name}) < 0.5", "    let simulate = 1", "  end", f'  set decision_{name} = "$&known_{name}"']
+
+    # Simulate the trial when a prior leaves a decision open
+    tran = f"tran 1p {LONG_STOP:.3g}"
+    lines += ["  if simulate > 0", f"    {tran}", "    if length(time) < 2", "      destroy all", f"      {tran}", "    end",
+              "    let last = length(time) - 1"]
+    for name, probe in probes.items():
+        lines += [f"    let decided_{name} = {probe.out_p}[last] - {probe.out_n}[last]",
+                  f'    set simulated_{name} = "$&decided_{name}"']
+    lines += ["    destroy all", "  end"]
+
+    # Move each bracket to the side of its decision
+    for name in probes:
+        lines += [f"  if abs(known_{name}) < 0.5", f"    let outcome_{name} = $simulated_{name}",
+                  f"    if abs(outcome_{name}) < {RESOLVED:g}", "      let unresolved = unresolved + 1", "    end",
+                  f'    set decision_{name} = "$simulated_{name}"', "  end",
+                  f"  if $decision_{name} > 0", f"    let high_{name} = middle_{name}", "  else",
+                  f"    let low_{name} = middle_{name}", "  end"]
+    lines += ["  let trial = trial + 1", "end"]
+    for name in probes:
+        lines += [f"let {name} = 0.5*(low_{name} + high_{name})", f"print {name}"]
     return lines
 
 
@@ -802,12 +885,35 @@ def common_bracket(calibration, half):
     return tuple(float(f"{calibration + sign * half:.7g}") for sign in (-1, 1))
 
 
-def common_steps(calibration, bracket, commons):
-    """Bisection steps of the found code's threshold at each code set's decision-point common mode."""
+def common_steps(calibration, bracket, commons, found=None):
+    """Bisection steps of the found code's threshold at each code set's decision-point common mode.
+
+    With found, the index of the found code's step in the same run, each threshold is assumed to lie within
+    COMMON_PRIOR of the found code's.
+    """
     half, trials = bracket
     around = common_bracket(calibration, half)
-    return [({slicer: tuple(f"{value:.7g}" for value in around) for slicer in SLICERS}, trials, commons[name])
-            for name in SETS]
+    priors = None
+    if found is not None:
+        priors = {slicer: (f"low_t{found}_{slicer} - {COMMON_PRIOR:g}", f"high_t{found}_{slicer} + {COMMON_PRIOR:g}")
+                  for slicer in SLICERS}
+    return [Step({slicer: tuple(f"{value:.7g}" for value in around) for slicer in SLICERS}, trials, commons[name],
+                 priors) for name in SETS]
+
+
+def prior_held(values, found, first):
+    """True when every common-mode bracket of a run lies strictly within COMMON_PRIOR of the found code's
+    threshold, so no assumed decision bounds it.
+    """
+    for index in range(first, first + len(SETS)):
+        for slicer in SLICERS:
+            bracket = (values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"])
+            prior = (values[f"low_t{found}_{slicer}"] - COMMON_PRIOR, values[f"high_t{found}_{slicer}"] + COMMON_PRIOR)
+            if not finite((*bracket, *prior)):
+                raise SlicerError(f"common-mode bracket {bracket} or prior {prior} is not finite")
+            if not prior[0] < bracket[0] <= bracket[1] < prior[1]:
+                return False
+    return True
 
 
 def common_thresholds(values, calibration, bracket, first, last=False):
@@ -881,9 +987,11 @@ def run_seed(corner, sets, seed, guesses, points, phases=None):
 
     # Threshold at code 0 and at both ends, each with the vote at the calibration offset
     cal = single_trial(calibration)
+    vote = Step({slicer: cal for slicer in SLICERS}, 1, priors={slicer: (f"low_t0_{slicer}", f"high_t0_{slicer}")
+                                                              for slicer in SLICERS})
     values, slicer_nodes = slicer_run(corner, folder, setup, "slicer_zero", {slicer: 0 for slicer in SLICERS},
-                                      [({slicer: (-ZERO_BRACKET, ZERO_BRACKET) for slicer in SLICERS}, ZERO_TRIALS),
-                                       ({slicer: cal for slicer in SLICERS}, 1)])
+                                      [Step({slicer: (-ZERO_BRACKET, ZERO_BRACKET) for slicer in SLICERS}, ZERO_TRIALS),
+                                       vote])
     if "slicer" not in guesses:
         setup.guess = slicer_nodes
         guesses |= nodes | {"slicer": slicer_nodes}
@@ -896,8 +1004,8 @@ def run_seed(corner, sets, seed, guesses, points, phases=None):
         starts = {slicer: sorted(measured[slicer][0] + sign * offset for offset in END_BRACKET) for slicer in SLICERS}
         values, _ = slicer_run(corner, folder, setup, f"slicer_{'high' if sign < 0 else 'low'}",
                                {slicer: code for slicer in SLICERS},
-                               [({slicer: tuple(f"{value:.7g}" for value in starts[slicer]) for slicer in SLICERS},
-                                 END_TRIALS), ({slicer: cal for slicer in SLICERS}, 1)])
+                               [Step({slicer: tuple(f"{value:.7g}" for value in starts[slicer]) for slicer in SLICERS},
+                                     END_TRIALS), vote])
         for slicer in SLICERS:
             start = [float(f"{value:.7g}") for value in starts[slicer]]
             measured[slicer][code] = bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], *start,
@@ -913,7 +1021,7 @@ def run_seed(corner, sets, seed, guesses, points, phases=None):
             break
         codes = {slicer: 0 if probe is None else probe for slicer, probe in probes.items()}
         values, _ = slicer_run(corner, folder, setup, f"slicer_probe{attempt}", codes,
-                               [({slicer: cal for slicer in SLICERS}, 1)])
+                               [Step({slicer: cal for slicer in SLICERS}, 1)])
         for slicer, probe in probes.items():
             if probe is not None:
                 votes[slicer][probe] = vote_of(values, f"t0_{slicer}", calibration)
@@ -932,12 +1040,19 @@ def run_seed(corner, sets, seed, guesses, points, phases=None):
         brackets[slicer] = tuple(float(f"{value:.7g}") for value in brackets[slicer])
     # Thresholds at the found code with the inputs at each decision point's common mode, too
     commons = {name: 0.5 * (front[f"common_{name}_dp_p"] + front[f"common_{name}_dp_n"]) for name in SETS}
-    steps = [({slicer: tuple(f"{value:.7g}" for value in brackets[slicer]) for slicer in SLICERS}, FOUND_TRIALS)]
+    steps = [Step({slicer: tuple(f"{value:.7g}" for value in brackets[slicer]) for slicer in SLICERS}, FOUND_TRIALS)]
     values, _ = slicer_run(corner, folder, setup, "slicer_found", codes,
-                           steps + common_steps(calibration, COMMON_BRACKETS[0], commons))
+                           steps + common_steps(calibration, COMMON_BRACKETS[0], commons, found=0))
     found = {slicer: bisected(values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"], *brackets[slicer],
                               FOUND_TRIALS) for slicer in SLICERS}
-    at_common = common_thresholds(values, calibration, COMMON_BRACKETS[0], 1)
+    first = 1
+    if not prior_held(values, 0, first):
+        print(f"slicer: seed {seed} threshold at a decision point's common mode lies {COMMON_PRIOR * 1e3:.0f} mV or "
+              f"more from the found code's, bisecting it in full", flush=True)
+        values, _ = slicer_run(corner, folder, setup, "slicer_common_full", codes,
+                               common_steps(calibration, COMMON_BRACKETS[0], commons))
+        first = 0
+    at_common = common_thresholds(values, calibration, COMMON_BRACKETS[0], first)
     if at_common is None:
         print(f"slicer: seed {seed} threshold at a decision point's common mode reached the end of "
               f"+-{COMMON_BRACKETS[0][0] * 1e3:.0f} mV, bisecting over +-{COMMON_BRACKETS[1][0] * 1e3:.0f} mV",

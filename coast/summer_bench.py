@@ -3,6 +3,7 @@
 import argparse
 import concurrent.futures
 import dataclasses
+import functools
 import math
 import re
 import sys
@@ -26,6 +27,8 @@ TRAINED = lane.Codes(tap1=16, taps=(7, 5, 2, 0), level=0)
 FULL = lane.Codes(tap1=gen_slice.TAP1_UNITS, taps=(HISTORY_CODE,) * len(HISTORY_TAPS), level=0)
 
 WIRE = "{0.15f*wscale*cscale}"
+LINE_NODE = re.compile(r"line_\d+|d\d[pn]|t\d_\d+|s\d", re.I)
+UNIT_NODE = re.compile(r"xsum\.x\d+_\d+(_x\d+)?\.", re.I)
 
 
 class SummerError(ValueError):
@@ -214,6 +217,7 @@ LEVELS = (0, 1)
 # 20 mV of balance, where the slicers decide, and the bleeders of the high output stay out of triode
 BALANCED = 0
 LEVEL_SETTINGS = ("trained", "full")
+CODE0 = "code0"
 
 
 def tap1_setting(code, name="code"):
@@ -353,8 +357,9 @@ def setting_elements(corner, setting, level):
 def nominal_deck(corner, setting, level, nodes=None):
     """Operating point without mismatch of a setting at one decision level, units merged.
 
-    The first level is solved from scratch, about 340 Newton iterations. The second takes the first level's
-    nodes as nodesets, because an op that follows an alter in the same run starts from scratch again.
+    Without nodes the operating point is solved from scratch, 500 to 600 Newton iterations with gmin stepping.
+    Every level has a deck of its own, because an op that follows an alter in the same run starts from scratch
+    again, and main() starts each from the nodes of a similar setting solved before it (warm_nodes).
     """
     netlist_text = corner.netlist.read_text()
     enables = lane.enable_levels(setting.codes)
@@ -390,6 +395,44 @@ def nominal_nodes(path, netlist_text, codes, expand=LEVELS):
     if "y_p" not in nodes or "y_n" not in nodes:
         raise SummerError(f"{path}: no summer output among the node voltages")
     return nodes
+
+
+def unit_templates(nodes, netlist_text, codes):
+    """Inner nodes of the merged units of a solved setting, by tap and enable level."""
+    _, groups = merge.unit_groups(merge.subcircuits(netlist_text), lane.enable_levels(codes))
+    templates = {}
+    for level, group in groups:
+        tap = int(re.match(r"t(\d+)_", group[0][1][merge.ENABLE])[1])
+        prefix = f"xsum.{merge.merged_name(group)}.".lower()
+        found = {name[len(prefix):]: value for name, value in nodes.items() if name.startswith(prefix)}
+        if not found:
+            raise SummerError(f"no node of the merged unit {prefix[:-1]} among the nodes of a solved setting")
+        templates[tap, level] = found
+    return templates
+
+
+def warm_nodes(nodes, templates, netlist_text, codes):
+    """Nodes of a solved setting as the start of another, its unit nodes taken from templates by tap and level.
+
+    The code and decision lines and the merged units of the solved setting are dropped, because every setting
+    drives its lines from sources of its own and merges its units in groups of its own. A unit that is on
+    starts from one that is on, since a unit that is off starts Newton too far away.
+    """
+    _, groups = merge.unit_groups(merge.subcircuits(netlist_text), lane.enable_levels(codes))
+    warm = {name: value for name, value in nodes.items()
+            if not LINE_NODE.fullmatch(name) and not UNIT_NODE.match(name)}
+    for level, group in groups:
+        tap = int(re.match(r"t(\d+)_", group[0][1][merge.ENABLE])[1])
+        prefix = f"xsum.{merge.merged_name(group)}.".lower()
+        warm |= {prefix + suffix: value for suffix, value in templates.get((tap, level), {}).items()}
+    return warm
+
+
+def code_distance(first, second):
+    """Units switched between the codes of two settings, and many more where one holds the outputs balanced."""
+    units = abs(first.codes.tap1 - second.codes.tap1)
+    units += sum(abs(one - other) for one, other in zip(first.codes.taps, second.codes.taps))
+    return units + (1000 if (first.tap == BALANCED) != (second.tap == BALANCED) else 0)
 
 
 def nodeset_lines(nodes):
@@ -443,8 +486,78 @@ def seed_circuit(netlist_text, codes, seed, merged=True):
     """
     if not merged:
         return mismatch.flatten(netlist_text, circuit_lines(), seed)
-    summer, _, _ = merge.merged_summer(netlist_text, lane.enable_levels(codes), name="bench_summer", levels=(0,))
-    return mismatch.flatten(netlist_text + summer, circuit_lines("bench_summer"), seed)
+    return mismatch.flatten(netlist_text + off_units_merged(netlist_text, codes.tap1, tuple(codes.taps)),
+                            circuit_lines("bench_summer"), seed)
+
+
+@functools.cache
+def off_units_merged(netlist_text, tap1, taps):
+    """The summer with the units that are off merged for each tap, kept for the seeds that follow."""
+    codes = lane.Codes(tap1=tap1, taps=taps)
+    return merge.merged_summer(netlist_text, lane.enable_levels(codes), name="bench_summer", levels=(0,))[0]
+
+
+@functools.cache
+def reference_nodes(netlist_text):
+    """The summer's vbleed net and the inner nodes of the bleeder reference that drives it.
+
+    The vbleed net is the one on the vbleed port of every tap unit, and the inner nodes are those that the
+    summer's own elements join to it, other than its ports and the rails.
+    """
+    cells = merge.subcircuits(netlist_text)
+    unit_ports, _ = cells[merge.UNIT]
+    ports, body = cells[merge.SUMMER]
+    if "vbleed" not in unit_ports:
+        raise SummerError(f"{merge.UNIT} has no port vbleed")
+    index = unit_ports.index("vbleed")
+    nets = {line.split()[1 + index] for line in body if line.split()[-1] == merge.UNIT}
+    if len(nets) != 1:
+        raise SummerError(f"the tap units take vbleed from {len(nets)} nets, one expected")
+    vbleed = nets.pop()
+    inner = set()
+    for line in body:
+        words = line.split()
+        kind = words[0][0].lower()
+        nodes = words[1:5] if kind == "n" else words[1:3]
+        if kind in "nrc" and vbleed in nodes:
+            inner |= set(nodes)
+    inner -= {vbleed, *ports} | mismatch.GLOBAL_NODES
+    if not inner:
+        raise SummerError(f"no element of {merge.SUMMER} joins an inner node to {vbleed}")
+    return vbleed, frozenset(inner)
+
+
+def held_reference(flat, reference, value):
+    """The flattened sample with the bleeder reference taken out and vbleed held at value by a source."""
+    vbleed, inner = reference
+    inner = {f"xsum.{node}".lower() for node in inner}
+    kept = []
+    for line in flat:
+        words = line.split()
+        nodes = words[1:5] if words[0][0].lower() == "n" else words[1:3]
+        if not inner & {node.lower() for node in nodes}:
+            kept.append(line)
+    if len(kept) == len(flat):
+        raise SummerError("no element of the bleeder reference in the sample")
+    return kept + [f"vhold xsum.{vbleed} 0 {value:.10g}"]
+
+
+def held_levels(solved, nominal, vbleed, setting):
+    """vbleed to hold at a setting's two decision levels: the sample's at code 0, moved as it moves nominally.
+
+    The codes load the reference with leakage alone, which moves vbleed by a few microvolts from code 0 to
+    full codes.
+    """
+    start = nominal[CODE0, LEVELS[0]].get(vbleed)
+    if start is None or not math.isfinite(solved):
+        raise SummerError(f"no {vbleed} at code 0 to start from")
+    held = {}
+    for level in LEVELS:
+        value = nominal[setting.name, level].get(vbleed)
+        if value is None:
+            raise SummerError(f"no nominal {vbleed} for {setting.name} at level {level}")
+        held[level] = solved + value - start
+    return held
 
 
 def seed_deck(corner, folder, setting, level, flat, nodes, currents):
@@ -454,11 +567,13 @@ def seed_deck(corner, folder, setting, level, flat, nodes, currents):
     A code change that Newton cannot reach in a few steps falls back to gmin stepping at about 400 iterations.
     """
     elements = [*flat, *setting_elements(corner, setting, level), *nodeset_lines(nodes)]
+    vbleed = f"xsum.{reference_nodes(corner.netlist.read_text())[0]}"
     control = ["op", "let y = v(y_p) - v(y_n)", "print y", "let cm = (v(y_p) + v(y_n)) / 2", "print cm",
+               f"let vbleed = v({vbleed})", "print vbleed",
                *(f"let i_{number} = {name}" for number, name in enumerate(currents)),
                *(f"print i_{number}" for number in range(len(currents))),
                "rusage totiter"]
-    names = ["y", "cm", *(f"i_{number}" for number in range(len(currents)))]
+    names = ["y", "cm", "vbleed", *(f"i_{number}" for number in range(len(currents)))]
     return deck(corner, folder, f"{setting.name}_{level}", elements, control), names
 
 
@@ -496,12 +611,24 @@ def seed_figures(found, devices, anchors):
     return figures | spans, steps
 
 
-def run_setting(corner, folder, setting, seed, nominal, currents=(), merged=True):
-    """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations."""
-    flat = seed_circuit(corner.netlist.read_text(), setting.codes, seed, merged)
-    outputs, modes, read, spent, counts = [], [], {name: [] for name in currents}, 0.0, []
+def run_setting(corner, folder, setting, seed, nominal, currents=(), merged=True, held=None):
+    """Both decision levels of a setting for one seed. Returns its columns, CPU seconds and iterations.
+
+    With held, a voltage for each decision level, the bleeder reference is taken out and vbleed is held there.
+    """
+    netlist_text = corner.netlist.read_text()
+    flat = seed_circuit(netlist_text, setting.codes, seed, merged)
+    outputs, modes, references, read, spent, counts = [], [], [], {name: [] for name in currents}, 0.0, []
     for level in LEVELS:
-        path, names = seed_deck(corner, folder, setting, level, flat, nominal[setting.name, level], currents)
+        elements, nodes = flat, nominal[setting.name, level]
+        if held is not None:
+            reference = reference_nodes(netlist_text)
+            elements = held_reference(flat, reference, held[level])
+            # Keep a nodeset on vbleed at the held value, which saves Newton one iteration of six
+            dropped = {f"xsum.{node}".lower() for node in reference[1]}
+            nodes = {name: value for name, value in nodes.items() if name not in dropped}
+            nodes[f"xsum.{reference[0]}".lower()] = held[level]
+        path, names = seed_deck(corner, folder, setting, level, elements, nodes, currents)
         before = ngspice.cpu_seconds()[1]
         log = ngspice.run(path, quiet=True)
         spent += ngspice.cpu_seconds()[1] - before
@@ -511,10 +638,12 @@ def run_setting(corner, folder, setting, seed, nominal, currents=(), merged=True
             raise SummerError(f"{path}: {error}") from None
         outputs.append(values["y"])
         modes.append(values["cm"])
+        references.append(values["vbleed"])
         for number, name in enumerate(currents):
             read[name].append(values[f"i_{number}"])
         counts.append(iterations(log))
-    columns = {"y": np.array(outputs), "cm": np.array(modes), **{name: np.array(value) for name, value in read.items()}}
+    columns = {"y": np.array(outputs), "cm": np.array(modes), "vbleed": np.array(references),
+               **{name: np.array(value) for name, value in read.items()}}
     return columns, spent, counts
 
 
@@ -533,10 +662,18 @@ def run_seed(corner, seed, nominal, devices, anchors, direct=False):
     folder = corner.folder / f"seed_{seed:02d}"
     folder.mkdir(exist_ok=True)
     found, spent, counts = {}, {}, {}
-    for setting in settings(anchors) + level_settings():
+    vbleed = f"xsum.{reference_nodes(corner.netlist.read_text())[0]}".lower()
+
+    # Solve code 0 with the bleeder reference, and hold vbleed in the other settings, which takes the reference's
+    # transistors out of their decks
+    ordered = sorted(settings(anchors) + level_settings(), key=lambda setting: setting.name != CODE0)
+    if ordered[0].name != CODE0:
+        raise SummerError(f"no setting {CODE0} among the anchors")
+    for setting in ordered:
         currents = [name for unit in interval_units(setting, anchors) for name, _ in devices[unit]]
+        held = None if setting.name == CODE0 else held_levels(found[CODE0]["vbleed"][0], nominal, vbleed, setting)
         found[setting.name], spent[setting.name], counts[setting.name] = run_setting(
-            corner, folder, setting, seed, nominal, currents)
+            corner, folder, setting, seed, nominal, currents, held=held)
     levels = level_figures(found)
     figures, estimate = seed_figures({name: found[name] for name in found if name not in LEVEL_SETTINGS},
                                      devices, anchors)
@@ -568,10 +705,12 @@ def ones_level():
     return tx.SWING_OPEN / 2 * tx.fir([1, 1, 1])[1]
 
 
-def compression_deck(corner, name, codes, level):
+def compression_deck(corner, name, codes, level, nodes):
     """Transmitter, channel and pads at DC on the front end and a merged summer without mismatch.
 
-    Every decision sits at +1, and the transmitter's differential level follows the swept source vdiff.
+    Every decision sits at +1, and the transmitter's differential level follows the swept source vdiff from
+    half a step below 0 to half a step above level. The first point starts from the nodes of a nominal
+    operating point with the same codes, less its lines and transmitter sources.
     """
     vcm = tx.receiver_vcm(corner.vdd)
     step = level / COMPRESSION_POINTS
@@ -591,8 +730,11 @@ def compression_deck(corner, name, codes, level):
                 "xchannel ch_p ch_n pad_p pad_n channel",
                 "cpad_p pad_p 0 {200f*cscale}",
                 "cpad_n pad_n 0 {200f*cscale}",
-                *(f"cw_{net} {net} 0 {WIRE}" for net in ("ch_p", "ch_n", "pad_p", "pad_n"))]
-    control = [f"dc vdiff {-level - step / 2:.6f} {level + step / 2:.6f} {step:.6f}",
+                *(f"cw_{net} {net} 0 {WIRE}" for net in ("ch_p", "ch_n", "pad_p", "pad_n")),
+                *nodeset_lines({node: value for node, value in nodes.items()
+                                if not LINE_NODE.fullmatch(node) and not node.startswith("tx_")})]
+    # Sweep from just below 0, where the nominal nodes hold, since no figure reads the negative side
+    control = [f"dc vdiff {-step / 2:.6f} {level + step / 2:.6f} {step:.6f}",
                "let y = v(y_p) - v(y_n)",
                f"wrdata {name}.txt y v(diff)"]
     return deck(corner, corner.folder, name, elements, control, netlist=True)
@@ -600,7 +742,7 @@ def compression_deck(corner, name, codes, level):
 
 def compression_figures(folder, level):
     """Summer output after a run of ones with the trained codes, and the compression with taps at 0."""
-    rows = 2 * COMPRESSION_POINTS + 2
+    rows = COMPRESSION_POINTS + 2
     trained = read_sweep(folder / "ones_run.txt", ["y", "v(diff)"], rows)
     flat = read_sweep(folder / "compression.txt", ["y", "v(diff)"], rows)
     return {"ones_run": float(np.interp(level, trained["v(diff)"], trained["y"])),
@@ -635,15 +777,36 @@ def main(argv=None):
     merged = settings(anchors) + level_settings()
     whole = tuple(tap1_setting(code, "direct") for code in TAP1_CODES) if args.direct else ()
 
-    def solve(setting):
-        first = corner.folder / f"nominal_{setting.name}_{LEVELS[0]}.txt"
-        ngspice.run(nominal_deck(corner, setting, LEVELS[0]), quiet=True)
-        nodes = nominal_nodes(first, netlist_text, setting.codes, expand=())
-        ngspice.run(nominal_deck(corner, setting, LEVELS[1], nodes), quiet=True)
+    def solve(setting, level, start):
+        ngspice.run(nominal_deck(corner, setting, level, start), quiet=True)
+        return nominal_nodes(corner.folder / f"nominal_{setting.name}_{level}.txt", netlist_text, setting.codes,
+                             expand=())
 
+    def nearest(setting, solved):
+        return min(solved.values(), key=lambda item: code_distance(setting, item[0]))[1]
+
+    # Solve the first level of code 0 and of the full codes from scratch, and every other first level from the
+    # nearest setting solved, each merged unit from one of the same tap and state
     before = ngspice.cpu_seconds()[1]
-    with concurrent.futures.ThreadPoolExecutor(max_workers=WORKERS) as pool:
-        list(pool.map(solve, merged + whole))
+    cold = [next(setting for setting in merged if setting.name == name) for name in (CODE0, "full")]
+    order = cold + [setting for setting in merged + whole if setting not in cold]
+    first_levels, second_levels, templates = {}, {}, {}
+    for setting in order:
+        start = None if setting in cold else warm_nodes(nearest(setting, first_levels), templates, netlist_text,
+                                                          setting.codes)
+        first_levels[setting.name] = (setting, solve(setting, LEVELS[0], start))
+        templates |= unit_templates(first_levels[setting.name][1], netlist_text, setting.codes)
+
+    # Solve each second level from the nearest second level solved, the first one from its own first level.
+    # From its own first level, a flipped history tap or the full codes fell back to gmin stepping.
+    pending = list(order)
+    while pending:
+        setting = min(pending, key=lambda item: min((code_distance(item, done) for done, _ in
+                                                     second_levels.values()), default=0))
+        start = (warm_nodes(nearest(setting, second_levels), templates, netlist_text, setting.codes)
+                 if second_levels else first_levels[setting.name][1])
+        second_levels[setting.name] = (setting, solve(setting, LEVELS[1], start))
+        pending.remove(setting)
     nominal = {}
     for group, expand in ((merged, (1,)), (whole, LEVELS)):
         for setting in group:
@@ -671,8 +834,10 @@ def main(argv=None):
 
     # Run the compression decks without mismatch
     level = ones_level()
-    phases["compression"] = timed_run(compression_deck(corner, "ones_run", TRAINED, level))
-    phases["compression"] += timed_run(compression_deck(corner, "compression", lane.Codes(), level))
+    phases["compression"] = timed_run(compression_deck(corner, "ones_run", TRAINED, level,
+                                                       first_levels["trained"][1]))
+    phases["compression"] += timed_run(compression_deck(corner, "compression", lane.Codes(), level,
+                                                        first_levels[CODE0][1]))
     compression = compression_figures(corner.folder, level)
     print(f"summer: transmitter at {level * 1e3:.1f} mV open circuit after a run of ones; trained codes tap 1 "
           f"{TRAINED.tap1}, taps 2-5 {list(TRAINED.taps)}; {phases['compression']:.1f} CPU seconds", flush=True)

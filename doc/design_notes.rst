@@ -14,7 +14,8 @@ ports) listed ``vdd`` last, so both lost their supply. The supplies now come fir
 
 Flow run time
 -------------
-The flow bench costs about ten times the plan's 600 CPU seconds a run. In a run of the flow script on six
+The flow bench cost about three times the plan's 1800 CPU seconds a run before the logic lost its
+asynchronous resets. In a run of the flow script on six
 threads with the RTL and settings of commit 66416d1, which ``make flow-trial CORES=6
 SETTINGS='"DETAILED_ROUTE_ARGS=-droute_end_iter 64 -drc_report_iter_step 5 -verbose 1"'`` repeats on a later
 commit, the steps took, from each step's own timing line in the flow's logs:
@@ -56,6 +57,90 @@ flow now stands, except that its run gave the router no ``-droute_end_iter 64``:
 The budget would need a logic about a tenth the size, since the steps before routing alone take two thirds
 of it. ``signoff/pending`` keeps flow_run_time open with these figures.
 
+The flow bench stops before routing when the design cannot close. ``flow/cts_slack.tcl`` runs at the end
+of the clock-tree step (``4_1_cts``), after the flow's own setup and hold repair and its last detailed
+placement, and writes the worst setup slack of each corner with placement parasitics to
+``4_cts_corners.rpt``. When the slow corner's figure is below -200 ps, the bench prints it as
+``setup_slack_ps``, names it in its log as the estimate from the clock-tree stage, and prints neither
+``hold_slack_ps`` nor ``violations``, so flow_hold and flow_violations fail for a missing figure. Every run
+that is routed logs the estimate, the routed slack at the slow corner and the shift between them. The bench
+also prints the cell count of the flow's ``synth_stat.txt``.
+
+Both runs below had the RTL of commit d5d402f (the same as e4a25b1), one thread and the settings of
+``flow/config.mk``, and time the gate-level netlist in OpenROAD with placement parasitics. The layout
+fault ran as the flow bench, ``COAST_FLOW_CORES=1 build/venv/bin/python -m coast.flow_bench`` on a copy
+of the tree with ``tests/faults/flow_odd_input_edge.patch`` applied. The good design ran as
+``flow/run.sh DIR 1 synth floorplan place cts``, which stops after the clock tree without the bench's
+decision. CPU seconds of each step, from the step's own timing line:
+
+=====================  ============  ===========
+Step                   Layout fault  Good design
+=====================  ============  ===========
+synthesis              57            46
+floorplan              47            49
+placement              103           116
+clock tree and repair  48            50
+steps in all           254           260
+=====================  ============  ===========
+
+The fault's bench process took 277 CPU seconds in all (279 s wall), inside its 500 CPU seconds, and
+printed ``setup_slack_ps = -624.90`` from the clock-tree stage. Its estimate at the fast corner was
+-659.86 ps, which is the worst figure in the repair's own log. Writing ``4_cts_corners.rpt`` takes about
+5 s. Both designs had 11558 cells after synthesis. Setup slack at the slow corner:
+
+============  ============  ===================  =========
+Design        Estimate      Routed, CI e4a25b1   Shift
+============  ============  ===================  =========
+good          +6.41 ps      +49.07 ps            +42.66 ps
+layout fault  -624.90 ps    -651.27 ps           -26.37 ps
+============  ============  ===================  =========
+
+The routed slacks come from the full flow of the CI sign-off run of e4a25b1, because a routed run of
+today's RTL costs about 5000 CPU seconds and was not repeated here. Each shift therefore pairs two runs of
+the same RTL and settings, and the first routed run of the bench will log its own. Both shifts are far
+smaller than the 200 ps between the threshold and either design.
+
+Logic size
+----------
+The plan aims at a logic under about 4000 cells after the flow's synthesis, so that the flow routes it in
+about 1800 CPU seconds. The RTL as it stands synthesises to 10642 cells in the flow's ``synth_stat.txt``
+(``flow/run.sh DIR 2 synth floorplan place cts`` on the working tree before the commit that brought it),
+1637 of them flip-flops, against 11558 with the asynchronous resets. Only the reset synchroniser keeps an
+asynchronous reset, so the floorplan inserts 2 tie cells instead of about 1780. Its estimated setup slack
+after the clock tree and the flow's repair is +2.21 ps at the slow corner.
+
+Three attempts were made, each checked with the logic bench (all cases pass, no unknown output after
+reset) and the flow's stages up to the clock tree:
+
+- Counts and votes as wide as they need, the resets taken off the datapath and the window's M_e as the
+  sum of its sub-window values: 10755 cells, with the training of every logic-bench case unchanged. The
+  32-bit saturating count of words to freeze then set the worst path, -280.06 ps at the slow corner after
+  the clock tree, because its carry ran through all 32 bits in one word clock. Its high half now steps on
+  the low half's wrap, which gives the 10642 cells and +2.21 ps above. Kept.
+- The window evaluation reading its figures live instead of from registered copies, with every result
+  bit-exact: 9912 cells from synthesis alone (10160 in the flow run). The least M_e, the margin bound,
+  the comparisons and the choice of the kept set then fall in one word, and the estimate was -331.74 ps
+  (``sequencer.best_tap1``). Not kept.
+- A redesign with one divider shared by the sub-window M_e and the window's agreement, one shift-and-add
+  accumulator for the sums of M_e, their squares and V_e, the ones check as a running count less
+  MIN_ONES/1024 a word, a calibration that searches one slicer at a time with one vote, and narrower
+  settings and status registers (a least sub-window of 32 words, an 8-bit window limit, a 20-bit count of
+  words to freeze): 8379 cells, with the model bench training at tt_25c and ss_0c with its rows met but
+  codes up to two steps away from the RTL above. Its first estimate was -326.45 ps (the ones count, two
+  carry chains in series). Registering the ones count's terms, the M_e comparisons a few words ahead and a
+  split subtract in the divider brought it to -129 ps at 8324 cells, with the 26-bit accumulator's
+  shift and add (``accumulator[23]``) left. Two ways of splitting that add into halves in one word were
+  folded back into one chain by synthesis. Not kept, because it does not close.
+
+The rest of the cells sit in registers that hold their value: the kit's library has no flip-flop with an
+enable, so every held bit costs a multiplexer beside its flip-flop, and every counter bit a half adder.
+By Yosys's count per module on the slow library, the top level with its registered thermometer, level
+and trim outputs takes 626 cells, the register file 910 and the LMS engine 1650, together 80% of the aim
+before the sequencer (4200) and the calibration (1054). A logic under 4000 cells needs the third
+attempt's structure with the accumulator carried through a register between two halves of about 13 bits,
+which moves V_e by a word, and fewer held copies in the code averages and the kept set. ``signoff/pending``
+keeps logic_cells open.
+
 Lane run time
 -------------
 A 100 ps piece of the first lane took 510 s, 367 s of it in the sparse solver's reordering and about
@@ -78,6 +163,240 @@ point, the five lanes took 1866 to 1921 CPU seconds. The three attempts (merged 
 blanket shunt, a clock-stopped pulse run at 4 ps) leave the lane over its budget, and ``signoff/pending``
 keeps it open with these figures. With the split bias loop and front end and the 9-device tap units, the
 five lanes took 2208 to 2366 CPU seconds in the CI run of commit 72ba994.
+
+In the CI run of commit d5d402f the lane bench took 1762 to 1885 CPU seconds a corner. The block
+simulations took 189 to 281 s, a separate operating-point deck (``lane_op.sp``) 17 s, or 122 s at ss_105c
+where the stepping fails, and the 288-bit transistor run 1460 to 1574 s, about 28,950 points at a largest
+step of 1 ps with every node saved. The bench now shortens the transistor run in four ways:
+
+- It sends 272 bits. At the bench's reset timing every received word ends on a sent bit of 6 modulo 16,
+  and clk_word latches a word about 10.3 UI after its last bit is sampled (the CI runs at tt_25c, ff_105c
+  and ss_105c). 272 bits therefore leave 256 bits to compare when the first counted word begins at bit 6,
+  and 262 otherwise. The bench fails when fewer than 256 bits are compared.
+- The lane deck turns off ngspice's transient operating point (``optran 1 1 1 0 1p 0``), so a run whose
+  gmin and source stepping fail stops at the operating point. The bench reads that from the lane's own log
+  (``lane.stepping_failed``) and repeats the run from the front end's operating point with ``uic``, and
+  ``lane_op.sp`` is no longer run. On the CI run's ss_105c deck the failed stepping took 76 CPU s.
+- The deck saves only the vectors that the bench reads, and the ngspice process holds 47 MB instead of
+  988 MB.
+- The largest step is 2 ps, and four dummy sources (``lane.held_step_lines``) hold it near 0.9 ps from
+  3 ps before to 25 ps after every slicer clock edge. A run that still stops with "timestep too small" is
+  repeated at a largest step of 1 ps.
+
+The step cuts were measured on the CI run's own ``lane.sp`` decks of commit d5d402f, rerun alone with
+ngspice and the one change (transistors, 288 bits, the CI run's codes, no make target repeats them), and
+compared with the CI run's 1 ps results. A uniform step larger than 1 ps does not hold at every corner:
+
+==============================  ==========================  =====================================================
+Largest step                    Decks                       Result
+==============================  ==========================  =====================================================
+4 ps                            tt_25c, commit 667b5fd      stopped at the first slicer clock edge
+2 ps                            commit d34eb59              tt_25c, ss_105c and ss_0c held in 489 to 685 CPU s;
+                                                            ff_105c stopped at 13.37 ns, about 11 ps after a
+                                                            slicer edge
+1.5 ps                          ff_0c, ff_105c, tt_25c      ff_0c stopped at 14.05 ns, 20 ps after a slicer edge
+                                                            and 1.4 ps after a clk_word edge; the other two ran
+                                                            without a stop to 23 and 24 ns, where they were
+                                                            ended after 896 CPU s each
+4 ps, 0.9 ps near edges         ff_105c                     stopped at 21 ps, before the clocks start
+2 ps, 0.9 ps near edges         all five corners            held (below), adopted
+==============================  ==========================  =====================================================
+
+The three stops at the ff corners all named node iref, the bias input, which does not switch. Three
+other ways to hold the step near the edges cost as much as a 1 ps ceiling or more. ngspice cuts the step after each breakpoint to a tenth of the gap to the
+next one, so a PWL source with a point every 1 ps gave 4.4 time points a ps. On a small deck (a diode and
+an RC driven at 6 GHz, windows of 32 ps every UI, a 2 ps ceiling) the step hold with 1 V on two capacitors
+took 1332 Newton iterations and rejected 136 of 641 time points, against 1261 iterations at a 1 ps
+ceiling, and the tt_25c lane with it ran no faster than at 1 ps. With 10 mV on four capacitors, which puts
+the charge at ngspice's chgtol, the small deck took 971 iterations with 25 rejected points. An XSPICE
+triangle oscillator, whose vertices are temporary breakpoints, gave steps from 0.02 to 1.3 ps.
+
+With the adopted hold, the received bits equal those of the 1 ps run at every corner over all compared
+bits. At ss_0c one bit received before the first sent bit differs, because the slicer decides an idle
+input there. The summer outputs are compared at every slicer clock edge (290 of them) and the power over
+the window of the energy figure:
+
+=======  ==============  ===========  =================  ==============  =============  ========
+Corner   Points at 1 ps  Points held  Largest held step  Summer, max Δ   Power, Δ       CPU s
+=======  ==============  ===========  =================  ==============  =============  ========
+tt_25c   28,950          21,369       1.02 ps            0.10 mV         +0.00%         1234
+ss_0c    28,943          21,362       0.97 ps            0.10 mV         −0.00%         1322
+ss_105c  28,958          21,371       0.97 ps            0.16 mV         +0.01%         1263
+ff_0c    28,951          21,382       0.98 ps            0.35 mV         +0.00%         1246
+ff_105c  28,945          21,614       1.02 ps            0.16 mV         +0.01%         1368
+=======  ==============  ===========  =================  ==============  =============  ========
+
+The CPU seconds come from a machine with a load of 10 to 12 on 8 cores, so they compare poorly with the
+CI run's. Run one after the other on that machine to 6 ns at tt_25c, the 1 ps deck took 6349 points,
+17,055 Newton iterations and 253 CPU s, and the held deck 4194 points (194 more rejected), 13,002
+iterations and 203 CPU s.
+
+The whole bench with these cuts ran as ``signoff sim signoff/coast.toml lane --corner C`` on the working
+tree after commit d5d402f (transistors), three corners and then two at a time, on a machine that also ran
+other benches. The block simulations include a separate cut of ``coast/blocks.py`` and took 141 to 174 s:
+
+=======  ======  ==============  ====  ======  ===========  ===========  ===============
+Corner   CPU s   Transistor, s   Bits  Errors  Eye, mV      Energy, pJ   Model error, %
+=======  ======  ==============  ====  ======  ===========  ===========  ===============
+tt_25c   1503    1355            262   0       158.27       0.3725       3.53
+ss_0c    1537    1363            262   0       108.51       0.3587       4.59
+ss_105c  1496    1244            262   0       139.36       0.2820       1.04
+ff_0c    1535    1341            262   0       197.03       0.3795       2.37
+ff_105c  1539    1377            256   0       114.60       0.4828       1.72
+=======  ======  ==============  ====  ======  ===========  ===========  ===============
+
+At tt_25c, ss_0c and ff_0c the trained codes and the phase equal the CI run's, and the summer samples of
+the 262 bits agree with its 1 ps run within 0.10, 0.10 and 0.35 mV. At ss_105c the lane's stepping failed
+and the bench repeated the run from the front end's operating point, as intended. Every lane row is met,
+but the bench stays 46 to 89 CPU s over its budget of 1450 s, and ``signoff/pending`` keeps it open. A
+larger cut needs a held window narrower than 28 ps or a step above 2 ps outside it, and neither was
+measured.
+
+Model bench run time
+--------------------
+The model bench runs the block simulations of ``coast/blocks.py`` and then trains and judges the model,
+and the lane bench runs the same block simulations before its transistor lane. The model's budget is 320
+CPU seconds a run. In the CI run of commit d5d402f its ten runs took 230 to 401 CPU seconds, the most at
+ss_0c with doubled wires (401 s), tt_25c with doubled wires (362 s) and ss_0c (341 s).
+
+The figures below come from ``signoff sim signoff/coast.toml model -j 1 --corner C --at wscale=W`` on the
+schematic (transistors), on copies of commit d5d402f before and after the changes. The CPU seconds of a
+whole run are the bench's own closing line. The seconds of each group of decks are the wall time of their
+ngspice processes, one thread each, on a machine shared with other benches, so they spread by 10 to 20%
+from run to run.
+
+=================  ===========  ===========  ===========  ===========  ===========  ===========
+Decks              ss_0c ×2     ss_0c ×2     tt_25c ×2    tt_25c ×2    ss_0c        ss_0c
+                   before       after        before       after        before       after
+=================  ===========  ===========  ===========  ===========  ===========  ===========
+pulses             62.0         59.1         104.2        75.7         65.6         84.1
+tap weights        79.9         11.1         9.6          9.4          83.1         11.2
+slicer levels      65.1         25.7         111.1        22.7         61.5         20.2
+kickback           14.3         16.8         14.5         18.7         21.3         16.7
+tap-1 settling     7.5          9.8          7.0          9.9          8.9          9.0
+trim settling      18.2         20.8         17.0         21.1         23.2         17.5
+compression        1.6          1.6          2.0          1.3          1.7          1.6
+block simulations  251          147          268          162          268          163
+whole run, CPU     329          225          352          265          357          236
+=================  ===========  ===========  ===========  ===========  ===========  ===========
+
+×2 marks the runs with doubled wires (``--at wscale=2``). tt_25c runs five pulses, because its own
+temperature is not one of the four of the sweep.
+
+Cuts kept
+~~~~~~~~~
+- Each trial of the slicer-level decks starts with a transient operating point. At tt_25c both gmin
+  stepping methods failed at every one of them before source stepping converged, and at ss_0c the same
+  happened in the deck at trim code 64. The NAND latches sit at their metastable point there (both
+  outputs at 0.276 V at tt_25c), although the deck's ``.nodeset`` asks for a held 1. The decks now go
+  straight to source stepping (``gminsteps=0``).
+- A slicer-level trial now stops once both slicers' outputs lie 0.3 V apart, by a ``stop when`` on a
+  behavioural source that follows the smaller of the two differences, and runs to 250 ps only while a
+  slicer is still deciding. It used to run to 100 ps, and again to 250 ps when the probed slicer was still
+  within 0.2 V. A trial still within 0.2 V at 250 ps fails the bench, as before.
+  ``tests/test_level_bisection.py`` checks the stop and the bisection in ngspice on behavioural slicers.
+  The tt_25c deck with doubled wires took 103.8 s in the model run. Run alone under ``/usr/bin/time`` it
+  took 91.2 CPU s with the stop alone, 16.1 s with source stepping alone and 13.2 s with both, and its
+  deck at trim code 64 went from 7.6 to 4.7 s.
+- The tap-weight decks now use finer gmin steps (``gminfactor=3``) from the start and fall back to the
+  default ones. At ss_0c the deck of tap 2 at −15 spent 60 to 100 s failing every stepping method at the
+  default steps before its retry converged in about a second. The tap-1 settling deck keeps the default
+  steps and runs again with the finer ones when its cold start fails, as it did at ss_105c with
+  ``tests/faults/termination_leg_value.patch`` applied.
+- The pulse, compression, slicer-level, kickback and tap-1 settling decks save only the vectors that they
+  read (``save`` in the control block, ``.save`` in the pulse deck). The effect on CPU is within the
+  spread above.
+
+The lane bench runs the same tap-weight and slicer-level decks, so it saves about as much.
+
+Cuts tried and not kept
+~~~~~~~~~~~~~~~~~~~~~~~
+- Every step of the pulse decks sits at the 4 ps ceiling, and more than half of each run passes before the
+  step reaches the pads, because the channel delays it by 3.22 ns. A ceiling of 8 or 16 ps cut the tt_25c
+  deck with doubled wires from about 20 to 10.6 or 7.2 CPU s, but the main cursor moved by −1.2 or
+  −6.2 mV and the pulse by up to 2.4 or 9.0 mV.
+- The trim settling deck with its step doubled (``word/100``) stopped at the first code change with
+  "timestep too small" at ss_0c with doubled wires.
+
+Figures before and after
+~~~~~~~~~~~~~~~~~~~~~~~~
+At ss_0c every printed figure was the same before and after, block figures and model rows alike. With
+doubled wires every block figure was the same (the pulse peaks, tap weights, level and trim steps,
+kickback, tap-1 settling and trim settling) except the data slicer's offset, which went from +0.1 to
+−0.1 mV at both corners. Without mismatch that offset is zero, and the bisection's first trial sits at
+exactly 0 V, where the slicer decides by numerical noise. Any change in how an operating point is found
+can turn that trial over, and with it the sign of the result, which stays within one bisection step
+(0.195 mV). The model's calibration then gave the data slicers a trim of +1 instead of −1, and training
+took another path:
+
+=================  ===========  ===========  ===========  ===========
+Figure             ss_0c ×2     ss_0c ×2     tt_25c ×2    tt_25c ×2
+                   before       after        before       after
+=================  ===========  ===========  ===========  ===========
+eye_mv             83.59        83.59        118.80       113.91
+margin_ui          0.6140       0.6140       0.6450       0.6244
+tracking_eye_mv    63.49        65.48        86.88        88.71
+train_us           13.83        13.83        15.19        15.19
+trim_settle_pct    0.0194       0.0194       0.0221       0.0221
+=================  ===========  ===========  ===========  ===========
+
+These moves come from the training's path, not from the block simulations. They show how far the model's
+eye figures can move on a one-code change of the calibrated trims. A run at tt_25c with the final code
+took 266 CPU seconds (305 s in CI), and every figure it printed equalled the CI run's.
+
+Where the rest goes
+~~~~~~~~~~~~~~~~~~~
+After the cuts, a run spends 60 to 85 s on the pulses, about 50 s on the clocked decks (kickback, tap-1
+settling and trim settling) and about 80 s after the block simulations. At ss_0c with doubled wires that
+last part was, from the files' times, 12 s training in Icarus, 34 s tracking the temperature sweep,
+8 s for the statistical eye with its bathtub and 20 s for the 44 eyes of the sweep at a fixed phase.
+
+Tap-1 bench run time
+--------------------
+The tap-1 deck ``benches/tap1_tb.sp`` holds the other summer as it is drawn, and 1,381 of its 1,840
+transistors sat in that summer's 123 tap units. The deck cost 110 to 130 CPU seconds a run in CI against a
+budget of 60, and it runs fifteen times (five corners at both wire loads, and the latch_set_size fault).
+
+The tap1 bench is now a command bench, ``coast/tap1_bench.py``, which builds its deck from the cells that
+signoff supplies. It merges the other summer's static tap units into one instance for each tap and enable
+level with ``merge.merged_summer``, as the lane does, and folds the identical parallel transistors of the
+summer, the bias block and the buffer into one each with ``m``. Both steps are exact without mismatch, and
+the deck then holds 538 transistors. Everything else, the measurement, the nodesets (with the trim DAC start
+that ``coast/trim_ladder.py`` generates) and the options, is taken from ``benches/tap1_tb.sp`` as it is, so
+that file stays the only source of the measurement. The bench fails when a measure fails, when a threshold
+search runs into its bound, or when the printed margin is not the least of the four decisions.
+
+Folding the bias block matters for the operating point as well. With the summer merged alone, the first
+operating point at tt_25c failed dynamic and true gmin stepping and took source stepping (3,059 Newton
+iterations, about 17 CPU seconds). It also left the slicer's NAND latch half way, with ``qe`` and ``qbe``
+at 0.276 V, which moved the other summer's common mode by 7 mV. The deck sets the slicer's input from that
+common mode, so the margin moved by 0.2 ps. With the bias block and the buffer folded as well, both
+operating points converge by dynamic gmin stepping (832 and 426 iterations) to the state of the unmerged
+deck.
+
+The figures below come from ``signoff sim signoff/coast.toml tap1 --corner C`` on transistors, against the
+unmerged deck in the CI run of commit d5d402f. Every one of the 27 figures that each run prints (margin,
+slicer, latch and settling times and tap-1 step of the four decisions, and the thresholds, common modes and
+trim outputs) agreed within 0.001 of its unit. The runs shared one core two at a time on a machine whose
+eight cores were all busy. Run side by side on one core there, the unmerged deck at ss_105c with doubled
+wires took 149 CPU seconds and the bench's deck 49, a third, which puts the bench at about 40 s a run in
+CI. The ff corners were not run with the new bench.
+
+=======  =====  ==================  =================  ===========
+Corner   Wires  margin_ps, deck     margin_ps, bench   CPU seconds
+=======  =====  ==================  =================  ===========
+tt_25c   1      43.6779             43.6779            39
+tt_25c   2      37.4228             37.4228            47
+ss_105c  1      32.1510             32.1510            44
+ss_105c  2      23.7873             23.7872            54
+ss_0c    1      38.4352             38.4352            47
+ss_0c    2      30.6367             30.6367            46
+=======  =====  ==================  =================  ===========
+
+With ``tests/faults/latch_set_size.patch`` applied to a copy of the tree, the bench gave −15.68 ps at
+ss_105c and −3.12 ps at ss_0c with doubled wires (``--at wscale=2``), so tap1_settling_wires2 still fails.
+The deck had given −15.68 and −3.23 ps. At ss_0c the two decisions at trim −256 moved by up to 0.5 ps,
+which was not looked into.
 
 Operating point of the slice
 ----------------------------
@@ -109,8 +428,9 @@ plan asks that the latch drive only the other summer's tap-1 pair directly.
 A transient operating point of 1 ps steps over 10 ns (``optran 1 1 1 1p 10n 0``) converges, but to a
 slice whose bias has not started: ``rx_bias``, whose two loops each hold 2 pF, takes about 200 ns to
 start, and the 288-bit lane then ran with its supply current rising from 0.4 to 3.6 mA and 13
-errors. The lane bench therefore checks the whole slice's operating point first
-(``lane.operating_point_converges``). Where stepping alone does not converge, it takes the operating point
+errors. The lane bench therefore switches the transient operating point off, so that the lane deck
+stops at once when stepping fails, and reads that from the deck's own log (``lane.stepping_failed``).
+Where stepping alone does not converge, it takes the operating point
 of the front end, the summers with the lane's codes, the slicers and their DACs with the clocks held low
 (``blocks.slice_initial_conditions``), and starts the transient from those node voltages with ``uic``.
 The latches, flip-flops and clock buffers start from 0 V and settle in the first clock cycles, about 3 ns
@@ -438,9 +758,8 @@ The 16-unit reference also stopped two other benches:
   deck at ss_105c converges by dynamic gmin stepping. Note that these cold operating points stay sensitive
   to small changes: with the 16 instances unfolded, the same deck converged with 3 fins on the upper
   devices and failed with 1, and with the present cells the same deck fails at ss_0c. ``blocks.tap_weights``
-  therefore runs a failed deck again with finer gmin steps (``gminfactor=3``), with which all eleven decks
-  converged at every corner in a check by hand that no target repeats. The lane and model benches run
-  these decks at every corner.
+  therefore starts every deck with finer gmin steps (``gminfactor=3``) and falls back to the default steps
+  (see Model bench run time). The lane and model benches run these decks at every corner.
 
 With these cells the lane at ss_105c (``signoff sim signoff/coast.toml lane --corner ss_105c``, transistors)
 compared 278 bits with 0 errors, with an eye of 126.9 mV, 0.270 pJ/bit and a model error of 3.2%, in 2581
@@ -450,11 +769,51 @@ first, which starts cold, and 4.6 to 9.0 s of wall time on each later seed. It c
 no calibration failed, and the worst residuals at full codes were 17.7 mV at the slicers' common mode and
 32.7 mV at the decision point, so offset_trimmed stays open.
 
-The summer bench cost 71 to 85 CPU seconds before the trained and full settings. It now costs 95 to 112 s,
-above the 90 s it was meant to keep. The reference adds 188 transistors
-to every seed deck, and the trained and full settings add four decks a seed, one of them the full-code deck
-of 1517 transistors. The seeds cost 73 to 77 s of it, about 6 Newton iterations a deck. Leaving the reference's draws out of
-the tap settings saved little and moved a seed's tap-1 span by a few millivolts, so the draws stay. Each seed now draws every device once for all its settings.
+The summer bench cost 71 to 85 CPU seconds before the trained and full settings. With them it cost 109 to
+124 s a corner in the CI run of commit d5d402f (nominal operating points 22 s, seeds 85 s and compression
+8 s at tt_25c), above its budget of 100 s. The reference adds 192 transistors to every seed deck, and the
+trained and full settings add four decks a seed, one of them the full-code deck of 1517 transistors. The
+seed decks take about 6 Newton iterations each. Leaving the reference's draws out of the tap settings
+saved little and moved a seed's tap-1 span by a few millivolts, so the draws stay. Each seed draws every
+device once for all its settings. Three changes bring the bench within its budget:
+
+- Only the first decision level of code 0 and of the full codes is solved from scratch. Every other
+  nominal operating point starts from the nearest setting solved before it, each merged unit from a solved
+  unit of the same tap and state, and each second decision level from the nearest second level solved.
+  Started from its own first level, a flipped history tap or the full codes fell back to gmin stepping.
+  These 18 points now take 7 to 10 Newton iterations each instead of 500 to 600.
+- The compression sweeps start half a step below 0, from the nominal operating point with the same codes,
+  because no figure reads the negative side. The run of ones took 60 Newton iterations instead of about
+  2,000 at tt_25c, while at ss_0c its first point still fell back to gmin stepping.
+- Each seed solves the bleeder reference with its own draws in its two decks at code 0. The other 18
+  decks leave the reference's transistors out and hold ``vbleed`` at that seed's value at code 0, moved by
+  as much as the nominal ``vbleed`` moves between code 0 and their setting. That move is a few microvolts,
+  from the leakage of the gates that the codes turn on. A nodeset at the held value keeps Newton at the
+  iterations it took with the reference.
+
+Run side by side on one core of a busy machine, the bench before and after these changes took 105
+and 76 CPU seconds at tt_25c, with every figure the same except ``cm_shift_mv`` (11.551 and
+11.549 mV). The table compares ``signoff sim signoff/coast.toml summer --corner C`` (transistors, 20
+seeds) with the CI run of commit d5d402f. Every figure that is not listed was the same to the printed
+digit. At ff_105c both benches ran outside signoff with that corner's header and cells, on the machine of
+the other runs, and ``cm_shift_mv`` moved from 10.792 to 10.803 mV, ``tap1_span_mv`` from 140.311 to
+140.315 mV, ``bleed_offset_mv`` from 5.093 to 5.094 mV and ``compression_db`` from −1.380 to −1.370 dB. Every figure agreed within 0.02 mV, and the
+compression within 0.01 dB.
+
+=======  ==============  ===============  =============================
+Corner   CPU s, before   CPU s, after     Figures that moved
+=======  ==============  ===============  =============================
+tt_25c   124             70               cm_shift_mv 11.551 to 11.549
+ss_0c    113             70               cm_shift_mv 11.500 to 11.488
+ss_105c  112             66               cm_shift_mv 11.508 to 11.488
+ff_0c    109             76               none
+ff_105c  88              69               four, listed above
+=======  ==============  ===============  =============================
+
+The CI machine runs eight benches at a time, and the old bench took 124 s there against 105 s on this
+machine at tt_25c, so the new one should take about 90 s there at tt_25c and about 80 s at the other
+corners. With ``tests/faults/tap_sink_stack.patch`` applied to a copy of the tree, the bench gave
+``tap1_step_mv`` = 5.777 mV at ss_105c, so tap1_step still fails.
 
 Tap step uniformity
 -------------------
@@ -580,8 +939,8 @@ the slow corners, so an unresolved trial was read from its reset state, and betw
 of commits 04061ac (CI) and 20711fb, whose summer common mode differed by 3 mV, the data slicer's
 threshold at tt_25c moved from −9.5 to +11.2 mV. In the lane bench runs of commits 20711fb and
 d906859 the model took systematic offsets of 10 to 25 mV that the slicers do not have, the logic trained trims against them, and the trim step came out anywhere
-from 0.53 to 1.43 mV a code. A trial now reads the outputs 65 ps after the edge and runs again to 215 ps
-when they are still within 0.2 V of each other; one still undecided fails the bench. The data and error
+from 0.53 to 1.43 mV a code. A trial now runs until both slicers have regenerated (outputs 0.3 V apart) and at most to 250 ps
+after the edge, and one still undecided then fails the bench (see Model bench run time). The data and error
 slicers' offsets are now within 0.1 mV of zero at every corner, as they must be without mismatch, and the
 trained trims are within one code of zero.
 
@@ -707,8 +1066,8 @@ chain: the front end and summer are static during calibration and come from oper
 from the first seed's solution, about 3 s a seed), the trim DACs from one operating point a code, and
 each slicer's search from a small deck of clock buffer, slicers, DACs and latches fed behind the summer's
 output resistance, with the same device paths and draws. The split leaves out kickback between the slicers and into the
-summer. Trials stop once both slicers have resolved, and code 0 and the ends take 8 trials each. A seed
-still costs about 30 CPU seconds, mostly in the 24 trials at code 0 and at the two ends.
+summer. A trial is one transient that ends once both slicers have regenerated, or once both lie 0.2 V
+apart after 100 ps, and code 0 and the ends take 8 trials each.
 
 Three cuts came with the two code sets. The decision deck is one DC sweep that walks through every state
 the first seed needs and saves a listing at each, so the first seed's front end starts from those
@@ -720,4 +1079,58 @@ and a threshold at an end of that bracket is bisected again over ±60 mV. In the
 commit e4a25b1 a corner took 1178 to 1534 CPU seconds, 1448 at ss_0c and 1534 at ss_105c against the
 plan's 1300 (``signoff/pending``, slicer_run_time). About 90% of the time is in the slicer trials, about
 55 a seed at 0.4 to 0.5 CPU seconds each.
+
+Four further cuts keep every bisection's start, trial count and resolution, so each threshold lands on the
+same grid as before:
+
+- A trial that has not resolved at 100 ps runs on in the same transient, where it used to be started
+  again from 0 to 250 ps. At ss_105c most trials near a threshold take 100 to 150 ps. On the found-code
+  deck of seed 5 from the CI run of d5d402f, run again by hand, the Newton iterations (ngspice ``rusage
+  totiter``) fell from 10,884 to 7,635, and to 7,401 once a trial past 100 ps also stops as soon as both
+  slicers lie 0.2 V apart, the state that the old rule read at 100 ps. The decks of code 0 and the top
+  end kept their count (2,702 and 2,666), because their trials seldom pass 100 ps. Every bracket of the
+  three decks came out as before.
+- The vote at the calibration offset at code 0 and at each end follows from the threshold just bisected
+  at that code whenever the offset lies outside its last bracket, and is simulated only otherwise. This
+  saves up to three trials a seed.
+- The thresholds at the decision points' common mode lay within 2.3 mV of the found code's threshold at
+  every seed and corner of that CI run. Their bisections take the decision of a middle more than 3 mV
+  (COMMON_PRIOR) outside the found code's bracket without a trial, which skips one or two trials each. A
+  last bracket that touches or crosses that window might rest on an assumed decision, so it is bisected
+  again in full over ±15 mV and the log says so.
+- Each trial saves only the outputs and the two difference nodes that its stops and decisions read.
+
+The CPU lines of the slicer bench before and after, from ``signoff sim signoff/coast.toml slicer --corner
+C`` on transistors (before from the CI run of d5d402f with eight benches at a time, after from two runs
+side by side on a machine of 8 cores at a load average of 7 to 10):
+
+=======  ===============  ===============  ======================  ======================
+Corner   Before (CPU s)   After (CPU s)    Decision deck before    Decision deck after
+=======  ===============  ===============  ======================  ======================
+ss_105c  1632             1213             34.9                    22.3
+ss_0c    1544             1231             113.1                   79.4
+=======  ===============  ===============  ======================  ======================
+
+Every printed figure of both corners is unchanged (offset_mv 6.063 and 7.597 mV, trim_range_mv 134.96
+and 125.2 mV, largest_code 152 and 149, the decision points and levels) except trim_step_mv at ss_0c,
+1.146 mV before and 1.154 mV after. Of the 960 bisected thresholds of the two corners, two
+moved by one step of their own resolution, because one trial of each decided the other way: the low end
+of seed 18's error slicer at ss_0c (1.95 mV, which sets that trim_step through its gain) and one
+common-mode threshold of seed 34 at ss_105c (0.12 mV, a residual of 4.60 mV that became 4.72 mV, below
+the corner's worst). Which of the changes flipped those two trials was not traced. CPU seconds on that
+machine varied by up to 30 % between identical runs, so the cuts were compared by Newton iterations, and
+tt_25c, ff_0c and ff_105c were not run after the change.
+
+Tried and not kept: reading a decision as soon as the outputs lie 0.3 V or 0.15 V apart, before 100 ps,
+cut the found-code deck's iterations by a further 3.5 % and 9 % (7,372 and 6,967 against 7,635), but
+reads the slicer before it regenerates.
+
+Not run, for lack of time:
+
+- Starting each end's bisection from a fit on the code-0 threshold. Over the CI seeds of d5d402f such a
+  fit left 20 to 36 mV rms and up to 134 mV, so it would skip about one of eight trials.
+- Scaling the search's predicted flip. In a sample of those CI seeds at ss_105c the first probe lay 0 to
+  11 codes past the flip, mostly toward larger codes, and the search took 5.4 probes a seed on average.
+- Merging the front-end runs. Each takes 7 to 10 Newton iterations on its 1,479 devices, so most of its
+  0.35 CPU seconds is setup, and one state's solution is a poor start for another's.
 

@@ -297,3 +297,78 @@ and the test or run that covers it. Where that test is open, the row says so and
      - The lane bench prints its trained tap level (code magnitudes times steps) less the reach set's
        (``reach_excess_mv``), taking the reach set from the slicer bench's own constant.
      - Row codes_within_reach of the ``lane`` bench at every corner (−84.4 to −45.2 mV in the sign-off run of CI at commit e4a25b1).
+   * - DR34
+     - A good channel with a first pre-cursor of 16 mV failed training on the agreement limit (0.608
+       against 0.6) although its frozen set opened a 160.8 mV model eye.
+     - high
+     - AGREE_LIMIT resets to 0.85 (3482). A good channel trains up to a first pre-cursor of about 17 mV,
+       and every late lock still fails.
+     - Logic bench cases pre-cursor 12 mV and pre-cursor 16 mV, and the late-lock and closed-eye cases at
+       short and default windows (row logic_failures).
+   * - DR35
+     - A window shorter than about 342 words failed a good channel on MIN_ONES, and a CAL_VOTE_WORDS
+       written below a running vote let it run 65,536 words.
+     - medium
+     - MIN_ONES counts samples per 1024 words of the window's own length, and every count ends its step by
+       greater-or-equal.
+     - Logic bench cases window words written mid-run and vote words written mid-run.
+   * - DR36
+     - The logic synthesised to 11,558 cells, 1,780 of them flip-flops with asynchronous set and reset and
+       a tie cell each, and its flow cost 5,428 CPU seconds.
+     - medium
+     - Only the reset synchroniser keeps an asynchronous reset, counts and votes are as wide as they need,
+       and a window's M_e is the sum of its sub-window values: 10,642 cells. The aim of about 4,000 cells
+       is not met; the design notes (Logic size) give three attempts.
+     - The flow bench's cell count and CPU line; ``signoff/pending`` keeps logic_cells and flow_run_time
+       open.
+   * - DR37
+     - The layout fault reran the whole flow (about 5,400 CPU seconds) for a slip that the mapped netlist
+       already shows at −777 ps.
+     - medium
+     - The flow bench stops after the clock tree and its setup repair when that stage's estimate is below
+       −200 ps, and prints the estimate as ``setup_slack_ps``.
+     - The fault ``flow_odd_input_edge`` (277 CPU seconds on one thread in the run of the bench recorded in
+       the design notes, Flow run time).
+   * - DR38
+     - The lane spent 90% of its time evaluating devices at the 1 ps ceiling over 288 bits, with every node
+       saved.
+     - medium
+     - The lane sends the bits that 256 compared bits need, takes its fallback start from its own log and
+       saves only the vectors it reads, and the slicer-level decks stop at regeneration. No larger step was
+       adopted (design notes, Lane run time).
+     - The lane's CPU line at every corner; ``signoff/pending`` keeps lane_run_time open while it exceeds
+       1,450 CPU seconds.
+   * - DR39
+     - The tap1 deck simulated the other summer's 123 tap units unmerged in each of its fifteen runs.
+     - medium
+     - The tap1 bench is a command that merges the static tap units as the lane does and folds identical
+       parallel devices of the bias and buffer, exact without mismatch.
+     - Rows tap1_settling and tap1_settling_wires2 at every corner, the fault ``latch_set_size`` and the
+       tap1 CPU line.
+   * - DR42
+     - Dropping every datapath reset would leave the trims and the PRBS read-back unknown after reset.
+     - high
+     - Every register that reaches an output or the read-back is cleared on the clock by the retimed reset;
+       only counters, votes, accumulators and the dividers lose their reset.
+     - Row logic_reset (no unknown output from release).
+   * - DR44
+     - The CPU budgets summed to 344 minutes against 340, and the slicer's was below what it measured.
+     - medium
+     - Budgets a run: lane 1,450, slicer 1,300, model 320, summer 100, tap1 60, logic 120, flow 1,800 and
+       its fault 500 CPU seconds. ``.ci/run`` prints each command bench's CPU seconds and their sum
+       (``coast/cpu_report.py``).
+     - The CPU lines of the sign-off run and the README's CPU table.
+   * - DR45
+     - An early stop after placement would come before the flow's own setup repair after the clock tree.
+     - medium
+     - The stop is judged after the clock-tree step and its repair, and every routed run logs the shift
+       from the estimate to the routed slack.
+     - Row flow_setup and the flow bench's log.
+   * - DR46
+     - No circuit fault moved a row of the model, so nothing showed that a circuit slip reaches the
+       statistical eye.
+     - medium
+     - The fault ``termination_leg_value`` draws each termination leg at 25 Ω instead of 50 Ω, which
+       shrinks the pulse response to about two thirds.
+     - Row tracking_eye fails under the fault (34.31 mV at ss_0c in the model bench on a patched copy,
+       design notes, Model bench run time).

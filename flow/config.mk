@@ -25,6 +25,9 @@ export PLACE_DENSITY = 0.60
 # Slack of each corner on its own, beside the stock report's worst of both
 export POST_FINAL_REPORT_TCL = $(COAST_FLOW)/corner_slack.tcl
 
+# Setup slack estimate after the clock tree and its repair, on which the flow bench may stop before routing
+export POST_CTS_TCL = $(COAST_FLOW)/cts_slack.tcl
+
 # Global routing has already found every pin's access points and stored them in the database, so the
 # detailed router takes those instead of repeating pin access (about 570 CPU seconds); the rest are the
 # flow's own arguments

@@ -66,6 +66,18 @@ def clock_to_q(table, vdd):
     return min(delays), max(delays), len(delays)
 
 
+def envelope(results):
+    """Earliest and latest change over every corner of {corner: (least, largest, count)}.
+
+    The outputs change before clk_word falls, because clk_word leaves the divider through two more
+    inverters, so the slow corners give the earliest change and the fast ones the latest.
+    """
+    missing = sorted(set(CORNERS) - set(results))
+    if missing:
+        raise RuntimeError(f"no clock-to-q at {', '.join(missing)}")
+    return min(results[corner][0] for corner in CORNERS), max(results[corner][1] for corner in CORNERS)
+
+
 def main():
     folder = ROOT / "build" / "deser_clock_to_q"
     results = {}
@@ -86,10 +98,9 @@ def main():
         least, largest, count = results[corner]
         print(f"deser: {corner} clock-to-q from the falling word clock {least:.1f} to {largest:.1f} ps "
               f"over {count} output changes", flush=True)
-    slow = max(results[corner][1] for corner in CORNERS if corner.startswith("ss"))
-    fast = min(results[corner][0] for corner in CORNERS if corner.startswith("ff"))
-    print(f"clock_to_q_max_ps = {slow:.1f}")
-    print(f"clock_to_q_min_ps = {fast:.1f}")
+    earliest, latest = envelope(results)
+    print(f"clock_to_q_max_ps = {latest:.1f}")
+    print(f"clock_to_q_min_ps = {earliest:.1f}")
     return 0
 
 

@@ -2,7 +2,7 @@
 
 module lms_engine (
   input  logic              clk,
-  input  logic              rst_n,
+  input  logic              reset_n,
   input  logic              clear,
   input  logic              load,
   input  logic [5:0]        load_tap1,
@@ -26,7 +26,7 @@ module lms_engine (
 );
 
   // An accumulator holds |acc| < 2^shift with shift at most 15, and a step adds at most 2
-  localparam int ACC_BITS = 18;
+  localparam int ACC_BITS = 17;
   localparam int COUNTERS = 6;
 
   typedef logic signed [ACC_BITS-1:0] acc_t;
@@ -48,19 +48,14 @@ module lms_engine (
   acc_t level_limit;
   acc_t level_high;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      tap_limit   <= acc_t'(2);
-      tap_high    <= ~acc_t'(1);
-      level_limit <= acc_t'(2);
-      level_high  <= ~acc_t'(1);
-    end else begin
-      tap_limit   <= acc_t'(1) << tap_shift;
-      tap_high    <= ~acc_t'(0) << tap_shift;
-      level_limit <= acc_t'(1) << level_shift;
-      level_high  <= ~acc_t'(0) << level_shift;
-    end
+  always_ff @(posedge clk) begin
+    tap_high   <= ~acc_t'(0) << tap_shift;
+    level_high <= ~acc_t'(0) << level_shift;
   end
+
+  // Take the limit as the lowest set bit of each mask
+  assign tap_limit   = tap_high & ~(tap_high << 1);
+  assign level_limit = level_high & ~(level_high << 1);
 
   // Counters 0 to 4 are taps 1 to 5 and counter 5 is dLev
   for (genvar k = 0; k < COUNTERS; k++) begin : g_counter
@@ -119,36 +114,32 @@ module lms_engine (
     assign over  = !sum[ACC_BITS-1] && |(sum & high);
     assign under = sum[ACC_BITS-1] && (!(|(sum & limit)) || !(|(sum & ~high)));
 
-    // Move the code in the word after the overflow, held at its ends
-    always_ff @(posedge clk or negedge rst_n) begin
-      if (!rst_n) begin
+    // Clear the accumulator on clear or load. The sequencer holds clear through reset, so an
+    // unknown sum never reaches a code
+    always_ff @(posedge clk) begin
+      if (clear || load) begin
         step      <= '0;
         acc       <= '0;
         move_up   <= 1'b0;
         move_down <= 1'b0;
-        code[k]   <= '0;
-      end else if (clear) begin
-        step      <= '0;
-        acc       <= '0;
-        move_up   <= 1'b0;
-        move_down <= 1'b0;
-        code[k]   <= '0;
-      end else if (load) begin
-        step      <= '0;
-        acc       <= '0;
-        move_up   <= 1'b0;
-        move_down <= 1'b0;
-        code[k]   <= load_code[k];
       end else begin
         step      <= step_now;
         acc       <= over ? acc_t'(sum[0]) : under ? -acc_t'(sum[0]) : sum;
         move_up   <= over;
         move_down <= under;
-        if (move_up && code[k] != HIGH)
-          code[k] <= code[k] + code_t'(1);
-        else if (move_down && code[k] != LOW)
-          code[k] <= code[k] - code_t'(1);
       end
+    end
+
+    // Move the code in the word after the overflow, held at its ends
+    always_ff @(posedge clk) begin
+      if (!reset_n || clear)
+        code[k] <= '0;
+      else if (load)
+        code[k] <= load_code[k];
+      else if (move_up && code[k] != HIGH)
+        code[k] <= code[k] + code_t'(1);
+      else if (move_down && code[k] != LOW)
+        code[k] <= code[k] - code_t'(1);
     end
   end
 

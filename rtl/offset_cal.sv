@@ -2,7 +2,7 @@
 
 module offset_cal (
   input  logic              clk,
-  input  logic              rst_n,
+  input  logic              reset_n,
   input  logic              start,
   input  logic              enable,
   input  logic [15:0]       word,
@@ -19,10 +19,13 @@ module offset_cal (
 );
 
   typedef logic signed [8:0]  trim_t;
-  typedef logic signed [20:0] vote_t;
+  typedef logic signed [12:0] vote_t;
+  typedef logic signed [4:0]  word_vote_t;
 
   localparam trim_t TRIM_LOW  = -9'sd256;
   localparam trim_t TRIM_HIGH = 9'sd255;
+  localparam vote_t VOTE_LOW  = -13'sd4095;
+  localparam vote_t VOTE_HIGH = 13'sd4095;
 
   trim_t       trim [4];
   vote_t       vote [4];
@@ -34,8 +37,9 @@ module offset_cal (
   logic        settling;
   logic [15:0] vote_length;
 
-  vote_t       word_vote [4];
-  vote_t       held_vote [4];
+  word_vote_t  word_vote [4];
+  word_vote_t  held_vote [4];
+  vote_t       vote_sum [4];
   logic [3:0]  even_ones;
   logic [3:0]  odd_ones;
 
@@ -50,10 +54,10 @@ module offset_cal (
   end
 
   // Vote +1 for each one and -1 for each zero
-  assign word_vote[0] = vote_t'(signed'({1'b0, even_ones})) * 2 - 8;
-  assign word_vote[1] = vote_t'(signed'({1'b0, odd_ones})) * 2 - 8;
-  assign word_vote[2] = err_e ? vote_t'(1) : vote_t'(-1);
-  assign word_vote[3] = err_o ? vote_t'(1) : vote_t'(-1);
+  assign word_vote[0] = word_vote_t'(signed'({1'b0, even_ones})) * 2 - 8;
+  assign word_vote[1] = word_vote_t'(signed'({1'b0, odd_ones})) * 2 - 8;
+  assign word_vote[2] = err_e ? word_vote_t'(1) : word_vote_t'(-1);
+  assign word_vote[3] = err_o ? word_vote_t'(1) : word_vote_t'(-1);
 
   assign vote_length = (vote_words == '0) ? 16'd1 : vote_words;
   assign settling    = (settle_count != '0);
@@ -63,19 +67,23 @@ module offset_cal (
   logic [3:0] vote_negative;
 
   for (genvar s = 0; s < 4; s++) begin : g_sign
-    assign vote_negative[s] = vote[s][20];
-    assign vote_positive[s] = !vote[s][20] && (vote[s] != '0);
+    assign vote_negative[s] = vote[s][12];
+    assign vote_positive[s] = !vote[s][12] && (vote[s] != '0);
   end
 
   // Register each word's votes, so the sums lag the captured word by one word
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int s = 0; s < 4; s++)
-        held_vote[s] <= '0;
-    end else begin
-      for (int s = 0; s < 4; s++)
-        held_vote[s] <= word_vote[s];
-    end
+  always_ff @(posedge clk) begin
+    for (int s = 0; s < 4; s++)
+      held_vote[s] <= word_vote[s];
+  end
+
+  // Saturate each sum at 4095, which only a data slicer's vote of more than 511 words can reach.
+  // By then the sign is settled unless the slicer sits within a few counts of its threshold
+  for (genvar s = 0; s < 4; s++) begin : g_sum
+    logic signed [13:0] wide;
+
+    assign wide        = 14'(vote[s]) + 14'(held_vote[s]);
+    assign vote_sum[s] = (wide > 14'(VOTE_HIGH)) ? VOTE_HIGH : (wide < 14'(VOTE_LOW)) ? VOTE_LOW : vote_t'(wide);
   end
 
   // Each vote counts vote_length words, then takes one word to decide from the sums alone. The
@@ -85,18 +93,10 @@ module offset_cal (
 
   assign settle_length = 9'(settle_words) + 9'd1;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int s = 0; s < 4; s++) begin
-        trim[s]      <= '0;
-        vote[s]      <= '0;
-        last_sign[s] <= '0;
-      end
-      converged    <= '0;
-      hit_end      <= '0;
-      word_count   <= '0;
-      settle_count <= '0;
-      deciding     <= 1'b0;
+  always_ff @(posedge clk) begin
+    if (!reset_n) begin
+      for (int s = 0; s < 4; s++)
+        trim[s] <= '0;
     end else if (start) begin
       for (int s = 0; s < 4; s++) begin
         trim[s]      <= '0;
@@ -141,8 +141,8 @@ module offset_cal (
         end
       end else begin
         for (int s = 0; s < 4; s++)
-          vote[s] <= vote[s] + held_vote[s];
-        if (word_count == vote_length - 16'd1) begin
+          vote[s] <= vote_sum[s];
+        if (word_count >= vote_length - 16'd1) begin
           word_count <= '0;
           deciding   <= 1'b1;
         end else begin

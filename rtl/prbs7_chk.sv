@@ -2,7 +2,7 @@
 
 module prbs7_chk (
   input  logic        clk,
-  input  logic        rst_n,
+  input  logic        reset_n,
   input  logic        valid,
   input  logic [15:0] word,
   input  logic        clear,
@@ -23,7 +23,6 @@ module prbs7_chk (
 
   prbs7_gen predictor (
     .clk        (clk),
-    .rst_n      (rst_n),
     .load       (load),
     .load_state ({word[9], word[10], word[11], word[12], word[13], word[14], word[15]}),
     .advance    (valid),
@@ -59,19 +58,15 @@ module prbs7_chk (
 
   assign error_sum = {1'b0, errors} + 17'(counted);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk)
+    counted <= mismatch_count;
+
+  always_ff @(posedge clk) begin
+    if (!reset_n || clear) begin
       locked   <= 1'b0;
       errors   <= '0;
-      counted  <= '0;
-      counting <= 1'b0;
-    end else if (clear) begin
-      locked   <= 1'b0;
-      errors   <= '0;
-      counted  <= '0;
       counting <= 1'b0;
     end else begin
-      counted  <= mismatch_count;
       counting <= valid && locked;
       if (counting)
         errors <= error_sum[16] ? 16'hffff : error_sum[15:0];

@@ -2,7 +2,6 @@
 
 module prbs7_gen (
   input  logic        clk,
-  input  logic        rst_n,
   input  logic        load,
   input  logic [6:0]  load_state,
   input  logic        advance,
@@ -25,10 +24,8 @@ module prbs7_gen (
   end
 
   // Zero is the lock-up state, so a zero load becomes the default seed
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      state <= 7'h7f;
-    else if (load)
+  always_ff @(posedge clk) begin
+    if (load)
       state <= (load_state == 7'd0) ? 7'h7f : load_state;
     else if (advance)
       state <= next_state;

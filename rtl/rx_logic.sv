@@ -60,16 +60,10 @@ module rx_logic (
   logic        word_err_e;
   logic        word_err_o;
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      word       <= '0;
-      word_err_e <= 1'b0;
-      word_err_o <= 1'b0;
-    end else begin
-      word       <= data;
-      word_err_e <= err_e;
-      word_err_o <= err_o;
-    end
+  always_ff @(posedge clk) begin
+    word       <= data;
+    word_err_e <= err_e;
+    word_err_o <= err_o;
   end
 
   // Registers
@@ -122,7 +116,7 @@ module rx_logic (
 
   rx_regs registers (
     .clk               (clk),
-    .rst_n             (reset_n),
+    .reset_n           (reset_n),
     .reg_we            (reg_we),
     .reg_addr          (reg_addr),
     .reg_wdata         (reg_wdata),
@@ -182,7 +176,7 @@ module rx_logic (
 
   offset_cal calibration (
     .clk          (clk),
-    .rst_n        (reset_n),
+    .reset_n      (reset_n),
     .start        (cal_start),
     .enable       (cal_enable),
     .word         (word),
@@ -212,7 +206,7 @@ module rx_logic (
 
   train_seq sequencer (
     .clk              (clk),
-    .rst_n            (reset_n),
+    .reset_n          (reset_n),
     .start            (start),
     .mode             (mode),
     .decision         (word[15:14]),
@@ -284,7 +278,7 @@ module rx_logic (
 
   lms_engine lms (
     .clk         (clk),
-    .rst_n       (reset_n),
+    .reset_n     (reset_n),
     .clear       (lms_clear),
     .load        (lms_load),
     .load_tap1   (best_tap1),
@@ -309,13 +303,13 @@ module rx_logic (
 
   // PRBS7 checker on every received word
   prbs7_chk prbs_checker (
-    .clk    (clk),
-    .rst_n  (reset_n),
-    .valid  (1'b1),
-    .word   (word),
-    .clear  (prbs_clear),
-    .locked (prbs_locked),
-    .errors (prbs_errors)
+    .clk     (clk),
+    .reset_n (reset_n),
+    .valid   (1'b1),
+    .word    (word),
+    .clear   (prbs_clear),
+    .locked  (prbs_locked),
+    .errors  (prbs_errors)
   );
 
   // Thermometer codes of the tap magnitudes
@@ -357,52 +351,31 @@ module rx_logic (
   logic taps_off;
   logic in_calibration;
 
-  // Bypass leaves training alone, so a bypassed slice still holds trained codes
-  assign in_calibration = (state == IDLE) || (state == CAL);
+  // Bypass leaves training alone, so a bypassed slice still holds trained codes. The retimed reset
+  // clears every output here, because clk_word only starts once rst_n is released
+  assign in_calibration = (state == IDLE) || (state == CAL) || !reset_n;
   assign taps_off       = in_calibration || (mode == MODE_BYPASS && state != TRAIN);
 
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      tap1_t     <= '0;
-      tap2_s     <= 1'b0;
-      tap2_t     <= '0;
-      tap3_s     <= 1'b0;
-      tap3_t     <= '0;
-      tap4_s     <= 1'b0;
-      tap4_t     <= '0;
-      tap5_s     <= 1'b0;
-      tap5_t     <= '0;
-      dlev       <= '0;
-      trim_de    <= '0;
-      trim_do    <= '0;
-      trim_ee    <= '0;
-      trim_eo    <= '0;
-      cal        <= 1'b0;
-      busy       <= 1'b0;
-      trained    <= 1'b0;
-      failed     <= 1'b0;
-      fail_cause <= '0;
-    end else begin
-      tap1_t     <= taps_off ? '0 : thermometer1;
-      tap2_s     <= !taps_off && code_tap2[4];
-      tap2_t     <= taps_off ? '0 : thermometer[0];
-      tap3_s     <= !taps_off && code_tap3[4];
-      tap3_t     <= taps_off ? '0 : thermometer[1];
-      tap4_s     <= !taps_off && code_tap4[4];
-      tap4_t     <= taps_off ? '0 : thermometer[2];
-      tap5_s     <= !taps_off && code_tap5[4];
-      tap5_t     <= taps_off ? '0 : thermometer[3];
-      dlev       <= in_calibration ? '0 : code_dlev;
-      trim_de    <= cal_trim_de;
-      trim_do    <= cal_trim_do;
-      trim_ee    <= in_calibration ? cal_trim_ee : trim_ee_dithered;
-      trim_eo    <= in_calibration ? cal_trim_eo : trim_eo_dithered;
-      cal        <= (state == CAL);
-      busy       <= seq_busy;
-      trained    <= seq_trained;
-      failed     <= seq_failed;
-      fail_cause <= seq_fail_cause;
-    end
+  always_ff @(posedge clk) begin
+    tap1_t     <= taps_off ? '0 : thermometer1;
+    tap2_s     <= !taps_off && code_tap2[4];
+    tap2_t     <= taps_off ? '0 : thermometer[0];
+    tap3_s     <= !taps_off && code_tap3[4];
+    tap3_t     <= taps_off ? '0 : thermometer[1];
+    tap4_s     <= !taps_off && code_tap4[4];
+    tap4_t     <= taps_off ? '0 : thermometer[2];
+    tap5_s     <= !taps_off && code_tap5[4];
+    tap5_t     <= taps_off ? '0 : thermometer[3];
+    dlev       <= in_calibration ? '0 : code_dlev;
+    trim_de    <= reset_n ? cal_trim_de : '0;
+    trim_do    <= reset_n ? cal_trim_do : '0;
+    trim_ee    <= !reset_n ? '0 : in_calibration ? cal_trim_ee : trim_ee_dithered;
+    trim_eo    <= !reset_n ? '0 : in_calibration ? cal_trim_eo : trim_eo_dithered;
+    cal        <= reset_n && (state == CAL);
+    busy       <= reset_n && seq_busy;
+    trained    <= reset_n && seq_trained;
+    failed     <= reset_n && seq_failed;
+    fail_cause <= reset_n ? seq_fail_cause : '0;
   end
 
 endmodule

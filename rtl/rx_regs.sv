@@ -2,7 +2,7 @@
 
 module rx_regs (
   input  logic              clk,
-  input  logic              rst_n,
+  input  logic              reset_n,
   input  logic              reg_we,
   input  logic [5:0]        reg_addr,
   input  logic [15:0]       reg_wdata,
@@ -95,8 +95,8 @@ module rx_regs (
   localparam logic [5:0] A_AGREE_LIMIT    = 6'h23;
 
   // Write the settings
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
+  always_ff @(posedge clk) begin
+    if (!reset_n) begin
       start            <= 1'b0;
       prbs_clear       <= 1'b0;
       mode             <= 2'd0;
@@ -105,7 +105,7 @@ module rx_regs (
       settle_windows   <= 8'd8;
       me_margin        <= 16'd256;
       me_limit         <= 16'd2048;
-      agree_limit      <= 16'd2458;
+      agree_limit      <= 16'd3482;
       dlev_min         <= 6'd8;
       min_ones         <= 16'd256;
       tap_shift        <= 4'd4;
@@ -195,8 +195,8 @@ module rx_regs (
   end
 
   // Register the read, so the port gives the register addressed in the previous cycle
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
+  always_ff @(posedge clk) begin
+    if (!reset_n)
       reg_rdata <= '0;
     else
       reg_rdata <= read_value;

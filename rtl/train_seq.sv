@@ -2,7 +2,7 @@
 
 module train_seq (
   input  logic              clk,
-  input  logic              rst_n,
+  input  logic              reset_n,
   input  logic              start,
   input  logic [1:0]        mode,
 
@@ -92,11 +92,8 @@ module train_seq (
   assign dither_run  = (state == TRAIN) || (state == RUN);
   assign blank       = (dither_count < settle_words);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      dither_count    <= '0;
-      dither_positive <= 1'b1;
-    end else if (!dither_run) begin
+  always_ff @(posedge clk) begin
+    if (!reset_n || !dither_run) begin
       dither_count    <= '0;
       dither_positive <= 1'b1;
     end else if (dither_count >= dither_hold - 8'd1) begin
@@ -127,51 +124,39 @@ module train_seq (
   logic [1:0] word_paired;
   logic [1:0] word_agree;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      held_valid_o <= 1'b0;
-      held_err_o   <= 1'b0;
-      word_samples <= '0;
-      word_outside <= '0;
-      word_paired  <= '0;
-      word_agree   <= '0;
-    end else begin
-      held_valid_o <= valid_o;
-      held_err_o   <= err_o;
-      word_samples <= 2'(valid_e) + 2'(valid_o);
-      word_outside <= 2'(valid_e && (err_e == dither_positive)) + 2'(valid_o && (err_o == dither_positive));
-      word_paired  <= 2'(valid_e) + 2'(paired_o);
-      word_agree   <= 2'(valid_e && (err_e == decision[1])) + 2'(paired_o && (held_err_o == first_bit));
-    end
+  always_ff @(posedge clk) begin
+    held_valid_o <= valid_o;
+    held_err_o   <= err_o;
+    word_samples <= 2'(valid_e) + 2'(valid_o);
+    word_outside <= 2'(valid_e && (err_e == dither_positive)) + 2'(valid_o && (err_o == dither_positive));
+    word_paired  <= 2'(valid_e) + 2'(paired_o);
+    word_agree   <= 2'(valid_e && (err_e == decision[1])) + 2'(paired_o && (held_err_o == first_bit));
   end
 
-  // Window and sub-window counters
+  // Window and sub-window counters. A sub-window of at most 4095 words counts at most 8190
+  // samples, and a window of at most 65520 words twice that many
   logic [11:0] sub_last_count;
   logic [11:0] sub_remaining;
   logic [3:0]  sub_index;
   logic        last_sub;
   logic        sub_end;
   logic        window_end;
-  logic [16:0] sub_samples;
-  logic [16:0] sub_outside;
+  logic [12:0] sub_samples;
+  logic [12:0] sub_outside;
+  logic [15:0] window_words;
   logic [16:0] window_samples;
-  logic [16:0] window_outside;
   logic [16:0] window_paired;
   logic [16:0] window_agree;
-  logic [16:0] sub_samples_now;
-  logic [16:0] sub_outside_now;
+  logic [12:0] sub_samples_now;
+  logic [12:0] sub_outside_now;
+  logic [15:0] window_words_now;
   logic [16:0] window_samples_now;
-  logic [16:0] window_outside_now;
   logic [16:0] window_paired_now;
   logic [16:0] window_agree_now;
 
   // Sub-windows shorter than 16 words would end before their divide and square
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n)
-      sub_last_count <= 12'd15;
-    else
-      sub_last_count <= (sub_window_words < 12'd16) ? 12'd15 : sub_window_words - 12'd1;
-  end
+  always_ff @(posedge clk)
+    sub_last_count <= (sub_window_words < 12'd16) ? 12'd15 : sub_window_words - 12'd1;
 
   // The end of a sub-window is flagged a word ahead, because many registers take it
   logic sub_end_next;
@@ -179,34 +164,23 @@ module train_seq (
   assign sub_end    = training && sub_end_next;
   assign window_end = sub_end && last_sub;
 
-  assign sub_samples_now    = sub_samples + 17'(word_samples);
-  assign sub_outside_now    = sub_outside + 17'(word_outside);
+  assign sub_samples_now    = sub_samples + 13'(word_samples);
+  assign sub_outside_now    = sub_outside + 13'(word_outside);
+  assign window_words_now   = window_words + 16'd1;
   assign window_samples_now = window_samples + 17'(word_samples);
-  assign window_outside_now = window_outside + 17'(word_outside);
   assign window_paired_now  = window_paired + 17'(word_paired);
   assign window_agree_now   = window_agree + 17'(word_agree);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sub_remaining  <= '0;
-      sub_end_next   <= 1'b0;
-      sub_index      <= '0;
-      last_sub       <= 1'b0;
-      sub_samples    <= '0;
-      sub_outside    <= '0;
-      window_samples <= '0;
-      window_outside <= '0;
-      window_paired  <= '0;
-      window_agree   <= '0;
-    end else if (!training) begin
+  always_ff @(posedge clk) begin
+    if (!training) begin
       sub_remaining  <= sub_last_count;
       sub_end_next   <= 1'b0;
       sub_index      <= '0;
       last_sub       <= 1'b0;
       sub_samples    <= '0;
       sub_outside    <= '0;
+      window_words   <= '0;
       window_samples <= '0;
-      window_outside <= '0;
       window_paired  <= '0;
       window_agree   <= '0;
     end else if (sub_end) begin
@@ -217,13 +191,13 @@ module train_seq (
       sub_samples   <= '0;
       sub_outside   <= '0;
       if (window_end) begin
+        window_words   <= '0;
         window_samples <= '0;
-        window_outside <= '0;
         window_paired  <= '0;
         window_agree   <= '0;
       end else begin
+        window_words   <= window_words_now;
         window_samples <= window_samples_now;
-        window_outside <= window_outside_now;
         window_paired  <= window_paired_now;
         window_agree   <= window_agree_now;
       end
@@ -232,8 +206,8 @@ module train_seq (
       sub_end_next   <= (sub_remaining == 12'd1);
       sub_samples    <= sub_samples_now;
       sub_outside    <= sub_outside_now;
+      window_words   <= window_words_now;
       window_samples <= window_samples_now;
-      window_outside <= window_outside_now;
       window_paired  <= window_paired_now;
       window_agree   <= window_agree_now;
     end
@@ -258,9 +232,8 @@ module train_seq (
 
   assign sub_start = sub_end;
 
-  divider #(.BITS(10)) sub_divider (
+  divider #(.BITS(10), .WIDTH(13)) sub_divider (
     .clk         (clk),
-    .rst_n       (rst_n),
     .clear       (!training),
     .start       (sub_start),
     .numerator   (sub_outside_now),
@@ -269,22 +242,10 @@ module train_seq (
     .quotient    (sub_quotient)
   );
 
-  // M_e of 2.0 saturates at the top of the 1/256 scale
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      sub_last        <= 1'b0;
-      sub_me          <= '0;
-      square_bits     <= '0;
-      square_addend   <= '0;
-      square_step     <= '0;
-      squaring        <= 1'b0;
-      square_last     <= 1'b0;
-      sum_me          <= '0;
-      sum_me_square   <= '0;
-      total_me        <= '0;
-      total_me_square <= '0;
-      totals_ready    <= 1'b0;
-    end else if (!training) begin
+  // M_e of 2.0 saturates at the top of the 1/256 scale. The window's M_e at 1/4096 is the sum of
+  // its 16 sub-window values
+  always_ff @(posedge clk) begin
+    if (!training) begin
       sub_last        <= 1'b0;
       squaring        <= 1'b0;
       square_last     <= 1'b0;
@@ -351,11 +312,8 @@ module train_seq (
     assign code_mean[n]  = code_t'(code_total[n] >>> 4);
   end
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      for (int n = 0; n < 6; n++)
-        code_sum[n] <= '0;
-    end else if (!training || window_end) begin
+  always_ff @(posedge clk) begin
+    if (!training || window_end) begin
       for (int n = 0; n < 6; n++)
         code_sum[n] <= '0;
     end else if (sub_end) begin
@@ -364,57 +322,41 @@ module train_seq (
     end
   end
 
-  // Hold the window's codes and counts at its end
+  // Hold the window's codes and agreement counts at its end
   logic [5:0]        window_tap1;
   logic signed [4:0] window_tap2;
   logic signed [4:0] window_tap3;
   logic signed [4:0] window_tap4;
   logic signed [4:0] window_tap5;
   logic [5:0]        window_dlev;
-  logic [16:0]       held_samples;
-  logic [16:0]       held_outside;
   logic [16:0]       held_paired;
   logic [16:0]       held_agree;
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      window_tap1  <= '0;
-      window_tap2  <= '0;
-      window_tap3  <= '0;
-      window_tap4  <= '0;
-      window_tap5  <= '0;
-      window_dlev  <= '0;
-      held_samples <= '0;
-      held_outside <= '0;
-      held_paired  <= '0;
-      held_agree   <= '0;
-    end else if (window_end) begin
-      window_tap1  <= code_mean[0][5:0];
-      window_tap2  <= code_mean[1][4:0];
-      window_tap3  <= code_mean[2][4:0];
-      window_tap4  <= code_mean[3][4:0];
-      window_tap5  <= code_mean[4][4:0];
-      window_dlev  <= code_mean[5][5:0];
-      held_samples <= window_samples_now;
-      held_outside <= window_outside_now;
-      held_paired  <= window_paired_now;
-      held_agree   <= window_agree_now;
+  always_ff @(posedge clk) begin
+    if (window_end) begin
+      window_tap1 <= code_mean[0][5:0];
+      window_tap2 <= code_mean[1][4:0];
+      window_tap3 <= code_mean[2][4:0];
+      window_tap4 <= code_mean[3][4:0];
+      window_tap5 <= code_mean[4][4:0];
+      window_dlev <= code_mean[5][5:0];
+      held_paired <= window_paired_now;
+      held_agree  <= window_agree_now;
     end
   end
 
   // Window evaluation, one step a word over about 50 words, well inside the next window of 256 or more
-  localparam logic [3:0] EV_IDLE    = 4'd0;
-  localparam logic [3:0] EV_ONES    = 4'd1;
-  localparam logic [3:0] EV_ME      = 4'd2;
-  localparam logic [3:0] EV_AGREE   = 4'd3;
-  localparam logic [3:0] EV_TOTALS  = 4'd4;
-  localparam logic [3:0] EV_SQUARE  = 4'd5;
-  localparam logic [3:0] EV_NEXT      = 4'd6;
-  localparam logic [3:0] EV_LEAST   = 4'd7;
-  localparam logic [3:0] EV_BOUND   = 4'd8;
-  localparam logic [3:0] EV_TAKE    = 4'd9;
-  localparam logic [3:0] EV_KEEP    = 4'd10;
-  localparam logic [3:0] EV_CHECK   = 4'd11;
+  localparam logic [3:0] EV_IDLE   = 4'd0;
+  localparam logic [3:0] EV_ONES   = 4'd1;
+  localparam logic [3:0] EV_AGREE  = 4'd2;
+  localparam logic [3:0] EV_TOTALS = 4'd3;
+  localparam logic [3:0] EV_SQUARE = 4'd4;
+  localparam logic [3:0] EV_NEXT   = 4'd5;
+  localparam logic [3:0] EV_LEAST  = 4'd6;
+  localparam logic [3:0] EV_BOUND  = 4'd7;
+  localparam logic [3:0] EV_TAKE   = 4'd8;
+  localparam logic [3:0] EV_KEEP   = 4'd9;
+  localparam logic [3:0] EV_CHECK  = 4'd10;
 
   logic [3:0]  eval_state;
   logic        window_start;
@@ -424,15 +366,18 @@ module train_seq (
   logic [16:0] divide_denominator;
   logic        divide_agree;
   logic        totals_seen;
+  logic [17:0] ones_bound;
 
-  assign divide_numerator   = divide_agree ? held_agree : held_outside;
-  assign divide_denominator = divide_agree ? held_paired : held_samples;
+  // Divide first the window's samples by twice its words, at its last word, and then the held
+  // agreement counts. The rate is compared with MIN_ONES per 1024 words, 4·MIN_ONES at 1/8192
+  assign divide_numerator   = divide_agree ? held_agree : window_samples_now;
+  assign divide_denominator = divide_agree ? held_paired : {window_words_now, 1'b0};
+  assign ones_bound         = {min_ones, 2'b00};
 
   divider window_divider (
     .clk         (clk),
-    .rst_n       (rst_n),
     .clear       (!training),
-    .start       (window_start),
+    .start       (window_end || window_start),
     .numerator   (divide_numerator),
     .denominator (divide_denominator),
     .done        (window_done),
@@ -443,6 +388,7 @@ module train_seq (
   logic [15:0]        window_me;
   logic signed [15:0] window_agree_level;
   logic [15:0]        agree_magnitude;
+  logic [15:0]        best_agree_magnitude;
   logic [13:0]        multiply_bits;
   logic [27:0]        multiply_addend;
   logic [3:0]         multiply_step;
@@ -462,7 +408,6 @@ module train_seq (
   logic [15:0]        best_me;
   logic [27:0]        best_ve;
   logic signed [15:0] best_agree;
-  logic [15:0]        best_agree_magnitude;
   logic               best_valid;
   logic [15:0]        plateau_me;
   logic [7:0]         quiet_windows;
@@ -471,9 +416,11 @@ module train_seq (
   logic [8:0]         level_floor;
   logic [2:0]         freeze_cause;
 
-  assign window_limit_used = (window_limit == '0) ? 16'd1 : window_limit;
-  assign level_quarters    = {1'b0, best_dlev, 2'b00};
-  assign level_floor       = {1'b0, dlev_min, 2'b00} + 9'(dither_delta);
+  assign window_limit_used    = (window_limit == '0) ? 16'd1 : window_limit;
+  assign agree_magnitude      = window_agree_level[15] ? 16'(-window_agree_level) : window_agree_level;
+  assign best_agree_magnitude = best_agree[15] ? 16'(-best_agree) : best_agree;
+  assign level_quarters       = {1'b0, best_dlev, 2'b00};
+  assign level_floor          = {1'b0, dlev_min, 2'b00} + 9'(dither_delta);
 
   // Checks on the kept set and its own window, in the order of their causes. The agreement of the
   // last window is judged too, because a late lock's least M_e falls on its transition into the lock,
@@ -497,40 +444,30 @@ module train_seq (
   assign cal_start  = start;
   assign cal_enable = (state == CAL);
 
-  always_ff @(posedge clk or negedge rst_n) begin
-    if (!rst_n) begin
-      state                <= IDLE;
+  always_ff @(posedge clk) begin
+    lms_clear    <= 1'b0;
+    lms_load     <= 1'b0;
+    window_start <= 1'b0;
+
+    // Count words from start to freeze
+    if (busy && freeze_words != 32'hffffffff) begin
+      freeze_words[15:0] <= freeze_words[15:0] + 16'd1;
+      if (freeze_words[15:0] == 16'hffff)
+        freeze_words[31:16] <= freeze_words[31:16] + 16'd1;
+    end
+
+    if (start) begin
+      state                <= CAL;
       training             <= 1'b0;
       fail_cause           <= CAUSE_NONE;
-      lms_clear            <= 1'b0;
-      lms_load             <= 1'b0;
+      lms_clear            <= 1'b1;
       eval_state           <= EV_IDLE;
-      window_start         <= 1'b0;
       divide_agree         <= 1'b0;
       totals_seen          <= 1'b0;
-      window_me            <= '0;
-      window_agree_level   <= '0;
-      agree_magnitude      <= '0;
-      multiply_bits        <= '0;
-      multiply_addend      <= '0;
-      multiply_step        <= '0;
-      window_ve            <= '0;
-      least_next           <= '0;
-      margin_bound         <= '0;
-      plateau_bound        <= '0;
-      ve_better            <= 1'b0;
-      take_window          <= 1'b0;
-      improved             <= 1'b0;
-      quiet_next           <= '0;
-      windows_next         <= '0;
-      limit_reached        <= 1'b0;
-      settled              <= 1'b0;
-      ending               <= 1'b0;
       best_valid           <= 1'b0;
       best_me              <= '0;
       best_ve              <= '0;
       best_agree           <= '0;
-      best_agree_magnitude <= '0;
       best_tap1            <= '0;
       best_tap2            <= '0;
       best_tap3            <= '0;
@@ -544,59 +481,26 @@ module train_seq (
       quiet_windows        <= '0;
       windows_run          <= '0;
       freeze_words         <= '0;
-    end else begin
-      lms_clear    <= 1'b0;
-      lms_load     <= 1'b0;
-      window_start <= 1'b0;
+    end else if (state == CAL) begin
+      if (cal_done) begin
+        state      <= cal_failed ? FAIL : TRAIN;
+        training   <= !cal_failed;
+        fail_cause <= cal_failed ? CAUSE_CAL : CAUSE_NONE;
+      end
+    end else if (state == TRAIN) begin
+      if (totals_ready)
+        totals_seen <= 1'b1;
 
-      // Count words from start to freeze
-      if (busy && freeze_words != 32'hffffffff)
-        freeze_words <= freeze_words + 32'd1;
-
-      if (start) begin
-        state                <= CAL;
-        training             <= 1'b0;
-        fail_cause           <= CAUSE_NONE;
-        lms_clear            <= 1'b1;
-        eval_state           <= EV_IDLE;
-        totals_seen          <= 1'b0;
-        best_valid           <= 1'b0;
-        best_me              <= '0;
-        best_ve              <= '0;
-        best_agree           <= '0;
-        best_agree_magnitude <= '0;
-        best_tap1            <= '0;
-        best_tap2            <= '0;
-        best_tap3            <= '0;
-        best_tap4            <= '0;
-        best_tap5            <= '0;
-        best_dlev            <= '0;
-        me_last              <= '0;
-        me_least             <= 16'hffff;
-        agree_last           <= '0;
-        plateau_me           <= 16'hffff;
-        quiet_windows        <= '0;
-        windows_run          <= '0;
-        freeze_words         <= '0;
-      end else if (state == CAL) begin
-        if (cal_done) begin
-          state      <= cal_failed ? FAIL : TRAIN;
-          training   <= !cal_failed;
-          fail_cause <= cal_failed ? CAUSE_CAL : CAUSE_NONE;
+      case (eval_state)
+        EV_IDLE: begin
+          if (window_end)
+            eval_state <= EV_ONES;
         end
-      end else if (state == TRAIN) begin
-        if (totals_ready)
-          totals_seen <= 1'b1;
 
-        case (eval_state)
-          EV_IDLE: begin
-            if (window_end)
-              eval_state <= EV_ONES;
-          end
-
-          // A window with too few ones stops training at once
-          EV_ONES: begin
-            if (held_samples < 17'(min_ones)) begin
+        // A window with too few ones stops training at once
+        EV_ONES: begin
+          if (window_done) begin
+            if (18'(window_quotient) < ones_bound) begin
               state      <= FAIL;
               training   <= 1'b0;
               fail_cause <= CAUSE_ONES;
@@ -604,122 +508,131 @@ module train_seq (
               if (best_valid)
                 lms_load <= 1'b1;
             end else begin
-              divide_agree <= 1'b0;
-              window_start <= 1'b1;
-              eval_state   <= EV_ME;
-            end
-          end
-
-          EV_ME: begin
-            if (window_done) begin
-              window_me    <= 16'(window_quotient);
               divide_agree <= 1'b1;
               window_start <= 1'b1;
               eval_state   <= EV_AGREE;
             end
           end
+        end
 
-          // Agreement of the error with the next decision, +4096 when every sample agrees
-          EV_AGREE: begin
-            if (window_done) begin
-              window_agree_level <= signed'(16'(window_quotient)) - 16'sd4096;
-              eval_state         <= EV_TOTALS;
-            end
+        // Agreement of the error with the next decision, +4096 when every sample agrees
+        EV_AGREE: begin
+          if (window_done) begin
+            window_agree_level <= signed'(16'(window_quotient)) - 16'sd4096;
+            divide_agree       <= 1'b0;
+            eval_state         <= EV_TOTALS;
           end
+        end
 
-          EV_TOTALS: begin
-            agree_magnitude <= window_agree_level[15] ? 16'(-window_agree_level) : window_agree_level;
-            if (totals_ready || totals_seen) begin
-              totals_seen     <= 1'b0;
-              window_ve       <= 28'(total_me_square) << 4;
-              multiply_bits   <= total_me;
-              multiply_addend <= 28'(total_me);
-              multiply_step   <= '0;
-              eval_state      <= EV_SQUARE;
-            end
+        EV_TOTALS: begin
+          if (totals_ready || totals_seen) begin
+            totals_seen     <= 1'b0;
+            window_me       <= 16'(total_me);
+            window_ve       <= 28'(total_me_square) << 4;
+            multiply_bits   <= total_me;
+            multiply_addend <= 28'(total_me);
+            multiply_step   <= '0;
+            eval_state      <= EV_SQUARE;
           end
+        end
 
-          // V_e = 16 sum(M_e^2) - sum(M_e)^2, taking off the square one partial product a word
-          EV_SQUARE: begin
-            if (multiply_bits[0])
-              window_ve <= window_ve - multiply_addend;
-            multiply_bits   <= multiply_bits >> 1;
-            multiply_addend <= multiply_addend << 1;
-            multiply_step   <= multiply_step + 4'd1;
-            if (multiply_step == 4'd13)
-              eval_state <= EV_NEXT;
+        // V_e = 16 sum(M_e^2) - sum(M_e)^2, taking off the square one partial product a word
+        EV_SQUARE: begin
+          if (multiply_bits[0])
+            window_ve <= window_ve - multiply_addend;
+          multiply_bits   <= multiply_bits >> 1;
+          multiply_addend <= multiply_addend << 1;
+          multiply_step   <= multiply_step + 4'd1;
+          if (multiply_step == 4'd13)
+            eval_state <= EV_NEXT;
+        end
+
+        EV_NEXT: begin
+          least_next    <= (window_me < me_least) ? window_me : me_least;
+          windows_next  <= (windows_run == 16'hffff) ? windows_run : windows_run + 16'd1;
+          plateau_bound <= 17'(window_me) + 17'(me_margin);
+          eval_state    <= EV_LEAST;
+        end
+
+        EV_LEAST: begin
+          margin_bound  <= 17'(least_next) + 17'(me_margin);
+          ve_better     <= (window_ve <= best_ve);
+          improved      <= (plateau_bound < 17'(plateau_me));
+          limit_reached <= (windows_next >= window_limit_used);
+          eval_state    <= EV_BOUND;
+        end
+
+        // Keep a window within the margin of the least M_e whose V_e is no greater than the
+        // kept one's, or any such window once the kept one has fallen outside the margin
+        EV_BOUND: begin
+          take_window <= (17'(window_me) <= margin_bound)
+                         && (!best_valid || 17'(best_me) > margin_bound || ve_better);
+          quiet_next  <= improved ? 8'd0 : (quiet_windows == 8'hff ? quiet_windows : quiet_windows + 8'd1);
+          eval_state  <= EV_TAKE;
+        end
+
+        EV_TAKE: begin
+          settled       <= (settle_windows != '0) && (quiet_next >= settle_windows);
+          windows_run   <= windows_next;
+          me_last       <= window_me;
+          me_least      <= least_next;
+          agree_last    <= window_agree_level;
+          quiet_windows <= quiet_next;
+          if (improved)
+            plateau_me <= window_me;
+          if (take_window) begin
+            best_valid           <= 1'b1;
+            best_me              <= window_me;
+            best_ve              <= window_ve;
+            best_agree           <= window_agree_level;
+            best_tap1            <= window_tap1;
+            best_tap2            <= window_tap2;
+            best_tap3            <= window_tap3;
+            best_tap4            <= window_tap4;
+            best_tap5            <= window_tap5;
+            best_dlev            <= window_dlev;
           end
+          eval_state <= EV_KEEP;
+        end
 
-          EV_NEXT: begin
-            least_next    <= (window_me < me_least) ? window_me : me_least;
-            windows_next  <= (windows_run == 16'hffff) ? windows_run : windows_run + 16'd1;
-            plateau_bound <= 17'(window_me) + 17'(me_margin);
-            eval_state    <= EV_LEAST;
+        EV_KEEP: begin
+          ending     <= settled || limit_reached;
+          eval_state <= EV_CHECK;
+        end
+
+        EV_CHECK: begin
+          if (ending) begin
+            lms_load   <= 1'b1;
+            fail_cause <= freeze_cause;
+            state      <= (freeze_cause == CAUSE_NONE) ? RUN : FAIL;
+            training   <= 1'b0;
           end
+          eval_state <= EV_IDLE;
+        end
 
-          EV_LEAST: begin
-            margin_bound  <= 17'(least_next) + 17'(me_margin);
-            ve_better     <= (window_ve <= best_ve);
-            improved      <= (plateau_bound < 17'(plateau_me));
-            limit_reached <= (windows_next >= window_limit_used);
-            eval_state    <= EV_BOUND;
-          end
+        default: eval_state <= EV_IDLE;
+      endcase
+    end else begin
+      eval_state  <= EV_IDLE;
+      totals_seen <= 1'b0;
+    end
 
-          // Keep a window within the margin of the least M_e whose V_e is no greater than the
-          // kept one's, or any such window once the kept one has fallen outside the margin
-          EV_BOUND: begin
-            take_window <= (17'(window_me) <= margin_bound)
-                           && (!best_valid || 17'(best_me) > margin_bound || ve_better);
-            quiet_next  <= improved ? 8'd0 : (quiet_windows == 8'hff ? quiet_windows : quiet_windows + 8'd1);
-            eval_state  <= EV_TAKE;
-          end
-
-          EV_TAKE: begin
-            settled       <= (settle_windows != '0) && (quiet_next >= settle_windows);
-            windows_run   <= windows_next;
-            me_last       <= window_me;
-            me_least      <= least_next;
-            agree_last    <= window_agree_level;
-            quiet_windows <= quiet_next;
-            if (improved)
-              plateau_me <= window_me;
-            if (take_window) begin
-              best_valid           <= 1'b1;
-              best_me              <= window_me;
-              best_ve              <= window_ve;
-              best_agree           <= window_agree_level;
-              best_agree_magnitude <= agree_magnitude;
-              best_tap1            <= window_tap1;
-              best_tap2            <= window_tap2;
-              best_tap3            <= window_tap3;
-              best_tap4            <= window_tap4;
-              best_tap5            <= window_tap5;
-              best_dlev            <= window_dlev;
-            end
-            eval_state <= EV_KEEP;
-          end
-
-          EV_KEEP: begin
-            ending     <= settled || limit_reached;
-            eval_state <= EV_CHECK;
-          end
-
-          EV_CHECK: begin
-            if (ending) begin
-              lms_load   <= 1'b1;
-              fail_cause <= freeze_cause;
-              state      <= (freeze_cause == CAUSE_NONE) ? RUN : FAIL;
-              training   <= 1'b0;
-            end
-            eval_state <= EV_IDLE;
-          end
-
-          default: eval_state <= EV_IDLE;
-        endcase
-      end else begin
-        eval_state  <= EV_IDLE;
-        totals_seen <= 1'b0;
-      end
+    // Clear the state and every figure that the read-back shows at reset. The LMS clear is held
+    // through reset so that its accumulators start known
+    if (!reset_n) begin
+      state        <= IDLE;
+      training     <= 1'b0;
+      fail_cause   <= CAUSE_NONE;
+      lms_clear    <= 1'b1;
+      lms_load     <= 1'b0;
+      best_me      <= '0;
+      best_ve      <= '0;
+      best_agree   <= '0;
+      me_last      <= '0;
+      me_least     <= 16'hffff;
+      agree_last   <= '0;
+      windows_run  <= '0;
+      freeze_words <= '0;
     end
   end
 

@@ -278,8 +278,8 @@ def test_dac_settling_refuses_a_log_without_a_settling_time(name):
 
 # Tap weights
 
-def test_tap_weights_retry_a_failed_deck_with_finer_gmin_steps(monkeypatch, tmp_path):
-    print("failing the deck of tap 2 at -15 once and checking that it runs again with gminfactor=3")
+def test_tap_weights_retry_a_failed_deck_with_the_default_gmin_steps(monkeypatch, tmp_path):
+    print("failing the deck of tap 2 at -15 once and checking that it runs again without gminfactor=3")
     corner = lane.Corner("ss_0c", 0.665, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
     corner.netlist.write_text("")
     monkeypatch.setattr(blocks, "merged_summers", lambda text, settings: "")
@@ -289,12 +289,56 @@ def test_tap_weights_retry_a_failed_deck_with_finer_gmin_steps(monkeypatch, tmp_
         runs.append((path.name, "gminfactor=3" in path.read_text()))
         if path.name == "tap_weights_t2cm.sp":
             raise blocks.ngspice.SimulationError("no operating point")
-        name = path.stem.removeprefix("tap_weights_").removesuffix("_fine")
+        name = path.stem.removeprefix("tap_weights_").removesuffix("_default")
         return "".join(f"w_{name}{side} = {sign * 0.01:.4e}\ncommon_{name}{side} = 4.5e-01\n"
                        for side, sign in (("p", -1), ("n", 1)))
 
     monkeypatch.setattr(blocks.ngspice, "run", run)
     tap1, taps, common = blocks.tap_weights(corner)
-    assert ("tap_weights_t2cm_fine.sp", True) in runs
-    assert not any(fine for name, fine in runs if name != "tap_weights_t2cm_fine.sp")
+    assert ("tap_weights_t2cm_default.sp", False) in runs
+    assert all(fine for name, fine in runs if name != "tap_weights_t2cm_default.sp")
+    assert len(runs) == len(blocks.TAP1_CODES) + 3
     assert np.allclose(tap1, 0.01) and np.allclose(taps, 0.01) and common == pytest.approx(0.45)
+
+
+# Tap-1 settling deck
+
+def test_settling_retries_a_failed_deck_with_finer_gmin_steps(monkeypatch, tmp_path):
+    print("failing the settling deck once and checking its retry with gminfactor=3 and its settled fraction")
+    corner = lane.Corner("ss_105c", 0.665, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    corner.netlist.write_text("")
+    monkeypatch.setattr(blocks, "merged_summers", lambda text, settings: "")
+    tau = 12e-12
+    first_edge = blocks.FIRST_EDGE + 10e-12
+    time_axis, y, edges = stepping_output({1: tau, 0: tau}, first_edge=first_edge)
+    clock = np.where(((time_axis - first_edge) % (2 * UI)) < UI, 0.665, 0.0)
+    clock[time_axis < first_edge] = 0.0
+    runs = []
+
+    def run(path, quiet=False):
+        runs.append((path.name, "gminfactor=3" in path.read_text()))
+        if path.name == "settling.sp":
+            raise blocks.ngspice.SimulationError("no operating point")
+        rows = [f"{t:.6e} {0.4 + v / 2:.6e} {0.4 - v / 2:.6e} {c:.3f} 0 0" for t, v, c in zip(time_axis, y, clock)]
+        (tmp_path / "settling.txt").write_text("\n".join(["time v(ys_p) v(ys_n) v(cks) v(ys_d1p) v(ys_d1n)", *rows]))
+        return ""
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    settled, _, step = blocks.settling_run(corner, 20, 0.4)
+    assert runs == [("settling.sp", False), ("settling_fine.sp", True)]
+    assert settled == pytest.approx(1 - np.exp(-(UI - DELAY) / tau), rel=0.01)
+    assert step == pytest.approx(STEP, rel=0.01)
+
+
+def test_settling_fails_when_the_retry_fails_too(monkeypatch, tmp_path):
+    print("failing both settling decks and checking that the error reaches the caller")
+    corner = lane.Corner("ss_105c", 0.665, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    corner.netlist.write_text("")
+    monkeypatch.setattr(blocks, "merged_summers", lambda text, settings: "")
+
+    def run(path, quiet=False):
+        raise blocks.ngspice.SimulationError("no operating point")
+
+    monkeypatch.setattr(blocks.ngspice, "run", run)
+    with pytest.raises(blocks.ngspice.SimulationError):
+        blocks.settling_run(corner, 20, 0.4)

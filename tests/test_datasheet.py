@@ -80,7 +80,7 @@ def test_known_report_gives_expected_cells():
 
     print("checking the registers and the pre-cursor")
     assert "   * - 0x23\n     - AGREE_LIMIT" in text
-    assert "resets to 2458 (0.6)" in text
+    assert "resets to 3482 (0.85)" in text
 
 
 def test_worst_of_several_values_at_one_corner():
@@ -207,8 +207,8 @@ def test_missed_row_without_pending_is_not_met(tmp_path):
 def test_stale_agree_limit_fails(tmp_path):
     print("AGREE_LIMIT reset changed in the README")
     readme = tmp_path / "README.md"
-    readme.write_text(datasheet.README.read_text().replace("| AGREE_LIMIT | [15:0] | 2458 |", "| AGREE_LIMIT | [15:0] | 3482 |"))
-    with pytest.raises(datasheet.DatasheetError, match="AGREE_LIMIT resets to 3482"):
+    readme.write_text(datasheet.README.read_text().replace("| AGREE_LIMIT | [15:0] | 3482 |", "| AGREE_LIMIT | [15:0] | 2458 |"))
+    with pytest.raises(datasheet.DatasheetError, match="AGREE_LIMIT resets to 2458"):
         datasheet.datasheet(CASE / "report.json", RUN, readme=readme)
 
 

@@ -102,6 +102,158 @@ def test_truncated_stock_report_fails(tmp_path):
         bench.slacks(folder)
 
 
+# Estimate after the clock tree
+
+def cts_reports(tmp_path, old=None, new=None):
+    text = (CASES / "flow_cts_corners.rpt").read_text()
+    if old is not None:
+        assert old in text
+        text = text.replace(old, new, 1)
+    (tmp_path / "4_cts_corners.rpt").write_text(text)
+    return tmp_path
+
+
+def test_cts_estimate_is_the_worst_setup_group_at_the_slow_corner(tmp_path):
+    print("known estimate: slow setup -231.40, fast setup 310.55")
+    estimate, corners = bench.cts_estimate(cts_reports(tmp_path))
+    # The fast corner, the other sign or another group would give 310.55, 231.40, 659.68 or 964.45
+    assert estimate == pytest.approx(-231.40)
+    assert corners == {"slow": pytest.approx(-231.40), "fast": pytest.approx(310.55)}
+
+
+def test_cts_estimate_takes_the_worst_group_in_either_order(tmp_path):
+    text = (CASES / "flow_cts_corners.rpt").read_text()
+    slow, fast = text.split("corner fast max\n")
+    header, *groups = slow.split("max_delay/setup group ")
+    reordered = header + "".join("max_delay/setup group " + group for group in reversed(groups))
+    (tmp_path / "4_cts_corners.rpt").write_text(reordered + "corner fast max\n" + fast)
+    estimate, corners = bench.cts_estimate(tmp_path)
+    assert estimate == pytest.approx(-231.40)
+    assert corners["fast"] == pytest.approx(310.55)
+
+
+@pytest.mark.parametrize("slack, stops", [("-231.40", True), ("-200.01", True), ("-200.00", False),
+                                          ("-168.60", False)])
+def test_early_stop_below_the_threshold_only(tmp_path, slack, stops):
+    reports = cts_reports(tmp_path, "-231.40 (VIOLATED)", f"{slack} (VIOLATED)")
+    estimate, _ = bench.cts_estimate(reports)
+    print(f"estimate {estimate:.2f} ps, stops {bench.stops_early(estimate)}")
+    assert estimate == pytest.approx(float(slack))
+    assert bench.stops_early(estimate) is stops
+
+
+def test_threshold_is_negative_and_far_below_zero():
+    assert bench.stops_early(-659.87)
+    assert not bench.stops_early(6.41)
+    assert not bench.stops_early(-20.0)
+
+
+def test_missing_cts_report_fails(tmp_path):
+    with pytest.raises(bench.FlowError):
+        bench.cts_estimate(tmp_path)
+
+
+@pytest.mark.parametrize("old, new", [
+    ("-231.40 (VIOLATED)", "-231.4O (VIOLATED)"),
+    ("-231.40 (VIOLATED)", "231.40 (VIOLATED)"),
+    ("-231.40 (VIOLATED)", "nan (VIOLATED)"),
+    ("corner fast max\n", ""),
+    ("corner slow max\n", "corner slow min\n"),
+    ("corner fast max\n", "corner slow max\n"),
+])
+def test_garbled_cts_report_fails(tmp_path, old, new):
+    with pytest.raises(bench.FlowError):
+        bench.cts_estimate(cts_reports(tmp_path, old, new))
+
+
+def fake_flow(tmp_path, monkeypatch, slack):
+    """The bench's main on a stand-in flow whose clock-tree stage estimates the given slow setup slack."""
+    reports, logs = bench.stage_folders(tmp_path)
+    ran = []
+
+    def run_flow(work, cores, settings=(), stages=(), timeout=None):
+        ran.append(tuple(stages))
+        reports.mkdir(parents=True, exist_ok=True)
+        logs.mkdir(parents=True, exist_ok=True)
+        if stages[0] == "synth":
+            shutil.copy(CASES / "flow_synth_stat.txt", reports / "synth_stat.txt")
+            cts_reports(reports, "-231.40 (VIOLATED)", f"{slack} (VIOLATED)")
+            step_log(logs, "4_1_cts", "Elapsed time: 0:31.12[h:]min:sec. CPU time: user 47.00 sys 5.70 (169%). x")
+        else:
+            known_slacks(reports)
+            routed_reports(reports)
+            shutil.copy(reports / "logs" / "5_2_route.json", logs / "5_2_route.json")
+            step_log(logs, "5_2_route", "Elapsed time: 1:00.00[h:]min:sec. CPU time: user 60.00 sys 1.00 (99%). x")
+
+    monkeypatch.setattr(bench, "run_flow", run_flow)
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.delenv("COAST_FLOW_SETTINGS", raising=False)
+    return ran
+
+
+def test_hopeless_estimate_stops_before_routing_with_setup_alone(tmp_path, monkeypatch, capsys):
+    ran = fake_flow(tmp_path, monkeypatch, "-659.87")
+    assert bench.main() == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert ran == [bench.BEFORE_ROUTING]
+    assert "setup_slack_ps = -659.87" in printed
+    assert "estimate from the clock-tree stage" in printed
+    assert "375 cells after synthesis" in printed
+    assert "hold_slack_ps =" not in printed and "violations =" not in printed
+
+
+def test_estimate_above_the_threshold_goes_on_and_logs_the_shift(tmp_path, monkeypatch, capsys):
+    ran = fake_flow(tmp_path, monkeypatch, "-168.60")
+    assert bench.main() == 0
+    printed = capsys.readouterr().out
+    print(printed)
+    assert ran == [bench.BEFORE_ROUTING, bench.ROUTING]
+    assert "from -168.60 ps estimated after the clock tree to -12.50 ps routed, a shift of +156.10 ps" in printed
+    assert "setup_slack_ps = -12.50" in printed
+    assert "hold_slack_ps = 5.50" in printed
+    assert "violations = 3" in printed
+
+
+def test_unreadable_estimate_stops_with_no_figure(tmp_path, monkeypatch, capsys):
+    ran = fake_flow(tmp_path, monkeypatch, "-16S.60")
+    assert bench.main() == 1
+    assert ran == [bench.BEFORE_ROUTING]
+    assert "_ps =" not in capsys.readouterr().out
+
+
+# Cell count of synthesis
+
+def test_synth_cells_is_the_stated_count():
+    print("known count: 375 cells of four types")
+    assert bench.read_synth_cells(CASES / "flow_synth_stat.txt") == 375
+
+
+@pytest.mark.parametrize("old, new", [
+    ("      375   41.573 cells", "      3T5   41.573 cells"),
+    ("      375   41.573 cells", "      375   41.573 cell"),
+    ("      375   41.573 cells", "      376   41.573 cells"),
+    ("      193   13.156   INVx1_ASAP7_75t_R\n", ""),
+    ("      193   13.156   INVx1_ASAP7_75t_R", "      193   13.156   INVx1 ASAP7"),
+    ("       28        - ports", "       28 1.0 cells"),
+])
+def test_garbled_synth_report_fails(tmp_path, old, new):
+    text = (CASES / "flow_synth_stat.txt").read_text()
+    assert old in text
+    path = tmp_path / "synth_stat.txt"
+    path.write_text(text.replace(old, new, 1))
+    with pytest.raises(bench.FlowError):
+        bench.read_synth_cells(path)
+
+
+def test_missing_or_empty_synth_report_fails(tmp_path):
+    with pytest.raises(bench.FlowError):
+        bench.read_synth_cells(tmp_path / "synth_stat.txt")
+    (tmp_path / "synth_stat.txt").write_text("")
+    with pytest.raises(bench.FlowError):
+        bench.read_synth_cells(tmp_path / "synth_stat.txt")
+
+
 # Violations
 
 def routed_reports(tmp_path):

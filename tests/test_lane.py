@@ -107,3 +107,143 @@ def test_channel_at_rest_refuses_an_unknown_element(tmp_path, monkeypatch):
     monkeypatch.setattr(lane, "ROOT", tmp_path)
     with pytest.raises(lane.merge.NetlistError):
         lane.channel_at_rest(0.45)
+
+
+def held_phase(first_edge, time_axis):
+    expression, rate = lane.held_step_phase(first_edge)
+    names = {"u": lambda value: (value > 0).astype(float), "sin": np.sin, "time": time_axis}
+    return eval(expression, {"__builtins__": {}}, names), rate
+
+
+def test_held_step_rate_rises_only_around_each_slicer_edge():
+    first_edge = 2.5e-9
+    print(f"checking the held phase's rate around slicer edges from {first_edge * 1e9} ns")
+    time_axis = np.arange(2.3e-9, 3.2e-9, 0.05e-12)
+    phase, rate = held_phase(first_edge, time_axis)
+    speed = np.gradient(phase, time_axis) / rate
+    assert rate == pytest.approx(lane.HOLD_GAIN / lane.HELD_STEP)
+
+    # Nothing moves until half a UI before the first edge
+    assert np.all(phase[time_axis < first_edge - lane.UI / 2] == 0)
+    for edge in first_edge + lane.UI * np.arange(8):
+        inside = (time_axis > edge - lane.HELD_BEFORE + 2.5e-12) & (time_axis < edge + lane.HELD_AFTER - 2.5e-12)
+        assert speed[inside].min() > 0.95 and speed[inside].max() < 1.05
+        for offset in (-lane.HELD_BEFORE - 4e-12, lane.HELD_AFTER + 4e-12, lane.UI / 2 + 5e-12):
+            assert abs(np.interp(edge + offset, time_axis, speed)) < 0.05
+
+
+def test_held_step_window_follows_the_first_edge():
+    print("checking that a later first edge moves every window with it")
+    time_axis = np.arange(2.3e-9, 3.0e-9, 0.05e-12)
+    early, rate = held_phase(2.5e-9, time_axis)
+    late, _ = held_phase(2.5e-9 + 30e-12, time_axis)
+    early_speed, late_speed = (np.gradient(phase, time_axis) / rate for phase in (early, late))
+    probe = 2.5e-9 + lane.UI + lane.HELD_AFTER + 10e-12
+    assert np.interp(probe, time_axis, early_speed) < 0.05
+    assert np.interp(probe, time_axis, late_speed) > 0.95
+
+
+def test_held_step_lines_drive_isolated_capacitors_in_four_phases():
+    print("checking the step hold's deck lines")
+    lines = lane.held_step_lines(2.5e-9)
+    assert len(lines) == 2 * lane.HELD_PHASES == 8
+    sources, capacitors = lines[0::2], lines[1::2]
+    assert capacitors == [f"chold{index} hold{index} 0 1p" for index in range(4)]
+    offsets = []
+    for index, line in enumerate(sources):
+        assert line.startswith(f"bhold{index} hold{index} 0 v = 0.01*cos(u(time-")
+        offsets.append(float(line.rsplit("+", 1)[1].rstrip(")")))
+    assert offsets == pytest.approx([0, np.pi / 4, np.pi / 2, 3 * np.pi / 4], abs=1e-6)
+
+
+LOG_HEAD = "Circuit: * COAST lane lane at ss_105c\n\nNote: Starting dynamic gmin stepping\n"
+
+
+def test_stepping_failed_reads_the_lane_log():
+    print("checking the operating-point verdict of four logs")
+    failed = (LOG_HEAD + "Warning: Dynamic gmin stepping failed\nNote: Starting true gmin stepping\n"
+              "Warning: True gmin stepping failed\nNote: Starting source stepping\nWarning: source stepping failed\n"
+              "doAnalyses: iteration limit reached\nrun simulation(s) aborted\n")
+    assert lane.stepping_failed(failed)
+    converged = LOG_HEAD + "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n"
+    assert not lane.stepping_failed(converged)
+    by_source = (LOG_HEAD + "Warning: Dynamic gmin stepping failed\nNote: Starting source stepping\n"
+                 "Note: Source stepping completed\nInitial Transient Solution\n"
+                 "doAnalyses: TRAN:  Timestep too small; time = 2.112e-11\n")
+    assert not lane.stepping_failed(by_source)
+    skipped = "Circuit: * COAST lane lane at ss_105c\nOperating point simulation skipped by 'uic',\n"
+    assert not lane.stepping_failed(skipped)
+
+
+def test_stepping_failed_refuses_a_log_that_is_not_ngspice():
+    print("checking that an empty or foreign log raises")
+    for text in ("", "Segmentation fault\n"):
+        with pytest.raises(ValueError):
+            lane.stepping_failed(text)
+
+
+STEP_FAILURE = (LOG_HEAD + "Note: Dynamic gmin stepping completed\nInitial Transient Solution\n"
+                "doAnalyses: TRAN:  Timestep too small; time = 1.337e-08\nrun simulation(s) aborted\n")
+STEPPING_FAILURE = (LOG_HEAD + "Warning: Dynamic gmin stepping failed\nWarning: True gmin stepping failed\n"
+                    "Warning: source stepping failed\nError: The operating point could not be simulated successfully.\n"
+                    "doAnalyses: Too many iterations without convergence\nrun simulation(s) aborted\n")
+OTHER_FAILURE = LOG_HEAD + "Initial Transient Solution\nError: no such vector v(data0)\n"
+FINISHED = LOG_HEAD + "Initial Transient Solution\nNo. of Data Rows : 18000\n"
+
+
+def fake_lane(monkeypatch, tmp_path, logs):
+    """run_lane with the deck, ngspice and the data file replaced, ngspice writing the given logs in turn."""
+    steps = []
+
+    def fake_deck(corner, name, transmitter, body, stop, saved, max_step, initial, channel, transient_op):
+        assert not transient_op and ".save" in body[-1]
+        steps.append(max_step)
+        path = tmp_path / f"{name}.sp"
+        path.write_text("* lane\n")
+        return path
+
+    def fake_run(path):
+        log = logs[len(steps) - 1]
+        path.with_suffix(".log").write_text(log)
+        if "aborted" in log or "Error" in log:
+            raise lane.ngspice.SimulationError(f"{path.name}: failed")
+        return log
+
+    monkeypatch.setattr(lane, "slice_body", lambda *args: [])
+    monkeypatch.setattr(lane, "deck", fake_deck)
+    monkeypatch.setattr(lane.ngspice, "run", fake_run)
+    monkeypatch.setattr(lane.waveform, "read_wrdata", lambda path, names: (np.zeros(2), {}))
+    corner = lane.Corner("tt_25c", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    return steps, lambda: lane.run_lane(corner, lane.Codes(), 3.2e-9, 24e-12)
+
+
+def test_lane_repeats_a_run_that_stopped_on_the_step_at_one_ps(monkeypatch, tmp_path):
+    print("checking that a step failure at the larger step repeats the run at 1 ps")
+    steps, run = fake_lane(monkeypatch, tmp_path, [STEP_FAILURE, FINISHED])
+    bits, start, _, _ = run()
+    assert steps == [lane.LANE_MAX_STEP, lane.MAX_STEP] and lane.LANE_MAX_STEP > lane.MAX_STEP
+    assert len(bits) == lane.LANE_BITS
+
+
+def test_lane_runs_once_when_the_larger_step_holds(monkeypatch, tmp_path):
+    print("checking that a finished run is not repeated")
+    steps, run = fake_lane(monkeypatch, tmp_path, [FINISHED])
+    run()
+    assert steps == [lane.LANE_MAX_STEP]
+
+
+def test_lane_reports_a_failed_operating_point_without_repeating(monkeypatch, tmp_path):
+    print("checking that failed stepping raises OperatingPointError at once")
+    steps, run = fake_lane(monkeypatch, tmp_path, [STEPPING_FAILURE, FINISHED])
+    with pytest.raises(lane.OperatingPointError):
+        run()
+    assert steps == [lane.LANE_MAX_STEP]
+
+
+def test_lane_fails_on_other_errors_and_on_a_second_step_failure(monkeypatch, tmp_path):
+    print("checking that other failures and a failure at 1 ps raise")
+    for logs, attempts in (([OTHER_FAILURE, FINISHED], 1), ([STEP_FAILURE, STEP_FAILURE], 2)):
+        steps, run = fake_lane(monkeypatch, tmp_path, logs)
+        with pytest.raises(lane.ngspice.SimulationError):
+            run()
+        assert len(steps) == attempts

@@ -1,4 +1,7 @@
 import math
+import re
+import shutil
+import subprocess
 
 import numpy as np
 import pytest
@@ -338,7 +341,7 @@ def test_reach_set_lies_a_quarter_above_every_trained_code():
     largest = [max(abs(code) for code in column)
                for column in zip(*((codes.tap1, *codes.taps) for codes in bench.TRAINED.values()))]
     reach = (bench.REACH.tap1, *bench.REACH.taps)
-    assert largest == [23, 11, 7, 4, 5]
+    assert largest == [23, 10, 7, 4, 5]
     assert list(reach) == [math.ceil(1.25 * code) for code in largest]
 
 
@@ -556,3 +559,162 @@ def test_common_thresholds_widen_only_at_an_end():
 def test_common_brackets_keep_their_resolution():
     for half, trials in bench.COMMON_BRACKETS:
         assert 2 * half / 2 ** trials <= 0.12e-3
+
+
+# Bisection control in ngspice, on behavioural slicers
+
+EDGE = 20e-12
+TAU = 5e-12
+COMMON = 0.45
+
+
+def behavioural_slicer(slicer, offset, gain):
+    """Outputs that part exponentially from the clock edge on, deciding 1 above offset."""
+    growth = f"exp(min(time - {EDGE:g}, 300e-12)/{TAU:g})"
+    drive = f"{gain:g}*(v(y{slicer}_p) - v(y{slicer}_n) - {offset:g})*{growth}"
+    return [f"bo{slicer}p o{slicer}_p 0 v = 0.35 + 0.35*tanh({drive})",
+            f"bo{slicer}n o{slicer}_n 0 v = 0.35 - 0.35*tanh({drive})",
+            f"bres_{slicer} res_{slicer} 0 v = abs(v(o{slicer}_p) - v(o{slicer}_n))"]
+
+
+def run_bisection(tmp_path, offsets, gains, steps):
+    """Run the bisection control of each step, (brackets, trials, priors), on two behavioural slicers."""
+    lines = ["* slicer bench bisection test"]
+    for slicer, offset, gain in zip(bench.SLICERS, offsets, gains):
+        lines += bench.blocks.step_sources(f"vi{slicer}_p", f"vi{slicer}_n", f"y{slicer}_p", f"y{slicer}_n", COMMON)
+        lines += behavioural_slicer(slicer, offset, gain)
+    lines += [".control", "op", "destroy all", *bench.regenerated_stops(0.7), bench.resolved_stop()]
+    for index, (brackets, trials, priors) in enumerate(steps):
+        probes = {f"t{index}_{slicer}": bench.blocks.Probe(f"vi{slicer}_p", f"vi{slicer}_n", COMMON, low, high,
+                                                           f"v(o{slicer}_p)", f"v(o{slicer}_n)")
+                  for slicer, (low, high) in brackets.items()}
+        lines += bench.bisection_lines(probes, trials, {f"t{index}_{slicer}": prior
+                                                        for slicer, prior in (priors or {}).items()})
+        lines += [f"let unresolved_{index} = unresolved", f"print unresolved_{index}"]
+        lines += [f"print low_{probe} high_{probe}" for probe in probes]
+    deck = tmp_path / "bisection.sp"
+    deck.write_text("\n".join([*lines, ".endc", ".end"]) + "\n")
+    result = subprocess.run(["ngspice", "-b", deck.name], cwd=tmp_path, capture_output=True, text=True, timeout=120)
+    assert result.returncode == 0, result.stdout[-2000:]
+    values = dict(re.findall(r"^(\w+)\s*=\s*(\S+)\s*$", result.stdout, flags=re.M))
+    return {name: float(value) for name, value in values.items()}, result.stdout.count("Initial Transient Solution")
+
+
+needs_ngspice = pytest.mark.skipif(shutil.which("ngspice") is None, reason="ngspice is not installed")
+
+
+@needs_ngspice
+def test_bisection_finds_both_thresholds(tmp_path):
+    print("bisecting two behavioural slicers at +23 and -61 mV over +-200 mV")
+    values, transients = run_bisection(tmp_path, (0.023, -0.061), (100, 100),
+                                       [({slicer: (-0.2, 0.2) for slicer in bench.SLICERS}, 8, None)])
+    resolution = 0.4 / 2 ** 8
+    for slicer, offset in zip(bench.SLICERS, (0.023, -0.061)):
+        low, high = values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"]
+        assert low < offset < high and high - low == pytest.approx(resolution)
+    assert values["unresolved_0"] == 0 and transients == 8
+
+
+@needs_ngspice
+def test_a_prior_skips_trials_and_keeps_the_bracket(tmp_path):
+    print("bisecting with and without a prior of +-3 mV around the threshold")
+    offsets = (0.0041, -0.0072)
+    brackets = {slicer: (-0.015, 0.015) for slicer in bench.SLICERS}
+    full, full_runs = run_bisection(tmp_path, offsets, (100, 100), [(brackets, 8, None)])
+    priors = {slicer: (f"{offset - 3e-3:g}", f"{offset + 3e-3:g}") for slicer, offset in zip(bench.SLICERS, offsets)}
+    known, known_runs = run_bisection(tmp_path, offsets, (100, 100), [(brackets, 8, priors)])
+    for slicer in bench.SLICERS:
+        for side in ("low", "high"):
+            assert known[f"{side}_t0_{slicer}"] == pytest.approx(full[f"{side}_t0_{slicer}"], abs=1e-9)
+    assert full_runs == 8 and known_runs < full_runs
+
+
+@needs_ngspice
+@pytest.mark.parametrize("offset, vote", [(0.012, -1), (-0.012, 1)])
+def test_a_vote_outside_the_bracket_takes_its_side_without_a_trial(tmp_path, offset, vote):
+    print(f"vote at 0 V of slicers at {offset * 1e3:+.0f} mV from their own bisection")
+    first = {slicer: (-0.2, 0.2) for slicer in bench.SLICERS}
+    cal = {slicer: bench.single_trial(0.0) for slicer in bench.SLICERS}
+    priors = {slicer: (f"low_t0_{slicer}", f"high_t0_{slicer}") for slicer in bench.SLICERS}
+    values, transients = run_bisection(tmp_path, (offset, offset), (100, 100),
+                                       [(first, 8, None), (cal, 1, priors)])
+    assert transients == 8
+    for slicer in bench.SLICERS:
+        assert bench.vote_of(values, f"t1_{slicer}", 0.0) == vote
+
+
+@needs_ngspice
+def test_a_vote_inside_the_bracket_is_simulated(tmp_path):
+    print("vote at the threshold's own bracket")
+    first = {slicer: (-0.2, 0.2) for slicer in bench.SLICERS}
+    level = 0.0121
+    cal = {slicer: bench.single_trial(level) for slicer in bench.SLICERS}
+    priors = {slicer: (f"low_t0_{slicer}", f"high_t0_{slicer}") for slicer in bench.SLICERS}
+    values, transients = run_bisection(tmp_path, (0.012, 0.0122), (100, 100), [(first, 8, None), (cal, 1, priors)])
+    assert transients == 9
+    assert bench.vote_of(values, "t1_de", level) == 1 and bench.vote_of(values, "t1_ee", level) == -1
+
+
+@needs_ngspice
+def test_a_slicer_that_never_decides_counts_as_unresolved(tmp_path):
+    print("bisecting beside a slicer without gain")
+    values, _ = run_bisection(tmp_path, (0.013, 0.0), (100, 0), [({"de": (-0.2, 0.2), "ee": (-0.2, 0.2)}, 3, None)])
+    assert values["unresolved_0"] == 3
+
+
+def test_resolved_stop_waits_for_every_slicer():
+    line = bench.resolved_stop()
+    assert line.startswith(f"stop when time > {bench.TRIAL_STOP:.3g} ")
+    for slicer in bench.SLICERS:
+        assert f"when v(res_{slicer}) > {bench.RESOLVED:g}" in line
+
+
+def test_bisection_runs_one_transient_to_the_long_stop():
+    probe = bench.blocks.Probe("vip", "vin", 0.45, -0.2, 0.2, "v(op)", "v(on)")
+    lines = [line.strip() for line in bench.bisection_lines({"t": probe}, 3)]
+    starts = [index for index, line in enumerate(lines) if line.startswith("tran ")]
+    assert [lines[index] for index in starts] == ["tran 1p 2.5e-10"] * 2
+    assert lines[starts[0] + 1:starts[0] + 5] == ["if length(time) < 2", "destroy all", lines[starts[0]], "end"]
+
+
+# Priors of the common-mode bisections
+
+def prior_values(found, common):
+    """Brackets of a run with the found code's step 0 and both common-mode steps after it."""
+    values = {}
+    for slicer in bench.SLICERS:
+        values[f"low_t0_{slicer}"], values[f"high_t0_{slicer}"] = found - 0.05e-3, found + 0.05e-3
+        for index in (1, 2):
+            values[f"low_t{index}_{slicer}"], values[f"high_t{index}_{slicer}"] = common - 0.06e-3, common + 0.06e-3
+    return values
+
+
+def test_prior_held_inside_and_not_at_either_edge():
+    print("common-mode brackets against the found code's prior")
+    assert bench.prior_held(prior_values(0.010, 0.0123), 0, 1)
+    assert bench.prior_held(prior_values(0.010, 0.0077), 0, 1)
+    assert not bench.prior_held(prior_values(0.010, 0.0130), 0, 1)
+    assert not bench.prior_held(prior_values(0.010, 0.0070), 0, 1)
+    values = prior_values(0.010, 0.0100)
+    values["high_t2_ee"] = 0.0100 + bench.COMMON_PRIOR + 0.05e-3
+    assert not bench.prior_held(values, 0, 1)
+
+
+def test_prior_held_garbled_fails():
+    values = prior_values(0.010, 0.0123)
+    values["low_t1_de"] = math.nan
+    with pytest.raises(bench.SlicerError):
+        bench.prior_held(values, 0, 1)
+    del values["low_t1_de"]
+    with pytest.raises(KeyError):
+        bench.prior_held(values, 0, 1)
+
+
+def test_common_steps_carry_the_found_code_prior():
+    steps = bench.common_steps(0.01, bench.COMMON_BRACKETS[0], {"trained": 0.45, "reach": 0.46}, found=0)
+    assert [step.common_mode for step in steps] == [0.45, 0.46]
+    for step in steps:
+        assert step.priors["de"] == (f"low_t0_de - {bench.COMMON_PRIOR:g}", f"high_t0_de + {bench.COMMON_PRIOR:g}")
+        assert step.brackets["ee"] == ("-0.005", "0.025")
+    assert all(step.priors is None for step in bench.common_steps(0.01, bench.COMMON_BRACKETS[0],
+                                                                   {"trained": 0.45, "reach": 0.46}))

@@ -306,3 +306,101 @@ def test_balanced_decision_lines():
     assert lines["d1n"] == "{vdd}*v(sweep_decision)"
     for tap in (2, 3, 4, 5):
         assert (lines[f"d{tap}p"], lines[f"d{tap}n"]) == ("{vdd}*v(sweep_decision)", "{vdd}*(1-v(sweep_decision))")
+
+
+# Warm starts and the held bleeder reference
+
+CIRCUITS = summer_bench.lane.ROOT / "circuits"
+SUMMER = (CIRCUITS / "rx_summer.sp").read_text() + (CIRCUITS / "tap_dac.sp").read_text()
+
+
+def setting(name):
+    return {item.name: item for item in summer_bench.settings() + summer_bench.level_settings()}[name]
+
+
+def merged_nodes(codes, inner):
+    """Nodes of a solved setting: each merged unit's inner nodes from inner(tap, level), and a few nets."""
+    _, groups = summer_bench.merge.unit_groups(summer_bench.merge.subcircuits(SUMMER),
+                                               summer_bench.lane.enable_levels(codes))
+    nodes = {"y_p": 0.47, "y_n": 0.46, "xsum.tail1": 0.1, "line_0": 0.7, "d1p": 0.7, "t1_0": 0.7}
+    for level, group in groups:
+        tap = int(group[0][1][summer_bench.merge.ENABLE].split("_")[0][1:])
+        prefix = f"xsum.{summer_bench.merge.merged_name(group)}.".lower()
+        nodes |= {prefix + node: value for node, value in inner(tap, level).items()}
+    return nodes
+
+
+def test_reference_nodes_of_the_summer():
+    print("checking that vbleed is ref_a and the reference's inner nodes are ref_s and ref_m")
+    vbleed, inner = summer_bench.reference_nodes(SUMMER)
+    assert vbleed == "ref_a" and inner == {"ref_s", "ref_m"}
+
+
+def test_reference_nodes_bad_netlist_fails():
+    print("checking that a unit without vbleed or a summer without a reference fails")
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.reference_nodes(SUMMER.replace("vsink vbleed vdd vss", "vsink vbias vdd vss"))
+    lines = [line for line in SUMMER.splitlines() if not line.startswith(("Nref", "Cref", "Cw_ref"))]
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.reference_nodes("\n".join(lines))
+
+
+def test_held_reference_known_answer():
+    print("checking that the reference's elements leave and a source holds vbleed at 0.3254 V")
+    flat = ["N.xsum.Nref_a0 xsum.ref_a vbn xsum.ref_s 0 nmos_lvt l=20n nfin=3 delvtrand=0.01",
+            "N.xsum.Nref_pt0 xsum.ref_m xsum.ref_a vdd vdd pmos_lvt l=20n nfin=2 delvtrand=0.02",
+            "C.xsum.Cw_ref_s xsum.ref_s 0 {0.15f*wscale*cscale}",
+            "C.xsum.Cref_a xsum.ref_a vdd {0.5p*cscale}",
+            "N.xsum.X1_0.Ngate_on xsum.X1_0.gate t1_0 xsum.ref_a 0 nmos_lvt l=20n nfin=1 delvtrand=0.003"]
+    held = summer_bench.held_reference(flat, ("ref_a", frozenset({"ref_s", "ref_m"})), 0.3254)
+    assert held == [flat[3], flat[4], "vhold xsum.ref_a 0 0.3254"]
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.held_reference(flat[3:], ("ref_a", frozenset({"ref_s", "ref_m"})), 0.3254)
+
+
+def test_held_levels_follow_the_nominal_move():
+    print("checking that the sample's vbleed moves by +3 uV and -2 uV as the nominal one does")
+    nominal = {("code0", 0): {"xsum.ref_a": 0.324700}, ("full", 0): {"xsum.ref_a": 0.324703},
+               ("full", 1): {"xsum.ref_a": 0.324698}}
+    held = summer_bench.held_levels(0.330000, nominal, "xsum.ref_a", setting("full"))
+    assert held[0] == pytest.approx(0.330003, abs=1e-12)
+    assert held[1] == pytest.approx(0.329998, abs=1e-12)
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.held_levels(0.33, {("code0", 0): {"xsum.ref_a": 0.3247}, ("full", 0): {}},
+                                 "xsum.ref_a", setting("full"))
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.held_levels(math.nan, nominal, "xsum.ref_a", setting("full"))
+
+
+def test_code_distance():
+    print("checking units switched between settings, and the penalty between balanced and single-tap settings")
+    assert summer_bench.code_distance(setting("code21"), setting("code42")) == 21
+    assert summer_bench.code_distance(setting("code0"), setting("tap2")) == 15
+    assert summer_bench.code_distance(setting("trained"), setting("full")) == 47 + 8 + 10 + 13 + 15
+    assert summer_bench.code_distance(setting("code63"), setting("full")) == 1060
+    assert summer_bench.code_distance(setting("full"), setting("code63")) == 1060
+
+
+def test_warm_nodes_take_units_of_the_same_state():
+    print("checking that units on start from units on, units off from units off, and lines are dropped")
+    on = {"sink": 0.05, "gate": 0.33}
+    off = {"sink": 0.0, "gate": 0.7}
+    full = summer_bench.FULL
+    templates = summer_bench.unit_templates(merged_nodes(full, lambda tap, level: on), SUMMER, full)
+    code0 = summer_bench.lane.Codes()
+    templates |= summer_bench.unit_templates(merged_nodes(code0, lambda tap, level: off), SUMMER, code0)
+    source = merged_nodes(code0, lambda tap, level: off)
+    warm = summer_bench.warm_nodes(source, templates, SUMMER, setting("code21").codes)
+    assert warm["xsum.x1_0_x21.gate"] == 0.33 and warm["xsum.x1_21_x42.gate"] == 0.7
+    assert warm["xsum.x2_0_x15.sink"] == 0.0 and "xsum.x1_0_x63.sink" not in warm
+    assert warm["y_p"] == 0.47 and warm["xsum.tail1"] == 0.1
+    assert not {"line_0", "d1p", "t1_0"} & set(warm)
+
+
+def test_unit_templates_missing_unit_fails():
+    print("checking that a solved setting without the nodes of one merged unit fails")
+    codes = summer_bench.lane.Codes()
+    nodes = {name: value for name, value in merged_nodes(codes, lambda tap, level: {"sink": 0.0}).items()
+             if not name.startswith("xsum.x3_")}
+    with pytest.raises(summer_bench.SummerError):
+        summer_bench.unit_templates(nodes, SUMMER, codes)

@@ -8,7 +8,7 @@ from pathlib import Path
 import cocotb
 import numpy as np
 
-from bench import MODES, PRBS_CLEAR, LogicBench
+from bench import MODES, PRBS_CLEAR, START, LogicBench
 from coast.eye import cursors_from_pulse, dfe_eye
 from coast.lms import CodeSteps, hardware_lms
 from coast.slice_model import Codes, SliceModel, Word
@@ -36,8 +36,10 @@ DELTA = 11
 DEFAULT_DELTA = 21
 RESET_TOLERANCE = 2
 
-# Quarter-size windows keep the bench short, and min_ones scales with them
-FAST = {"window_words": 256, "window_limit": 32, "settle_windows": 8, "min_ones": 64, "cal_vote_words": 16}
+# Quarter-size windows keep the bench short. MIN_ONES is a count per 1024 words and keeps its reset value,
+# written all the same so that every case starts training on the word it always has, because the weak taps'
+# wander at an 8 mV dither moves with that word
+FAST = {"window_words": 256, "window_limit": 32, "settle_windows": 8, "min_ones": 256, "cal_vote_words": 16}
 NARROW = FAST | {"dither_delta": DELTA}
 R2_CAUSES = {"me", "dlev", "ones"}
 
@@ -88,6 +90,12 @@ def reference_least_eye(model, cursors, main_index, delta, bits=48000, every=10)
 def with_h1(cursors, main_index, h1):
     changed = np.array(cursors, dtype=float)
     changed[main_index + 1] = h1
+    return changed
+
+
+def with_precursor(cursors, main_index, precursor):
+    changed = np.array(cursors, dtype=float)
+    changed[main_index - 1] = precursor
     return changed
 
 
@@ -498,6 +506,95 @@ async def case_reset_defaults(dut):
     errors, counted = await errors_over(bench, 400)
     check(errors == 0 and counted == 0, f"{errors} model bit errors, checker counted {counted}", failures)
     finish(dut, "reset defaults", failures)
+
+
+# A first pre-cursor at the reset registers. PRBS7 makes the next bit the exclusive or of two earlier
+# bits, so residual ISI already pulls the agreement of a good channel away from 0
+
+async def precursor_channel(dut, name, precursor):
+    failures = []
+    cursors, main_index = pulse_cursors()
+    changed = with_precursor(cursors, main_index, precursor)
+    bench = LogicBench(dut, slice_model(changed, main_index))
+    await bench.reset()
+    words, _ = await bench.train({}, limit=80000)
+    status = await bench.status()
+    codes = await bench.codes()
+    dut._log.info(f"{name}: {status['state']}, cause {status['fail_cause']} after {words} words, "
+                  f"{status['windows_run']} windows, codes {code_list(codes)}, agreement kept "
+                  f"{status['agree_best']} last {status['agree_last']}")
+    check(status["trained"] and not status["failed"], f"not trained: {status}", failures)
+    height = dfe_eye(changed, main_index, prbs7(4000), bench.model.weights(bench.outputs.codes())).height
+    dut._log.info(f"{name}: model eye {height * 1e3:.1f} mV with the trained taps")
+    check(height > 0.1, f"model eye {height * 1e3:.1f} mV", failures)
+    finish(dut, name, failures)
+
+
+@cocotb.test()
+async def case_precursor_12mv(dut):
+    await precursor_channel(dut, "pre-cursor 12 mV", 0.012)
+
+
+@cocotb.test()
+async def case_precursor_16mv(dut):
+    await precursor_channel(dut, "pre-cursor 16 mV", 0.016)
+
+
+# Register writes while a run is under way, each below the count that is running
+
+async def train_with_writes(bench, registers, writes, limit):
+    """Start a run, write each (word, name, value) at its word after the start, and run to the end."""
+    await bench.configure(registers)
+    await bench.write("mode", MODES["frozen"])
+    await bench.write("control", START)
+    words = 0
+    for at, name, value in sorted(writes):
+        words += await bench.run(max(0, at - words), until=lambda o: o.trained or o.failed)
+        if bench.outputs.trained or bench.outputs.failed:
+            return words
+        await bench.write(name, value)
+        words += 1
+    words += await bench.run(limit - words, until=lambda o: o.trained or o.failed)
+    return words
+
+
+@cocotb.test()
+async def case_window_words_mid_run(dut):
+    failures = []
+    cursors, main_index = pulse_cursors()
+    bench = LogicBench(dut, slice_model())
+    await bench.reset()
+
+    # Shorten the sub-windows from 64 to 16 words in the third window, about 30 words into one
+    words = await train_with_writes(bench, {}, [(3040, "window_words", 256)], 80000)
+    status = await bench.status()
+    codes = await bench.codes()
+    dut._log.info(f"window words written mid-run: {status['state']}, cause {status['fail_cause']} after {words} "
+                  f"words, {status['windows_run']} windows, codes {code_list(codes)}")
+    check(status["trained"] and not status["failed"], f"not trained: {status}", failures)
+    height = dfe_eye(cursors, main_index, prbs7(4000), bench.model.weights(bench.outputs.codes())).height
+    check(height > 0.1, f"model eye {height * 1e3:.1f} mV", failures)
+    finish(dut, "window words written mid-run", failures)
+
+
+@cocotb.test()
+async def case_cal_vote_words_mid_run(dut):
+    failures = []
+    bench = LogicBench(dut, slice_model())
+    await bench.reset()
+
+    # Cut the 32-word vote to 4 words 20 words after the start, while the first vote is counting
+    words = await train_with_writes(bench, NARROW | {"cal_vote_words": 32}, [(20, "cal_vote_words", 4)], 40000)
+    status = await bench.status()
+    codes = await bench.codes()
+    dut._log.info(f"vote words written mid-run: {status['state']}, cause {status['fail_cause']} after {words} "
+                  f"words, trims {[codes['trim_' + s] for s in ('de', 'do', 'ee', 'eo')]}")
+    check(status["trained"] and not status["failed"], f"not trained: {status}", failures)
+    check(words < 20000, f"{words} words to the freeze", failures)
+    for slicer, offset in zip(("de", "do", "ee", "eo"), OFFSETS):
+        left = offset + TRIM_STEP * codes["trim_" + slicer]
+        check(abs(left) <= 2 * TRIM_STEP, f"{slicer} offset after trim {left * 1e3:.2f} mV", failures)
+    finish(dut, "vote words written mid-run", failures)
 
 
 # Training for the model and lane benches

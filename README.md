@@ -41,7 +41,7 @@ same rows with their sources, generated from that run's report.
 | flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
 
 The slicer bench judges the offset at each corner's own trained codes, typed in from the model bench, and
-at the reach set (29; 14, 9, 5, 7), every tap 25% above its largest trained code over the corners. Its
+at the reach set (29; 13, 9, 5, 7), every tap 25% above its largest trained code over the corners. Its
 decision point lies at 256 to 417 mV of open-circuit transmitter level, inside the transmitter's largest
 DC level of 528 mV, and the trained codes' at 183 to 238 mV. Row codes_within_reach holds every lane's
 trained tap level at or below the reach set's (`doc/design_notes.rst`, Offset at the decision point).
@@ -266,7 +266,7 @@ M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the lar
 | 0x05 | ME_MARGIN | [15:0] | 256 | RW | M_e margin over the least M_e seen (256 is 0.0625) |
 | 0x06 | ME_LIMIT | [15:0] | 2048 | RW | training fails when the least M_e is above this (2048 is 0.5) |
 | 0x07 | DLEV_MIN | [5:0] | 8 | RW | lower limit of dLev less the dither, in level codes (8 is 24 mV at 3 mV a code) |
-| 0x08 | MIN_ONES | [15:0] | 256 | RW | least number of counted d = +1 error samples in a window |
+| 0x08 | MIN_ONES | [15:0] | 256 | RW | least number of counted d = +1 error samples in 1024 words of a window, scaled to the window's own length |
 | 0x09 | LMS_SHIFT | [3:0] tap_shift | 4 | RW | tap accumulator size 2^tap_shift |
 | | | [7:4] level_shift | 4 | RW | dLev accumulator size 2^level_shift |
 | | | [11:8] track_shift | 2 | RW | extra shift of both sizes while tracking (the step divided by 2^track_shift). Every size is held within 2^1 to 2^15 |
@@ -298,7 +298,7 @@ M_e is read and set in units of 1/4096, so 4096 is M_e = 1.0 and 8192 is the lar
 | 0x20 | ME_BEST | [15:0] | 0 | status | M_e of the kept window |
 | 0x21 | AGREE_LAST | [15:0] signed | 0 | status | agreement of the last window |
 | 0x22 | AGREE_BEST | [15:0] signed | 0 | status | agreement of the kept window |
-| 0x23 | AGREE_LIMIT | [15:0] | 2458 | RW | training fails when the agreement of the kept window or of the last window is farther from 0 than this (2458 is 0.6) |
+| 0x23 | AGREE_LIMIT | [15:0] | 3482 | RW | training fails when the agreement of the kept window or of the last window is farther from 0 than this (3482 is 0.85) |
 
 The tap and level codes read back are the LMS codes, so they move in tracking and keep the trained values in bypass. The error slicers receive `trim_ee = sat9(TRIM_EE - s*DITHER_DELTA)` and the same for O.
 
