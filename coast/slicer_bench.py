@@ -19,8 +19,8 @@ TRIM_LOW = -256
 TRIM_HIGH = 255
 TRIM_BITS = 9
 
-# Trained codes of each corner, "training" of model.json from the model bench run of commit 54a568b:
-# signoff sim signoff/coast.toml model --corner tt_25c,ss_105c,ss_0c,ff_0c,ff_105c
+# Trained codes of each corner, "training" of model.json from the model bench runs on the RTL and block
+# decks of commit bb81448: signoff sim signoff/coast.toml model --corner C --at wscale=1
 TRAINED = {
     "tt_25c": lane.Codes(tap1=19, taps=(8, 7, 4, 2)),
     "ss_105c": lane.Codes(tap1=18, taps=(8, 6, 3, 1)),
