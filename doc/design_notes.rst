@@ -100,6 +100,12 @@ today's RTL costs about 5000 CPU seconds and was not repeated here. Each shift t
 the same RTL and settings, and the first routed run of the bench will log its own. Both shifts are far
 smaller than the 200 ps between the threshold and either design.
 
+On the RTL of commit 24e2842 (10642 cells) the flow bench of that commit's CI sign-off run logged an
+estimate of +2.21 ps and a routed slack of +56.65 ps at the slow corner, a shift of +54.44 ps, and took
+4604 CPU seconds on eight threads (global routing 697, detailed routing 3195). The layout fault stopped at
+-613.41 ps after 587 CPU seconds, over its budget of 500, because on eight threads global placement took
+271 CPU seconds, against 57 to 84 in the runs on one and two threads above.
+
 Logic size
 ----------
 The plan aims at a logic under about 4000 cells after the flow's synthesis, so that the flow routes it in
@@ -247,10 +253,11 @@ ff_105c  1539    1377            256   0       114.60       0.4828       1.72
 
 At tt_25c, ss_0c and ff_0c the trained codes and the phase equal the CI run's, and the summer samples of
 the 262 bits agree with its 1 ps run within 0.10, 0.10 and 0.35 mV. At ss_105c the lane's stepping failed
-and the bench repeated the run from the front end's operating point, as intended. Every lane row is met,
-but the bench stays 46 to 89 CPU s over its budget of 1450 s, and ``signoff/pending`` keeps it open. A
-larger cut needs a held window narrower than 28 ps or a step above 2 ps outside it, and neither was
-measured.
+and the bench repeated the run from the front end's operating point, as intended. Every lane row is met.
+These runs stayed 46 to 89 CPU s over the budget of 1450 s, but in the sign-off run of CI at commit 24e2842,
+with the same code, the five lanes took 1316 to 1374 CPU s with the same bits, errors and eyes, so the
+budget is met there. A further cut needs a held window narrower than 28 ps or a step above 2 ps outside
+it, and neither was measured.
 
 Model bench run time
 --------------------
@@ -351,6 +358,9 @@ settling and trim settling) and about 80 s after the block simulations. At ss_0c
 last part was, from the files' times, 12 s training in Icarus, 34 s tracking the temperature sweep,
 8 s for the statistical eye with its bathtub and 20 s for the 44 eyes of the sweep at a fixed phase.
 
+In the sign-off run of CI at commit 24e2842 the ten model runs took 236 to 296 CPU seconds, within the
+budget of 320, and the five runs of the termination fault 251 to 283.
+
 Tap-1 bench run time
 --------------------
 The tap-1 deck ``benches/tap1_tb.sp`` holds the other summer as it is drawn, and 1,381 of its 1,840
@@ -397,6 +407,10 @@ With ``tests/faults/latch_set_size.patch`` applied to a copy of the tree, the be
 ss_105c and −3.12 ps at ss_0c with doubled wires (``--at wscale=2``), so tap1_settling_wires2 still fails.
 The deck had given −15.68 and −3.23 ps. At ss_0c the two decisions at trim −256 moved by up to 0.5 ps,
 which was not looked into.
+
+In the sign-off run of CI at commit 24e2842 the ten tap1 runs took 49 to 62 CPU seconds and the five
+runs of the latch fault 44 to 66, so two runs exceed the budget of 60 by 2 and 6 s (``signoff/pending``,
+tap1_run_time).
 
 Operating point of the slice
 ----------------------------
@@ -810,9 +824,8 @@ ff_0c    109             76               none
 ff_105c  88              69               four, listed above
 =======  ==============  ===============  =============================
 
-The CI machine runs eight benches at a time, and the old bench took 124 s there against 105 s on this
-machine at tt_25c, so the new one should take about 90 s there at tt_25c and about 80 s at the other
-corners. With ``tests/faults/tap_sink_stack.patch`` applied to a copy of the tree, the bench gave
+In the sign-off run of CI at commit 24e2842 the five summer runs took 79 to 86 CPU seconds and the five
+runs of the tap_sink_stack fault 69 to 83, within the budget of 100. With ``tests/faults/tap_sink_stack.patch`` applied to a copy of the tree, the bench gave
 ``tap1_step_mv`` = 5.777 mV at ss_105c, so tap1_step still fails.
 
 Tap step uniformity
@@ -1134,3 +1147,5 @@ Not run, for lack of time:
 - Merging the front-end runs. Each takes 7 to 10 Newton iterations on its 1,479 devices, so most of its
   0.35 CPU seconds is setup, and one state's solution is a poor start for another's.
 
+In the sign-off run of CI at commit 24e2842 the five slicer runs took 1115 to 1294 CPU seconds (1294 at
+ss_0c), within the budget of 1300 but with little margin.

@@ -3,7 +3,7 @@
 ## Results
 
 COAST is a 12 Gb/s NRZ receiver slice on the ASAP7 predictive FinFET kit at 0.7 V. Every figure below
-comes from the sign-off run of CI at commit e4a25b1 (`signoff run signoff/coast.toml`), which
+comes from the sign-off run of CI at commit 24e2842 (`signoff run signoff/coast.toml`), which
 `make sim BENCH=... CORNER=...` repeats for one bench at one corner. The summer, tap1 and slicer figures
 are transistor runs, the first and last with a fixed threshold draw of 15 mV σ on every transistor (20 and
 40 seeds). Lane figures are transistor runs of the whole slice, and a count of 0 errors holds over the
@@ -15,16 +15,16 @@ same rows with their sources, generated from that run's report.
 |---|---|---|---|---|---|---|---|
 | channel_loss | ≥ 16 dB | 16.77 | 16.34 | 17.42 | 16.26 | 17.35 | channel bench, ngspice .ac on the passive channel and pads |
 | prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
-| prbs_bits | ≥ 254 bits | 278 | 278 | 278 | 278 | 272 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 158.4 | 135.5 | 108.6 | 197.0 | 124.9 | lane bench, transistors, summer output |
+| prbs_bits | ≥ 254 bits | 262 | 262 | 262 | 262 | 256 | lane bench, transistors |
+| eye_height | ≥ 50 mVppd | 158.3 | 139.4 | 108.5 | 197.0 | 114.6 | lane bench, transistors, summer output |
 | energy | ≤ 1.0 pJ/bit | 0.372 |  |  |  |  | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 3.5 | 0.4 | 4.5 | 2.4 | 5.7 | lane bench: model eye 163.9, 134.9, 113.5, 201.7, 132.0 mV over the lane's bits and codes |
-| codes_within_reach | ≤ 0 mV | −58.3 | −50.7 | −57.1 | −45.2 | −84.4 | lane bench: trained tap level less the reach set's, model tap steps from transistors |
-| model_eye | ≥ 50 mVppd | 122.5 | 102.2 | 82.4 | 152.6 | 95.9 | model bench, statistical eye |
-| timing_margin | ≥ 0.2 UI | 0.647 | 0.644 | 0.595 | 0.643 | 0.626 | model bench, bathtub at 0 V |
-| tracking_eye | ≥ 50 mVppd | 76.5 | 72.8 | 65.7 | 102.1 | 69.7 | model bench, least eye over 0 to 105 °C with tracking on |
-| eye_height_wires2 | ≥ 50 mVppd | 118.8 | 101.6 | 83.6 | 152.4 | 92.8 | model bench with every wire load doubled |
-| training_time | ≤ 100 µs | 13.8 | 13.9 | 15.2 | 15.2 | 14.0 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
+| model_agreement | ≤ 20% | 3.5 | 1.0 | 4.6 | 2.4 | 1.7 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.6 mV over the lane's bits and codes |
+| codes_within_reach | ≤ 0 mV | −55.9 | −59.6 | −54.8 | −42.7 | −61.9 | lane bench: trained tap level less the reach set's, model tap steps from transistors |
+| model_eye | ≥ 50 mVppd | 122.5 | 99.6 | 82.4 | 152.6 | 84.1 | model bench, statistical eye |
+| timing_margin | ≥ 0.2 UI | 0.647 | 0.618 | 0.595 | 0.643 | 0.615 | model bench, bathtub at 0 V |
+| tracking_eye | ≥ 50 mVppd | 80.5 | 72.4 | 65.7 | 107.1 | 72.0 | model bench, least eye over 0 to 105 °C with tracking on |
+| eye_height_wires2 | ≥ 50 mVppd | 113.9 | 99.4 | 83.6 | 152.5 | 93.2 | model bench with every wire load doubled |
+| training_time | ≤ 100 µs | 13.8 | 15.2 | 15.2 | 15.2 | 15.2 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
 | tap1_settling | ≥ 5 ps | 43.7 | 32.2 | 38.4 | 45.5 | 46.4 | tap1 bench, transistors, least over both trim extremes and both decisions |
 | tap1_settling_wires2 | ≥ 5 ps | 37.4 | 23.8 | 30.6 | 41.9 | 42.8 | tap1 bench with every wire load doubled |
 | tap1_span | ≥ 120 mV | 137.3 | 123.2 | 128.0 | 143.3 | 140.3 | summer bench, transistors, least over 20 mismatch seeds |
@@ -35,15 +35,15 @@ same rows with their sources, generated from that run's report.
 | tap5_span | ≥ 40 mV | 64.8 | 60.0 | 61.9 | 66.0 | 67.4 | summer bench |
 | trim_range | ≥ 80 mV | 140.8 | 135.0 | 125.2 | 148.6 | 154.5 | slicer bench, transistors, least reach over 40 mismatch seeds of the whole calibration chain |
 | trim_step | ≤ 2 mV | 1.32 | 1.17 | 1.15 | 1.56 | 1.42 | slicer bench, largest step |
-| offset_trimmed | ≤ 10 mV | 5.32 | 6.06 | 7.60 | 7.59 | 5.61 | slicer bench, worst residual over 40 seeds in calibration and at the trained codes and the reach set, input at 0 and at the decision point |
-| offset_trimmed_stretch | ≤ 6 mV | 5.32 | 6.06 | 7.60 | 7.59 | 5.61 | slicer bench (stretch, missed at three corners) |
+| offset_trimmed | ≤ 10 mV | 5.36 | 6.15 | 7.57 | 7.14 | 5.39 | slicer bench, worst residual over 40 seeds in calibration and at the trained codes and the reach set, input at 0 and at the decision point |
+| offset_trimmed_stretch | ≤ 6 mV | 5.36 | 6.15 | 7.57 | 7.14 | 5.39 | slicer bench (stretch, missed at three corners) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 49.07, 24.91, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 56.65, 28.48, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
 
 The slicer bench judges the offset at each corner's own trained codes, typed in from the model bench, and
 at the reach set (29; 13, 9, 5, 7), every tap 25% above its largest trained code over the corners. Its
-decision point lies at 256 to 417 mV of open-circuit transmitter level, inside the transmitter's largest
-DC level of 528 mV, and the trained codes' at 183 to 238 mV. Row codes_within_reach holds every lane's
+decision point lies at 252 to 410 mV of open-circuit transmitter level, inside the transmitter's largest
+DC level of 528 mV, and the trained codes' at 183 to 239 mV. Row codes_within_reach holds every lane's
 trained tap level at or below the reach set's (`doc/design_notes.rst`, Offset at the decision point).
 
 At ss_105c the whole slice's operating point does not converge by gmin or source stepping, and the lane
@@ -57,8 +57,8 @@ level and trim steps and offsets, and the front end's compression from block sim
 
 | Lane at each corner | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c |
 |---|---|---|---|---|---|
-| codes tap 1; taps 2 to 5; level | 19; 8, 7, 4, 2; 38 | 18; 11, 6, 4, 2; 35 | 17; 9, 5, 3, 5; 35 | 23; 10, 7, 4, 2; 41 | 15; 5, 5, 3, 2; 26 |
-| trims de, do, ee, eo | 1, 1, 1, 1 | 2, 2, 1, 2 | -1, -1, 0, 1 | -1, -1, 0, 1 | -3, -3, -4, -3 |
+| codes tap 1; taps 2 to 5; level | 19; 8, 7, 4, 2; 38 | 18; 8, 6, 3, 1; 39 | 17; 9, 5, 3, 5; 35 | 23; 10, 7, 4, 2; 41 | 17; 9, 5, 3, 4; 28 |
+| trims de, do, ee, eo | 1, 1, 1, 1 | 1, 1, 0, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 | -1, -1, 0, 1 |
 | small-signal pulse peak at the summer output (mV) | 113.0 | 97.3 | 85.3 | 138.7 | 89.2 |
 | clock path (ps) | 23.7 | 29.7 | 28.7 | 19.7 | 20.9 |
 
@@ -68,7 +68,7 @@ temperature sweep, with tracking and with the codes held from 0 °C. `doc/plots/
 clock-stopped pulse response with the lane's cursors and taps, `doc/plots/lane_eye_tt_25c.png` the summer
 outputs of the tt_25c lane folded at each slicer clock edge, and `doc/plots/channel_loss.png` the channel's
 loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic`. Every plot was
-drawn from the sign-off run of CI at commit e4a25b1, the run of the table above, and its title names that
+drawn from the sign-off run of CI at commit 24e2842, the run of the table above, and its title names that
 run. `make plots SIGNOFF_RUN=build/signoff/coast RUN="..."` redraws them all from the folder of a whole
 sign-off run.
 
@@ -81,7 +81,7 @@ of `benches/` that the Makefile lists in BLOCK_BENCHES:
 | Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
 | Summer | tap-1 step 2.59 to 2.18 mV, tap-1 span 148.3 mV, tap 2 alone ±36.7 mV, taps 2 to 5 with tap 1 at full code +29.3 and −34.3 mV, common mode moves 0.6 mV over all codes (no mismatch) | `benches/rx_summer_tb.sp` |
 | Slicer and latch | 39.8 ps from clock to the later latch output at 15 mV (data slicer) | `benches/sa_slicer_tb.sp` |
-| Slicer levels | level step 2.936 mV, trim step 0.836 mV, data and error offsets −0.1 mV, referred to the summer output (model bench of the sign-off run of CI at commit e4a25b1; `benches/slicer_levels_tb.sp` fails at tt_25c, see `signoff/pending`, crossed_slicer_levels) | `slicer_levels` in `coast/blocks.py` |
+| Slicer levels | level step 2.936 mV, trim step 0.836 mV, data and error offsets −0.1 mV, referred to the summer output (model bench of the sign-off run of CI at commit 24e2842; `benches/slicer_levels_tb.sp` fails at tt_25c, see `signoff/pending`, crossed_slicer_levels) | `slicer_levels` in `coast/blocks.py` |
 | History flip-flop | clock to q 15.4 ps, setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
 | Deserialiser and divider | 0 word errors over 7 words, 29.5 µW each | `benches/deser_tb.sp` |
 | Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
@@ -95,7 +95,7 @@ linearity at ±300 mV at two with high resistors, the summer's common mode moves
 one, and three block decks fail at some crossings. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
-and the model's eye height, from the sign-off run of CI at commit e4a25b1.
+and the model's eye height, from the sign-off run of CI at commit 24e2842.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
@@ -122,25 +122,26 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 ## CPU time
 
 CPU time on one core of this machine, from the command benches' own CPU lines in the sign-off run of CI at
-commit e4a25b1, which `.ci/run` prints at its end. The machine ran eight benches at a time, so a run alone
-is faster.
+commit 24e2842, which `.ci/run` sums at its end (`coast/cpu_report.py`). The machine ran eight benches at a
+time, so a run alone is faster.
 
-| Bench | CPU time a run | Runs in a sign-off |
-|---|---|---|
-| channel | under 1 s | 5 |
-| lane | 1703 to 1792 s (block simulations, operating-point checks and training, the rest for 288 bits at a largest step of 1 ps) | 5 |
-| model | 268 to 391 s | 10 (every corner, wires at 1 and 2) |
-| summer | 88 to 112 s (20 seeds) | 5, and 5 for its fault |
-| tap1 | 110 to 130 s (from earlier runs of the bench alone; a deck bench prints no CPU line) | 10 (every corner, wires at 1 and 2), and 5 for its fault |
-| slicer | 1178 to 1534 s (40 seeds; 1448 and 1534 s at ss_0c and ss_105c) | 5 |
-| logic | 67 s (cocotb cases, synthesis check and reset test) | 1, and 1 for its fault |
-| flow | 5026 s (eight threads, pin access once) | 1, and 1 for its fault |
+| Bench | CPU time a run | Plan's budget | Runs in a sign-off |
+|---|---|---|---|
+| channel | under 1 s (a deck, not summed) | | 5 |
+| lane | 1316 to 1374 s (block simulations and training, the rest for 272 bits at a largest step of 2 ps held near 1 ps at the slicer edges) | 1450 | 5 |
+| model | 236 to 296 s | 320 | 10 (every corner, wires at 1 and 2), and 5 for its fault (251 to 283 s) |
+| summer | 79 to 86 s (20 seeds) | 100 | 5, and 5 for its fault (69 to 83 s) |
+| tap1 | 49 to 62 s (the other summer merged) | 60 | 10 (every corner, wires at 1 and 2), and 5 for its fault (44 to 66 s) |
+| slicer | 1115 to 1294 s (40 seeds) | 1300 | 5 |
+| logic | 87 s (cocotb cases, synthesis check and reset test) | 120 | 1, and 1 for its fault (59 s) |
+| flow | 4604 s (eight threads, 10642 cells) | 1800 | 1, and 1 for its fault (587 s, stopped after the clock tree) |
 
-The plan gives a lane 1450 CPU s, a slicer run 1300, a summer run 100, a tap1 run 60 and the flow 1800,
-which they exceed (`signoff/pending`). The whole CI run of e4a25b1, with the flow bench and its layout
-fault, took 84 minutes on 8 cores (`signoff/pending`, ci_run_time). signoff runs one bench a core
-and starts no bench twice, so on 8 cores the sign-off takes about as long as the slowest lane. The lane's
-time-out is 90 minutes, because the flow bench's threads share the cores with the lanes.
+The command benches took 23617 CPU seconds in all, 393.6 CPU minutes with the faults, against the plan's
+385. The flow exceeds its budget by 2804 s, its fault by 87 s and two tap1 runs by 2 and 6 s, while every
+other run is within its own (`signoff/pending`). The whole CI run took 78 minutes on 8 cores against the
+plan's 50, because the flow bench starts after the lanes and the fault runs follow the sign-off. signoff
+runs one bench a core and starts no bench twice. The lane's time-out is 90 minutes, because the flow bench's
+threads share the cores with the lanes.
 
 ## Running it
 
@@ -194,7 +195,7 @@ for the level and trim steps and the slicers' offsets; and a few clock cycles fo
 then calibrates and trains `rx_logic` in Icarus on the word-level model of that corner
 (`coast/corner_model.py`, `coast/slice_model.py`, `coast/logic_sim.py`), with the slicers' own offsets as
 the model's offsets. The clock is placed at the statistical eye's best phase with the trained taps less the
-clock path. The bench runs 288 bits of PRBS7 through the whole transistor slice with the trained tap, level
+clock path. The bench runs 272 bits of PRBS7, enough for 256 compared bits at the worst word alignment, through the whole transistor slice with the trained tap, level
 and trim codes, reads `data[15:0]` at each rising edge of `clk_word`, as `rx_logic` takes them, aligns the words with the bits sent
 and prints:
 
@@ -210,10 +211,10 @@ The codes are static during a run, so the bench writes a summer in which every g
 share a tail and an enable level is one unit with `m` on each device, taken from the `tap_dac` cell that
 signoff supplies. Identical transistors on the same nodes, such as the main pair's eight instances and the
 bleeder reference, fold into one the same way. Without mismatch this is exact, and it turns each summer's
-123 units into 10 instances or fewer. The largest time step is 1 ps and the clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of
+123 units into 10 instances or fewer. The largest time step is 2 ps, held near 1 ps from 3 ps before to 25 ps after every slicer clock edge, because a step that spans the end of a slicer decision makes Newton diverge (`doc/design_notes.rst`, Lane run time), and a run that still stops is repeated at 1 ps. The deck saves only the vectors the bench reads. The clocks are 6 GHz sines behind 50 Ω. Only the dynamic nodes of
 the flip-flops, which float while the clocks are stopped for the operating point, carry a 10 nS shunt.
-Where the whole slice's operating point does not converge by gmin or source stepping (at ss_105c), the
-run starts with `uic` from the operating point of the front end, summers, slicers and DACs, because
+Where the whole slice's operating point does not converge by gmin or source stepping (at ss_105c), which
+the bench reads from the lane deck's own log, the run starts again with `uic` from the operating point of the front end, summers, slicers and DACs, because
 ngspice's own transient operating point leaves the bias off (`doc/design_notes.rst`).
 
 The transmitter sits on the receiver's vcm rather than behind coupling capacitors, and the static code

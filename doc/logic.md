@@ -125,15 +125,15 @@ The deserialisers' outputs change just before `clk_word` falls, because `clk_wor
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup slack, slow corner | 49.07 ps | ≥ 0 |
-| hold slack, fast corner | 24.91 ps | ≥ 0 |
+| setup slack, slow corner | 56.65 ps (+2.21 ps estimated after the clock tree) | ≥ 0 |
+| hold slack, fast corner | 28.48 ps | ≥ 0 |
 | violations after detailed routing (router and antenna) | 0 | 0 |
-| setup slack at the fast corner, hold slack at the slow corner | 621.86 ps, 59.69 ps | |
-| cells after synthesis, die | 11558, 63.4 µm square | |
-| run time | 5026 CPU seconds on eight threads | 1800 CPU seconds (plan) |
+| setup slack at the fast corner, hold slack at the slow corner | 609.75 ps, 63.95 ps | |
+| cells after synthesis, die | 10642, 60.6 µm square | |
+| run time | 4604 CPU seconds on eight threads, 3195 of them in detailed routing | 1800 CPU seconds (plan) |
 
-These figures were printed by the flow bench in the sign-off run of CI at commit e4a25b1, from the run's `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`, and the CI runs of commits 667b5fd, 94b9807 and 699a30c gave the same slacks and counts. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3670 CPU seconds of the run, far over the plan's 1800 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
+These figures were printed by the flow bench in the sign-off run of CI at commit 24e2842, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3195 CPU seconds of the run, far over the plan's 1800 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
 
-The RTL as it stands synthesises to 10642 cells in the flow's `synth_stat.txt`, 1637 of them flip-flops, against 11558 with the asynchronous resets, and the floorplan adds 2 tie cells instead of about 1780. A run of `flow/run.sh` on two and then three threads, on the working tree before the commit that brought this RTL, estimated +2.21 ps of setup slack at the slow corner after the clock tree and routed it to +56.65 ps of setup at the slow corner and +28.48 ps of hold at the fast one, with an empty `5_route_drc.rpt`. Global routing took 688 CPU seconds and detailed routing 3584, so the flow stays far over the plan's 1800 CPU seconds. The plan's aim of about 4000 cells is not met. The design notes (Logic size) give the three attempts, and `signoff/pending` keeps logic_cells and flow_run_time open.
+The floorplan adds 2 tie cells to the 10642 cells, against about 1780 when every flip-flop had an asynchronous set and reset, and the estimate after the clock tree moved by +54.44 ps to the routed slack. The plan's aim of about 4000 cells is not met. The design notes (Logic size) give the three attempts, and `signoff/pending` keeps logic_cells and flow_run_time open.
 
-The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. On the RTL of d5d402f the fault's estimate after the clock tree is −624.90 ps at the slow corner, so the bench stops before routing and prints `setup_slack_ps = -624.90`. That run of the flow bench on one thread, on a copy of the tree with the patch applied, took 277 CPU seconds, 254 of them in the flow's steps (synthesis 57, floorplan 47, placement 103, clock tree 48). The good design's estimate is +6.41 ps, and the CI sign-off run of e4a25b1, with the same RTL, routed it to +49.07 ps and the fault to −651.27 ps, so the threshold sits about 200 ps from either. The design notes (Flow run time) give both runs. A first choice, a hold margin of the wrong sign, was given up, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
+The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. In the sign-off run of CI at commit 24e2842 the fault's estimate after the clock tree was −613.41 ps at the slow corner, the bench stopped before routing, and the fault's run took 587 CPU seconds on eight threads, 271 of them in global placement, against the plan's 500. On the RTL of d5d402f the fault's estimate after the clock tree was −624.90 ps at the slow corner, so the bench stops before routing and prints `setup_slack_ps = -624.90`. That run of the flow bench on one thread, on a copy of the tree with the patch applied, took 277 CPU seconds, 254 of them in the flow's steps (synthesis 57, floorplan 47, placement 103, clock tree 48). The good design's estimate is +6.41 ps, and the CI sign-off run of e4a25b1, with the same RTL, routed it to +49.07 ps and the fault to −651.27 ps, so the threshold sits about 200 ps from either. The design notes (Flow run time) give both runs. A first choice, a hold margin of the wrong sign, was given up, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
