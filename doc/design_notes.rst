@@ -103,20 +103,22 @@ smaller than the 200 ps between the threshold and either design.
 On the RTL of commit 24e2842 (10642 cells) the flow bench of that commit's CI sign-off run logged an
 estimate of +2.21 ps and a routed slack of +56.65 ps at the slow corner, a shift of +54.44 ps, and took
 4604 CPU seconds on eight threads (global routing 697, detailed routing 3195). The layout fault stopped at
--613.41 ps after 587 CPU seconds, over its budget of 500, because on eight threads global placement took
-271 CPU seconds, against 57 to 84 in the runs on one and two threads above.
+-613.41 ps after 587 CPU seconds, over its budget of 500, because on eight threads its two global
+placement steps (``3_1_place_gp_skip_io`` and ``3_3_place_gp``) took 94 and 271 CPU seconds, against 15
+and 57 in the fault's run on one thread above.
 
 Logic size
 ----------
 The plan aims at a logic under about 4000 cells after the flow's synthesis, so that the flow routes it in
 about 1800 CPU seconds. The RTL as it stands synthesises to 10642 cells in the flow's ``synth_stat.txt``
-(``flow/run.sh DIR 2 synth floorplan place cts`` on the working tree before the commit that brought it),
-1637 of them flip-flops, against 11558 with the asynchronous resets. Only the reset synchroniser keeps an
+(the flow bench of the sign-off run of CI at commit 24e2842), 1637 of them flip-flops, against 11558 with the asynchronous resets. Only the reset synchroniser keeps an
 asynchronous reset, so the floorplan inserts 2 tie cells instead of about 1780. Its estimated setup slack
 after the clock tree and the flow's repair is +2.21 ps at the slow corner.
 
 Three attempts were made, each checked with the logic bench (all cases pass, no unknown output after
-reset) and the flow's stages up to the clock tree:
+reset) and with ``flow/run.sh DIR 2 synth floorplan place cts``. The second and third ran on copies of the
+tree whose RTL was not committed, so no target repeats their figures, which are given as the record of
+designs that were not kept:
 
 - Counts and votes as wide as they need, the resets taken off the datapath and the window's M_e as the
   sum of its sub-window values: 10755 cells, with the training of every logic-bench case unchanged. The
