@@ -138,7 +138,9 @@ time, so a run alone is faster.
 
 The command benches took 23617 CPU seconds in all, 393.6 CPU minutes with the faults, against the plan's
 385. The flow exceeds its budget by 2804 s, its fault by 87 s and two tap1 runs by 2 and 6 s, while every
-other run is within its own (`signoff/pending`). The whole CI run took 78 minutes on 8 cores against the
+other run is within its own (`signoff/pending`). In the CI run of 6239070, with the same code, four lanes
+took 1455 to 1492 CPU s and two slicer runs 1312 and 1317, over their budgets, so those two budgets hold
+no margin against the machine's run-to-run spread. The whole CI run took 78 minutes on 8 cores against the
 plan's 50, because the flow bench started after the lanes and the fault runs follow the sign-off. Listing the
 flow bench first in `signoff/coast.toml` does not change that: in the CI run of 6239070, signoff again
 started the lanes, tap1 and slicer runs first. signoff
