@@ -6,7 +6,7 @@ PYTHON := $(VENV)/bin/python
 CORNER ?= tt_25c
 CONFIG := signoff/coast.toml
 
-.PHONY: all venv netlists check-netlists test lane channel sim plots model-trial crossed crossed-slicer blocks captures signoff lock pending clean synth reset-test wire-report flow flow-trial layout-plot datasheet
+.PHONY: all venv netlists check-netlists test lane channel sim plots model-trial crossed crossed-slicer blocks captures signoff lock pending clean synth synth-modules reset-test wire-report flow flow-trial layout-plot datasheet
 
 all: netlists
 
@@ -130,6 +130,17 @@ synth:
 	TMPDIR=/tmp yosys -q -l build/synth/yosys.log -p 'read_slang $(RTL_SOURCES); synth -top rx_logic; check -assert; select -assert-none t:$$dlatch t:$$adlatch t:$$_DLATCH_* t:$$_DLATCHSR_*; tee -q -o build/synth/stat.txt stat'
 	@if grep -E '^Warning:' build/synth/yosys.log; then echo "synth: yosys warnings, see build/synth/yosys.log"; exit 1; fi
 	@awk '/ cells$$/ { cells = $$1 } END { if (cells == "") exit 1; print "synth: rx_logic cells = " cells }' build/synth/stat.txt
+
+# Cells of each module of rx_logic, mapped on the slow RVT library with the hierarchy kept
+ASAP7_LIB := $(or $(FLOW_HOME),/opt/orfs/flow)/platforms/asap7/lib/NLDM
+MODULE_LIBS := AO_RVT_SS_nldm_211120 INVBUF_RVT_SS_nldm_220122 OA_RVT_SS_nldm_211120 SIMPLE_RVT_SS_nldm_211120 SEQ_RVT_SS_nldm_220123
+synth-modules:
+	mkdir -p build/synth-modules
+	for lib in $(MODULE_LIBS); do \
+		if [ -f $(ASAP7_LIB)/asap7sc7p5t_$$lib.lib.gz ]; then zcat $(ASAP7_LIB)/asap7sc7p5t_$$lib.lib.gz; \
+		else cat $(ASAP7_LIB)/asap7sc7p5t_$$lib.lib; fi > build/synth-modules/$$lib.lib || exit 1; done
+	TMPDIR=/tmp yosys -q -l build/synth-modules/yosys.log -p 'read_slang --keep-hierarchy $(RTL_SOURCES); synth -top rx_logic; dfflibmap -liberty build/synth-modules/SEQ_RVT_SS_nldm_220123.lib; abc $(foreach lib,$(MODULE_LIBS),-liberty build/synth-modules/$(lib).lib); opt_clean; tee -q -o build/synth-modules/stat.txt stat'
+	@awk '/^=== / { module = $$2 } / cells$$/ { if (module != "") print "synth-modules: " module " cells = " $$1; module = "" } END { if (NR == 0) exit 1 }' build/synth-modules/stat.txt
 
 # Reset test of rx_logic in Icarus
 reset-test:

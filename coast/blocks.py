@@ -46,7 +46,8 @@ def quiet_pulse(corner, name):
     body = [*lane.front_body(corner, start + 0.3e-9, clock_cycles=0), ".save " + " ".join(saved)]
     transmitter = tx.spice_lines(tx.fir(bits, tx.TX_TAPS), start=start, vcm=tx.receiver_vcm(corner.vdd),
                                  pad_p="ch_p", pad_n="ch_n", swing_open=tx.SWING_OPEN / PULSE_SCALE)
-    path = lane.deck(corner, name, transmitter, body, stop, saved, max_step=QUIET_STEP)
+    # Go straight to gmin stepping, because the plain Newton try failed in every pulse deck of the five corners
+    path = lane.deck(corner, name, transmitter, body, stop, saved, max_step=QUIET_STEP, newton_first=False)
     ngspice.run(path)
     time_axis, vectors = waveform.read_wrdata(corner.folder / f"{name}.txt", saved)
     pulse_time, pulse = step_to_pulse(time_axis, vectors["v(ye_p)"] - vectors["v(ye_n)"], start + lead * lane.UI)
@@ -445,13 +446,13 @@ def slicer_levels(corner, common_mode):
 FIRST_EDGE = 60e-12
 SKIP_CYCLES = 2
 KICK_LEVELS = (0.06, -0.06)
-KICK_CYCLES = 4
+KICK_CYCLES = 3
 PAD_SWEEP = 0.4
 # A fit slightly below zero is the noise of the sampling, not a gain
 KICKBACK_NOISE = 0.01
 MAX_KICKBACK = 0.5
 SETTLE_OVERDRIVE = 15e-3
-SETTLE_CYCLES = 6
+SETTLE_CYCLES = 4
 # A step may ring a little past its final value one UI after the edge
 SETTLE_OVERSHOOT = 0.02
 LEAST_TAP1_STEP = 5e-3

@@ -20,9 +20,9 @@ PLATFORM = "asap7"
 DESIGN = "rx_logic"
 SLOW = "slow"
 FAST = "fast"
-# Pin access and detailed routing take about 90 CPU minutes, so the flow runs on every core of the
-# machine up to eight to keep the sign-off's wall time, most of all when its layout fault reruns it alone
-CORES = int(os.environ.get("COAST_FLOW_CORES") or min(8, os.cpu_count() or 1))
+# Run on two threads at most, because every added thread adds CPU time (detailed routing took 1244 CPU
+# seconds on three threads and 1357 on four), and two end the flow well within the lanes' wall time
+CORES = int(os.environ.get("COAST_FLOW_CORES") or min(2, os.cpu_count() or 1))
 # Bound on wall time that only catches a hung tool, inside the bench's own time-out
 FLOW_TIMEOUT = 5100
 # Two decimals in the reports, so the stock worst and the corners' worst agree to a rounding

@@ -210,7 +210,7 @@ def code_lines(levels):
 
 
 def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initial=False, channel="channel",
-         transient_op=True):
+         transient_op=True, newton_first=True):
     lines = [f"* COAST lane {name} at {corner.name}",
              f'.include "{corner.header}"',
              f'.include "{corner.netlist}"',
@@ -232,7 +232,7 @@ def deck(corner, name, transmitter, body, stop, saved, max_step=MAX_STEP, initia
              # Where gmin and source stepping fail, find the operating point by a transient of 1 ps steps
              # over 10 ns; ngspice's own default steps 100 ns and fails on this slice. A step size of 0 turns
              # the transient operating point off, so that a failed stepping stops the run at once
-             "optran 1 1 1 1p 10n 0" if transient_op else "optran 1 1 1 0 1p 0",
+             f"optran {int(newton_first)} 1 1 " + ("1p 10n 0" if transient_op else "0 1p 0"),
              "set wr_singlescale",
              "set wr_vecnames",
              "run",

@@ -107,6 +107,23 @@ estimate of +2.21 ps and a routed slack of +56.65 ps at the slow corner, a shift
 placement steps (``3_1_place_gp_skip_io`` and ``3_3_place_gp``) took 94 and 271 CPU seconds, against 15
 and 57 in the fault's run on one thread above.
 
+On the RTL of 8951 cells (Logic size) the steps took 1644 CPU seconds in a run of ``flow/run.sh DIR 3``
+(global routing 228, detailed routing 1244). Two runs of ``flow/run.sh DIR 2`` with another floorplan,
+which ``make flow-trial CORES=2 SETTINGS='...'`` repeats with the same variables, changed little:
+
+================================================  ===========  ====================
+Settings                                          CPU seconds  Routed setup, slow
+================================================  ===========  ====================
+CORE_UTILIZATION 45, PLACE_DENSITY 0.60 (kept)    1644         +19.25 ps
+CORE_UTILIZATION 35, PLACE_DENSITY 0.50           1660         +13.18 ps
+CORE_UTILIZATION 55, PLACE_DENSITY 0.70           1586         +13.47 ps
+================================================  ===========  ====================
+
+The bench now runs the flow on two threads at most, because every added thread adds CPU time. The layout
+fault's global placement on eight threads cost about five times its CPU on one (above), and on this RTL
+the flow bench (``make flow``) took 1815.5 CPU seconds on four threads, 1357 of them in detailed routing,
+against 1244 on three. On two threads the flow still ends well within the lanes' wall time.
+
 Logic size
 ----------
 The plan aims at a logic under about 4000 cells after the flow's synthesis, so that the flow routes it in
@@ -140,14 +157,62 @@ designs that were not kept:
   shift and add (``accumulator[23]``) left. Two ways of splitting that add into halves in one word were
   folded back into one chain by synthesis. Not kept, because it does not close.
 
-The rest of the cells sit in registers that hold their value: the kit's library has no flip-flop with an
-enable, so every held bit costs a multiplexer beside its flip-flop, and every counter bit a half adder.
-By Yosys's count per module on the slow library, the top level with its registered thermometer, level
-and trim outputs takes 626 cells, the register file 910 and the LMS engine 1650, together 80% of the aim
-before the sequencer (4200) and the calibration (1054). A logic under 4000 cells needs the third
-attempt's structure with the accumulator carried through a register between two halves of about 13 bits,
-which moves V_e by a word, and fewer held copies in the code averages and the kept set. ``signoff/pending``
-keeps logic_cells open.
+A fourth attempt reworked every module but the top with its training kept bit-exact, and it is kept. The
+logic bench's cases print the same lines as before, and the ten training runs of the model bench before
+the change (five corners, training and tracking), rerun in Icarus on the new RTL from their saved
+parameter files, gave the same codes, trims, state, cause and words to freeze. The changes:
+
+- The sequencer builds V_e up as each sub-window's M_e x arrives, adding x(15x - 2S) by one serial shift
+  and add, where S is the sum so far, so the sum of squares, its held totals and the second multiply are
+  gone. The evaluation steps are counted from the window's last word, the paired count comes from the
+  sample count, and the dividers shift each quotient bit in.
+- The LMS engine counts each accumulator in units of 2^(15 - shift), so a code moves on a fixed bit and
+  the mask registers and their comparisons are gone. One register holds the word's samples.
+- The calibration derives every searching slicer's next code and both end checks from one shared count of
+  steps, because a slicer still searching has stepped the same way at every decision.
+- The register file loads each setting from the bus or its reset value, and its read-back is an OR of the
+  selected fields.
+
+``make synth-modules`` (Yosys on the slow library, hierarchy kept) gives the cells per module below. The
+flow maps with its own speed script and a list of cells it must not use, so a saving per module shrinks in
+the flow: the LMS engine's alone left the flow's count at 10645.
+
+=====================================  ======  =====
+Module                                 Before  After
+=====================================  ======  =====
+sequencer with its two dividers        4855    3629
+LMS engine                             1636    992
+calibration                            1053    849
+register file                          910     768
+top level                              625     632
+PRBS checker and predictor             224     213
+all                                    9303    7083
+=====================================  ======  =====
+
+``flow/run.sh DIR 3`` on this RTL gave 8951 cells in the flow's ``synth_stat.txt``, an estimate of -5.13 ps
+after the clock tree at the slow corner (``sequencer.window_ve[25]``), a routed setup slack of +19.25 ps,
+0 violations after detailed routing, and 1644 CPU seconds from the steps' own timing lines, 1244 of them
+in detailed routing.
+
+These were tried on copies of the tree whose RTL was not committed, so no target repeats their figures:
+
+- A second pass on the sequencer (the margin bounds as two adders in the word that uses them, the
+  dividers without divisor registers, the paired count without its correction): 8799 cells in the flow
+  and the same training, but ``flow/run.sh DIR 2`` routed it to -58.99 ps at ``sequencer.ve_better``.
+  Not kept.
+- The four slicers calibrated one after another on one vote: the error slicers' trims changed at four of
+  the five corners, because their 32-sample votes sit within the noise of the threshold, one logic bench
+  case failed (tap 2 at 10 against 13), and calibration took twice as many words. Not kept.
+- Binary tap codes with a thermometer decode at the outputs, in place of 127 output flip-flops: a carry
+  can glitch the wires of a distant code, which the tap DACs must never see. Not built.
+- The LMS step as a plain adder: 1337 cells in that module and -79 ps after the clock tree. Not kept.
+
+Most of what is left holds a value: the kit's library has no flip-flop with an enable, so every held bit
+costs a multiplexer beside its flip-flop, and every counter bit a half adder. With each block of the
+second pass tied off in turn, the V_e path took about 600 cells, the code averages 370, the freeze
+checks 210, the count of words to freeze 155 and the window count 130. A logic under 4000 cells needs a
+window evaluation of another structure, with a training that no longer matches today's bit for bit, and a
+register map with narrower fields. ``signoff/pending`` keeps logic_cells open.
 
 Lane run time
 -------------
@@ -362,6 +427,106 @@ last part was, from the files' times, 12 s training in Icarus, 34 s tracking the
 
 In the sign-off run of CI at commit 24e2842 the ten model runs took 236 to 296 CPU seconds, within the
 budget of 320, and the five runs of the termination fault 251 to 283.
+
+Cuts that keep the training's inputs
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+The training in Icarus takes another path on the smallest change of its inputs. With the pulse decks
+integrated by the trapezoidal rule at 8 ps, the tt_25c pulse moved its peak by 1.4 µV and no cursor by
+more than 0.14 mV, but the model's ideal phase, the best of a statistical eye on a 0.25 ps grid, moved by
+1 ps. The main cursor and the first pre-cursor then moved by 0.3 and 0.8 mV, and training froze tap 1
+at 21 instead of 19. A cut is therefore kept only when the pulses, tap weights, slicer levels and DAC time
+constants come out exactly as before. The kickback and the tap-1 settling enter the eye and its best
+phase, where tracking starts, so a cut of those is kept only when every trained code stays the same.
+
+These cuts are kept:
+
+- The pulse decks skip ngspice's plain Newton try and start with dynamic gmin stepping
+  (``optran 0 1 1 1p 10n 0``). The plain try failed in all 42 pulse decks of the runs before the change
+  (five corners at both wire loads) and cost about 100 of a deck's 3,190 Newton iterations. The pulse
+  files come out the same bit for bit.
+- The tap-1 settling deck runs four clock cycles instead of six, which still leaves one step of each
+  decision after the two skipped cycles. On the settling waveforms of the runs before the change, cut at
+  the new stop, the settled fractions of both decisions agreed within 0.0001 at every corner and wire
+  load. ``tests/test_blocks_effects.py`` checks that the span holds both decisions.
+- The kickback deck runs three clock cycles instead of four and averages the clocked output over two
+  edges instead of three. On the kickback waveforms of the same runs, cut at the new stop, the kickback
+  moved by at most 0.0005 and its offset by at most 0.02 mV at every corner and wire load.
+  ``tests/test_blocks_effects.py`` checks that two edges remain after the skipped ones.
+- ``benches/trim_settle_tb.sp`` ends 10 words after its last code change instead of 16, because nothing
+  later is read. The level DAC's final value is read at the end of the run, and with the run ended 4 words
+  after the change, its 2% time at ss_105c moved by one output step (19.5434 to 19.5384 words, and
+  19.6234 to 19.6134 with doubled wires). At 10 words the decks of all ten runs printed every figure as
+  before.
+
+The decks below are those that the tt_25c runs wrote before and after the change, each run alone with
+``ngspice -b DECK`` under ``/usr/bin/time`` (transistor runs), every deck side by side with its
+counterpart on a machine with a load of about 4 on 8 cores.
+
+==================  ===========  ===========
+Deck at tt_25c      CPU s        CPU s
+                    before       after
+==================  ===========  ===========
+pulses (five)       40.6         38.5
+kickback            8.5          7.1
+tap-1 settling      4.3          3.2
+trim settling       10.3         9.6
+==================  ===========  ===========
+
+The whole runs below are transistor runs of ``signoff sim signoff/coast.toml model --corner C`` at
+wscale = 1, on the unchanged tree and on the changed one, where the latter ran with ``-j 1 --at wscale=1``,
+two side by side. The block simulations are the bench's own wall time line, and the CPU seconds its
+closing line. Every trained code, calibration, training and tracking alike, was the same before and after
+at all five corners.
+
+=======  ===========  ===========  ===================  ============  ===================  ========
+Corner   Blocks, s    CPU s        eye_mv               margin_ui     tracking_eye_mv      train_us
+=======  ===========  ===========  ===================  ============  ===================  ========
+tt_25c   77 to 70     113 to 103   122.53 to 122.55     0.6470        80.47                13.83
+ss_0c    71 to 67     105 to 99    82.37                0.5948        65.70                15.19
+ss_105c  70 to 66     107 to 100   99.60                0.6184        72.39                15.19
+ff_0c    78 to 73     116 to 109   152.64               0.6427        107.06               15.19
+ff_105c  66 to 65     101 to 99    84.11 to 84.14       0.6154        71.95 to 71.99       15.19
+=======  ===========  ===========  ===================  ============  ===================  ========
+
+trim_settle_pct printed the same at every corner. The lane bench runs the same pulse, kickback, settling
+and trim decks, so it saves about as much.
+
+These cuts were tried and not kept:
+
+- The trapezoidal rule at 8 ps in the pulse decks. Against a Gear run at 1 ps of the tt_25c deck at 0 °C,
+  the largest cursor error was 0.25 mV, against 0.29 mV for Gear at 4 ps and 1.50 mV for Gear at 8 ps, and
+  the deck took 4.4 CPU s instead of 7.6. With the cuts above, the block simulations then took 61, 54, 59,
+  61 and 52 s at tt_25c, ss_0c, ss_105c, ff_0c and ff_105c, but the training took another path at every
+  corner, and the figures moved as below.
+
+  =======  ===================  ===================  ===================  ================
+  Corner   eye_mv               margin_ui            tracking_eye_mv      train_us
+  =======  ===================  ===================  ===================  ================
+  tt_25c   122.53 to 109.83     0.6470 to 0.6174     80.47 to 87.77       13.83 to 15.19
+  ss_0c    82.37 to 86.58       0.5948 to 0.6131     65.70 to 59.63       15.19 to 13.83
+  ss_105c  99.60 to 99.12       0.6184 to 0.6187     72.39 to 73.09       15.19 to 13.83
+  ff_0c    152.64 to 148.52     0.6427 to 0.6436     107.06 to 113.68     15.19
+  ff_105c  84.11 to 91.18       0.6154 to 0.6128     71.95 to 75.93       15.19 to 13.83
+  =======  ===================  ===================  ===================  ================
+
+- A ceiling of 8 or 16 ps (Gear) until 2.5 ns and 4 ps after it, held by dummy sources as in
+  ``lane.held_step_lines``. The channel's ladder carries the step during that time, so its error arrives
+  with the step: the cursors moved by up to 0.8 and 2.9 mV from a 2 ps run.
+- The four temperatures in one deck, with ``option temp`` between the transients. The pulses were the same
+  bit for bit, but every transient still took gmin stepping, and the deck cost 26.7 CPU s against 27.5 s
+  for the four decks.
+- The pulses at 35 and 70 °C taken by interpolation between those at 0 and 105 °C, which would save two
+  pulse decks a run. On the pulse files of the runs before the change, the interpolated cursors were 0.02
+  to 0.6 mV off (the most at ss_0c), more than the trapezoidal rule moved them, so the tracking would take
+  another path too.
+- Source stepping alone for the pulse's operating point. It took 22,000 Newton iterations and left a pulse
+  49 mV off.
+- The pulse deck's trim and level DACs replaced by sources at their operating-point outputs. The CPU did
+  not change, and the cursors moved by 0.04 mV.
+- Slicer-level trials that end once the probed slicer alone has regenerated. The thresholds were the same,
+  and the tt_25c deck took 10.2 CPU s against 10.6 s, within the spread.
+- ``trim_settle_tb`` with its largest step doubled to ``word/100`` stopped at 1.42 ns at tt_25c with
+  "timestep too small", as the deck with its whole step doubled did at ss_0c with doubled wires.
 
 Tap-1 bench run time
 --------------------

@@ -25,122 +25,134 @@ module lms_engine (
   output logic [5:0]        dlev
 );
 
-  // An accumulator holds |acc| < 2^shift with shift at most 15, and a step adds at most 2
-  localparam int ACC_BITS = 17;
   localparam int COUNTERS = 6;
+  localparam int TOP = 15;
 
-  typedef logic signed [ACC_BITS-1:0] acc_t;
-  typedef logic signed [6:0] code_t;
+  logic [5:0] code [COUNTERS];
+  logic [5:0] load_code [COUNTERS];
 
-  code_t code [COUNTERS];
-  code_t load_code [COUNTERS];
+  assign load_code[0] = load_tap1;
+  assign load_code[1] = 6'(load_tap2);
+  assign load_code[2] = 6'(load_tap3);
+  assign load_code[3] = 6'(load_tap4);
+  assign load_code[4] = 6'(load_tap5);
+  assign load_code[5] = load_dlev;
 
-  assign load_code[0] = code_t'(load_tap1);
-  assign load_code[1] = code_t'(load_tap2);
-  assign load_code[2] = code_t'(load_tap3);
-  assign load_code[3] = code_t'(load_tap4);
-  assign load_code[4] = code_t'(load_tap5);
-  assign load_code[5] = code_t'(load_dlev);
-
-  // Limits as masks, registered because the shifts are static settings
-  acc_t tap_limit;
-  acc_t tap_high;
-  acc_t level_limit;
-  acc_t level_high;
+  // Hold a word's samples and shifts for the sum in the next word. A clear or load drops the
+  // word's samples
+  logic        use_e;
+  logic        use_o;
+  logic        sample_e;
+  logic        sample_o;
+  logic [14:9] history;
+  logic [3:0]  tap_shift_held;
+  logic [3:0]  level_shift_held;
 
   always_ff @(posedge clk) begin
-    tap_high   <= ~acc_t'(0) << tap_shift;
-    level_high <= ~acc_t'(0) << level_shift;
+    use_e            <= update && word[14] && !clear && !load;
+    use_o            <= update && word[15] && !clear && !load;
+    sample_e         <= err_e;
+    sample_o         <= err_o;
+    history          <= word[14:9];
+    tap_shift_held   <= tap_shift;
+    level_shift_held <= level_shift;
   end
 
-  // Take the limit as the lowest set bit of each mask
-  assign tap_limit   = tap_high & ~(tap_high << 1);
-  assign level_limit = level_high & ~(level_high << 1);
+  // Place a step of one at bit 15 - shift, so that every limit sits at bit 15. With a fixed
+  // shift this counts exactly as a limit of 2^shift does. A shift written while a count is held
+  // rescales that count
+  logic [TOP-1:0] tap_place;
+  logic [TOP-1:0] level_place;
+
+  for (genvar j = 0; j < TOP; j++) begin : g_place
+    assign tap_place[j]   = (tap_shift_held == 4'(TOP - j));
+    assign level_place[j] = (level_shift_held == 4'(TOP - j));
+  end
 
   // Counters 0 to 4 are taps 1 to 5 and counter 5 is dLev
   for (genvar k = 0; k < COUNTERS; k++) begin : g_counter
-    localparam code_t LOW  = (k == 0 || k == 5) ? code_t'(0) : code_t'(-15);
-    localparam code_t HIGH = (k == 0 || k == 5) ? code_t'(63) : code_t'(15);
+    localparam int WIDTH = (k == 0 || k == 5) ? 6 : 5;
+    localparam logic [WIDTH-1:0] LOW  = (k == 0 || k == 5) ? WIDTH'(0) : WIDTH'(-15);
+    localparam logic [WIDTH-1:0] HIGH = (k == 0 || k == 5) ? WIDTH'(63) : WIDTH'(15);
 
-    logic       up_e;
-    logic       up_o;
-    logic       use_e;
-    logic       use_o;
-    logic [2:0] step_now;
-    logic [2:0] step;
-    acc_t       acc;
-    acc_t       limit;
-    acc_t       high;
-    acc_t       sum;
-    logic       over;
-    logic       under;
-    logic       move_up;
-    logic       move_down;
+    logic                 up_e;
+    logic                 up_o;
+    logic                 one;
+    logic                 two;
+    logic                 down;
+    logic [TOP+1:0]       place_one;
+    logic [TOP+1:0]       place_two;
+    logic [TOP+1:0]       inject;
+    logic [TOP+1:0]       carry;
+    logic signed [TOP:0]  acc;
+    logic signed [TOP+1:0] sum;
+    logic                 low_zero;
+    logic                 over;
+    logic                 under;
+    logic                 move_up;
+    logic                 move_down;
 
     // Sign of e(k) d(k-j) for a tap, of e(k) for dLev
     if (k < 5) begin : g_tap
-      assign up_e  = (err_e == word[13-k]);
-      assign up_o  = (err_o == word[14-k]);
-      assign limit = tap_limit;
-      assign high  = tap_high;
+      assign up_e      = (sample_e == history[13-k]);
+      assign up_o      = (sample_o == history[14-k]);
+      assign place_one = {2'b0, tap_place};
+      assign place_two = {1'b0, tap_place, 1'b0};
     end else begin : g_level
-      assign up_e  = err_e;
-      assign up_o  = err_o;
-      assign limit = level_limit;
-      assign high  = level_high;
+      assign up_e      = sample_e;
+      assign up_o      = sample_o;
+      assign place_one = {2'b0, level_place};
+      assign place_two = {1'b0, level_place, 1'b0};
     end
 
     // Take both samples of a word as one signed step from -2 to +2
-    assign use_e = update && word[14];
-    assign use_o = update && word[15];
+    assign one  = use_e != use_o;
+    assign two  = use_e && use_o && (up_e == up_o);
+    assign down = use_e ? !up_e : !up_o;
 
-    always_comb begin
-      case ({use_e, up_e, use_o, up_o})
-        4'b1111:                   step_now = 3'sd2;
-        4'b1010:                   step_now = -3'sd2;
-        4'b1100, 4'b0011,
-        4'b1101, 4'b0111:          step_now = 3'sd1;
-        4'b1000, 4'b0010,
-        4'b1001, 4'b0110:          step_now = -3'sd1;
-        default:                   step_now = 3'sd0;
-      endcase
+    // Add or take the step along one carry chain. The chain is written out because a generic
+    // adder here maps to a ripple of full adders, which missed the word clock at the slow corner
+    assign inject   = ({(TOP+2){one}} & place_one) | ({(TOP+2){two}} & place_two);
+    assign carry[0] = inject[0];
+    for (genvar j = 0; j <= TOP; j++) begin : g_bit
+      assign sum[j]     = acc[j] ^ carry[j];
+      assign carry[j+1] = inject[j+1] || (carry[j] && (acc[j] != down));
     end
+    assign sum[TOP+1] = acc[TOP] ^ carry[TOP+1];
 
-    // Add the step and move the code when the sum reaches the limit L. The sum lies within
-    // -L-1 to L+1, so L or more has a bit set at or above the limit's, and -L or less has
-    // the limit's bit clear or nothing below it. An odd sum past the limit keeps its one count
-    // over, so that a step of two loses nothing against counting the samples one at a time
-    assign sum   = acc + acc_t'(signed'(step));
-    assign over  = !sum[ACC_BITS-1] && |(sum & high);
-    assign under = sum[ACC_BITS-1] && (!(|(sum & limit)) || !(|(sum & ~high)));
+    // Flag a move when the sum reaches +-2^15. The sum lies between -2^16 and 2^16, so taking
+    // 2^15 off either way leaves its low 15 bits as they are. A sum of exactly -2^15 moves down
+    assign low_zero = !(|sum[TOP-1:0]);
+    assign over     = !sum[TOP+1] && sum[TOP];
+    assign under    = sum[TOP+1] && (!sum[TOP] || low_zero);
 
-    // Clear the accumulator on clear or load. The sequencer holds clear through reset, so an
-    // unknown sum never reaches a code
     always_ff @(posedge clk) begin
       if (clear || load) begin
-        step      <= '0;
         acc       <= '0;
         move_up   <= 1'b0;
         move_down <= 1'b0;
       end else begin
-        step      <= step_now;
-        acc       <= over ? acc_t'(sum[0]) : under ? -acc_t'(sum[0]) : sum;
+        acc       <= {sum[TOP+1] && !low_zero, sum[TOP-1:0]};
         move_up   <= over;
         move_down <= under;
       end
     end
 
     // Move the code in the word after the overflow, held at its ends
+    logic [WIDTH-1:0] value;
+
     always_ff @(posedge clk) begin
       if (!reset_n || clear)
-        code[k] <= '0;
+        value <= '0;
       else if (load)
-        code[k] <= load_code[k];
-      else if (move_up && code[k] != HIGH)
-        code[k] <= code[k] + code_t'(1);
-      else if (move_down && code[k] != LOW)
-        code[k] <= code[k] - code_t'(1);
+        value <= load_code[k][WIDTH-1:0];
+      else if (move_up && value != HIGH)
+        value <= value + WIDTH'(1);
+      else if (move_down && value != LOW)
+        value <= value - WIDTH'(1);
     end
+
+    assign code[k] = 6'(value);
   end
 
   assign tap1 = code[0][5:0];

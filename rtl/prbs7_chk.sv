@@ -52,24 +52,20 @@ module prbs7_chk (
   assign mismatch_count = 5'(octet_count[0]) + 5'(octet_count[1]);
 
   // Lock on the first word that matches, then count until cleared. A word's mismatches are
-  // added to the count one word later
+  // added to the count one word later, and a word that is not counted adds 0, so the count
+  // needs no hold
   logic [4:0] counted;
-  logic       counting;
 
   assign error_sum = {1'b0, errors} + 17'(counted);
 
-  always_ff @(posedge clk)
-    counted <= mismatch_count;
-
   always_ff @(posedge clk) begin
     if (!reset_n || clear) begin
-      locked   <= 1'b0;
-      errors   <= '0;
-      counting <= 1'b0;
+      locked  <= 1'b0;
+      errors  <= '0;
+      counted <= '0;
     end else begin
-      counting <= valid && locked;
-      if (counting)
-        errors <= error_sum[16] ? 16'hffff : error_sum[15:0];
+      counted <= (valid && locked) ? mismatch_count : 5'd0;
+      errors  <= error_sum[16] ? 16'hffff : error_sum[15:0];
       if (valid) begin
         if (locked && mismatch_count >= 5'(LOSS_BITS))
           locked <= 1'b0;

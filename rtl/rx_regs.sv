@@ -94,104 +94,110 @@ module rx_regs (
   localparam logic [5:0] A_AGREE_BEST     = 6'h22;
   localparam logic [5:0] A_AGREE_LIMIT    = 6'h23;
 
-  // Write the settings
+  // Reset values of the settings
+  localparam logic [1:0]   RESET_MODE             = 2'd0;
+  localparam logic [11:0]  RESET_SUB_WINDOW_WORDS = 12'd64;
+  localparam logic [15:0]  RESET_WINDOW_LIMIT     = 16'd64;
+  localparam logic [7:0]   RESET_SETTLE_WINDOWS   = 8'd8;
+  localparam logic [15:0]  RESET_ME_MARGIN        = 16'd256;
+  localparam logic [15:0]  RESET_ME_LIMIT         = 16'd2048;
+  localparam logic [15:0]  RESET_AGREE_LIMIT      = 16'd3482;
+  localparam logic [5:0]   RESET_DLEV_MIN         = 6'd8;
+  localparam logic [15:0]  RESET_MIN_ONES         = 16'd256;
+  localparam logic [11:0]  RESET_LMS_SHIFT        = 12'h244;
+  localparam logic [7:0]   RESET_DITHER_DELTA     = 8'd21;
+  localparam logic [7:0]   RESET_DITHER_WORDS     = 8'd16;
+  localparam logic [7:0]   RESET_SETTLE_WORDS     = 8'd4;
+  localparam logic [15:0]  RESET_CAL_VOTE_WORDS   = 16'd32;
+
+  function automatic logic loads(input logic [5:0] address);
+    return !reset_n || (reg_we && reg_addr == address);
+  endfunction
+
+  // Pulse start and prbs_clear
   always_ff @(posedge clk) begin
-    if (!reset_n) begin
-      start            <= 1'b0;
-      prbs_clear       <= 1'b0;
-      mode             <= 2'd0;
-      sub_window_words <= 12'd64;
-      window_limit     <= 16'd64;
-      settle_windows   <= 8'd8;
-      me_margin        <= 16'd256;
-      me_limit         <= 16'd2048;
-      agree_limit      <= 16'd3482;
-      dlev_min         <= 6'd8;
-      min_ones         <= 16'd256;
-      tap_shift        <= 4'd4;
-      level_shift      <= 4'd4;
-      track_shift      <= 4'd2;
-      dither_delta     <= 8'd21;
-      dither_words     <= 8'd16;
-      settle_words     <= 8'd4;
-      cal_vote_words   <= 16'd32;
-    end else begin
-      start      <= 1'b0;
-      prbs_clear <= 1'b0;
-      if (reg_we) begin
-        case (reg_addr)
-          A_CONTROL: begin
-            start      <= reg_wdata[0];
-            prbs_clear <= reg_wdata[1];
-          end
-          A_MODE:           mode             <= reg_wdata[1:0];
-          A_WINDOW_WORDS:   sub_window_words <= reg_wdata[15:4];
-          A_WINDOW_LIMIT:   window_limit     <= reg_wdata;
-          A_SETTLE_WINDOWS: settle_windows   <= reg_wdata[7:0];
-          A_ME_MARGIN:      me_margin        <= reg_wdata;
-          A_ME_LIMIT:       me_limit         <= reg_wdata;
-          A_AGREE_LIMIT:    agree_limit      <= reg_wdata;
-          A_DLEV_MIN:       dlev_min         <= reg_wdata[5:0];
-          A_MIN_ONES:       min_ones         <= reg_wdata;
-          A_LMS_SHIFT: begin
-            tap_shift   <= reg_wdata[3:0];
-            level_shift <= reg_wdata[7:4];
-            track_shift <= reg_wdata[11:8];
-          end
-          A_DITHER_DELTA:   dither_delta     <= reg_wdata[7:0];
-          A_DITHER_WORDS:   dither_words     <= reg_wdata[7:0];
-          A_SETTLE_WORDS:   settle_words     <= reg_wdata[7:0];
-          A_CAL_VOTE_WORDS: cal_vote_words   <= reg_wdata;
-          default: ;
-        endcase
-      end
-    end
+    start      <= reset_n && reg_we && reg_addr == A_CONTROL && reg_wdata[0];
+    prbs_clear <= reset_n && reg_we && reg_addr == A_CONTROL && reg_wdata[1];
   end
 
-  // Read the addressed register
+  // Write the settings, and load their reset values while reset is low
+  logic [11:0] lms_shift;
+
+  assign {track_shift, level_shift, tap_shift} = lms_shift;
+
+  always_ff @(posedge clk) begin
+    if (loads(A_MODE))
+      mode <= reset_n ? reg_wdata[1:0] : RESET_MODE;
+    if (loads(A_WINDOW_WORDS))
+      sub_window_words <= reset_n ? reg_wdata[15:4] : RESET_SUB_WINDOW_WORDS;
+    if (loads(A_WINDOW_LIMIT))
+      window_limit <= reset_n ? reg_wdata : RESET_WINDOW_LIMIT;
+    if (loads(A_SETTLE_WINDOWS))
+      settle_windows <= reset_n ? reg_wdata[7:0] : RESET_SETTLE_WINDOWS;
+    if (loads(A_ME_MARGIN))
+      me_margin <= reset_n ? reg_wdata : RESET_ME_MARGIN;
+    if (loads(A_ME_LIMIT))
+      me_limit <= reset_n ? reg_wdata : RESET_ME_LIMIT;
+    if (loads(A_AGREE_LIMIT))
+      agree_limit <= reset_n ? reg_wdata : RESET_AGREE_LIMIT;
+    if (loads(A_DLEV_MIN))
+      dlev_min <= reset_n ? reg_wdata[5:0] : RESET_DLEV_MIN;
+    if (loads(A_MIN_ONES))
+      min_ones <= reset_n ? reg_wdata : RESET_MIN_ONES;
+    if (loads(A_LMS_SHIFT))
+      lms_shift <= reset_n ? reg_wdata[11:0] : RESET_LMS_SHIFT;
+    if (loads(A_DITHER_DELTA))
+      dither_delta <= reset_n ? reg_wdata[7:0] : RESET_DITHER_DELTA;
+    if (loads(A_DITHER_WORDS))
+      dither_words <= reset_n ? reg_wdata[7:0] : RESET_DITHER_WORDS;
+    if (loads(A_SETTLE_WORDS))
+      settle_words <= reset_n ? reg_wdata[7:0] : RESET_SETTLE_WORDS;
+    if (loads(A_CAL_VOTE_WORDS))
+      cal_vote_words <= reset_n ? reg_wdata : RESET_CAL_VOTE_WORDS;
+  end
+
+  // Read the addressed register. An OR of the selected values maps to fewer cells than a case
+  // statement, and CONTROL and unused addresses read 0
   logic [15:0] read_value;
 
   always_comb begin
-    case (reg_addr)
-      A_CONTROL:        read_value = '0;
-      A_MODE:           read_value = {14'd0, mode};
-      A_WINDOW_WORDS:   read_value = {sub_window_words, 4'd0};
-      A_WINDOW_LIMIT:   read_value = window_limit;
-      A_SETTLE_WINDOWS: read_value = {8'd0, settle_windows};
-      A_ME_MARGIN:      read_value = me_margin;
-      A_ME_LIMIT:       read_value = me_limit;
-      A_DLEV_MIN:       read_value = {10'd0, dlev_min};
-      A_MIN_ONES:       read_value = min_ones;
-      A_LMS_SHIFT:      read_value = {4'd0, track_shift, level_shift, tap_shift};
-      A_DITHER_DELTA:   read_value = {8'd0, dither_delta};
-      A_DITHER_WORDS:   read_value = {8'd0, dither_words};
-      A_SETTLE_WORDS:   read_value = {8'd0, settle_words};
-      A_CAL_VOTE_WORDS: read_value = cal_vote_words;
-      A_ME_LAST:        read_value = me_last;
-      A_VE_BEST:        read_value = ve_best;
-      A_STATUS:         read_value = {2'd0, dither_positive, prbs_locked, 1'b0, fail_cause,
-                                     2'd0, failed, trained, busy, state};
-      A_TAP1:           read_value = {10'd0, tap1};
-      A_TAP2:           read_value = 16'(tap2);
-      A_TAP3:           read_value = 16'(tap3);
-      A_TAP4:           read_value = 16'(tap4);
-      A_TAP5:           read_value = 16'(tap5);
-      A_DLEV:           read_value = {10'd0, dlev};
-      A_TRIM_DE:        read_value = 16'(trim_de);
-      A_TRIM_DO:        read_value = 16'(trim_do);
-      A_TRIM_EE:        read_value = 16'(trim_ee);
-      A_TRIM_EO:        read_value = 16'(trim_eo);
-      A_WINDOWS_RUN:    read_value = windows_run;
-      A_FREEZE_LOW:     read_value = freeze_words_low;
-      A_FREEZE_HIGH:    read_value = freeze_words_high;
-      A_ME_LEAST:       read_value = me_least;
-      A_PRBS_ERRORS:    read_value = prbs_errors;
-      A_ME_BEST:        read_value = me_best;
-      A_AGREE_LAST:     read_value = agree_last;
-      A_AGREE_BEST:     read_value = agree_best;
-      A_AGREE_LIMIT:    read_value = agree_limit;
-      default:          read_value = '0;
-    endcase
+    read_value = '0;
+    read_value |= (reg_addr == A_MODE)            ? {14'd0, mode} : '0;
+    read_value |= (reg_addr == A_WINDOW_WORDS)    ? {sub_window_words, 4'd0} : '0;
+    read_value |= (reg_addr == A_WINDOW_LIMIT)    ? window_limit : '0;
+    read_value |= (reg_addr == A_SETTLE_WINDOWS)  ? {8'd0, settle_windows} : '0;
+    read_value |= (reg_addr == A_ME_MARGIN)       ? me_margin : '0;
+    read_value |= (reg_addr == A_ME_LIMIT)        ? me_limit : '0;
+    read_value |= (reg_addr == A_DLEV_MIN)        ? {10'd0, dlev_min} : '0;
+    read_value |= (reg_addr == A_MIN_ONES)        ? min_ones : '0;
+    read_value |= (reg_addr == A_LMS_SHIFT)       ? {4'd0, lms_shift} : '0;
+    read_value |= (reg_addr == A_DITHER_DELTA)    ? {8'd0, dither_delta} : '0;
+    read_value |= (reg_addr == A_DITHER_WORDS)    ? {8'd0, dither_words} : '0;
+    read_value |= (reg_addr == A_SETTLE_WORDS)    ? {8'd0, settle_words} : '0;
+    read_value |= (reg_addr == A_CAL_VOTE_WORDS)  ? cal_vote_words : '0;
+    read_value |= (reg_addr == A_ME_LAST)         ? me_last : '0;
+    read_value |= (reg_addr == A_VE_BEST)         ? ve_best : '0;
+    read_value |= (reg_addr == A_STATUS)          ? {2'd0, dither_positive, prbs_locked, 1'b0, fail_cause,
+                                                     2'd0, failed, trained, busy, state} : '0;
+    read_value |= (reg_addr == A_TAP1)            ? {10'd0, tap1} : '0;
+    read_value |= (reg_addr == A_TAP2)            ? 16'(tap2) : '0;
+    read_value |= (reg_addr == A_TAP3)            ? 16'(tap3) : '0;
+    read_value |= (reg_addr == A_TAP4)            ? 16'(tap4) : '0;
+    read_value |= (reg_addr == A_TAP5)            ? 16'(tap5) : '0;
+    read_value |= (reg_addr == A_DLEV)            ? {10'd0, dlev} : '0;
+    read_value |= (reg_addr == A_TRIM_DE)         ? 16'(trim_de) : '0;
+    read_value |= (reg_addr == A_TRIM_DO)         ? 16'(trim_do) : '0;
+    read_value |= (reg_addr == A_TRIM_EE)         ? 16'(trim_ee) : '0;
+    read_value |= (reg_addr == A_TRIM_EO)         ? 16'(trim_eo) : '0;
+    read_value |= (reg_addr == A_WINDOWS_RUN)     ? windows_run : '0;
+    read_value |= (reg_addr == A_FREEZE_LOW)      ? freeze_words_low : '0;
+    read_value |= (reg_addr == A_FREEZE_HIGH)     ? freeze_words_high : '0;
+    read_value |= (reg_addr == A_ME_LEAST)        ? me_least : '0;
+    read_value |= (reg_addr == A_PRBS_ERRORS)     ? prbs_errors : '0;
+    read_value |= (reg_addr == A_ME_BEST)         ? me_best : '0;
+    read_value |= (reg_addr == A_AGREE_LAST)      ? agree_last : '0;
+    read_value |= (reg_addr == A_AGREE_BEST)      ? agree_best : '0;
+    read_value |= (reg_addr == A_AGREE_LIMIT)     ? agree_limit : '0;
   end
 
   // Register the read, so the port gives the register addressed in the previous cycle

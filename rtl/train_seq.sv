@@ -61,6 +61,7 @@ module train_seq (
   output logic [15:0]       agree_best
 );
 
+
   localparam logic [2:0] IDLE  = 3'd0;
   localparam logic [2:0] CAL   = 3'd1;
   localparam logic [2:0] TRAIN = 3'd2;
@@ -84,11 +85,12 @@ module train_seq (
 
   // Dither sign and settling blank
   logic [7:0] dither_count;
-  logic [7:0] dither_hold;
+  logic [8:0] dither_next;
   logic       dither_run;
   logic       blank;
 
-  assign dither_hold = (dither_words == '0) ? 8'd1 : dither_words;
+  // A hold of 0 words acts as 1
+  assign dither_next = 9'(dither_count) + 9'd1;
   assign dither_run  = (state == TRAIN) || (state == RUN);
   assign blank       = (dither_count < settle_words);
 
@@ -96,11 +98,11 @@ module train_seq (
     if (!reset_n || !dither_run) begin
       dither_count    <= '0;
       dither_positive <= 1'b1;
-    end else if (dither_count >= dither_hold - 8'd1) begin
+    end else if (dither_next >= 9'(dither_words)) begin
       dither_count    <= '0;
       dither_positive <= !dither_positive;
     end else begin
-      dither_count <= dither_count + 8'd1;
+      dither_count <= dither_next[7:0];
     end
   end
 
@@ -121,316 +123,305 @@ module train_seq (
 
   logic [1:0] word_samples;
   logic [1:0] word_outside;
-  logic [1:0] word_paired;
   logic [1:0] word_agree;
+  logic       word_odd;
 
   always_ff @(posedge clk) begin
     held_valid_o <= valid_o;
     held_err_o   <= err_o;
     word_samples <= 2'(valid_e) + 2'(valid_o);
     word_outside <= 2'(valid_e && (err_e == dither_positive)) + 2'(valid_o && (err_o == dither_positive));
-    word_paired  <= 2'(valid_e) + 2'(paired_o);
     word_agree   <= 2'(valid_e && (err_e == decision[1])) + 2'(paired_o && (held_err_o == first_bit));
+    word_odd     <= valid_o;
   end
 
   // Window and sub-window counters. A sub-window of at most 4095 words counts at most 8190
   // samples, and a window of at most 65520 words twice that many
-  logic [11:0] sub_last_count;
+  logic [11:0] sub_length;
   logic [11:0] sub_remaining;
   logic [3:0]  sub_index;
-  logic        last_sub;
+  logic        sub_end_next;
   logic        sub_end;
   logic        window_end;
   logic [12:0] sub_samples;
   logic [12:0] sub_outside;
   logic [15:0] window_words;
   logic [16:0] window_samples;
-  logic [16:0] window_paired;
   logic [16:0] window_agree;
+  logic        odd_carry;
   logic [12:0] sub_samples_now;
   logic [12:0] sub_outside_now;
   logic [15:0] window_words_now;
   logic [16:0] window_samples_now;
-  logic [16:0] window_paired_now;
   logic [16:0] window_agree_now;
+  logic [16:0] window_paired_now;
 
-  // Sub-windows shorter than 16 words would end before their divide and square
-  always_ff @(posedge clk)
-    sub_last_count <= (sub_window_words < 12'd16) ? 12'd15 : sub_window_words - 12'd1;
+  // Sub-windows shorter than 16 words would end before their divide and V_e term
+  assign sub_length = (sub_window_words < 12'd16) ? 12'd16 : sub_window_words;
 
   // The end of a sub-window is flagged a word ahead, because many registers take it
-  logic sub_end_next;
-
   assign sub_end    = training && sub_end_next;
-  assign window_end = sub_end && last_sub;
+  assign window_end = sub_end && (sub_index == 4'd15);
 
   assign sub_samples_now    = sub_samples + 13'(word_samples);
   assign sub_outside_now    = sub_outside + 13'(word_outside);
   assign window_words_now   = window_words + 16'd1;
   assign window_samples_now = window_samples + 17'(word_samples);
-  assign window_paired_now  = window_paired + 17'(word_paired);
   assign window_agree_now   = window_agree + 17'(word_agree);
 
+  // Every sample pairs except the window's last odd one, which pairs in the next window, and
+  // the previous window's last odd one, which pairs in this one
+  assign window_paired_now = window_samples_now + 17'(odd_carry) - 17'(word_odd);
+
   always_ff @(posedge clk) begin
-    if (!training) begin
-      sub_remaining  <= sub_last_count;
-      sub_end_next   <= 1'b0;
-      sub_index      <= '0;
-      last_sub       <= 1'b0;
-      sub_samples    <= '0;
-      sub_outside    <= '0;
-      window_words   <= '0;
-      window_samples <= '0;
-      window_paired  <= '0;
-      window_agree   <= '0;
-    end else if (sub_end) begin
-      sub_remaining <= sub_last_count;
+    if (!training || sub_end) begin
+      sub_remaining <= sub_length;
       sub_end_next  <= 1'b0;
-      sub_index     <= sub_index + 4'd1;
-      last_sub      <= (sub_index == 4'd14);
       sub_samples   <= '0;
       sub_outside   <= '0;
-      if (window_end) begin
-        window_words   <= '0;
-        window_samples <= '0;
-        window_paired  <= '0;
-        window_agree   <= '0;
-      end else begin
-        window_words   <= window_words_now;
-        window_samples <= window_samples_now;
-        window_paired  <= window_paired_now;
-        window_agree   <= window_agree_now;
-      end
     end else begin
-      sub_remaining  <= sub_remaining - 12'd1;
-      sub_end_next   <= (sub_remaining == 12'd1);
-      sub_samples    <= sub_samples_now;
-      sub_outside    <= sub_outside_now;
+      sub_remaining <= sub_remaining - 12'd1;
+      sub_end_next  <= (sub_remaining == 12'd2);
+      sub_samples   <= sub_samples_now;
+      sub_outside   <= sub_outside_now;
+    end
+
+    if (!training)
+      sub_index <= '0;
+    else if (sub_end)
+      sub_index <= sub_index + 4'd1;
+
+    if (!training || window_end) begin
+      window_words   <= '0;
+      window_samples <= '0;
+      window_agree   <= '0;
+      odd_carry      <= training && word_odd;
+    end else begin
       window_words   <= window_words_now;
       window_samples <= window_samples_now;
-      window_paired  <= window_paired_now;
       window_agree   <= window_agree_now;
     end
   end
 
-  // Sub-window M_e at 1/256 by a serial divider, then its square by serial shift and add
-  logic        sub_start;
+  // Sub-window M_e at 1/256 by a serial divider. M_e of 2.0 saturates at the top of the scale
   logic        sub_done;
   logic [9:0]  sub_quotient;
-  logic        sub_last;
   logic [8:0]  sub_me;
-  logic [8:0]  square_bits;
-  logic [21:0] square_addend;
-  logic [3:0]  square_step;
-  logic        squaring;
-  logic        square_last;
-  logic [13:0] sum_me;
-  logic [21:0] sum_me_square;
-  logic [13:0] total_me;
-  logic [21:0] total_me_square;
-  logic        totals_ready;
-
-  assign sub_start = sub_end;
 
   divider #(.BITS(10), .WIDTH(13)) sub_divider (
     .clk         (clk),
     .clear       (!training),
-    .start       (sub_start),
+    .start       (sub_end),
     .numerator   (sub_outside_now),
     .denominator (sub_samples_now),
     .done        (sub_done),
     .quotient    (sub_quotient)
   );
 
-  // M_e of 2.0 saturates at the top of the 1/256 scale. The window's M_e at 1/4096 is the sum of
-  // its 16 sub-window values
+  assign sub_me = sub_quotient[9] ? 9'h1ff : sub_quotient[8:0];
+
+  // Window M_e at 1/4096 is the sum S of its 16 sub-window values x, and V_e in units of 2^-24
+  // is 16 sum(x^2) - S^2. Each sub-window adds x (15x - 2S) to V_e, S taken before x, by serial
+  // shift and add over the bits of x. V_e stays within 0 to 2^26 at every partial sum, because
+  // every partial product of one term has the term's sign
+  logic               first_sub;
+  logic [12:0]        me_base;
+  logic signed [15:0] me_slope;
+  logic [8:0]         mac_bits;
+  logic [25:0]        mac_addend;
+  logic [12:0]        window_me;
+  logic [25:0]        window_ve;
+  logic [25:0]        best_ve;
+  logic               ve_load;
+  logic [26:0]        ve_sum;
+
+  // A divide ends 11 words after its sub-window, so the index has already moved on
+  assign first_sub = (sub_index == 4'd1);
+  assign me_base   = first_sub ? '0 : window_me;
+  assign me_slope  = signed'({3'b000, sub_me, 4'b0000}) - signed'(16'(sub_me)) - signed'({2'b00, me_base, 1'b0});
+
+  assign ve_sum = {1'b0, window_ve} + {1'b0, mac_addend};
+
   always_ff @(posedge clk) begin
     if (!training) begin
-      sub_last        <= 1'b0;
-      squaring        <= 1'b0;
-      square_last     <= 1'b0;
-      sum_me          <= '0;
-      sum_me_square   <= '0;
-      totals_ready    <= 1'b0;
+      mac_bits  <= '0;
+      window_me <= '0;
+    end else if (sub_done) begin
+      mac_bits  <= sub_me;
+      window_me <= me_base + 13'(sub_me);
+      if (first_sub)
+        window_ve <= '0;
     end else begin
-      totals_ready <= 1'b0;
-      if (sub_start)
-        sub_last <= window_end;
-
-      if (sub_done) begin
-        sub_me        <= sub_quotient[9] ? 9'h1ff : sub_quotient[8:0];
-        square_step   <= '0;
-        squaring      <= 1'b1;
-        square_last   <= sub_last;
-      end else if (squaring) begin
-        // Add M_e shifted by each set bit of itself, one bit a clock
-        if (square_step == '0) begin
-          sum_me        <= sum_me + 14'(sub_me);
-          square_bits   <= sub_me;
-          square_addend <= 22'(sub_me);
-          square_step   <= 4'd1;
-        end else if (square_step != 4'd10) begin
-          if (square_bits[0])
-            sum_me_square <= sum_me_square + square_addend;
-          square_bits   <= square_bits >> 1;
-          square_addend <= square_addend << 1;
-          square_step   <= square_step + 4'd1;
-        end else begin
-          squaring <= 1'b0;
-          if (square_last) begin
-            total_me        <= sum_me;
-            total_me_square <= sum_me_square;
-            totals_ready    <= 1'b1;
-            sum_me          <= '0;
-            sum_me_square   <= '0;
-          end
-        end
-      end
+      mac_bits <= mac_bits >> 1;
+      if (mac_bits[0])
+        window_ve <= ve_sum[25:0];
     end
+  end
+
+  // The adder is idle once the last term is in, so it then compares V_e with the kept one's, whose
+  // complement gives a carry exactly when V_e is the greater
+  always_ff @(posedge clk) begin
+    if (sub_done)
+      mac_addend <= 26'(me_slope);
+    else if (ve_load)
+      mac_addend <= ~best_ve;
+    else
+      mac_addend <= mac_addend << 1;
   end
 
   // Average the codes over each window from their values at its 16 sub-window ends, rounded, so
   // that the set kept for a window is the one its figures describe rather than the last step of the
-  // taps' wander
-  typedef logic signed [6:0]  code_t;
-  typedef logic signed [10:0] code_sum_t;
-
-  code_t     code_now [6];
-  code_sum_t code_sum [6];
-  code_sum_t code_total [6];
-  code_t     code_mean [6];
-
-  assign code_now[0] = code_t'({1'b0, tap1});
-  assign code_now[1] = code_t'(tap2);
-  assign code_now[2] = code_t'(tap3);
-  assign code_now[3] = code_t'(tap4);
-  assign code_now[4] = code_t'(tap5);
-  assign code_now[5] = code_t'({1'b0, dlev});
-
-  for (genvar n = 0; n < 6; n++) begin : g_code_mean
-    assign code_total[n] = code_sum[n] + code_sum_t'(code_now[n]) + code_sum_t'(8);
-    assign code_mean[n]  = code_t'(code_total[n] >>> 4);
-  end
-
-  always_ff @(posedge clk) begin
-    if (!training || window_end) begin
-      for (int n = 0; n < 6; n++)
-        code_sum[n] <= '0;
-    end else if (sub_end) begin
-      for (int n = 0; n < 6; n++)
-        code_sum[n] <= code_sum[n] + code_sum_t'(code_now[n]);
-    end
-  end
-
-  // Hold the window's codes and agreement counts at its end
+  // taps' wander. Each sum starts at 8 to round. Taps 2 to 5 are summed offset by 16, which flips
+  // their sign bits, and the mean's sign bit is flipped back
   logic [5:0]        window_tap1;
   logic signed [4:0] window_tap2;
   logic signed [4:0] window_tap3;
   logic signed [4:0] window_tap4;
   logic signed [4:0] window_tap5;
   logic [5:0]        window_dlev;
-  logic [16:0]       held_paired;
-  logic [16:0]       held_agree;
+  logic [9:0]        tap1_sum;
+  logic [9:0]        dlev_sum;
+  logic [9:0]        tap1_total;
+  logic [9:0]        dlev_total;
+
+  logic [8:0] tap_sum [4];
+  logic [8:0] tap_total [4];
+  logic [4:0] tap_now [4];
+
+  assign tap_now[0] = {!tap2[4], tap2[3:0]};
+  assign tap_now[1] = {!tap3[4], tap3[3:0]};
+  assign tap_now[2] = {!tap4[4], tap4[3:0]};
+  assign tap_now[3] = {!tap5[4], tap5[3:0]};
+  assign tap1_total = tap1_sum + 10'(tap1);
+  assign dlev_total = dlev_sum + 10'(dlev);
+
+  for (genvar n = 0; n < 4; n++) begin : g_tap_total
+    assign tap_total[n] = tap_sum[n] + 9'(tap_now[n]);
+  end
 
   always_ff @(posedge clk) begin
+    if (!training || window_end) begin
+      tap1_sum <= 10'd8;
+      dlev_sum <= 10'd8;
+      for (int n = 0; n < 4; n++)
+        tap_sum[n] <= 9'd8;
+    end else if (sub_end) begin
+      tap1_sum <= tap1_total;
+      dlev_sum <= dlev_total;
+      for (int n = 0; n < 4; n++)
+        tap_sum[n] <= tap_total[n];
+    end
+
     if (window_end) begin
-      window_tap1 <= code_mean[0][5:0];
-      window_tap2 <= code_mean[1][4:0];
-      window_tap3 <= code_mean[2][4:0];
-      window_tap4 <= code_mean[3][4:0];
-      window_tap5 <= code_mean[4][4:0];
-      window_dlev <= code_mean[5][5:0];
-      held_paired <= window_paired_now;
-      held_agree  <= window_agree_now;
+      window_tap1 <= tap1_total[9:4];
+      window_tap2 <= {!tap_total[0][8], tap_total[0][7:4]};
+      window_tap3 <= {!tap_total[1][8], tap_total[1][7:4]};
+      window_tap4 <= {!tap_total[2][8], tap_total[2][7:4]};
+      window_tap5 <= {!tap_total[3][8], tap_total[3][7:4]};
+      window_dlev <= dlev_total[9:4];
     end
   end
 
-  // Window evaluation, one step a word over about 50 words, well inside the next window of 256 or more
-  localparam logic [3:0] EV_IDLE   = 4'd0;
-  localparam logic [3:0] EV_ONES   = 4'd1;
-  localparam logic [3:0] EV_AGREE  = 4'd2;
-  localparam logic [3:0] EV_TOTALS = 4'd3;
-  localparam logic [3:0] EV_SQUARE = 4'd4;
-  localparam logic [3:0] EV_NEXT   = 4'd5;
-  localparam logic [3:0] EV_LEAST  = 4'd6;
-  localparam logic [3:0] EV_BOUND  = 4'd7;
-  localparam logic [3:0] EV_TAKE   = 4'd8;
-  localparam logic [3:0] EV_KEEP   = 4'd9;
-  localparam logic [3:0] EV_CHECK  = 4'd10;
+  // Window evaluation, counted in words from the window's end. The ones rate and the agreement
+  // take the window divider in turn, each 15 words, and the kept set is judged once V_e is
+  // complete at word 21, before the next window's first sub-window can change it at word 28. The
+  // freeze falls on word 52
+  localparam logic [5:0] STEP_ONES  = 6'd15;
+  localparam logic [5:0] STEP_AGREE = 6'd16;
+  localparam logic [5:0] STEP_LEAST   = 6'd21;
+  localparam logic [5:0] STEP_PLATEAU = 6'd22;
+  localparam logic [5:0] STEP_BOUND   = 6'd23;
+  localparam logic [5:0] STEP_TAKE    = 6'd24;
+  localparam logic [5:0] STEP_LEVEL = 6'd31;
+  localparam logic [5:0] STEP_KEPT  = 6'd51;
+  localparam logic [5:0] STEP_CHECK = 6'd52;
 
-  logic [3:0]  eval_state;
-  logic        window_start;
+  logic [5:0]  eval_step;
   logic        window_done;
   logic [13:0] window_quotient;
-  logic [16:0] divide_numerator;
-  logic [16:0] divide_denominator;
+  logic [16:0] held_agree;
+  logic [16:0] held_paired;
   logic        divide_agree;
-  logic        totals_seen;
-  logic [17:0] ones_bound;
+  logic        ones_short;
 
   // Divide first the window's samples by twice its words, at its last word, and then the held
   // agreement counts. The rate is compared with MIN_ONES per 1024 words, 4·MIN_ONES at 1/8192
-  assign divide_numerator   = divide_agree ? held_agree : window_samples_now;
-  assign divide_denominator = divide_agree ? held_paired : {window_words_now, 1'b0};
-  assign ones_bound         = {min_ones, 2'b00};
+  assign divide_agree = eval_step[4];
+  assign ve_load      = (eval_step == STEP_LEAST);
+  assign ones_short   = 18'(window_quotient) < {min_ones, 2'b00};
+
+  always_ff @(posedge clk) begin
+    if (window_end) begin
+      held_agree  <= window_agree_now;
+      held_paired <= window_paired_now;
+    end
+  end
 
   divider window_divider (
     .clk         (clk),
     .clear       (!training),
-    .start       (window_end || window_start),
-    .numerator   (divide_numerator),
-    .denominator (divide_denominator),
+    .start       (window_end || eval_step == STEP_AGREE),
+    .numerator   (divide_agree ? held_agree : window_samples_now),
+    .denominator (divide_agree ? held_paired : {window_words_now, 1'b0}),
     .done        (window_done),
     .quotient    (window_quotient)
   );
 
-  // Window figures, V_e in units of 2^-24
-  logic [15:0]        window_me;
-  logic signed [15:0] window_agree_level;
-  logic [15:0]        agree_magnitude;
-  logic [15:0]        best_agree_magnitude;
-  logic [13:0]        multiply_bits;
-  logic [27:0]        multiply_addend;
-  logic [3:0]         multiply_step;
-  logic [27:0]        window_ve;
-  logic [15:0]        least_next;
+  // Window figures. M_e never reaches 2^13 and the agreement lies within +-4096, so the 16-bit
+  // figures are held narrower. A least M_e or plateau of all ones stands for none yet
+  logic signed [13:0] agree_level;
+  logic signed [13:0] last_agree;
+  logic signed [13:0] kept_agree;
+  logic signed [13:0] judged_agree;
+  logic [13:0]        agree_magnitude;
+  logic               agree_far;
+  logic               kept_far;
+  logic [12:0]        last_me;
+  logic [12:0]        least_me;
+  logic [12:0]        best_me;
+  logic [12:0]        plateau_me;
+  logic [15:0]        plateau_full;
   logic [16:0]        margin_bound;
-  logic [16:0]        plateau_bound;
-  logic               ve_better;
-  logic               take_window;
-  logic               improved;
-  logic [7:0]         quiet_next;
-  logic [15:0]        windows_next;
-  logic               limit_reached;
-  logic               settled;
-  logic               ending;
-
-  logic [15:0]        best_me;
-  logic [27:0]        best_ve;
-  logic signed [15:0] best_agree;
   logic               best_valid;
-  logic [15:0]        plateau_me;
+  logic               within_margin;
+  logic               best_outside;
+  logic               ve_better;
+  logic               improved;
+  logic               take_window;
   logic [7:0]         quiet_windows;
-  logic [15:0]        window_limit_used;
+  logic               settled;
+  logic               limit_reached;
   logic [8:0]         level_quarters;
   logic [8:0]         level_floor;
   logic [2:0]         freeze_cause;
 
-  assign window_limit_used    = (window_limit == '0) ? 16'd1 : window_limit;
-  assign agree_magnitude      = window_agree_level[15] ? 16'(-window_agree_level) : window_agree_level;
-  assign best_agree_magnitude = best_agree[15] ? 16'(-best_agree) : best_agree;
+  assign agree_level          = 14'(window_quotient - 14'd4096);
+  assign judged_agree         = eval_step[0] ? kept_agree : last_agree;
+  assign agree_magnitude      = judged_agree[13] ? 14'(-judged_agree) : judged_agree;
+  assign agree_far            = 16'(agree_magnitude) > agree_limit;
+  assign plateau_full         = (plateau_me == '1) ? 16'hffff : 16'(plateau_me);
   assign level_quarters       = {1'b0, best_dlev, 2'b00};
   assign level_floor          = {1'b0, dlev_min, 2'b00} + 9'(dither_delta);
+
+  // Windows run reaches at least 1 before any check, so a limit of 0 acts as 1. The count needs no
+  // saturation, because 65535 windows meet every limit
+  assign settled       = (settle_windows != '0) && (quiet_windows >= settle_windows);
+  assign limit_reached = (windows_run >= window_limit);
 
   // Checks on the kept set and its own window, in the order of their causes. The agreement of the
   // last window is judged too, because a late lock's least M_e falls on its transition into the lock,
   // whose agreement is the lowest of the run
+  // Add the margin to this window's M_e for the plateau, then to the least M_e for the bound, each
+  // a word ahead of its comparison
+  always_ff @(posedge clk)
+    margin_bound <= 17'(eval_step[0] ? window_me : least_me) + 17'(me_margin);
+
   always_comb begin
     if (best_tap1 == 6'd63)
       freeze_cause = CAUSE_TAP1;
-    else if (best_agree_magnitude > agree_limit || agree_magnitude > agree_limit)
+    else if (kept_far || agree_far)
       freeze_cause = CAUSE_LOCK;
-    else if (best_me > me_limit)
+    else if (16'(best_me) > me_limit)
       freeze_cause = CAUSE_ME;
     else if (level_quarters < level_floor)
       freeze_cause = CAUSE_DLEV;
@@ -445,9 +436,8 @@ module train_seq (
   assign cal_enable = (state == CAL);
 
   always_ff @(posedge clk) begin
-    lms_clear    <= 1'b0;
-    lms_load     <= 1'b0;
-    window_start <= 1'b0;
+    lms_clear <= 1'b0;
+    lms_load  <= 1'b0;
 
     // Count words from start to freeze
     if (busy && freeze_words != 32'hffffffff) begin
@@ -457,30 +447,28 @@ module train_seq (
     end
 
     if (start) begin
-      state                <= CAL;
-      training             <= 1'b0;
-      fail_cause           <= CAUSE_NONE;
-      lms_clear            <= 1'b1;
-      eval_state           <= EV_IDLE;
-      divide_agree         <= 1'b0;
-      totals_seen          <= 1'b0;
-      best_valid           <= 1'b0;
-      best_me              <= '0;
-      best_ve              <= '0;
-      best_agree           <= '0;
-      best_tap1            <= '0;
-      best_tap2            <= '0;
-      best_tap3            <= '0;
-      best_tap4            <= '0;
-      best_tap5            <= '0;
-      best_dlev            <= '0;
-      me_last              <= '0;
-      me_least             <= 16'hffff;
-      agree_last           <= '0;
-      plateau_me           <= 16'hffff;
-      quiet_windows        <= '0;
-      windows_run          <= '0;
-      freeze_words         <= '0;
+      state         <= CAL;
+      training      <= 1'b0;
+      fail_cause    <= CAUSE_NONE;
+      lms_clear     <= 1'b1;
+      eval_step     <= '0;
+      best_valid    <= 1'b0;
+      best_me       <= '0;
+      best_ve       <= '0;
+      kept_agree    <= '0;
+      best_tap1     <= '0;
+      best_tap2     <= '0;
+      best_tap3     <= '0;
+      best_tap4     <= '0;
+      best_tap5     <= '0;
+      best_dlev     <= '0;
+      last_me       <= '0;
+      least_me      <= '1;
+      last_agree    <= '0;
+      plateau_me    <= '1;
+      quiet_windows <= '0;
+      windows_run   <= '0;
+      freeze_words  <= '0;
     end else if (state == CAL) begin
       if (cal_done) begin
         state      <= cal_failed ? FAIL : TRAIN;
@@ -488,133 +476,87 @@ module train_seq (
         fail_cause <= cal_failed ? CAUSE_CAL : CAUSE_NONE;
       end
     end else if (state == TRAIN) begin
-      if (totals_ready)
-        totals_seen <= 1'b1;
+      if (eval_step == '0) begin
+        if (window_end)
+          eval_step <= 6'd1;
+      end else if (eval_step == STEP_CHECK) begin
+        eval_step <= '0;
+      end else begin
+        eval_step <= eval_step + 6'd1;
+      end
 
-      case (eval_state)
-        EV_IDLE: begin
-          if (window_end)
-            eval_state <= EV_ONES;
-        end
-
+      case (eval_step)
         // A window with too few ones stops training at once
-        EV_ONES: begin
-          if (window_done) begin
-            if (18'(window_quotient) < ones_bound) begin
-              state      <= FAIL;
-              training   <= 1'b0;
-              fail_cause <= CAUSE_ONES;
-              eval_state <= EV_IDLE;
-              if (best_valid)
-                lms_load <= 1'b1;
-            end else begin
-              divide_agree <= 1'b1;
-              window_start <= 1'b1;
-              eval_state   <= EV_AGREE;
-            end
+        STEP_ONES: begin
+          if (window_done && ones_short) begin
+            state      <= FAIL;
+            training   <= 1'b0;
+            fail_cause <= CAUSE_ONES;
+            eval_step  <= '0;
+            if (best_valid)
+              lms_load <= 1'b1;
           end
         end
 
-        // Agreement of the error with the next decision, +4096 when every sample agrees
-        EV_AGREE: begin
-          if (window_done) begin
-            window_agree_level <= signed'(16'(window_quotient)) - 16'sd4096;
-            divide_agree       <= 1'b0;
-            eval_state         <= EV_TOTALS;
-          end
+        STEP_LEAST: begin
+          last_me     <= window_me;
+          least_me    <= (window_me < least_me) ? window_me : least_me;
+          windows_run <= windows_run + 16'd1;
         end
 
-        EV_TOTALS: begin
-          if (totals_ready || totals_seen) begin
-            totals_seen     <= 1'b0;
-            window_me       <= 16'(total_me);
-            window_ve       <= 28'(total_me_square) << 4;
-            multiply_bits   <= total_me;
-            multiply_addend <= 28'(total_me);
-            multiply_step   <= '0;
-            eval_state      <= EV_SQUARE;
-          end
+        STEP_PLATEAU: begin
+          improved  <= (margin_bound < 17'(plateau_full));
+          ve_better <= !ve_sum[26];
         end
 
-        // V_e = 16 sum(M_e^2) - sum(M_e)^2, taking off the square one partial product a word
-        EV_SQUARE: begin
-          if (multiply_bits[0])
-            window_ve <= window_ve - multiply_addend;
-          multiply_bits   <= multiply_bits >> 1;
-          multiply_addend <= multiply_addend << 1;
-          multiply_step   <= multiply_step + 4'd1;
-          if (multiply_step == 4'd13)
-            eval_state <= EV_NEXT;
-        end
-
-        EV_NEXT: begin
-          least_next    <= (window_me < me_least) ? window_me : me_least;
-          windows_next  <= (windows_run == 16'hffff) ? windows_run : windows_run + 16'd1;
-          plateau_bound <= 17'(window_me) + 17'(me_margin);
-          eval_state    <= EV_LEAST;
-        end
-
-        EV_LEAST: begin
-          margin_bound  <= 17'(least_next) + 17'(me_margin);
-          ve_better     <= (window_ve <= best_ve);
-          improved      <= (plateau_bound < 17'(plateau_me));
-          limit_reached <= (windows_next >= window_limit_used);
-          eval_state    <= EV_BOUND;
+        STEP_BOUND: begin
+          within_margin <= (17'(window_me) <= margin_bound);
+          best_outside  <= !best_valid || (17'(best_me) > margin_bound);
         end
 
         // Keep a window within the margin of the least M_e whose V_e is no greater than the
         // kept one's, or any such window once the kept one has fallen outside the margin
-        EV_BOUND: begin
-          take_window <= (17'(window_me) <= margin_bound)
-                         && (!best_valid || 17'(best_me) > margin_bound || ve_better);
-          quiet_next  <= improved ? 8'd0 : (quiet_windows == 8'hff ? quiet_windows : quiet_windows + 8'd1);
-          eval_state  <= EV_TAKE;
-        end
-
-        EV_TAKE: begin
-          settled       <= (settle_windows != '0) && (quiet_next >= settle_windows);
-          windows_run   <= windows_next;
-          me_last       <= window_me;
-          me_least      <= least_next;
-          agree_last    <= window_agree_level;
-          quiet_windows <= quiet_next;
+        STEP_TAKE: begin
+          take_window   <= within_margin && (best_outside || ve_better);
+          quiet_windows <= improved ? 8'd0 : (quiet_windows == 8'hff ? quiet_windows : quiet_windows + 8'd1);
           if (improved)
             plateau_me <= window_me;
-          if (take_window) begin
-            best_valid           <= 1'b1;
-            best_me              <= window_me;
-            best_ve              <= window_ve;
-            best_agree           <= window_agree_level;
-            best_tap1            <= window_tap1;
-            best_tap2            <= window_tap2;
-            best_tap3            <= window_tap3;
-            best_tap4            <= window_tap4;
-            best_tap5            <= window_tap5;
-            best_dlev            <= window_dlev;
+          if (within_margin && (best_outside || ve_better)) begin
+            best_valid <= 1'b1;
+            best_me    <= window_me;
+            best_ve    <= window_ve;
+            best_tap1  <= window_tap1;
+            best_tap2  <= window_tap2;
+            best_tap3  <= window_tap3;
+            best_tap4  <= window_tap4;
+            best_tap5  <= window_tap5;
+            best_dlev  <= window_dlev;
           end
-          eval_state <= EV_KEEP;
         end
 
-        EV_KEEP: begin
-          ending     <= settled || limit_reached;
-          eval_state <= EV_CHECK;
+        // Agreement of the error with the next decision, +4096 when every sample agrees
+        STEP_LEVEL: begin
+          last_agree <= agree_level;
+          if (take_window)
+            kept_agree <= agree_level;
         end
 
-        EV_CHECK: begin
-          if (ending) begin
+        // The kept window's agreement is judged a word ahead of the last one's
+        STEP_KEPT: kept_far <= agree_far;
+
+        STEP_CHECK: begin
+          if (settled || limit_reached) begin
             lms_load   <= 1'b1;
             fail_cause <= freeze_cause;
             state      <= (freeze_cause == CAUSE_NONE) ? RUN : FAIL;
             training   <= 1'b0;
           end
-          eval_state <= EV_IDLE;
         end
 
-        default: eval_state <= EV_IDLE;
+        default: ;
       endcase
     end else begin
-      eval_state  <= EV_IDLE;
-      totals_seen <= 1'b0;
+      eval_step <= '0;
     end
 
     // Clear the state and every figure that the read-back shows at reset. The LMS clear is held
@@ -627,10 +569,10 @@ module train_seq (
       lms_load     <= 1'b0;
       best_me      <= '0;
       best_ve      <= '0;
-      best_agree   <= '0;
-      me_last      <= '0;
-      me_least     <= 16'hffff;
-      agree_last   <= '0;
+      kept_agree   <= '0;
+      last_me      <= '0;
+      least_me     <= '1;
+      last_agree   <= '0;
       windows_run  <= '0;
       freeze_words <= '0;
     end
@@ -639,8 +581,11 @@ module train_seq (
   assign busy       = (state == CAL) || (state == TRAIN);
   assign trained    = (state == RUN);
   assign failed     = (state == FAIL);
-  assign me_best    = best_me;
-  assign agree_best = best_agree;
-  assign ve_best    = (best_ve[27:24] != '0) ? 16'hffff : best_ve[23:8];
+  assign me_last    = 16'(last_me);
+  assign me_least   = (least_me == '1) ? 16'hffff : 16'(least_me);
+  assign me_best    = 16'(best_me);
+  assign ve_best    = (best_ve[25:24] != '0) ? 16'hffff : best_ve[23:8];
+  assign agree_last = 16'(last_agree);
+  assign agree_best = 16'(kept_agree);
 
 endmodule

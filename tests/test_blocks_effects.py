@@ -143,6 +143,33 @@ def test_settling_refuses_no_edges():
         blocks.tap1_settling(time_axis, y, [time_axis[-1] - UI])
 
 
+@pytest.mark.parametrize("buffer_delay", [5e-12, 30e-12])
+def test_settling_run_span_reads_both_decisions(buffer_delay):
+    print(f"checking the settled fraction over the settling run, clock buffer {buffer_delay * 1e12:.0f} ps")
+    taus = {1: 10e-12, 0: 20e-12}
+    stop = blocks.FIRST_EDGE + blocks.SETTLE_CYCLES * lane.CLOCK_PERIOD + 40e-12
+    time_axis, y, edges = stepping_output(taus, first_edge=blocks.FIRST_EDGE + buffer_delay,
+                                          edges=blocks.SETTLE_CYCLES + 2)
+    kept = time_axis <= stop
+    settled, by_decision, _ = blocks.tap1_settling(time_axis[kept], y[kept], edges[blocks.SKIP_CYCLES:])
+    assert by_decision[1] == pytest.approx(1 - np.exp(-(UI - DELAY) / taus[1]), rel=0.01)
+    assert settled == pytest.approx(1 - np.exp(-(UI - DELAY) / taus[0]), rel=0.01)
+
+
+@pytest.mark.parametrize("buffer_delay", [5e-12, 30e-12])
+def test_kickback_run_span_holds_two_edges_past_the_skipped_ones(buffer_delay):
+    print(f"checking the clock edges inside the kickback run, clock buffer {buffer_delay * 1e12:.0f} ps")
+    stop = blocks.FIRST_EDGE + blocks.KICK_CYCLES * lane.CLOCK_PERIOD + 40e-12
+    time_axis = np.arange(0, stop, 1e-12)
+    clock = np.where((time_axis - blocks.FIRST_EDGE - buffer_delay) % lane.CLOCK_PERIOD < lane.CLOCK_PERIOD / 2,
+                     0.7, 0.0)
+    clock[time_axis < blocks.FIRST_EDGE + buffer_delay] = 0.0
+    edges = blocks.sample_edges(time_axis, {"v(cks)": clock}, 0.7)
+    assert len(edges) == 2
+    assert edges[0] == pytest.approx(blocks.FIRST_EDGE + buffer_delay + blocks.SKIP_CYCLES * lane.CLOCK_PERIOD,
+                                     abs=1e-12)
+
+
 @pytest.mark.parametrize("log", ["pad_0 = 1.5e-01\n", "pad_0 = 1.5e-01\npad_1 = nan\n",
                                  "pad_0 = 1.5e-01\npad_0 = 1.5e-01\npad_1 = 2e-2\n"])
 def test_missing_or_garbled_print_raises(log):

@@ -247,3 +247,17 @@ def test_lane_fails_on_other_errors_and_on_a_second_step_failure(monkeypatch, tm
         with pytest.raises(lane.ngspice.SimulationError):
             run()
         assert len(steps) == attempts
+
+
+@pytest.mark.parametrize("transient_op, newton_first, expected", [
+    (True, True, "optran 1 1 1 1p 10n 0"), (True, False, "optran 0 1 1 1p 10n 0"),
+    (False, True, "optran 1 1 1 0 1p 0"), (False, False, "optran 0 1 1 0 1p 0")])
+def test_deck_sets_the_operating_point_steps(tmp_path, transient_op, newton_first, expected):
+    print(f"checking the optran line with the transient operating point {transient_op} and Newton first "
+          f"{newton_first}")
+    corner = lane.Corner("tt_25c", VDD, tmp_path / "header.spice", tmp_path / "cells.spice", tmp_path)
+    path = lane.deck(corner, "pulse", [], [], 1e-9, ["v(ye_p)"], transient_op=transient_op,
+                     newton_first=newton_first)
+    lines = path.read_text().splitlines()
+    assert [line for line in lines if line.startswith("optran")] == [expected]
+    assert ".tran 1p 1.000000e-09 0 1.000e-12" in lines

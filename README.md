@@ -169,6 +169,7 @@ Other targets:
 | `make sim BENCH=model CORNER=ss_105c` | one bench at one corner (`channel`, `lane`, `model`, `summer`, `tap1`, `slicer`, `logic`) |
 | `make signoff` | the whole sign-off run at every corner, as CI runs it |
 | `make synth` | Verilator lint and Yosys synthesis of `rx_logic`, printing its cell count |
+| `make synth-modules` | Yosys synthesis of `rx_logic` on the slow library with its hierarchy kept, printing the cells of each module |
 | `make reset-test` | the Icarus reset test of `rx_logic` |
 | `make captures` | the capture-timing deck at ss_105c and ff_0c, wires at 1 and 2, logs in `build/captures` |
 | `make blocks` | the transmitter tap choice and the block decks of `benches/` at tt_25c, logs in `build/blocks` |
@@ -252,7 +253,7 @@ least V_e among those whose M_e is within a margin of the least M_e seen. Traini
 window's error samples agree with the next decision far from half of the time, which is how a channel that
 locks one bit late is told from a trained one. It takes every input on the rising edge of `clk_word`, and
 every path closes within one word clock. `doc/logic.md` describes the sequencer, its failure rules, the
-modes and the testbench. `make synth` gives 9672 cells from Yosys.
+modes and the testbench. `make synth` gives 7159 cells from Yosys.
 
 ### Registers
 

@@ -22,7 +22,9 @@ Each window also counts how many of its error samples agree with the next decisi
 
 ## Window evaluation
 
-Each sub-window's M_e comes from a serial divider (10 words) and its square from a serial shift and add (10 words), both well inside the shortest sub-window of 16 words. At the end of each window its agreement counts are held, and so are its tap set and dLev as the rounded mean of their values at the window's 16 sub-window ends, so that the kept set is the one that the window's figures describe rather than the last step of the weak taps' wander. Then a sequence of one-word steps follows: the window's rate of counted samples and then its agreement by a second serial divider, which takes the rate's counts at the window's last word and the held agreement counts after it, the square of the summed M_e by shift and add, V_e, the least M_e and the margin bound, the choice of the kept set, and the freeze checks. The sequence takes about 50 words, so it ends long before the next window, and the LMS keeps running meanwhile.
+Each sub-window's M_e (x) comes from a serial divider in 10 words. V_e is kept as 16 times the sum of x² less S², where S is the sum of the window's values of x so far. Each new x adds x(15x - 2S) to it by a serial shift and add over the 9 bits of x, which ends 20 words after its sub-window, before the next x arrives at word 27 or later. At the end of each window its agreement counts are held, and so are its tap set and dLev as the rounded mean of their values at the window's 16 sub-window ends, so that the kept set is the one that the window's figures describe rather than the last step of the weak taps' wander. The paired count is not counted on its own, because it equals the count of samples less the window's last odd sample plus the previous window's last one.
+
+The window evaluation is a sequence of one-word steps counted from the window's last word. A second serial divider first takes the window's rate of counted samples, which is judged at word 15, and then the held agreement counts, whose result is ready at word 31. The least M_e, the plateau, the margin bound, V_e against that of the kept set (on the adder of the shift and add) and the choice of the kept set follow in words 21 to 24, once the last x is in V_e and before the next window's first sub-window can change it. The status figures therefore change 21 to 24 words after the window's end and the agreement figures at word 31. The freeze checks are made at words 51 and 52, so the sequence ends long before the next window, and the LMS keeps running meanwhile.
 
 A window's set is kept when its M_e is within ME_MARGIN of the least M_e seen so far and its V_e is no greater than that of the kept set. The kept set is replaced in any case once its own M_e is no longer within the margin of the least M_e. The set that is frozen is the kept set, not the last one, so the early windows in which tap 1 is still far from its value (M_e near 1) are never frozen.
 
@@ -132,7 +134,7 @@ The deserialisers' outputs change just before `clk_word` falls, because `clk_wor
 | cells after synthesis, die | 10642, 60.6 µm square | |
 | run time | 4604 CPU seconds on eight threads, 3195 of them in detailed routing | 1800 CPU seconds (plan) |
 
-These figures were printed by the flow bench in the sign-off run of CI at commit 24e2842, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3195 CPU seconds of the run, far over the plan's 1800 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on every core up to eight, so that the sign-off's wall time stays within bounds. The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
+These figures were printed by the flow bench in the sign-off run of CI at commit 24e2842, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3195 CPU seconds of the run, far over the plan's 1800 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on two threads at most, because each added thread adds CPU time (design notes, Flow run time). The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
 
 The floorplan adds 2 tie cells to the 10642 cells, against about 1780 when every flip-flop had an asynchronous set and reset, and the estimate after the clock tree moved by +54.44 ps to the routed slack. The plan's aim of about 4000 cells is not met. The design notes (Logic size) give the three attempts, and `signoff/pending` keeps logic_cells and flow_run_time open.
 
