@@ -124,6 +124,11 @@ fault's global placement on eight threads cost about five times its CPU on one (
 the flow bench (``make flow``) took 1815.5 CPU seconds on four threads, 1357 of them in detailed routing,
 against 1244 on three. On two threads the flow still ends well within the lanes' wall time.
 
+In the sign-off run of CI at commit b0fd3ee the flow bench took 1772 CPU seconds on two threads (global
+routing 239, detailed routing 1324), within the budget of 1800 by less than 2%, and logged an estimate of
+-5.13 ps after the clock tree and a routed slack of +19.25 ps at the slow corner. The layout fault stopped
+at -645.98 ps after 136 CPU seconds.
+
 Logic size
 ----------
 The plan aims at a logic under about 4000 cells after the flow's synthesis, so that the flow routes it in

@@ -317,18 +317,20 @@ and the test or run that covers it. Where that test is open, the row says so and
        a tie cell each, and its flow cost 5,428 CPU seconds.
      - medium
      - Only the reset synchroniser keeps an asynchronous reset, counts and votes are as wide as they need,
-       and a window's M_e is the sum of its sub-window values: 10,642 cells. The aim of about 4,000 cells
-       is not met; the design notes (Logic size) give three attempts.
-     - The flow bench's cell count and CPU line (10,642 cells and 4,604 CPU seconds in the sign-off run of
-       CI at commit 24e2842); ``signoff/pending`` keeps logic_cells and flow_run_time open.
+       a window's M_e is the sum of its sub-window values, V_e is built up by one shift and add as each
+       sub-window ends, and the LMS engine and calibration lost their masks and per-slicer step units:
+       8,951 cells, with every trained result as before. The aim of about 4,000 cells is not met; the
+       design notes (Logic size) give four attempts.
+     - The flow bench's cell count and CPU line (8,951 cells and 1,772 CPU seconds in the sign-off run of
+       CI at commit b0fd3ee); ``signoff/pending`` keeps logic_cells open.
    * - DR37
      - The layout fault reran the whole flow (about 5,400 CPU seconds) for a slip that the mapped netlist
        already shows at −777 ps.
      - medium
      - The flow bench stops after the clock tree and its setup repair when that stage's estimate is below
        −200 ps, and prints the estimate as ``setup_slack_ps``.
-     - The fault ``flow_odd_input_edge``, stopped at −613.41 ps in the sign-off run of CI at commit 24e2842
-       after 587 CPU seconds on eight threads, against 500 (``signoff/pending``, flow_run_time).
+     - The fault ``flow_odd_input_edge``, stopped at −645.98 ps in the sign-off run of CI at commit b0fd3ee
+       after 136 CPU seconds on two threads, against 500.
    * - DR38
      - The lane spent 90% of its time evaluating devices at the 1 ps ceiling over 288 bits, with every node
        saved.
@@ -336,16 +338,15 @@ and the test or run that covers it. Where that test is open, the row says so and
      - The lane sends the bits that 256 compared bits need, takes its fallback start from its own log and
        saves only the vectors it reads, and the slicer-level decks stop at regeneration. No larger step was
        adopted (design notes, Lane run time).
-     - The lane's CPU line at every corner (1,316 to 1,374 CPU seconds in the sign-off run of CI at commit
-       24e2842).
+     - The lane's CPU line at every corner (740 to 765 CPU seconds in the sign-off run of CI at commit
+       b0fd3ee, on a machine about twice as fast as the one whose CI run of 24e2842 gave 1,316 to 1,374).
    * - DR39
      - The tap1 deck simulated the other summer's 123 tap units unmerged in each of its fifteen runs.
      - medium
      - The tap1 bench is a command that merges the static tap units as the lane does and folds identical
        parallel devices of the bias and buffer, exact without mismatch.
      - Rows tap1_settling and tap1_settling_wires2 at every corner, the fault ``latch_set_size`` and the
-       tap1 CPU line (49 to 62 CPU seconds in the sign-off run of CI at commit 24e2842;
-       ``signoff/pending``, tap1_run_time).
+       tap1 CPU line (22 to 29 CPU seconds in the sign-off run of CI at commit b0fd3ee).
    * - DR42
      - Dropping every datapath reset would leave the trims and the PRBS read-back unknown after reset.
      - high
@@ -358,8 +359,8 @@ and the test or run that covers it. Where that test is open, the row says so and
      - Budgets a run: lane 1,450, slicer 1,300, model 320, summer 100, tap1 60, logic 120, flow 1,800 and
        its fault 500 CPU seconds. ``.ci/run`` prints each command bench's CPU seconds and their sum
        (``coast/cpu_report.py``).
-     - The CPU lines of the sign-off run and the README's CPU table (393.6 CPU minutes with the faults in
-       the sign-off run of CI at commit 24e2842; ``signoff/pending``, ci_run_time).
+     - The CPU lines of the sign-off run and the README's CPU table (196.1 CPU minutes with the faults and
+       44 minutes on 8 cores in the sign-off run of CI at commit b0fd3ee, every run within its budget).
    * - DR45
      - An early stop after placement would come before the flow's own setup repair after the clock tree.
      - medium
@@ -373,4 +374,4 @@ and the test or run that covers it. Where that test is open, the row says so and
      - The fault ``termination_leg_value`` draws each termination leg at 25 Ω instead of 50 Ω, which
        shrinks the pulse response to about two thirds.
      - Row tracking_eye fails under the fault (34.31 mV at ss_0c in the fault run of the sign-off run of
-       CI at commit 24e2842).
+       CI at commit b0fd3ee).

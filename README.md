@@ -3,7 +3,7 @@
 ## Results
 
 COAST is a 12 Gb/s NRZ receiver slice on the ASAP7 predictive FinFET kit at 0.7 V. Every figure below
-comes from the sign-off run of CI at commit 24e2842 (`signoff run signoff/coast.toml`), which
+comes from the sign-off run of CI at commit b0fd3ee (`signoff run signoff/coast.toml`), which
 `make sim BENCH=... CORNER=...` repeats for one bench at one corner. The summer, tap1 and slicer figures
 are transistor runs, the first and last with a fixed threshold draw of 15 mV σ on every transistor (20 and
 40 seeds). Lane figures are transistor runs of the whole slice, and a count of 0 errors holds over the
@@ -18,7 +18,7 @@ same rows with their sources, generated from that run's report.
 | prbs_bits | ≥ 254 bits | 262 | 262 | 262 | 262 | 256 | lane bench, transistors |
 | eye_height | ≥ 50 mVppd | 158.3 | 139.4 | 108.5 | 197.0 | 114.6 | lane bench, transistors, summer output |
 | energy | ≤ 1.0 pJ/bit | 0.372 |  |  |  |  | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 3.5 | 1.0 | 4.6 | 2.4 | 1.7 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.6 mV over the lane's bits and codes |
+| model_agreement | ≤ 20% | 3.5 | 1.0 | 4.6 | 2.4 | 1.7 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.7 mV over the lane's bits and codes |
 | codes_within_reach | ≤ 0 mV | −55.9 | −59.6 | −54.8 | −42.7 | −61.9 | lane bench: trained tap level less the reach set's, model tap steps from transistors |
 | model_eye | ≥ 50 mVppd | 122.5 | 99.6 | 82.4 | 152.6 | 84.1 | model bench, statistical eye |
 | timing_margin | ≥ 0.2 UI | 0.647 | 0.618 | 0.595 | 0.643 | 0.615 | model bench, bathtub at 0 V |
@@ -38,7 +38,7 @@ same rows with their sources, generated from that run's report.
 | offset_trimmed | ≤ 10 mV | 5.36 | 6.15 | 7.57 | 7.14 | 5.39 | slicer bench, worst residual over 40 seeds in calibration and at the trained codes and the reach set, input at 0 and at the decision point |
 | offset_trimmed_stretch | ≤ 6 mV | 5.36 | 6.15 | 7.57 | 7.14 | 5.39 | slicer bench (stretch, missed at three corners) |
 | logic_failures, logic_reset | 0 | 0, 0 | | | | | logic bench (no corners): cocotb cases around the slice model and the Icarus reset test |
-| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 56.65, 28.48, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
+| flow_setup, flow_hold, flow_violations | ≥ 0 ps, ≥ 0 ps, 0 | 19.25, 27.13, 0 | | | | | flow bench (no corners): rx_logic through the stock OpenROAD flow, setup at the slow and hold at the fast Liberty corner with a 5% derate (`doc/logic.md`, Layout) |
 
 The slicer bench judges the offset at each corner's own trained codes, typed in from the model bench, and
 at the reach set (29; 13, 9, 5, 7), every tap 25% above its largest trained code over the corners. Its
@@ -68,7 +68,7 @@ temperature sweep, with tracking and with the codes held from 0 °C. `doc/plots/
 clock-stopped pulse response with the lane's cursors and taps, `doc/plots/lane_eye_tt_25c.png` the summer
 outputs of the tt_25c lane folded at each slicer clock edge, and `doc/plots/channel_loss.png` the channel's
 loss at every corner. `doc/plots/logic_layout.png` shows the routed layout of `rx_logic`. Every plot was
-drawn from the sign-off run of CI at commit 24e2842, the run of the table above, and its title names that
+drawn from the sign-off run of CI at commit b0fd3ee, the run of the table above, and its title names that
 run. `make plots SIGNOFF_RUN=build/signoff/coast RUN="..."` redraws them all from the folder of a whole
 sign-off run.
 
@@ -81,7 +81,7 @@ of `benches/` that the Makefile lists in BLOCK_BENCHES:
 | Buffer | gain +0.24 dB, 1.00 mA, output common mode 0.485 V, −0.91 dB at ±300 mV | `benches/rx_front_tb.sp` |
 | Summer | tap-1 step 2.59 to 2.18 mV, tap-1 span 148.3 mV, tap 2 alone ±36.7 mV, taps 2 to 5 with tap 1 at full code +29.3 and −34.3 mV, common mode moves 0.6 mV over all codes (no mismatch) | `benches/rx_summer_tb.sp` |
 | Slicer and latch | 39.8 ps from clock to the later latch output at 15 mV (data slicer) | `benches/sa_slicer_tb.sp` |
-| Slicer levels | level step 2.936 mV, trim step 0.836 mV, data and error offsets −0.1 mV, referred to the summer output (model bench of the sign-off run of CI at commit 24e2842; `benches/slicer_levels_tb.sp` fails at tt_25c, see `signoff/pending`, crossed_slicer_levels) | `slicer_levels` in `coast/blocks.py` |
+| Slicer levels | level step 2.936 mV, trim step 0.836 mV, data and error offsets −0.1 mV, referred to the summer output (model bench of the sign-off run of CI at commit b0fd3ee; `benches/slicer_levels_tb.sp` fails at tt_25c, see `signoff/pending`, crossed_slicer_levels) | `slicer_levels` in `coast/blocks.py` |
 | History flip-flop | clock to q 15.4 ps, setup 21.5 ps, hold −8.6 ps | `benches/hist_dff_tb.sp` |
 | Deserialiser and divider | 0 word errors over 7 words, 29.5 µW each | `benches/deser_tb.sp` |
 | Clock buffer | 25.3 ps delay, 8.7 ps edges | `benches/clk_buf_tb.sp` |
@@ -95,7 +95,7 @@ linearity at ±300 mV at two with high resistors, the summer's common mode moves
 one, and three block decks fail at some crossings. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
-and the model's eye height, from the sign-off run of CI at commit 24e2842.
+and the model's eye height, from the sign-off run of CI at commit b0fd3ee.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
@@ -122,30 +122,27 @@ pad_p/n ─ term ─ buffer ─┬─ summer_e ─┬─ data slicer E ── la
 ## CPU time
 
 CPU time on one core of this machine, from the command benches' own CPU lines in the sign-off run of CI at
-commit 24e2842, which `.ci/run` sums at its end (`coast/cpu_report.py`). The machine ran eight benches at a
+commit b0fd3ee, which `.ci/run` sums at its end (`coast/cpu_report.py`). The machine ran eight benches at a
 time, so a run alone is faster.
 
 | Bench | CPU time a run | Plan's budget | Runs in a sign-off |
 |---|---|---|---|
 | channel | under 1 s (a deck, not summed) | | 5 |
-| lane | 1316 to 1374 s (block simulations and training, the rest for 272 bits at a largest step of 2 ps held near 1 ps at the slicer edges) | 1450 | 5 |
-| model | 236 to 296 s | 320 | 10 (every corner, wires at 1 and 2), and 5 for its fault (251 to 283 s) |
-| summer | 79 to 86 s (20 seeds) | 100 | 5, and 5 for its fault (69 to 83 s) |
-| tap1 | 49 to 62 s (the other summer merged) | 60 | 10 (every corner, wires at 1 and 2), and 5 for its fault (44 to 66 s) |
-| slicer | 1115 to 1294 s (40 seeds) | 1300 | 5 |
-| logic | 87 s (cocotb cases, synthesis check and reset test) | 120 | 1, and 1 for its fault (59 s) |
-| flow | 4604 s (eight threads, 10642 cells) | 1800 | 1, and 1 for its fault (587 s, stopped after the clock tree) |
+| lane | 740 to 765 s (block simulations and training, the rest for 272 bits at a largest step of 2 ps held near 1 ps at the slicer edges) | 1450 | 5 |
+| model | 119 to 136 s | 320 | 10 (every corner, wires at 1 and 2), and 5 for its fault (108 to 131 s) |
+| summer | 36 to 39 s (20 seeds) | 100 | 5, and 5 for its fault (37 to 45 s) |
+| tap1 | 22 to 29 s (the other summer merged) | 60 | 10 (every corner, wires at 1 and 2), and 5 for its fault (20 to 22 s) |
+| slicer | 642 to 722 s (40 seeds) | 1300 | 5 |
+| logic | 53 s (cocotb cases, synthesis check and reset test) | 120 | 1, and 1 for its fault (38 s) |
+| flow | 1772 s (two threads, 8951 cells) | 1800 | 1, and 1 for its fault (136 s, stopped after the clock tree) |
 
-The command benches took 23617 CPU seconds in all, 393.6 CPU minutes with the faults, against the plan's
-385. The flow exceeds its budget by 2804 s, its fault by 87 s and two tap1 runs by 2 and 6 s, while every
-other run is within its own (`signoff/pending`). In the CI run of 6239070, with the same code, four lanes
-took 1455 to 1492 CPU s and two slicer runs 1312 and 1317, over their budgets, so those two budgets hold
-no margin against the machine's run-to-run spread. The whole CI run took 78 minutes on 8 cores against the
-plan's 50, because the flow bench started after the lanes and the fault runs follow the sign-off. Listing the
-flow bench first in `signoff/coast.toml` does not change that: in the CI run of 6239070, signoff again
-started the lanes, tap1 and slicer runs first. signoff
-runs one bench a core and starts no bench twice. The lane's time-out is 90 minutes, because the flow bench's
-threads share the cores with the lanes.
+The command benches took 11769 CPU seconds in all, 196.1 CPU minutes with the faults, against the plan's
+385, and every run was within its budget. The whole CI run took 44 minutes on 8 cores against the plan's 50.
+signoff started the flow bench after the lanes, tap1, slicer, summer and model runs, and the fault runs
+followed the sign-off. This machine runs the same benches on about half the CPU time of the one that ran CI
+before: the lanes, whose transistor deck did not change, took 1316 to 1374 CPU s there in the CI run of 24e2842. The
+flow bench is within 2% of its budget, so on a slower machine it would exceed it. signoff runs one bench a
+core and starts no bench twice, and the flow bench adds a second thread.
 
 ## Running it
 

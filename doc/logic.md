@@ -127,15 +127,15 @@ The deserialisers' outputs change just before `clk_word` falls, because `clk_wor
 
 | Figure | Value | Limit |
 |---|---|---|
-| setup slack, slow corner | 56.65 ps (+2.21 ps estimated after the clock tree) | ≥ 0 |
-| hold slack, fast corner | 28.48 ps | ≥ 0 |
+| setup slack, slow corner | 19.25 ps (−5.13 ps estimated after the clock tree) | ≥ 0 |
+| hold slack, fast corner | 27.13 ps | ≥ 0 |
 | violations after detailed routing (router and antenna) | 0 | 0 |
-| setup slack at the fast corner, hold slack at the slow corner | 609.75 ps, 63.95 ps | |
-| cells after synthesis, die | 10642, 60.6 µm square | |
-| run time | 4604 CPU seconds on eight threads, 3195 of them in detailed routing | 1800 CPU seconds (plan) |
+| setup slack at the fast corner, hold slack at the slow corner | 633.93 ps, 52.66 ps | |
+| cells after synthesis, die | 8951, 56.1 µm square | |
+| run time | 1772 CPU seconds on two threads, 1324 of them in detailed routing | 1800 CPU seconds (plan) |
 
-These figures were printed by the flow bench in the sign-off run of CI at commit 24e2842, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`), and detailed routing still took 3195 CPU seconds of the run, far over the plan's 1800 CPU seconds for the whole flow, so `signoff/pending` lists it. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on two threads at most, because each added thread adds CPU time (design notes, Flow run time). The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
+These figures were printed by the flow bench in the sign-off run of CI at commit b0fd3ee, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`). The whole flow took 1772 CPU seconds of the plan's 1800, so a slower machine would exceed the budget. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on two threads at most, because each added thread adds CPU time (design notes, Flow run time). The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
 
-The floorplan adds 2 tie cells to the 10642 cells, against about 1780 when every flip-flop had an asynchronous set and reset, and the estimate after the clock tree moved by +54.44 ps to the routed slack. The plan's aim of about 4000 cells is not met. The design notes (Logic size) give the three attempts, and `signoff/pending` keeps logic_cells and flow_run_time open.
+The floorplan adds 3 tie cells to the 8951 cells, against about 1780 when every flip-flop had an asynchronous set and reset, and the estimate after the clock tree moved by +24.38 ps to the routed slack. The plan's aim of about 4000 cells is not met. The design notes (Logic size) give the four attempts, and `signoff/pending` keeps logic_cells open.
 
-The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. In the sign-off run of CI at commit 24e2842 the fault's estimate after the clock tree was −613.41 ps at the slow corner, the bench stopped before routing, and the fault's run took 587 CPU seconds on eight threads, 271 of them in global placement, against the plan's 500. On the RTL of d5d402f the fault's estimate after the clock tree was −624.90 ps at the slow corner, so the bench stops before routing and prints `setup_slack_ps = -624.90`. That run of the flow bench on one thread, on a copy of the tree with the patch applied, took 277 CPU seconds, 254 of them in the flow's steps (synthesis 57, floorplan 47, placement 103, clock tree 48). The good design's estimate is +6.41 ps, and the CI sign-off run of e4a25b1, with the same RTL, routed it to +49.07 ps and the fault to −651.27 ps, so the threshold sits about 200 ps from either. The design notes (Flow run time) give both runs. A first choice, a hold margin of the wrong sign, was given up, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
+The layout fault `flow_odd_input_edge` counts deser O's input delay from the falling edge that ends the word instead of the one that starts it, one word too late. The odd inputs go straight to their capture flip-flops, so no repair can recover the setup that this takes away, and the row flow_setup must fail. In the sign-off run of CI at commit b0fd3ee the fault's estimate after the clock tree was −645.98 ps at the slow corner, the bench stopped before routing, and the fault's run took 136 CPU seconds on two threads, against the plan's 500. On the RTL of d5d402f the fault's estimate after the clock tree was −624.90 ps at the slow corner, so the bench stops before routing and prints `setup_slack_ps = -624.90`. That run of the flow bench on one thread, on a copy of the tree with the patch applied, took 277 CPU seconds, 254 of them in the flow's steps (synthesis 57, floorplan 47, placement 103, clock tree 48). The good design's estimate is +6.41 ps, and the CI sign-off run of e4a25b1, with the same RTL, routed it to +49.07 ps and the fault to −651.27 ps, so the threshold sits about 200 ps from either. The design notes (Flow run time) give both runs. A first choice, a hold margin of the wrong sign, was given up, because the repair after global routing left no endpoint far enough below zero for the routed hold slack to be sure to fail.
