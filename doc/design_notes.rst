@@ -178,9 +178,10 @@ parameter files, gave the same codes, trims, state, cause and words to freeze. T
 - The register file loads each setting from the bus or its reset value, and its read-back is an OR of the
   selected fields.
 
-``make synth-modules`` (Yosys on the slow library, hierarchy kept) gives the cells per module below. The
-flow maps with its own speed script and a list of cells it must not use, so a saving per module shrinks in
-the flow: the LMS engine's alone left the flow's count at 10645.
+``make synth-modules`` (Yosys on the slow library, hierarchy kept) gives the cells per module below, before
+on the RTL of commit b63605d and after on that of b0fd3ee. The flow maps with its own speed script and a
+list of cells it must not use, so a saving per module shrinks in the flow: the LMS engine's change alone,
+synthesised by ``flow/run.sh`` on a copy of the tree, left the flow's count at 10645.
 
 =====================================  ======  =====
 Module                                 Before  After
