@@ -10,7 +10,7 @@ import re
 import tomllib
 from pathlib import Path
 
-from coast import corner_model, slicer_bench
+from coast import corner_model, lane, slicer_bench, tap1_bench
 
 ROOT = Path(__file__).resolve().parent.parent
 LIMITS = ROOT / "signoff" / "coast.limits.toml"
@@ -23,17 +23,19 @@ AGREE_SCALE = 4096
 
 # Source of each locked row
 TRANSISTORS = "transistors"
+EYE_BITS = f"sent bits {lane.EYE_FIRST_BIT} to the last, the first sent being bit 0"
+TAP1_CODES = "at the tap-1 bench's codes only (below the table)"
 LANE = "transistors, whole slice through pads and channel"
 ESTIMATE = "model, estimate"
 SOURCES = {
     "prbs_typical": LANE,
     "prbs_corners": LANE,
     "prbs_bits": LANE,
-    "eye_height": "transistors, summer output of the lane",
+    "eye_height": f"transistors, summer output of the lane, over the {EYE_BITS}",
     "energy": "transistors, supply of the lane, clock buffers included",
     "model_agreement": "model against transistors, same bits and codes",
     "codes_within_reach": "RTL trained on the model, tap steps from transistors",
-    "tap1_settling": "transistors, slicer, latch and summer",
+    "tap1_settling": f"transistors, slicer, latch and summer, {TAP1_CODES}",
     "offset_trimmed": "transistors, with mismatch",
     "trim_range": "transistors, with mismatch",
     "trim_step": "transistors, with mismatch",
@@ -48,7 +50,7 @@ SOURCES = {
     "model_eye": ESTIMATE,
     "tracking_eye": ESTIMATE + ", 0 to 105 °C sweep with tracking",
     "training_time": "RTL simulation on the model",
-    "tap1_settling_wires2": "transistors, slicer, latch and summer",
+    "tap1_settling_wires2": f"transistors, slicer, latch and summer, {TAP1_CODES}",
     "eye_height_wires2": ESTIMATE,
     "offset_trimmed_stretch": "transistors, with mismatch",
     "logic_failures": "RTL simulation, cocotb around the model",
@@ -57,8 +59,9 @@ SOURCES = {
     "flow_hold": "flow, routed logic",
     "flow_violations": "flow, routed logic",
 }
-# Bits compared at each corner, stated beside the lane's transistor rows
+# Bits compared at each corner, stated beside the lane's transistor rows but for the eye, which has its own bits
 BITS_FIGURE = "lane.bits"
+EYE_FIGURE = "lane.eye_mv"
 COUNT_UNITS = ("bits", "checks", "markers")
 
 
@@ -207,9 +210,9 @@ def judge(row, values, report):
     run's own verdict on the row."""
     figures = {corner: corner_figure(row, values, corner) for corner in row.corners}
 
-    # State the bits beside the lane's transistor rows
+    # State the bits compared beside the lane's transistor rows, except the eye, whose source names its bits
     bits = {}
-    if row.bench == "lane" and row.figure != BITS_FIGURE and SOURCES[row.name].startswith(TRANSISTORS):
+    if row.bench == "lane" and row.figure not in (BITS_FIGURE, EYE_FIGURE) and SOURCES[row.name].startswith(TRANSISTORS):
         bits = {corner: corner_figure(BITS, values, corner) for corner in row.corners}
 
     # Print a stretch row against its limit, since it gates nothing
@@ -301,7 +304,7 @@ def bench_cell(row):
     return ", ".join([row.bench, *(f"{name}={','.join(map(str, values))}" for name, values in row.at)])
 
 
-def results(lines, corners, report, run):
+def results(lines, corners, report, run, codes):
     verdict = report["verdict"]
     text = [
         f"Every figure below comes from {run}, a whole ``signoff run signoff/coast.toml`` whose verdict was "
@@ -320,7 +323,13 @@ def results(lines, corners, report, run):
         f"Model figures marked as estimates come from the statistical eye at a BER of {corner_model.BER:.0e}, "
         f"with {corner_model.DJ * 1e12:g} ps p-p DJ, {corner_model.RJ * 1e12:g} ps rms RJ and "
         f"{corner_model.NOISE * 1e3:g} mV rms input noise. A transistor lane row gives beside each figure the "
-        "bits compared at that corner. A count of 0 errors holds over those bits only and proves no error rate.",
+        "bits compared at that corner. A count of 0 errors holds over those bits only and proves no error rate. "
+        f"The lane's eye height is taken over the {EYE_BITS}, so that the line's start from rest is left out, "
+        "and its cells give no count.",
+        "",
+        "The tap-1 rows were measured at the tap-1 bench's codes only, those of the summer that the latch under "
+        f"test feeds: {codes.text()}. The bench runs no other codes, and the rows say nothing of the loop's "
+        "time to spare or of what doubled wires cost at any other.",
         "",
         "Open rows",
         "^^^^^^^^^",
@@ -339,6 +348,14 @@ def results(lines, corners, report, run):
     return "\n".join(text)
 
 
+def tap1_codes():
+    """The codes at which the tap-1 bench measures, from its deck."""
+    try:
+        return tap1_bench.bench_codes(tap1_bench.DECK.read_text(), tap1_bench.SUMMER_NETLIST.read_text())
+    except (OSError, tap1_bench.Tap1Error) as error:
+        raise DatasheetError(f"cannot read the tap-1 bench's codes: {error}") from None
+
+
 def datasheet(report_path, run, limits=LIMITS, template=TEMPLATE, readme=README):
     """Text of the datasheet from a whole run's report.json and the values.csv beside it."""
     if not run.strip():
@@ -347,6 +364,7 @@ def datasheet(report_path, run, limits=LIMITS, template=TEMPLATE, readme=README)
     values = load_values(Path(report_path).parent / "spec" / "values.csv")
     corners, rows = load_limits(limits)
     lines = [judge(row, values, report) for row in rows]
+    codes = tap1_codes()
 
     try:
         readme_text = Path(readme).read_text()
@@ -362,7 +380,7 @@ def datasheet(report_path, run, limits=LIMITS, template=TEMPLATE, readme=README)
         "@AGREE_LIMIT@": f"{reset} ({reset / AGREE_SCALE:.2g})",
         "@REACH@": (f"tap 1 at {slicer_bench.REACH.tap1} and taps 2 to 5 at "
                     f"{', '.join(str(code) for code in slicer_bench.REACH.taps[:-1])} and {slicer_bench.REACH.taps[-1]}"),
-        "@RESULTS@": results(lines, corners, report, run),
+        "@RESULTS@": results(lines, corners, report, run, codes),
     }
     text = Path(template).read_text()
     for token, fill in fills.items():

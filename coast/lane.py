@@ -15,6 +15,8 @@ BIT_RATE = 12e9
 UI = 1 / BIT_RATE
 CLOCK_PERIOD = 2 * UI
 SETTLE_BITS = 24
+# The lane's eye_mv is taken over the sent bits from this one on, which leaves out the line's start from rest
+EYE_FIRST_BIT = SETTLE_BITS + 8
 COMPARED_BITS = 256
 # At the bench's reset timing every word ends on a sent bit of 6 modulo 16, the first word counted may begin at
 # bit 6, and clk_word latches a word about 10.3 UI after its last bit is sampled. 272 bits leave 256 to compare in

@@ -52,7 +52,7 @@ def main():
         return 1
 
     samples = lane.summer_samples(time_axis, vectors, corner.vdd, start, phase)
-    window = [index for index in samples if lane.SETTLE_BITS + 8 <= index < len(bits)]
+    window = [index for index in samples if lane.EYE_FIRST_BIT <= index < len(bits)]
     y = np.array([samples[index] for index in window])
     sent = np.array([bits[index] for index in window])
     eye_mv = waveform.eye_height(y, sent) * 1e3

@@ -1,12 +1,15 @@
 """Tap-1 bench"""
 
+import dataclasses
 import math
 import re
 import sys
 
-from coast import lane, merge, ngspice
+from coast import gen_slice, lane, merge, ngspice
 
 DECK = lane.ROOT / "benches" / "tap1_tb.sp"
+# The summer whose ports the deck's other summer is read against when its codes are stated
+SUMMER_NETLIST = lane.ROOT / "circuits" / "rx_summer.sp"
 MERGED = "tap1_summer"
 FOLDED = "_folded"
 DRIVER = "code_driver"
@@ -59,6 +62,62 @@ def static_levels(found):
     return levels
 
 
+@dataclasses.dataclass(frozen=True)
+class BenchCodes:
+    """Static codes of the summer that the latch under test feeds: tap 1 in units, taps 2 to 5 signed, and the
+    decision (+1 or -1) held on each of taps 2 to 5."""
+    tap1: int
+    taps: tuple
+    decisions: tuple
+
+    def text(self):
+        taps = [str(code).replace("-", "\u2212") for code in self.taps]
+        decisions = [f"{decision:+d}".replace("-", "\u2212") for decision in self.decisions]
+        return (f"tap 1 at {self.tap1}, taps 2 to 5 at {', '.join(taps[:-1])} and {taps[-1]}, "
+                f"on decisions {', '.join(decisions)}")
+
+
+def other_summer(deck_text, netlist_text):
+    """The other summer's instance words, the ports of rx_summer and the static level of every net."""
+    found = instances(deck_text.splitlines())
+    summers = [item for item in found if item[2][-1] == merge.SUMMER]
+    if len(summers) != 1:
+        raise Tap1Error(f"the tap-1 deck holds {len(summers)} instances of {merge.SUMMER}, one expected")
+    words = summers[0][2]
+    cells = merge.subcircuits(netlist_text)
+    if merge.SUMMER not in cells:
+        raise Tap1Error(f"the cells hold no subcircuit {merge.SUMMER}")
+    ports = cells[merge.SUMMER][0]
+    nets = words[1:-1]
+    if len(nets) != len(ports):
+        raise Tap1Error(f"{words[0]} gives {len(nets)} nets to the {len(ports)} ports of {merge.SUMMER}")
+    return words, ports, static_levels(found)
+
+
+def bench_codes(deck_text, netlist_text):
+    """The codes at which the deck measures the tap-1 loop, read from the static lines of its other summer."""
+    words, ports, levels = other_summer(deck_text, netlist_text)
+    nets = dict(zip(ports, words[1:-1]))
+
+    def level(port):
+        if nets[port] not in levels:
+            raise Tap1Error(f"{words[0]} port {port} is on {nets[port]}, which no static code line drives")
+        return levels[nets[port]]
+
+    if nets["d1p"] in levels or nets["d1n"] in levels:
+        raise Tap1Error(f"{words[0]} holds tap 1's decision static, so the deck has no tap-1 loop")
+    tap1 = sum(level(f"t1_{unit}") for unit in range(gen_slice.TAP1_UNITS))
+    taps, decisions = [], []
+    for tap in gen_slice.HISTORY_TAPS:
+        units = sum(level(f"t{tap}_{unit}") for unit in range(gen_slice.TAPN_UNITS))
+        taps.append(-units if level(f"s{tap}") else units)
+        pair = (level(f"d{tap}p"), level(f"d{tap}n"))
+        if pair not in ((1, 0), (0, 1)):
+            raise Tap1Error(f"{words[0]} holds decision {tap} at {pair}, not a differential level")
+        decisions.append(1 if pair == (1, 0) else -1)
+    return BenchCodes(tap1, tuple(taps), tuple(decisions))
+
+
 def merged_deck(deck_text, netlist_text, corner):
     """The tap-1 deck on the corner's header and cells, the other summer's static tap units merged and the
     identical parallel transistors of every block folded.
@@ -68,22 +127,12 @@ def merged_deck(deck_text, netlist_text, corner):
     deck_lines = deck_text.splitlines()
     if len(deck_lines) < 2 or deck_lines[-1].strip().lower() != ".end":
         raise Tap1Error("the tap-1 deck holds no title or does not end in .end")
-    found = instances(deck_lines)
-    summers = [item for item in found if item[2][-1] == merge.SUMMER]
-    if len(summers) != 1:
-        raise Tap1Error(f"the tap-1 deck holds {len(summers)} instances of {merge.SUMMER}, one expected")
-    first, last, words = summers[0]
-
     # Map the summer's enable ports to the levels of the static lines they sit on
+    words, ports, levels = other_summer(deck_text, netlist_text)
+    found = instances(deck_lines)
+    first, last, _ = next(item for item in found if item[2][-1] == merge.SUMMER)
     cells = merge.subcircuits(netlist_text)
-    if merge.SUMMER not in cells:
-        raise Tap1Error(f"the cells hold no subcircuit {merge.SUMMER}")
-    ports = cells[merge.SUMMER][0]
-    nets = words[1:-1]
-    if len(nets) != len(ports):
-        raise Tap1Error(f"{words[0]} gives {len(nets)} nets to the {len(ports)} ports of {merge.SUMMER}")
-    levels = static_levels(found)
-    enables = {port: levels[net] for port, net in zip(ports, nets) if net in levels}
+    enables = {port: levels[net] for port, net in zip(ports, words[1:-1]) if net in levels}
     try:
         summer, units, groups = merge.merged_summer(netlist_text, enables, name=MERGED, parallel=True)
     except merge.NetlistError as error:

@@ -375,3 +375,8 @@ and the test or run that covers it. Where that test is open, the row says so and
        shrinks the pulse response to about two thirds.
      - Row tracking_eye fails under the fault (34.31 mV at ss_0c in the fault run of the sign-off run of
        CI at commit b0fd3ee).
+   * - DR47
+     - Tap-1 figures and the lane eye were given without the codes and bits they hold at.
+     - medium
+     - The documents name the tap-1 bench's codes, read from its deck, and the eye's bits.
+     - ``tests/test_tap1_bench.py``, ``tests/test_datasheet.py``, ``tests/test_wire_report.py``.

@@ -60,13 +60,20 @@ def test_known_report_gives_expected_cells():
     print("checking channel_loss, eye_height, energy and the wire rows")
     assert table_cells(text, "channel_loss")[1:] == ["≥ 16 dB", "16.77", "16.34", "17.42", "16.26", "17.35", "met",
                                                       "passive channel deck, ngspice .ac", "channel"]
-    assert table_cells(text, "eye_height")[2:7] == ["158.4 (278 bits)", "139.5 (278 bits)", "108.6 (278 bits)",
-                                                    "197 (278 bits)", "111.6 (272 bits)"]
+    eye = table_cells(text, "eye_height")
+    assert eye[2:7] == ["158.4", "139.5", "108.6", "197", "111.6"]
+    assert eye[-2] == "transistors, summer output of the lane, over the sent bits 32 to the last, the first sent being bit 0"
     assert table_cells(text, "prbs_corners")[1:3] == ["0 bits", "0 in 278 bits"]
     assert table_cells(text, "energy")[1:4] == ["≤ 1 pJ/bit", "0.372 (278 bits)", ""]
     assert table_cells(text, "tap1_settling_wires2")[2:3] + table_cells(text, "tap1_settling_wires2")[-1:] == \
         ["37.4", "tap1, wscale=2"]
     assert table_cells(text, "timing_margin")[-2] == "model, estimate"
+
+    print("checking the tap-1 bench's codes, read from its deck")
+    for name in ("tap1_settling", "tap1_settling_wires2"):
+        assert table_cells(text, name)[-2].endswith("at the tap-1 bench's codes only (below the table)")
+    assert ("latch under test feeds: tap 1 at 16, taps 2 to 5 at 7, 5, 2 and 1, on decisions +1, \u2212"
+            "1, +1, \u22121.") in text
     assert "5 ps p-p DJ, 0.4 ps rms RJ and 1 mV rms input noise" in text
     assert "BER of 1e-12" in text
 
@@ -210,6 +217,18 @@ def test_stale_agree_limit_fails(tmp_path):
     readme.write_text(datasheet.README.read_text().replace("| AGREE_LIMIT | [15:0] | 3482 |", "| AGREE_LIMIT | [15:0] | 2458 |"))
     with pytest.raises(datasheet.DatasheetError, match="AGREE_LIMIT resets to 2458"):
         datasheet.datasheet(CASE / "report.json", RUN, readme=readme)
+
+
+def test_tap1_codes_unreadable_fails(tmp_path, monkeypatch):
+    print("the tap-1 deck missing")
+    monkeypatch.setattr(datasheet.tap1_bench, "DECK", tmp_path / "tap1_tb.sp")
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the tap-1 bench's codes"):
+        datasheet.datasheet(CASE / "report.json", RUN)
+    print("the tap-1 deck without its other summer")
+    deck = tmp_path / "tap1_tb.sp"
+    deck.write_text(datasheet.ROOT.joinpath("benches", "tap1_tb.sp").read_text().replace("vbn rx_summer", "vbn rx_x"))
+    with pytest.raises(datasheet.DatasheetError, match="cannot read the tap-1 bench's codes"):
+        datasheet.datasheet(CASE / "report.json", RUN)
 
 
 def test_command_fails_with_a_message(tmp_path):

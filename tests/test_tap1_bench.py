@@ -88,6 +88,52 @@ def test_enable_on_a_moving_net_fails(netlist):
         tap1_bench.merged_deck(source.replace("+ vbn rx_summer", "+ rx_summer"), netlist, CORNER)
 
 
+def test_bench_codes_known_answer(netlist):
+    print("reading tap 1 at 16 units, taps 2 to 5 at 7, 5, 2, 1 on decisions +1, -1, +1, -1 from the deck")
+    codes = tap1_bench.bench_codes(tap1_bench.DECK.read_text(), netlist)
+    assert codes == tap1_bench.BenchCodes(16, (7, 5, 2, 1), (1, -1, 1, -1))
+    assert codes.text() == "tap 1 at 16, taps 2 to 5 at 7, 5, 2 and 1, on decisions +1, \u22121, +1, \u22121"
+    assert tap1_bench.bench_codes(tap1_bench.DECK.read_text(), tap1_bench.SUMMER_NETLIST.read_text()) == codes
+
+
+def test_bench_codes_follow_swapped_decisions_and_signs(netlist):
+    source = tap1_bench.DECK.read_text()
+    head = "xsum_o vdd 0 buf_p buf_n yo_p yo_n qe qbe code_high code_low code_low code_high code_high code_low"
+    assert head in source
+    print("tap 2's decision pair swapped and tap 3's pair swapped back reads -1, +1")
+    swapped = source.replace(head, head.replace("qbe code_high code_low code_low code_high",
+                                                "qbe code_low code_high code_high code_low"), 1)
+    assert tap1_bench.bench_codes(swapped, netlist).decisions == (-1, 1, 1, -1)
+    print("tap 2's sign line high reads tap 2 at -7")
+    signed = source.replace("+ code_low code_high code_high code_high code_high code_high code_high code_high\n",
+                            "+ code_high code_high code_high code_high code_high code_high code_high code_high\n", 1)
+    assert tap1_bench.bench_codes(signed, netlist).taps == (-7, 5, 2, 1)
+    print("one more tap-1 unit enabled reads 17")
+    more = source.replace("+ code_low code_low code_low code_low code_low code_low code_low code_low code_low code_low\n",
+                          "+ code_high code_low code_low code_low code_low code_low code_low code_low code_low code_low\n",
+                          1)
+    assert tap1_bench.bench_codes(more, netlist).tap1 == 17
+
+
+def test_bench_codes_of_a_garbled_deck_fail(netlist):
+    source = tap1_bench.DECK.read_text()
+    print("tap 1's decision static: no loop")
+    static = source.replace("yo_p yo_n qe qbe code_high", "yo_p yo_n code_high code_low code_high", 1)
+    with pytest.raises(tap1_bench.Tap1Error, match="no tap-1 loop"):
+        tap1_bench.bench_codes(static, netlist)
+    print("tap 2's decision on one level: not differential")
+    same = source.replace("qe qbe code_high code_low", "qe qbe code_high code_high", 1)
+    with pytest.raises(tap1_bench.Tap1Error, match="not a differential level"):
+        tap1_bench.bench_codes(same, netlist)
+    print("a tap-1 unit on a moving net, and no summer at all")
+    moved = source.replace("+ code_high code_high code_high code_high code_high code_high code_high code_high\n",
+                           "+ qe code_high code_high code_high code_high code_high code_high code_high\n", 1)
+    with pytest.raises(tap1_bench.Tap1Error, match="no static code line"):
+        tap1_bench.bench_codes(moved, netlist)
+    with pytest.raises(tap1_bench.Tap1Error):
+        tap1_bench.bench_codes(source.replace("vbn rx_summer", "vbn rx_other"), netlist)
+
+
 def test_figures_known_answer():
     print("checking the four decisions and a least margin of 43.68 ps")
     decisions, margin = tap1_bench.figures(tap1_log())

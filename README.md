@@ -16,17 +16,17 @@ same rows with their sources, generated from that run's report.
 | channel_loss | ≥ 16 dB | 16.77 | 16.34 | 17.42 | 16.26 | 17.35 | channel bench, ngspice .ac on the passive channel and pads |
 | prbs_typical, prbs_corners | 0 errors | 0 | 0 | 0 | 0 | 0 | lane bench, transistors |
 | prbs_bits | ≥ 254 bits | 262 | 262 | 262 | 262 | 256 | lane bench, transistors |
-| eye_height | ≥ 50 mVppd | 158.3 | 139.4 | 108.5 | 197.0 | 114.6 | lane bench, transistors, summer output |
+| eye_height | ≥ 50 mVppd | 158.3 | 139.4 | 108.5 | 197.0 | 114.6 | lane bench, transistors, summer output, over the sent bits from bit 32 on |
 | energy | ≤ 1.0 pJ/bit | 0.372 |  |  |  |  | lane bench, transistors, clock buffers included |
-| model_agreement | ≤ 20% | 3.5 | 1.0 | 4.6 | 2.4 | 1.7 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.7 mV over the lane's bits and codes |
+| model_agreement | ≤ 20% | 3.5 | 1.0 | 4.6 | 2.4 | 1.7 | lane bench: model eye 163.9, 140.8, 113.5, 201.7, 112.7 mV over the bits of eye_height and the lane's codes |
 | codes_within_reach | ≤ 0 mV | −55.9 | −59.6 | −54.8 | −42.7 | −61.9 | lane bench: trained tap level less the reach set's, model tap steps from transistors |
 | model_eye | ≥ 50 mVppd | 122.5 | 99.6 | 82.4 | 152.6 | 84.1 | model bench, statistical eye |
 | timing_margin | ≥ 0.2 UI | 0.647 | 0.618 | 0.595 | 0.643 | 0.615 | model bench, bathtub at 0 V |
 | tracking_eye | ≥ 50 mVppd | 80.5 | 72.4 | 65.7 | 107.1 | 72.0 | model bench, least eye over 0 to 105 °C with tracking on |
 | eye_height_wires2 | ≥ 50 mVppd | 113.9 | 99.4 | 83.6 | 152.5 | 93.2 | model bench with every wire load doubled |
 | training_time | ≤ 100 µs | 13.8 | 15.2 | 15.2 | 15.2 | 15.2 | model bench, RTL on the model, words to freeze at 1.333 ns (stretch) |
-| tap1_settling | ≥ 5 ps | 43.7 | 32.2 | 38.4 | 45.5 | 46.4 | tap1 bench, transistors, least over both trim extremes and both decisions |
-| tap1_settling_wires2 | ≥ 5 ps | 37.4 | 23.8 | 30.6 | 41.9 | 42.8 | tap1 bench with every wire load doubled |
+| tap1_settling | ≥ 5 ps | 43.7 | 32.2 | 38.4 | 45.5 | 46.4 | tap1 bench, transistors, least over both trim extremes and both tap-1 decisions, at the bench's codes only: tap 1 at 16, taps 2 to 5 at 7, 5, 2 and 1 on decisions +1, −1, +1, −1 |
+| tap1_settling_wires2 | ≥ 5 ps | 37.4 | 23.8 | 30.6 | 41.9 | 42.8 | tap1 bench with every wire load doubled, at the same codes only |
 | tap1_span | ≥ 120 mV | 137.3 | 123.2 | 128.0 | 143.3 | 140.3 | summer bench, transistors, least over 20 mismatch seeds |
 | tap1_step | ≤ 4 mV | 3.36 | 2.98 | 3.03 | 3.73 | 3.32 | summer bench, largest over 20 seeds and 63 steps |
 | tap2_span | ≥ 40 mV | 65.3 | 60.4 | 62.4 | 66.7 | 67.8 | summer bench, least over 20 seeds (taps 3 to 5 in the rows below) |
@@ -95,7 +95,7 @@ linearity at ±300 mV at two with high resistors, the summer's common mode moves
 one, and three block decks fail at some crossings. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
-and the model's eye height, from the sign-off run of CI at commit b0fd3ee.
+at the tap-1 bench's codes, and the model's eye height, from the sign-off run of CI at commit b0fd3ee.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
@@ -205,7 +205,7 @@ and prints:
 |---|---|
 | `errors` | bits of the aligned words that differ from those sent |
 | `bits` | bits compared |
-| `eye_mv` | least sampled 1 less greatest sampled 0 at the summer outputs, at the slicers' clock edges |
+| `eye_mv` | least sampled 1 less greatest sampled 0 at the summer outputs, at the slicers' clock edges, over the sent bits from bit 32 on (the first sent is bit 0), which leaves out the line's start from rest |
 | `energy_pj` | mean supply power over the compared words divided by 12 Gb/s, clock buffers included |
 | `model_error_pct` | the model's deterministic eye over the same bits and codes against `eye_mv` |
 
