@@ -9,7 +9,8 @@ are transistor runs, the first and last with a fixed threshold draw of 15 mV σ 
 40 seeds). Lane figures are transistor runs of the whole slice, and a count of 0 errors holds over the
 bits stated, not as a rate. Model figures are estimates from the statistical eye with 5 ps p-p DJ,
 0.4 ps rms RJ and 1 mV rms noise at the summer output, at a BER of 1e-12. `doc/datasheet.rst` gives the
-same rows with their sources, generated from that run's report.
+same rows with their sources, generated from the report of a later whole sign-off run, of commit ae78c47 on a
+clean clone, which printed the same figure for every row at every corner to the datasheet's four digits.
 
 | Row | Limit | tt_25c | ss_105c | ss_0c | ff_0c | ff_105c | Source |
 |---|---|---|---|---|---|---|---|
@@ -95,7 +96,8 @@ linearity at ±300 mV at two with high resistors, the summer's common mode moves
 one, and three block decks fail at some crossings. These are listed in `signoff/pending`.
 
 `doc/wire_loads.rst` gives, at every corner, what doubling every wire load costs the tap-1 time to spare
-at the tap-1 bench's codes, and the model's eye height, from the sign-off run of CI at commit b0fd3ee.
+at the tap-1 bench's codes, and the model's eye height, from the sign-off run of commit ae78c47, whose
+figures there are those of the table above.
 
 Every open row and part is listed in `signoff/pending`, which CI prints.
 
