@@ -351,7 +351,7 @@ def results(lines, corners, report, run, codes):
 def tap1_codes():
     """The codes at which the tap-1 bench measures, from its deck."""
     try:
-        return tap1_bench.bench_codes(tap1_bench.DECK.read_text(), tap1_bench.SUMMER_NETLIST.read_text())
+        return tap1_bench.deck_codes()
     except (OSError, tap1_bench.Tap1Error) as error:
         raise DatasheetError(f"cannot read the tap-1 bench's codes: {error}") from None
 

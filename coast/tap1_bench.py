@@ -77,26 +77,25 @@ class BenchCodes:
                 f"on decisions {', '.join(decisions)}")
 
 
-def other_summer(deck_text, netlist_text):
-    """The other summer's instance words, the ports of rx_summer and the static level of every net."""
-    found = instances(deck_text.splitlines())
+def other_summer(found, cells):
+    """The deck's one instance of rx_summer, as from instances(), and the ports of rx_summer in the cells."""
     summers = [item for item in found if item[2][-1] == merge.SUMMER]
     if len(summers) != 1:
         raise Tap1Error(f"the tap-1 deck holds {len(summers)} instances of {merge.SUMMER}, one expected")
     words = summers[0][2]
-    cells = merge.subcircuits(netlist_text)
     if merge.SUMMER not in cells:
         raise Tap1Error(f"the cells hold no subcircuit {merge.SUMMER}")
     ports = cells[merge.SUMMER][0]
-    nets = words[1:-1]
-    if len(nets) != len(ports):
-        raise Tap1Error(f"{words[0]} gives {len(nets)} nets to the {len(ports)} ports of {merge.SUMMER}")
-    return words, ports, static_levels(found)
+    if len(words) - 2 != len(ports):
+        raise Tap1Error(f"{words[0]} gives {len(words) - 2} nets to the {len(ports)} ports of {merge.SUMMER}")
+    return summers[0], ports
 
 
 def bench_codes(deck_text, netlist_text):
     """The codes at which the deck measures the tap-1 loop, read from the static lines of its other summer."""
-    words, ports, levels = other_summer(deck_text, netlist_text)
+    found = instances(deck_text.splitlines())
+    (_, _, words), ports = other_summer(found, merge.subcircuits(netlist_text))
+    levels = static_levels(found)
     nets = dict(zip(ports, words[1:-1]))
 
     def level(port):
@@ -118,6 +117,11 @@ def bench_codes(deck_text, netlist_text):
     return BenchCodes(tap1, tuple(taps), tuple(decisions))
 
 
+def deck_codes():
+    """The codes of the bench's own deck, which the documents state beside its figures."""
+    return bench_codes(DECK.read_text(), SUMMER_NETLIST.read_text())
+
+
 def merged_deck(deck_text, netlist_text, corner):
     """The tap-1 deck on the corner's header and cells, the other summer's static tap units merged and the
     identical parallel transistors of every block folded.
@@ -127,11 +131,12 @@ def merged_deck(deck_text, netlist_text, corner):
     deck_lines = deck_text.splitlines()
     if len(deck_lines) < 2 or deck_lines[-1].strip().lower() != ".end":
         raise Tap1Error("the tap-1 deck holds no title or does not end in .end")
-    # Map the summer's enable ports to the levels of the static lines they sit on
-    words, ports, levels = other_summer(deck_text, netlist_text)
     found = instances(deck_lines)
-    first, last, _ = next(item for item in found if item[2][-1] == merge.SUMMER)
     cells = merge.subcircuits(netlist_text)
+    (first, last, words), ports = other_summer(found, cells)
+
+    # Map the summer's enable ports to the levels of the static lines they sit on
+    levels = static_levels(found)
     enables = {port: levels[net] for port, net in zip(ports, words[1:-1]) if net in levels}
     try:
         summer, units, groups = merge.merged_summer(netlist_text, enables, name=MERGED, parallel=True)

@@ -77,7 +77,7 @@ def losses(values):
 def tap1_codes():
     """The codes at which the tap-1 bench measures, as text, from its deck."""
     try:
-        return tap1_bench.bench_codes(tap1_bench.DECK.read_text(), tap1_bench.SUMMER_NETLIST.read_text()).text()
+        return tap1_bench.deck_codes().text()
     except (OSError, tap1_bench.Tap1Error) as error:
         raise ReportError(f"cannot read the tap-1 bench's codes: {error}") from None
 

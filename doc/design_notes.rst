@@ -128,8 +128,8 @@ In the sign-off run of CI at commit b0fd3ee the flow bench took 1772 CPU seconds
 routing 239, detailed routing 1324), within the budget of 1800 by less than 2%, and logged an estimate of
 -5.13 ps after the clock tree and a routed slack of +19.25 ps at the slow corner. The layout fault stopped
 at -645.98 ps after 136 CPU seconds. On the same RTL and settings the flow bench took 1754 CPU seconds in
-the sign-off run of ae78c47 and 1848 in the CI run of cfbbd2d (detailed routing 1381), over the budget,
-so ``signoff/pending`` lists flow_run_time again.
+the sign-off run of ae78c47, within the budget, and 1848 in the CI run of cfbbd2d (detailed routing 1381)
+and 1803 in that of 9e0c053, both over it, so ``signoff/pending`` lists flow_run_time again.
 
 Logic size
 ----------

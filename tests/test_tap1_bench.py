@@ -93,7 +93,7 @@ def test_bench_codes_known_answer(netlist):
     codes = tap1_bench.bench_codes(tap1_bench.DECK.read_text(), netlist)
     assert codes == tap1_bench.BenchCodes(16, (7, 5, 2, 1), (1, -1, 1, -1))
     assert codes.text() == "tap 1 at 16, taps 2 to 5 at 7, 5, 2 and 1, on decisions +1, \u22121, +1, \u22121"
-    assert tap1_bench.bench_codes(tap1_bench.DECK.read_text(), tap1_bench.SUMMER_NETLIST.read_text()) == codes
+    assert tap1_bench.deck_codes() == codes
 
 
 def test_bench_codes_follow_swapped_decisions_and_signs(netlist):

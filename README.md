@@ -144,7 +144,7 @@ signoff started the flow bench after the lanes, tap1, slicer, summer and model r
 followed the sign-off. This machine runs the same benches on about half the CPU time of the one that ran CI
 before: the lanes, whose transistor deck did not change, took 1316 to 1374 CPU s there in the CI run of 24e2842. The
 flow bench is within 2% of its budget in that run, and in the CI run of cfbbd2d, on the same RTL and settings,
-it took 1848 CPU seconds, over it (`signoff/pending`, flow_run_time). signoff runs one bench a
+it took 1848 CPU seconds, and 1803 in that of 9e0c053, over it (`signoff/pending`, flow_run_time). signoff runs one bench a
 core and starts no bench twice, and the flow bench adds a second thread.
 
 ## Running it

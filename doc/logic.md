@@ -134,7 +134,7 @@ The deserialisers' outputs change just before `clk_word` falls, because `clk_wor
 | cells after synthesis, die | 8951, 56.1 µm square | |
 | run time | 1772 CPU seconds on two threads, 1324 of them in detailed routing | 1800 CPU seconds (plan) |
 
-These figures were printed by the flow bench in the sign-off run of CI at commit b0fd3ee, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`). The whole flow took 1772 CPU seconds of the plan's 1800. In the CI run of cfbbd2d, on the same RTL and settings, it took 1848, over the budget, and `signoff/pending` lists flow_run_time. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on two threads at most, because each added thread adds CPU time (design notes, Flow run time). The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
+These figures were printed by the flow bench in the sign-off run of CI at commit b0fd3ee, from the run's `4_cts_corners.rpt`, `6_finish_corners.rpt`, `6_finish.rpt`, `5_route_drc.rpt` and `synth_stat.txt`. `doc/plots/logic_layout.png` shows the metals M1 to M7 of the routed layout of that run. The detailed router takes the access points that global routing stored instead of repeating pin access (`DETAILED_ROUTE_ARGS` in `flow/config.mk`). The whole flow took 1772 CPU seconds of the plan's 1800. In the CI run of cfbbd2d, on the same RTL and settings, it took 1848, and 1803 in that of 9e0c053, over the budget, and `signoff/pending` lists flow_run_time. The design notes (Flow run time) give the cost of each step and the trials. The bench runs the flow on two threads at most, because each added thread adds CPU time (design notes, Flow run time). The bench does not run the kit's KLayout DRC (`make drc`), and no target gives its run time on this layout. The flow's `make lvs` fails as installed. Neither is counted, the routing is judged by the detailed router's own checks and the antenna check, and `signoff/pending` lists the DRC.
 
 The floorplan adds 3 tie cells to the 8951 cells, against about 1780 when every flip-flop had an asynchronous set and reset, and the estimate after the clock tree moved by +24.38 ps to the routed slack. The plan's aim of about 4000 cells is not met. The design notes (Logic size) give the four attempts, and `signoff/pending` keeps logic_cells open.
 
